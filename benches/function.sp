@@ -1,0 +1,47 @@
+* function: whole driver, transmit pulses at 1.8 MHz, then receive, then transmit again; function, stress and overlap rows
+.include cells/mantx_hs_core.spice
+.include cells/mantx_driver.spice
+
+* supplies (specification, "Supplies in benches"): VDDH, VL and the core through 1 ohm; each floating
+* rail from a source referred to its own reference rail, through 10 ohm
+Vvddh vddh_s 0 {vddh}
+Rvddh vddh_s vddh 1
+Vvl   vl_s   0 {vl}
+Rvl   vl_s   vl 1
+Vvdd  vdd_s  0 {vdd}
+Rvdd  vdd_s  vdd 1
+Vvfh  vddh_s vfh_s {vfloat}
+Rvfh  vfh_s  vfh 10
+Vvfl  vfl_s  vl_s {vfloat}
+Rvfl  vfl_s  vfl 10
+
+* controls (specification, "Controls"): 1.8 V (the core), 200 ps edges, through 200 ohm, 10 ns
+* non-overlap. Period 555.6 ns (1.8 MHz); ls_on high 257.8 ns per pulse; hs_on low around it.
+* hs_on: high from 20 ns, low for each transmit pulse (3 pulses from 300 ns, 2 from 2700 ns)
+Vhs0 hs_a 0     pulse(0 {vdd} 20n 0.2n 0.2n 10u 20u)
+Vhs1 hs_b hs_a  pulse(0 {-vdd} 300n 0.2n 0.2n 277.6n 555.6n 3)
+Vhs2 hs_s hs_b  pulse(0 {-vdd} 2700n 0.2n 0.2n 277.6n 555.6n 2)
+Rhs  hs_s hs_on 200
+Vls1 ls_a 0     pulse(0 {vdd} 310n 0.2n 0.2n 257.6n 555.6n 3)
+Vls2 ls_s ls_a  pulse(0 {vdd} 2710n 0.2n 0.2n 257.6n 555.6n 2)
+Rls  ls_s ls_on 200
+
+Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+
+* CMUT, Butterworth-Van Dyke (specification, "Load"): C0 12 pF, Rm 29.5 kohm, Lm 2.606 mH, Cm 3 pF
+C0  out 0 12p
+Rm  out cm1 29.5k
+Lm  cm1 cm2 2.606m
+Cm  cm2 0 3p
+
+.control
+set num_threads=1
+tran 20p 3850n 0 1n
+meas tran dr trig v(hs_on) val=0.9 rise=2 targ v(out) val=6.15 rise=2
+meas tran df trig v(ls_on) val=0.9 rise=1 targ v(out) val=6.15 fall=1
+meas tran vmin min v(out) from=400n to=500n
+meas tran vmax max v(out) from=2000n to=2600n
+set filetype=binary
+write function.raw
+.endc
+.end

@@ -1,0 +1,1 @@
+"""mantx: measurements and sizing for the mantx CMUT transmit driver (product code)."""
