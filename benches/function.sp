@@ -2,18 +2,8 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* supplies (specification, "Supplies in benches"): VDDH, VL and the core through 1 ohm; each floating
-* rail from a source referred to its own reference rail, through 10 ohm
-Vvddh vddh_s 0 {vddh}
-Rvddh vddh_s vddh 1
-Vvl   vl_s   0 {vl}
-Rvl   vl_s   vl 1
-Vvdd  vdd_s  0 {vdd}
-Rvdd  vdd_s  vdd 1
-Vvfh  vddh_s vfh_s {vfloat}
-Rvfh  vfh_s  vfh 10
-Vvfl  vfl_s  vl_s {vfloat}
-Rvfl  vfl_s  vfl 10
+* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+.include benches/rails.inc
 
 * controls (specification, "Controls"): 1.8 V (the core), 200 ps edges, through 200 ohm, 10 ns
 * non-overlap. Period 555.6 ns (1.8 MHz); ls_on high 257.8 ns per pulse; hs_on low around it.
@@ -27,12 +17,6 @@ Vls2 ls_s ls_a  pulse(0 {vdd} 2710n 0.2n 0.2n 257.6n 555.6n 2)
 Rls  ls_s ls_on 200
 
 Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
-
-* CMUT, Butterworth-Van Dyke (specification, "Load"): C0 12 pF, Rm 29.5 kohm, Lm 2.606 mH, Cm 3 pF
-C0  out 0 12p
-Rm  out cm1 29.5k
-Lm  cm1 cm2 2.606m
-Cm  cm2 0 3p
 
 .control
 set num_threads=1

@@ -13,13 +13,14 @@
 * flip is fast; drains see up to 9.5 V (ff), within the 10.5 V drain rating
 XM1 nl1 a  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 XM2 nr1 ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-* M3/M4: equation (1) with zero body bias needs (W/L)3/(W/L)5 >= ~3.3 at a 3.135 V swing; drawn 6
+* M3/M4: equation (1) with zero body bias needs (W/L)3/(W/L)5 >= ~3.3 at a 3.135 V swing; drawn 16
 XM3 nl1 vfh q  q  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 XM4 nr1 vfh qb qb sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
-* M5/M6: latch PMOS, small so the pull-down path wins; they set the (slower) off edge
+* M5/M6: latch PMOS, minimum-class 1 um so the pull-down path wins even at ss_cold, where M3 has
+* little overdrive left near the trip point; they set the (slower) off edge, covered by the dead time
 XM5 q  qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XM6 qb q  vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* M7/M8: weak reset, long and narrow: M6 must overpower M8 at the trip point (margin ~4)
+* M7/M8: weak reset, long and narrow: M6 must overpower M8 at the trip point (margin printed by the sizing bench)
 XM7 q  qb vfh vfh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XM8 qb q  vfh vfh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * power-up skew capacitors, 5x5 um MIM (~50 fF each), against the latch nodes' ~20 fF

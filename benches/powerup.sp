@@ -1,0 +1,51 @@
+* powerup: whole driver, supplies ramped in the specification's two orders with the controls low, then
+* hs_on raised; the start-up row (and the rail current during the ramps)
+.include cells/mantx_hs_core.spice
+.include cells/mantx_driver.spice
+
+* ramps (specification, "Start-up"): each supply rises linearly over 10 us; each floating rail ramps
+* with its own reference rail (its 3.3 V rises in proportion, never ahead of the reference).
+* Order A: core 0-10 us, then VL with VFL 10-20 us, then VDDH with VFH 20-30 us.
+* Order B: VDDH and VL with their floating rails 0-10 us, core 10-20 us.
+* The start times are parameters; the control block runs order A, then order B.
+.param tcore=0 tlow=10u thigh=20u
+Vvddh vddh_s 0 pwl(0 0 {thigh} 0 {thigh+10u} {vddh})
+Rvddh vddh_s vddh 1
+Vvl   vl_s   0 pwl(0 0 {tlow} 0 {tlow+10u} {vl})
+Rvl   vl_s   vl 1
+Vvdd  vdd_s  0 pwl(0 0 {tcore} 0 {tcore+10u} {vdd})
+Rvdd  vdd_s  vdd 1
+Vvfh  vddh_s vfh_s pwl(0 0 {thigh} 0 {thigh+10u} {vfloat})
+Rvfh  vfh_s  vfh 10
+Vvfl  vfl_s  vl_s pwl(0 0 {tlow} 0 {tlow+10u} {vfloat})
+Rvfl  vfl_s  vfl 10
+
+* controls: held low (a sequencer in reset; 0 V whether or not the core is up), through 200 ohm;
+* hs_on rises at 35 us, after every supply is up in both orders; ls_on stays low
+Vhs  hs_s 0 pwl(0 0 35u 0 35.0002u {vdd})
+Rhs  hs_s hs_on 200
+Vls  ls_s 0 0
+Rls  ls_s ls_on 200
+
+Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+
+* CMUT, Butterworth-Van Dyke ("Load")
+C0  out 0 12p
+Rm  out cm1 29.5k
+Lm  cm1 cm2 2.606m
+Cm  cm2 0 3p
+
+.control
+set num_threads=1
+* start from all rails at 0 V (uic: no operating point, every node at 0)
+tran 1n 40u 0 10n uic
+set filetype=binary
+write powerup_a.raw
+alterparam tcore=10u
+alterparam tlow=0
+alterparam thigh=0
+reset
+tran 1n 40u 0 10n uic
+write powerup_b.raw
+.endc
+.end

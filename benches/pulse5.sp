@@ -1,0 +1,25 @@
+* pulse5: whole driver pulsing at 5 MHz into the CMUT; edge stretch rows
+.include cells/mantx_hs_core.spice
+.include cells/mantx_driver.spice
+
+* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+.include benches/rails.inc
+
+* controls (specification, "Controls"): 1.8 V (the core), 200 ps edges, through 200 ohm, 10 ns
+* non-overlap. hs_on rises at 20 ns; from 200 ns, six transmit pulses at 5 MHz (period 200 ns):
+* hs_on low for 100 ns, ls_on high for 80 ns inside it.
+Vhs0 hs_a 0    pulse(0 {vdd} 20n 0.2n 0.2n 10u 20u)
+Vhs1 hs_s hs_a pulse(0 {-vdd} 200n 0.2n 0.2n 100n 200n 6)
+Rhs  hs_s hs_on 200
+Vls  ls_s 0    pulse(0 {vdd} 210n 0.2n 0.2n 80n 200n 6)
+Rls  ls_s ls_on 200
+
+Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+
+.control
+set num_threads=1
+tran 20p 1450n 0 1n
+set filetype=binary
+write pulse5.raw
+.endc
+.end
