@@ -8,9 +8,8 @@
 
 * controls (specification, "Controls"): 1.8 V, 200 ps edges, through 200 ohm, 10 ns non-overlap.
 * hs_on rises at 20 ns (high side on) and falls at 297.8 ns (off); ls_on rises at 307.8 ns (low side
-* on) and falls at 585.6 ns (off); hs_on rises again at 595.6 ns. Each edge has one half-period
-* (277.8 ns at 1.8 MHz) to complete.
-Vhs  hs_s 0 pwl(0 0 20n 0 20.2n {vdd} 297.8n {vdd} 298n 0 595.6n 0 595.8n {vdd})
+* on) and falls at 585.6 ns (off). Each edge has one half-period (277.8 ns at 1.8 MHz) to complete.
+Vhs  hs_s 0 pwl(0 0 20n 0 20.2n {vdd} 297.8n {vdd} 298n 0)
 Rhs  hs_s hs_on 200
 Vls  ls_s 0 pwl(0 0 307.8n 0 308n {vdd} 585.6n {vdd} 585.8n 0)
 Rls  ls_s ls_on 200

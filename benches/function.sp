@@ -20,11 +20,8 @@ Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1
+* edges need steps of tens of ps; 1 ns at most between them
 tran 20p 3850n 0 1n
-meas tran dr trig v(hs_on) val=0.9 rise=2 targ v(out) val=6.15 rise=2
-meas tran df trig v(ls_on) val=0.9 rise=1 targ v(out) val=6.15 fall=1
-meas tran vmin min v(out) from=400n to=500n
-meas tran vmax max v(out) from=2000n to=2600n
 set filetype=binary
 write function.raw
 .endc

@@ -17,11 +17,17 @@ Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1
+* KLU breaks .noise: the default sparse solver is kept
+set filetype=binary
+* contributions in V^2/Hz, so that a negative one stays negative (mantx/noise.py)
+set sqrnoise
 op
-print v(out) v(xdut.gp) v(xdut.gn) v(xdut.xhs.q) v(xdut.ql)
-* the noise input source only names a reference; it carries the AC unit (no noise of its own)
+* the noise input source only names a reference (vls carries the AC unit; it has no noise of its own);
+* the last 1 keeps each device's contribution
 noise v(out) vls lin 1 1.8meg 1.8meg 1
 setplot noise1
-print all
+write noise.raw all
 .endc
+* probes for the specification's treatment of a negative or nan device (generated; its .control runs next)
+.include benches/noise_probes.inc
 .end

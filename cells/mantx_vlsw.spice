@@ -25,7 +25,8 @@ XMBp swg swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd
 * power-up skew, 5x5 um MIMs
 XCs  swg  vl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCsb swgb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* MSW: 20 x 15 um = 300 um; at VSG = VL its on-resistance (~10 ohm) degenerates MN by < 0.3 V at the
-* edge's peak current
-XMSW vls swg vl vl sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 m=20 ad=4.5 as=4.5 pd=15.6 ps=15.6
+* MSW: 120 x 15 um = 1800 um (about 0.003 mm2). MN's falling-edge current lifts vls above VL by the
+* switch's on-resistance, and MSW's |VGS| (gate at VSS) is vls itself: 300 um gave 3.68 V at tt; at
+* ff (VL 3.465 V) the lift must stay well under 0.135 V. Its gate moves once, at power-up.
+XMSW vls swg vl vl sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 m=120 ad=4.5 as=4.5 pd=15.6 ps=15.6
 .ends mantx_vlsw

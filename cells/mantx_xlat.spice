@@ -3,7 +3,8 @@
 * PMOS MP1/MP2 at VL (a DCVS latch, no static current). The outputs are NOR gates of the latch node and
 * the core-good node d, so that with the core absent both a and ab are 0 (both shifter pull-downs off).
 * Core-good detector: MD1 (gate at VDD) pulls d low against the weak keeper MK; a kit MIM from d to VL
-* makes d rise with VL when the core is absent, so the keeper latches d = VL (outputs held at 0).
+* makes d rise with VL when the core is absent, so the keeper latches d = VL (outputs held at 0), and
+* the latch itself wakes in the state that in = 0 commands (ballast skew below).
 * Once the core is up, MD1 holds d at VSS and the keeper is off: no static current in either state.
 * a follows in (0/VL); ab is its complement. Device names as read by mantx/sizing.py:
 *   MN1/MN2 translator NMOS, MP1/MP2 latch PMOS (ratio from equation (2) at core 1.71 V vs VL 3.465 V),
@@ -22,6 +23,12 @@ XMN2 y inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 * latch PMOS: weak so the NMOS wins; 1 um still charges the NOR inputs (~15 fF) in about 0.3 ns at ss
 XMP1 x y vl vl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMP2 y x vl vl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* latch-node ballast, 8x8 um MIM (~130 fF) each. (1) When in falls, MN1's gate-drain overlap steps the
+* undriven x below VSS (-0.30 V at ss without it), which raised the latch PMOS |VGS| above 3.6 V.
+* (2) Power-up skew: x's to VL and y's to VSS, so the latch wakes with x high and y low, the state that
+* the controls held low (in = 0) command; when the core-good node d releases the NOR gates, a stays 0.
+XCx x vl  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCy y vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * core-good detector: MD1 against keeper MK (long, weak: flips once at power-up, speed irrelevant)
 XMD1 d vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5

@@ -1,0 +1,28 @@
+# mantx: make targets. The sign-off command `signoff` must be on PATH (it is the project's sign-off tool).
+CONFIG := signoff/mantx.toml
+PYTHON ?= python3
+
+.PHONY: tt test pytest signoff pending crossings
+
+# The main job: the whole driver on transistors at the typical corner, printing its figures.
+tt:
+	for b in function pulse pulse5 static noise flip powerup outdev sizing; do \
+	  signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+
+# The test command (what CI runs): unit tests of the measurements, then the whole sign-off run.
+# The last line of `signoff run` is the verdict; only SIGNOFF PASS is signed off. SIGNOFF FAIL exits 1.
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: pending
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+# The specification's crossings (design review R4), outside CI: not built yet (see signoff/pending).
+crossings:
+	@echo "crossing runs are not built yet: see signoff/pending (key crossings)"; exit 1

@@ -1,0 +1,456 @@
+"""The benches' post command: `python3 -m mantx.post BENCH [options]`, from the project root.
+
+It reads what the bench's deck wrote in $SIGNOFF_DIR (BENCH.raw, or --raw) and the netlist as simulated
+($SIGNOFF_DIR/run.sp and its includes), and prints the bench's figures as `name = number` lines; every
+other line starts with `# `. Levels come from the corner: SIGNOFF_VDD (core: controls switch at half of
+it), SIGNOFF_VL and SIGNOFF_VDDH (the output swing); SIGNOFF_TEMP is the noise bench's temperature.
+A measurement that cannot be made (missing file, vector, node or edge, garbled input, undecided result)
+is an error: the reason goes to stderr and the exit status is 1. Benches with an `ok` figure print
+`ok = 0` before such an exit.
+
+Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window is T0:T1.
+
+    function  --pulse T0:PERIOD:COUNT (repeatable) | --cmd T:h|l[,T:h|l...]   commanded schedule
+              [--within T]           time to reach each level (default half the shortest --pulse period)
+              [--receive T0:T1]      windows where the output must hold VDDH (repeatable)
+              --gate-transitions NP:NN   state changes of the PMOS and NMOS conduction in the run
+              --min-devices N        least number of transistors stress must resolve
+              prints ok, vgs_max_v, vds_max_v, overlap_ns, gate_dead_ns
+    pulse     --period T [--t0 T] [--periods N]   power window: whole periods after the first two from t0
+              [--start T] [--edges N]   edges after start; N rising edges of each control expected
+              prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns, power_mw (and each rail's part)
+    pulse5    [--start T] [--edges N]; prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns
+    static    --high T0:T1 --low T0:T1   held-state windows (at least 1 us, 2 us after the last edge)
+              prints vddh_high_ua ... core_low_ua (ten figures)
+    powerup   --rail-limit-ma X      largest |current| of any supply source allowed before hs_on rises
+              --within T             time for the output to reach VDDH after hs_on rises
+              --gate-transitions NP:NN (repeatable: one per transient plot, or one for all)
+              --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
+              prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
+    flip      --shifter CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL (repeatable)   with CTRL high the latch has
+              v(Q) > v(QB) and DRV goes to ON_RAIL; with CTRL low v(Q) < v(QB) and DRV to OFF_RAIL
+              --half-period T  --edges N   (N: edges of each control, both directions, in the run)
+              prints ok, flip_slowest_ns
+    noise     [--freq F] [--exclude DEVICE (repeatable)] (raw default noise.raw; see mantx.noise)
+              prints out_nv and each device's contribution
+
+Common options: --raw FILE (relative to $SIGNOFF_DIR), --root DIR (project root, default .),
+--gp NODE and --gn NODE (output gates, default xdut.gp and xdut.gn).
+"""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import noise as noise_mod
+from . import stress as stress_mod
+from . import supply, waves
+from .netlist import read_netlist
+from .raw import MeasureError, find_plot, read_raw, transient
+
+BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "flip", "noise")
+RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
+         ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
+POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
+VGS_LIMIT, VDS_LIMIT = 3.6, 10.0
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A number with an optional SPICE suffix: 100n, 1.5u, 2e-6, 1.8meg."""
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\s*", text.lower())
+    if not m:
+        raise MeasureError("not a number: %r" % text)
+    return float(m.group(1)) * (_SUFFIX[m.group(2)] if m.group(2) else 1.0)
+
+
+def window(text):
+    parts = text.split(":")
+    if len(parts) != 2:
+        raise MeasureError("a window is T0:T1, not %r" % text)
+    t0, t1 = number(parts[0]), number(parts[1])
+    if t1 <= t0:
+        raise MeasureError("window %r ends before it starts" % text)
+    return t0, t1
+
+
+def pair(text):
+    parts = text.split(":")
+    if len(parts) != 2 or not all(p.strip().isdigit() for p in parts):
+        raise MeasureError("expected NP:NN (two whole numbers), not %r" % text)
+    return int(parts[0]), int(parts[1])
+
+
+def env_float(name):
+    v = os.environ.get(name)
+    if v is None or not v.strip():
+        raise MeasureError("environment variable %s is not set" % name)
+    try:
+        return float(v)
+    except ValueError:
+        raise MeasureError("environment variable %s=%r is not a number" % (name, v))
+
+
+def env_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError("environment variable SIGNOFF_DIR is not set")
+    if not os.path.isdir(d):
+        raise MeasureError("SIGNOFF_DIR %s is not a folder" % d)
+    return d
+
+
+class Out:
+    """Collects the printed lines so that a bench can still say ok = 0 when it stops on an error."""
+
+    def __init__(self):
+        self.lines = []
+
+    def fig(self, name, value, fmt="%.4f"):
+        if not np.isfinite(value):
+            raise MeasureError("figure %s came out as %r" % (name, value))
+        self.say(("%s = " + fmt) % (name, value))
+
+    def note(self, text):
+        self.say("# " + text)
+
+    def say(self, line):
+        print(line, flush=True)
+        self.lines.append(line)
+
+
+def _raw_path(args, bench):
+    name = args.raw[0] if args.raw else bench + ".raw"
+    return os.path.join(args.sdir, name)
+
+
+def _netlist(args, out):
+    nl = read_netlist(args.sdir, args.root, os.environ.get("PDK_ROOT"))
+    out.note("netlist: " + nl.summary())
+    return nl
+
+
+def _stress(args, nl, plot, out):
+    res = stress_mod.measure(nl, plot, args.min_devices)
+    for line in stress_mod.report(res):
+        out.say(line)
+    return res
+
+
+def _conduction(plot, args, expect):
+    t = plot.real("time")
+    return waves.conduction(t, plot.real("vddh"), plot.real(args.gp), plot.real(args.gn), plot.real("vl"),
+                            expect[0], expect[1])
+
+
+def _schedule(args):
+    cmds, periods = [], []
+    for p in args.pulse or []:
+        parts = p.split(":")
+        if len(parts) != 3:
+            raise MeasureError("--pulse is T0:PERIOD:COUNT, not %r" % p)
+        t0, per, count = number(parts[0]), number(parts[1]), int(number(parts[2]))
+        if per <= 0 or count < 1:
+            raise MeasureError("--pulse %r: period and count must be positive" % p)
+        periods.append(per)
+        for k in range(count):
+            cmds.append((t0 + k * per, "l"))
+            cmds.append((t0 + k * per + per / 2, "h"))
+    for c in args.cmd or []:
+        for item in c.split(","):
+            parts = item.split(":")
+            if len(parts) != 2 or parts[1].strip().lower() not in ("h", "l"):
+                raise MeasureError("--cmd items are T:h or T:l, not %r" % item)
+            cmds.append((number(parts[0]), parts[1].strip().lower()))
+    if not cmds:
+        raise MeasureError("function needs a commanded schedule (--pulse or --cmd)")
+    if args.within is not None:
+        within = number(args.within)
+    elif periods:
+        within = min(periods) / 2
+    else:
+        raise MeasureError("--within is needed when the schedule is given by --cmd alone")
+    return sorted(cmds), within
+
+
+def bench_function(args, out):
+    vl, vddh = env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    if args.gate_transitions is None or len(args.gate_transitions) != 1:
+        raise MeasureError("function needs one --gate-transitions NP:NN")
+    if args.min_devices is None:
+        raise MeasureError("function needs --min-devices N")
+    cmds, within = _schedule(args)
+    plot = transient(_raw_path(args, "function"))
+    t, vout = plot.real("time"), plot.real("out")
+    ok = True
+    for tc, level in cmds:
+        tr = waves.reach_time(t, vout, tc, level, vl, vddh, within)
+        if tr is None:
+            ok = False
+            out.note("output did not reach %s within %.4g ns of the command at %.4f ns"
+                     % ("VDDH" if level == "h" else "VL", within * 1e9, tc * 1e9))
+    out.note("%d commanded levels checked, each within %.4g ns" % (len(cmds), within * 1e9))
+    for w in args.receive or []:
+        t0, t1 = window(w)
+        held, vmin, vmax = waves.hold(t, vout, t0, t1, "h", vl, vddh)
+        out.note("receive %.4g..%.4g us: output %.4f..%.4f V" % (t0 * 1e6, t1 * 1e6, vmin, vmax))
+        if not held:
+            ok = False
+            out.note("output left VDDH (within 10%% of the swing) in the receive window %s" % w)
+    nl = _netlist(args, out)
+    _stress(args, nl, plot, out)
+    cond = _conduction(plot, args, pair(args.gate_transitions[0]))
+    out.fig("overlap_ns", cond.overlap * 1e9)
+    if cond.gate_dead is None:
+        raise MeasureError("no device turned on after the other had conducted: gate dead time undecided")
+    out.fig("gate_dead_ns", cond.gate_dead * 1e9)
+    out.note("gate transitions: PMOS %d, NMOS %d" % (cond.p_transitions, cond.n_transitions))
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
+def bench_pulse(args, out, bench):
+    vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    plot = transient(_raw_path(args, bench))
+    t = plot.real("time")
+    start = number(args.start) if args.start else 0.0
+    edges = waves.output_edges(t, plot.real("hs_on"), plot.real("ls_on"), plot.real("out"), vdd, vl, vddh,
+                               start, args.edges)
+    dr, df, er, ef = waves.worst_edges(edges)
+    out.note("%d output edges after %.4g ns" % (len(edges), start * 1e9))
+    out.fig("delay_rise_ns", dr.delay * 1e9)
+    out.fig("delay_fall_ns", df.delay * 1e9)
+    out.fig("rise_ns", er.edge * 1e9)
+    out.fig("fall_ns", ef.edge * 1e9)
+    out.note("worst rise delay at %.4f ns, fall delay at %.4f ns, rise at %.4f ns, fall at %.4f ns"
+             % (dr.t50 * 1e9, df.t50 * 1e9, er.t50 * 1e9, ef.t50 * 1e9))
+    if bench == "pulse":
+        if args.period is None:
+            raise MeasureError("pulse needs --period for its power figure")
+        period = number(args.period)
+        t0 = number(args.t0) if args.t0 else 0.0
+        w0, w1, n = supply.power_window(t, period, t0, args.periods)
+        parts = {}
+        for name, src, plus, minus in RAILS:
+            vm = plot.real(minus) if minus else np.zeros_like(t)
+            parts[name] = supply.delivered_power_w(t, plot.real(plus), vm, plot.real("i(%s)" % src), w0, w1)
+        total, counted = supply.total_power_mw({k: parts[k] for k in POWER_RAILS})
+        out.note("power over %d periods of %.4g ns, %.4f..%.4f us" % (n, period * 1e9, w0 * 1e6, w1 * 1e6))
+        for k in POWER_RAILS:
+            out.fig("power_%s_mw" % k, counted[k])
+            if parts[k] < 0:
+                out.note("%s absorbs %.4f mW on average: counted zero" % (k, -parts[k] * 1e3))
+        out.note("VL delivers %.4f mW (not counted)" % (parts["vl"] * 1e3))
+        out.fig("power_mw", total)
+
+
+def bench_static(args, out):
+    vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    if not args.high or not args.low:
+        raise MeasureError("static needs --high T0:T1 and --low T0:T1")
+    plot = transient(_raw_path(args, "static"))
+    t = plot.real("time")
+    controls = [("hs_on", plot.real("hs_on")), ("ls_on", plot.real("ls_on"))]
+    vout = plot.real("out")
+    for state, w, level in (("high", args.high, "h"), ("low", args.low, "l")):
+        t0, t1 = window(w)
+        supply.check_static_window(t, controls, vdd, t0, t1)
+        held, vmin, vmax = waves.hold(t, vout, t0, t1, level, vl, vddh)
+        if not held:
+            raise MeasureError("output is not held %s in its window %s (%.4f..%.4f V)" % (state, w, vmin, vmax))
+        for name, src, _, _ in RAILS:
+            out.fig("%s_%s_ua" % (name, state), supply.static_current_ua(t, plot.real("i(%s)" % src), t0, t1),
+                    "%.6g")
+
+
+def bench_powerup(args, out):
+    vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    if args.rail_limit_ma is None or args.within is None or args.min_devices is None:
+        raise MeasureError("powerup needs --rail-limit-ma, --within and --min-devices")
+    if not args.gate_transitions:
+        raise MeasureError("powerup needs --gate-transitions NP:NN")
+    within, limit = number(args.within), number(args.rail_limit_ma)
+    files = args.raw or ["powerup.raw"]
+    plots = []
+    for f in files:
+        path = os.path.join(args.sdir, f)
+        for p in read_raw(path):
+            if p.plotname.lower().startswith("transient"):
+                plots.append((path, p))
+    if not plots:
+        raise MeasureError("no transient plot in %s" % ", ".join(files))
+    expects = [pair(g) for g in args.gate_transitions]
+    if len(expects) == 1:
+        expects = expects * len(plots)
+    if len(expects) != len(plots):
+        raise MeasureError("%d --gate-transitions for %d transient plots" % (len(expects), len(plots)))
+    nl = _netlist(args, out)
+    ok, overlap, vgs, vds, peak = True, 0.0, 0.0, 0.0, 0.0
+    for (path, plot), expect in zip(plots, expects):
+        t = plot.real("time")
+        if np.any(np.diff(t) <= 0) or not all(np.all(np.isfinite(v)) for v in plot.data):
+            raise MeasureError("%s: bad transient plot (time not rising, or nan)" % path)
+        tag = "%s (%s)" % (os.path.basename(path), plot.title)
+        res = stress_mod.measure(nl, plot, args.min_devices)
+        out.note("%s: vgs %.4f V on %s, vds %.4f V on %s" % (tag, res.vgs_max, res.worst_vgs.name,
+                                                               res.vds_max, res.worst_vds.name))
+        vgs, vds = max(vgs, res.vgs_max), max(vds, res.vds_max)
+        cond = _conduction(plot, args, expect)
+        overlap = max(overlap, cond.overlap)
+        hs_r, _ = waves.crossings(t, plot.real("hs_on"), vdd / 2, "rise")
+        if len(hs_r) == 0:
+            raise MeasureError("%s: hs_on never rises" % tag)
+        t_hs = hs_r[0]
+        pre = t <= t_hs
+        for name, src, _, _ in RAILS:
+            i = plot.real("i(%s)" % src)
+            pk = float(np.max(np.abs(np.concatenate((i[pre], [np.interp(t_hs, t, i)])))) * 1e3)
+            if pk > peak:
+                peak = pk
+            if pk > limit:
+                ok = False
+                out.note("%s: %s source current reaches %.4f mA before hs_on rises (limit %.4g mA)"
+                         % (tag, name, pk, limit))
+        tr = waves.reach_time(t, plot.real("out"), t_hs, "h", vl, vddh, within)
+        if tr is None:
+            ok = False
+            out.note("%s: output does not reach VDDH within %.4g ns of hs_on rising at %.4f ns"
+                     % (tag, within * 1e9, t_hs * 1e9))
+        if cond.overlap > 0:
+            ok = False
+            out.note("%s: output devices conduct together for %.4f ns" % (tag, cond.overlap * 1e9))
+        if res.vgs_max > VGS_LIMIT or res.vds_max > VDS_LIMIT:
+            ok = False
+            out.note("%s: stress over %.1f V VGS or %.1f V VDS" % (tag, VGS_LIMIT, VDS_LIMIT))
+    out.fig("overlap_ns", overlap * 1e9)
+    out.fig("vgs_max_v", vgs)
+    out.fig("vds_max_v", vds)
+    out.fig("rail_peak_ma", peak)
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
+def _flip_check(t, ctrl, q, qb, drv, on_rail, off_rail, vdd, half, expect_edges, label, out):
+    """(all correct, slowest flip in s) for one shifter; each fault is printed.
+
+    On each control edge the latch (sign of v(q) - v(qb)) must cross once, into the commanded state,
+    before the next edge of that control (or the run's end), and stay there; its flip time is from the
+    control's 50% point to that crossing. The pre-driver output must come within 10% of |ON - OFF| of its
+    commanded rail (on-chip rail voltages, point by point) within the half-period after the edge.
+    """
+    tc, sense = waves.crossings(t, ctrl, vdd / 2)
+    if len(tc) != expect_edges:
+        raise MeasureError("%s: control has %d edges, %d expected" % (label, len(tc), expect_edges))
+    diff = q - qb
+    lc, ls = waves.crossings(t, diff, 0.0)
+    ok, slowest = True, 0.0
+    for k, (te, s) in enumerate(zip(tc, sense)):
+        t_next = tc[k + 1] if k + 1 < len(tc) else t[-1]
+        sel = (lc > te) & (lc <= t_next)
+        span, sspan = lc[sel], ls[sel]
+        if len(span) != 1 or sspan[0] != s or (np.interp(t_next, t, diff) > 0) != (s > 0):
+            ok = False
+            out.note("%s: latch does not change once to the commanded state and stay there after the "
+                     "%s edge at %.4f ns (%d crossings)" % (label, "rising" if s > 0 else "falling",
+                                                           te * 1e9, len(span)))
+            continue
+        slowest = max(slowest, span[0] - te)
+        target = on_rail if s > 0 else off_rail
+        f = 0.1 * np.abs(on_rail - off_rail) - np.abs(drv - target)
+        t1 = min(te + half, t_next)
+        tw, fw = waves.clip(t, f, te, t1)
+        if not (fw[0] >= 0 or len(waves.crossings(tw, fw, 0.0)[0])):
+            ok = False
+            out.note("%s: pre-driver output does not reach within 10%% of its far rail within %.4g ns of the "
+                     "edge at %.4f ns" % (label, (t1 - te) * 1e9, te * 1e9))
+    return ok, slowest
+
+
+def bench_flip(args, out):
+    vdd = env_float("SIGNOFF_VDD")
+    if not args.shifter or args.half_period is None or args.edges is None:
+        raise MeasureError("flip needs --shifter, --half-period and --edges")
+    half = number(args.half_period)
+    plot = transient(_raw_path(args, "flip"))
+    t = plot.real("time")
+    ok, slowest = True, 0.0
+    for spec in args.shifter:
+        parts = spec.split(":")
+        if len(parts) != 6:
+            raise MeasureError("--shifter is CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL, not %r" % spec)
+        ctrl, q, qb, drv, on_rail, off_rail = (plot.real(p) for p in parts)
+        good, slow = _flip_check(t, ctrl, q, qb, drv, on_rail, off_rail, vdd, half, args.edges, parts[1], out)
+        out.note("%s: slowest flip %.4f ns%s" % (parts[1], slow * 1e9, "" if good else ", FAULTS above"))
+        ok = ok and good
+        slowest = max(slowest, slow)
+    out.fig("flip_slowest_ns", slowest * 1e9)
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
+def bench_noise(args, out):
+    temp = env_float("SIGNOFF_TEMP")
+    path = _raw_path(args, "noise")
+    freq = number(args.freq) if args.freq else 1.8e6
+    res = noise_mod.measure(path, freq, temp, args.exclude or [])
+    for line in noise_mod.report(res):
+        out.say(line)
+
+
+def parser():
+    p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__.split("\n\n")[0],
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("bench", choices=BENCHES)
+    p.add_argument("--raw", action="append", help="rawfile in $SIGNOFF_DIR (default BENCH.raw)")
+    p.add_argument("--root", default=".", help="project root (default .)")
+    p.add_argument("--gp", default="xdut.gp")
+    p.add_argument("--gn", default="xdut.gn")
+    p.add_argument("--pulse", action="append")
+    p.add_argument("--cmd", action="append")
+    p.add_argument("--within")
+    p.add_argument("--receive", action="append")
+    p.add_argument("--gate-transitions", action="append")
+    p.add_argument("--min-devices", type=int)
+    p.add_argument("--period")
+    p.add_argument("--t0")
+    p.add_argument("--periods", type=int)
+    p.add_argument("--start")
+    p.add_argument("--edges", type=int)
+    p.add_argument("--high")
+    p.add_argument("--low")
+    p.add_argument("--rail-limit-ma")
+    p.add_argument("--shifter", action="append")
+    p.add_argument("--half-period")
+    p.add_argument("--freq")
+    p.add_argument("--exclude", action="append")
+    return p
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    out = Out()
+    try:
+        args.sdir = env_dir()
+        if args.bench == "function":
+            bench_function(args, out)
+        elif args.bench in ("pulse", "pulse5"):
+            bench_pulse(args, out, args.bench)
+        elif args.bench == "static":
+            bench_static(args, out)
+        elif args.bench == "powerup":
+            bench_powerup(args, out)
+        elif args.bench == "flip":
+            bench_flip(args, out)
+        elif args.bench == "noise":
+            bench_noise(args, out)
+    except (MeasureError, ValueError, OSError) as e:
+        print("mantx.post %s: error: %s" % (args.bench, e), file=sys.stderr)
+        if args.bench in ("function", "powerup", "flip") and not any(l.startswith("ok =") for l in out.lines):
+            print("ok = 0")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

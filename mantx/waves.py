@@ -1,0 +1,261 @@
+"""Waveform measurements of the driver: delays and edges, conduction overlap and gate dead time, and the
+function checks (commanded levels reached, receive hold).
+
+Every waveform is taken as piecewise linear between the simulator's time points (which are not evenly
+spaced), so a crossing time is the linear interpolation between the two points that straddle the level.
+
+Levels follow the specification ("Conditions and definitions"):
+- Controls (`hs_on`, `ls_on`, at the driver's pins) switch at half the core supply (SIGNOFF_VDD / 2).
+- The output swing is from VL to VDDH (the corner's SIGNOFF_VL and SIGNOFF_VDDH); delay is to its 50%
+  point, edges are 10% to 90%, and "reached a level" means within 10% of the swing of it.
+- An output device conducts while its gate is driven more than 0.5 V beyond its off rail, taken from the
+  on-chip rails: PMOS while v(vddh) - v(xdut.gp) > 0.5 V, NMOS while v(xdut.gn) - v(vl) > 0.5 V.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .raw import MeasureError
+
+CONDUCT_MARGIN_V = 0.5
+LEVEL_BAND = 0.1        # share of the swing within which a level counts as reached
+
+
+def crossings(t, v, level, direction="both"):
+    """Times at which v crosses level (linear interpolation), and +1 (rising) or -1 (falling) for each.
+
+    A point counts as above the level when v > level; a crossing is a change of that state between two
+    neighbouring points.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    if len(idx) == 0:
+        return np.zeros(0), np.zeros(0, dtype=int)
+    v0, v1 = v[idx], v[idx + 1]
+    f = (level - v0) / (v1 - v0)
+    tc = t[idx] + f * (t[idx + 1] - t[idx])
+    sense = np.where(above[idx + 1], 1, -1)
+    if direction == "rise":
+        keep = sense > 0
+    elif direction == "fall":
+        keep = sense < 0
+    elif direction == "both":
+        keep = np.ones(len(tc), dtype=bool)
+    else:
+        raise ValueError("direction must be rise, fall or both")
+    return tc[keep], sense[keep]
+
+
+def clip(t, v, t0, t1):
+    """t and v on [t0, t1], with the end points interpolated; t0 and t1 must lie inside the run."""
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise MeasureError("window %.6g..%.6g s is not inside the run (%.6g..%.6g s)" % (t0, t1, t[0], t[-1]))
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    vw = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return tw, vw
+
+
+# ----------------------------------------------------------------------------------------------------
+# (a) delays and edges
+
+
+@dataclass
+class Edge:
+    sense: str          # 'rise' or 'fall' (of the output)
+    t_ctrl: float       # 50% of the control that starts the edge
+    t50: float          # 50% of the output swing
+    t10: float          # 10% of the swing (start of a rise, end of a fall)
+    t90: float          # 90% of the swing (end of a rise, start of a fall)
+
+    @property
+    def delay(self):
+        return self.t50 - self.t_ctrl
+
+    @property
+    def edge(self):
+        return abs(self.t90 - self.t10)
+
+
+def output_edges(t, hs_on, ls_on, out, vdd, vl, vddh, t_start=0.0, expect=None):
+    """Every output edge started by a control edge after t_start.
+
+    `hs_on` rising (50% of vdd) starts a rising output edge, `ls_on` rising a falling one. The output must
+    cross its 50% point in the started direction before the next rising edge of either control (or the end
+    of the run), and pass its far 10%/90% point in that window too; otherwise the edge is missing and this
+    fails. expect, if given, is the number of rising edges of each control that must be found after t_start.
+    Returns the list of Edge, in time order.
+    """
+    if not vddh > vl:
+        raise MeasureError("VDDH (%g) must be above VL (%g)" % (vddh, vl))
+    swing = vddh - vl
+    l10, l50, l90 = vl + 0.1 * swing, vl + 0.5 * swing, vl + 0.9 * swing
+    hs_r, _ = crossings(t, hs_on, vdd / 2, "rise")
+    ls_r, _ = crossings(t, ls_on, vdd / 2, "rise")
+    hs_r, ls_r = hs_r[hs_r > t_start], ls_r[ls_r > t_start]
+    if expect is not None and (len(hs_r) != expect or len(ls_r) != expect):
+        raise MeasureError("expected %d rising edges of each control after %.4g ns; found hs_on %d, ls_on %d"
+                           % (expect, t_start * 1e9, len(hs_r), len(ls_r)))
+    if len(hs_r) == 0 or len(ls_r) == 0:
+        raise MeasureError("no rising edge of %s after %.4g ns" % ("hs_on" if len(hs_r) == 0 else "ls_on",
+                                                                    t_start * 1e9))
+    starts = sorted([(x, "rise") for x in hs_r] + [(x, "fall") for x in ls_r])
+    ctrl_all = np.sort(np.concatenate((crossings(t, hs_on, vdd / 2, "rise")[0],
+                                       crossings(t, ls_on, vdd / 2, "rise")[0])))
+    c50, s50 = crossings(t, out, l50)
+    c10, s10 = crossings(t, out, l10)
+    c90, s90 = crossings(t, out, l90)
+    edges = []
+    for tc, sense in starts:
+        later = ctrl_all[ctrl_all > tc]
+        t_end = later[0] if len(later) else t[-1]
+        want = 1 if sense == "rise" else -1
+        sel = (c50 > tc) & (c50 <= t_end) & (s50 == want)
+        if not np.any(sel):
+            raise MeasureError("output does not %s through 50%% (%.4g V) after the %s edge at %.4f ns"
+                               % (sense, l50, "hs_on" if sense == "rise" else "ls_on", tc * 1e9))
+        t50 = c50[sel][0]
+        near, far = (c10, c90) if sense == "rise" else (c90, c10)
+        s_near, s_far = (s10, s90) if sense == "rise" else (s90, s10)
+        earlier = ctrl_all[ctrl_all < tc]
+        t_prev = earlier[-1] if len(earlier) else t[0]
+        before = near[(near <= t50) & (near > t_prev) & (s_near == want)]
+        after = far[(far >= t50) & (far <= t_end) & (s_far == want)]
+        if len(before) == 0 or len(after) == 0:
+            raise MeasureError("output %s edge at %.4f ns does not pass from 10%% to 90%% of its swing "
+                               "between the control edges around it" % (sense, t50 * 1e9))
+        t_near, t_far = before[-1], after[0]
+        t10, t90 = (t_near, t_far) if sense == "rise" else (t_far, t_near)
+        edges.append(Edge(sense, tc, t50, t10, t90))
+    return edges
+
+
+def worst_edges(edges):
+    """(worst rise delay, worst fall delay, worst rise time, worst fall time) in seconds, and the edges."""
+    rises = [e for e in edges if e.sense == "rise"]
+    falls = [e for e in edges if e.sense == "fall"]
+    if not rises or not falls:
+        raise MeasureError("need at least one rising and one falling output edge")
+    dr = max(rises, key=lambda e: e.delay)
+    df = max(falls, key=lambda e: e.delay)
+    er = max(rises, key=lambda e: e.edge)
+    ef = max(falls, key=lambda e: e.edge)
+    return dr, df, er, ef
+
+
+# ----------------------------------------------------------------------------------------------------
+# (b) conduction overlap and gate dead time
+
+
+@dataclass
+class Conduction:
+    overlap: float              # total time both output devices conduct, s
+    p_on: list                  # [(start, end)] of PMOS conduction; start/end at the run's ends if open
+    n_on: list
+    p_transitions: int          # changes of the PMOS state (on->off and off->on)
+    n_transitions: int
+    gate_dead: object           # float or None (undecided); least gap from one device leaving "on" to the other entering it, s
+
+
+def _intervals(t, x):
+    """On-intervals of x > 0 and the number of state changes."""
+    tc, sense = crossings(t, x, 0.0)
+    on = x[0] > 0
+    out, start = [], t[0] if on else None
+    for tt, s in zip(tc, sense):
+        if s > 0:
+            start = tt
+        else:
+            out.append((start, tt))
+            start = None
+    if start is not None:
+        out.append((start, t[-1]))
+    return out, len(tc)
+
+
+def _overlap(t, p, n):
+    """Total time with p > 0 and n > 0, exact for piecewise-linear p and n."""
+    extra = np.concatenate((crossings(t, p, 0.0)[0], crossings(t, n, 0.0)[0]))
+    grid = np.union1d(t, extra)
+    pg, ng = np.interp(grid, t, p), np.interp(grid, t, n)
+    pm, nm = (pg[:-1] + pg[1:]) / 2, (ng[:-1] + ng[1:]) / 2
+    both = (pm > 0) & (nm > 0)
+    return float(np.sum(np.diff(grid)[both]))
+
+
+def conduction(t, vddh, gp, gn, vl, expect_p=None, expect_n=None):
+    """Conduction of the output pair from its gates and the on-chip rails.
+
+    PMOS conducts while vddh - gp > 0.5 V, NMOS while gn - vl > 0.5 V. expect_p and expect_n are the
+    numbers of state changes (on->off plus off->on) that each gate must make in the run; any other count
+    fails. gate_dead is the least time from one device leaving "on" to the other's next entry into "on",
+    over every entry that follows a conduction period of the other device (negative when they overlap).
+    """
+    t = np.asarray(t, dtype=float)
+    p = np.asarray(vddh, dtype=float) - np.asarray(gp, dtype=float) - CONDUCT_MARGIN_V
+    n = np.asarray(gn, dtype=float) - np.asarray(vl, dtype=float) - CONDUCT_MARGIN_V
+    p_on, np_ = _intervals(t, p)
+    n_on, nn_ = _intervals(t, n)
+    if expect_p is None or expect_n is None:
+        raise MeasureError("the expected number of gate transitions must be given")
+    if np_ != expect_p or nn_ != expect_n:
+        raise MeasureError("gate transitions: PMOS %d (expected %d), NMOS %d (expected %d)"
+                           % (np_, expect_p, nn_, expect_n))
+    gaps = []
+    for mine, other in ((p_on, n_on), (n_on, p_on)):
+        for start, _ in mine:
+            if start == t[0]:
+                continue                # on from the start of the run: no entry to judge
+            prior = [iv for iv in other if iv[0] < start]
+            if prior:
+                gaps.append(start - prior[-1][1])
+    # gate_dead is None when no device turned on after the other had conducted (undecided): a bench that
+    # prints it must then fail (mantx.post's function bench does); the start-up bench does not use it.
+    gate_dead = float(min(gaps)) if gaps else None
+    return Conduction(_overlap(t, p, n), p_on, n_on, np_, nn_, gate_dead)
+
+
+# ----------------------------------------------------------------------------------------------------
+# (c) function checks
+
+
+def band(level, vl, vddh):
+    """(low, high) limits within which the output counts as at level ('h' = VDDH, 'l' = VL)."""
+    sw = vddh - vl
+    if level == "h":
+        return vddh - LEVEL_BAND * sw, vddh + LEVEL_BAND * sw
+    if level == "l":
+        return vl - LEVEL_BAND * sw, vl + LEVEL_BAND * sw
+    raise MeasureError("level %r is neither h nor l" % level)
+
+
+def reach_time(t, out, t_cmd, level, vl, vddh, within):
+    """First time at or after t_cmd that out is within 10% of the swing of level, if no later than
+    t_cmd + within; None if it does not get there in time."""
+    lo, hi = band(level, vl, vddh)
+    t1 = min(t_cmd + within, t[-1])
+    if t_cmd < t[0] or t_cmd >= t[-1]:
+        raise MeasureError("command at %.4f ns is outside the run" % (t_cmd * 1e9))
+    tw, vw = clip(t, out, t_cmd, t1)
+    inside = (vw >= lo) & (vw <= hi)
+    if inside[0]:
+        return t_cmd
+    edge = lo if vw[0] < lo else hi
+    tc, _ = crossings(tw, vw, edge)
+    if len(tc):
+        return float(tc[0])
+    if t_cmd + within > t[-1]:
+        raise MeasureError("the run ends %.4f ns after the command at %.4f ns, before its time to reach is over"
+                           % ((t[-1] - t_cmd) * 1e9, t_cmd * 1e9))
+    return None
+
+
+def hold(t, out, t0, t1, level, vl, vddh):
+    """(held, lowest, highest): whether out stays within 10% of the swing of level over [t0, t1]."""
+    lo, hi = band(level, vl, vddh)
+    _, vw = clip(t, out, t0, t1)
+    vmin, vmax = float(np.min(vw)), float(np.max(vw))
+    return (vmin >= lo and vmax <= hi), vmin, vmax

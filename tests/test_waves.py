@@ -1,0 +1,159 @@
+"""mantx.waves: crossings, delays and edges, overlap and gate dead time, function checks."""
+
+import numpy as np
+import pytest
+
+from mantx import waves
+from mantx.raw import MeasureError, transient
+
+VDD, VL, VDDH = 1.8, 3.3, 9.0
+SW = VDDH - VL
+
+
+def _pwl(points, t):
+    pt, pv = zip(*points)
+    return np.interp(t, pt, pv)
+
+
+def _axis(t_end, extra=()):
+    """An uneven time axis: coarse and fine steps, with the waveforms' corners on it."""
+    t = np.concatenate((np.linspace(0, t_end, 337), np.geomspace(1e-12, t_end, 211), extra))
+    return np.unique(np.clip(t, 0, t_end))
+
+
+def test_crossings_interpolate_and_keep_direction():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    v = np.array([-2.0, 2.0, -2.0, 0.5])
+    tc, s = waves.crossings(t, v, 1.0)
+    np.testing.assert_allclose(tc, [0.75, 1.5])
+    assert list(s) == [1, -1]
+    np.testing.assert_allclose(waves.crossings(t, v, 0.0, "rise")[0], [0.5, 3.8])
+
+
+def _controls_and_out(rise_delays, fall_delays, rise_ramps, fall_ramps, t_end=400e-9):
+    """hs_on rises at 10, 210 ns; ls_on at 100, 300 ns (50% at +0.1 ns); out ramps linearly after each.
+    Returns the time axis (uneven, with every corner on it) and hs_on, ls_on, out on it."""
+    hs = [(0, 0)]
+    ls = [(0, 0)]
+    out = [(0, VL)]
+    for k in range(2):
+        b = k * 200e-9
+        hs += [(b + 10e-9, 0), (b + 10.2e-9, VDD), (b + 90e-9, VDD), (b + 90.2e-9, 0)]
+        ls += [(b + 100e-9, 0), (b + 100.2e-9, VDD), (b + 180e-9, VDD), (b + 180.2e-9, 0)]
+        r0 = b + 10.1e-9 + rise_delays[k] - rise_ramps[k] / 2
+        f0 = b + 100.1e-9 + fall_delays[k] - fall_ramps[k] / 2
+        out += [(r0, VL), (r0 + rise_ramps[k], VDDH), (f0, VDDH), (f0 + fall_ramps[k], VL)]
+    t = _axis(t_end, [p[0] for p in hs + ls + out])
+    return t, _pwl(hs, t), _pwl(ls, t), _pwl(out, t)
+
+
+@pytest.mark.parametrize("rd, fd, rr, fr", [
+    ((9e-9, 7e-9), (4.5e-9, 6e-9), (12e-9, 10e-9), (5e-9, 6e-9)),     # worst rise first, worst fall last
+    ((7e-9, 9e-9), (6e-9, 4.5e-9), (10e-9, 12e-9), (6e-9, 5e-9)),     # and the other way round
+    ((3e-9, 3e-9), (8e-9, 8e-9), (4e-9, 4e-9), (15e-9, 15e-9)),       # fall slower than rise
+])
+def test_delays_and_edges(rd, fd, rr, fr):
+    t, hs, ls, out = _controls_and_out(rd, fd, rr, fr)
+    edges = waves.output_edges(t, hs, ls, out, VDD, VL, VDDH, expect=2)
+    assert [e.sense for e in edges] == ["rise", "fall", "rise", "fall"]
+    dr, df, er, ef = waves.worst_edges(edges)
+    assert dr.delay == pytest.approx(max(rd), rel=1e-3)
+    assert df.delay == pytest.approx(max(fd), rel=1e-3)
+    assert er.edge == pytest.approx(0.8 * max(rr), rel=1e-3)
+    assert ef.edge == pytest.approx(0.8 * max(fr), rel=1e-3)
+
+
+def test_start_time_leaves_out_earlier_edges():
+    t, hs, ls, out = _controls_and_out((9e-9, 7e-9), (4.5e-9, 6e-9), (12e-9, 10e-9), (5e-9, 6e-9))
+    dr, df, er, ef = waves.worst_edges(waves.output_edges(t, hs, ls, out, VDD, VL, VDDH, t_start=200e-9, expect=1))
+    assert dr.delay == pytest.approx(7e-9, rel=1e-3) and df.delay == pytest.approx(6e-9, rel=1e-3)
+
+
+def test_swapped_controls_missing_edges_and_counts_fail():
+    t, hs, ls, out = _controls_and_out((9e-9, 7e-9), (4.5e-9, 6e-9), (12e-9, 10e-9), (5e-9, 6e-9))
+    with pytest.raises(MeasureError, match="does not fall through 50%.*ls_on edge at 10.1000 ns"):
+        waves.output_edges(t, ls, hs, out, VDD, VL, VDDH)
+    with pytest.raises(MeasureError, match="does not"):
+        waves.output_edges(t, hs, ls, np.full_like(t, VL), VDD, VL, VDDH)
+    with pytest.raises(MeasureError, match="expected 3 rising edges"):
+        waves.output_edges(t, hs, ls, out, VDD, VL, VDDH, expect=3)
+    # output stops at 80% of its swing: it never passes 90%
+    with pytest.raises(MeasureError, match="10% to 90%"):
+        waves.output_edges(t, hs, ls, np.minimum(out, VL + 0.8 * SW), VDD, VL, VDDH)
+
+
+def _gates(p_on, n_on, ramp=0.2e-9, t_end=400e-9):
+    """gp and gn as linear ramps: each (t_on, t_off) interval is where the gate is past its 0.5 V margin.
+    Ramps run 0..3.3 V; the margin is crossed 0.5/3.3 of the way. Returns the axis, gp and gn."""
+    f = 0.5 / 3.3
+    gp, gn = [(0, VDDH)], [(0, VL)]
+    for a, b in p_on:
+        gp += [(a - f * ramp, VDDH), (a - f * ramp + ramp, VDDH - 3.3), (b - (1 - f) * ramp, VDDH - 3.3),
+               (b - (1 - f) * ramp + ramp, VDDH)]
+    for a, b in n_on:
+        gn += [(a - f * ramp, VL), (a - f * ramp + ramp, VL + 3.3), (b - (1 - f) * ramp, VL + 3.3),
+               (b - (1 - f) * ramp + ramp, VL)]
+    t = _axis(t_end, [p[0] for p in gp + gn])
+    return t, _pwl(gp, t), _pwl(gn, t)
+
+
+def test_planted_1ns_overlap():
+    p_on = [(10e-9, 91e-9), (211e-9, 291e-9)]
+    n_on = [(90e-9, 191e-9), (301e-9, 391e-9)]       # NMOS turns on 1 ns before the PMOS turns off
+    t, gp, gn = _gates(p_on, n_on)
+    c = waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 4, 4)
+    assert c.overlap == pytest.approx(1e-9, rel=0.02)
+    assert c.gate_dead == pytest.approx(-1e-9, rel=0.02)
+    assert [pytest.approx(iv, abs=1e-12) for iv in c.p_on] == p_on
+
+
+@pytest.mark.parametrize("n_on, least", [
+    ([(95e-9, 191e-9), (301e-9, 391e-9)], 4e-9),      # least gap first
+    ([(101e-9, 191e-9), (293e-9, 391e-9)], 2e-9),     # least gap last
+])
+def test_gate_dead_time_is_the_least_gap(n_on, least):
+    p_on = [(10e-9, 91e-9), (211e-9, 291e-9)]
+    t, gp, gn = _gates(p_on, n_on)
+    c = waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 4, 4)
+    assert c.overlap == 0.0
+    assert c.gate_dead == pytest.approx(least, rel=1e-3)
+
+
+def test_conduction_uses_the_rails_and_checks_transition_counts():
+    t, gp, gn = _gates([(10e-9, 91e-9), (211e-9, 291e-9)], [(101e-9, 191e-9), (301e-9, 391e-9)])
+    with pytest.raises(MeasureError, match="PMOS 4 \\(expected 2\\)"):
+        waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 2, 4)
+    with pytest.raises(MeasureError, match="must be given"):
+        waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL))
+    # With VDDH at 8 V the PMOS gate at 9 V is never 0.5 V below it: zero PMOS transitions are found
+    # (the count passes), and no device enters "on" after the other: the dead time is undecided (None).
+    c = waves.conduction(t, np.full_like(t, 8.0), np.full_like(t, VDDH), gn, np.full_like(t, VL), 0, 4)
+    assert c.p_on == [] and c.gate_dead is None and c.overlap == 0.0
+
+
+def test_reach_and_hold():
+    t = _axis(100e-9, [20e-9, 30e-9])
+    out = _pwl([(0, VL), (20e-9, VL), (30e-9, VDDH), (100e-9, VDDH)], t)
+    tr = waves.reach_time(t, out, 15e-9, "h", VL, VDDH, 50e-9)
+    assert tr == pytest.approx(29e-9, rel=1e-6)          # 90% of the swing
+    assert waves.reach_time(t, out, 15e-9, "h", VL, VDDH, 10e-9) is None
+    assert waves.reach_time(t, out, 40e-9, "h", VL, VDDH, 1e-9) == pytest.approx(40e-9)
+    assert waves.reach_time(t, out, 15e-9, "l", VL, VDDH, 1e-9) == pytest.approx(15e-9)
+    with pytest.raises(MeasureError, match="run ends"):
+        waves.reach_time(t, out, 95e-9, "l", VL, VDDH, 50e-9)
+    assert waves.hold(t, out, 29.5e-9, 100e-9, "h", VL, VDDH)[0]
+    held, vmin, _ = waves.hold(t, out, 25e-9, 100e-9, "h", VL, VDDH)
+    assert not held and vmin == pytest.approx(VL + 0.5 * SW)
+
+
+def test_real_run_of_the_toy_stage(driver_run):
+    p = transient(driver_run / "toy_driver.raw")
+    t = p.real("time")
+    edges = waves.output_edges(t, p.real("hs_on"), p.real("ls_on"), p.real("out"), VDD, VL, VDDH, expect=2)
+    dr, df, er, ef = waves.worst_edges(edges)
+    assert (dr.delay, df.delay) == (pytest.approx(9.0e-9, rel=2e-3), pytest.approx(6.0e-9, rel=2e-3))
+    assert (er.edge, ef.edge) == (pytest.approx(9.6e-9, rel=2e-3), pytest.approx(4.8e-9, rel=2e-3))
+    assert dr.t_ctrl < 100e-9 < df.t_ctrl                # worst rise in the first period, fall in the second
+    c = waves.conduction(t, p.real("vddh"), p.real("xdut.gp"), p.real("xdut.gn"), p.real("vl"), 4, 4)
+    assert c.overlap == 0.0
+    assert c.gate_dead == pytest.approx((295 + 0.5 / 3.45 - 291 - 2.8 / 3.3) * 1e-9, rel=2e-3)
