@@ -24,7 +24,8 @@ Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window i
               prints vddh_high_ua ... core_low_ua (ten figures)
     powerup   --rail-limit-ma X      largest |current| of any supply source allowed before hs_on rises
               --within T             time for the output to reach VDDH after hs_on rises
-              --gate-transitions NP:NN (repeatable: one per transient plot, or one for all)
+              --gate-transitions NP:NN (repeatable: one per transient plot, or one for all), counted
+                                     from hs_on's rise; the overlap is judged over the whole run
               --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
               prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
     flip      --shifter CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL (repeatable)   with CTRL high the latch has
@@ -203,12 +204,26 @@ def bench_function(args, out):
             out.note("output left VDDH (within 10%% of the swing) in the receive window %s" % w)
     nl = _netlist(args, out)
     _stress(args, nl, plot, out)
-    cond = _conduction(plot, args, pair(args.gate_transitions[0]))
+    # The gate transitions are counted in full: with the data present, a count other than the commanded
+    # one means the driver did not do its job (ok = 0, the overlap still measured and printed), never a
+    # pass; only a missing vector or node is an error.
+    exp_p, exp_n = pair(args.gate_transitions[0])
+    cond = _conduction(plot, args, (None, None))
     out.fig("overlap_ns", cond.overlap * 1e9)
-    if cond.gate_dead is None:
+    out.note("gate transitions: PMOS %d (commanded %d), NMOS %d (commanded %d)"
+             % (cond.p_transitions, exp_p, cond.n_transitions, exp_n))
+    counts_ok = (cond.p_transitions, cond.n_transitions) == (exp_p, exp_n)
+    if not counts_ok:
+        ok = False
+        out.note("gate transitions differ from the commanded schedule")
+    if cond.gate_dead is not None:
+        out.fig("gate_dead_ns", cond.gate_dead * 1e9)
+    elif counts_ok:
         raise MeasureError("no device turned on after the other had conducted: gate dead time undecided")
-    out.fig("gate_dead_ns", cond.gate_dead * 1e9)
-    out.note("gate transitions: PMOS %d, NMOS %d" % (cond.p_transitions, cond.n_transitions))
+    else:
+        out.note("gate dead time undecided (no device turned on after the other had conducted)")
+    if cond.overlap > 0:
+        ok = False
     out.fig("ok", 1 if ok else 0, "%d")
 
 
@@ -298,12 +313,21 @@ def bench_powerup(args, out):
         out.note("%s: vgs %.4f V on %s, vds %.4f V on %s" % (tag, res.vgs_max, res.worst_vgs.name,
                                                                res.vds_max, res.worst_vds.name))
         vgs, vds = max(vgs, res.vgs_max), max(vds, res.vds_max)
-        cond = _conduction(plot, args, expect)
+        # overlap over the whole run, from t = 0; the commanded gate transitions are counted from hs_on's
+        # rise (before it, while a floating domain is below the devices' thresholds, a gate may pass the
+        # 0.5 V conduction mark and back: reported, and judged only through the overlap)
+        cond = _conduction(plot, args, (None, None))
         overlap = max(overlap, cond.overlap)
         hs_r, _ = waves.crossings(t, plot.real("hs_on"), vdd / 2, "rise")
         if len(hs_r) == 0:
             raise MeasureError("%s: hs_on never rises" % tag)
         t_hs = hs_r[0]
+        k = int(np.searchsorted(t, t_hs))
+        after = waves.conduction(t[k:], plot.real("vddh")[k:], plot.real(args.gp)[k:], plot.real(args.gn)[k:],
+                                 plot.real("vl")[k:], expect[0], expect[1])
+        out.note("%s: gate transitions before hs_on rises: PMOS %d, NMOS %d; after: PMOS %d, NMOS %d"
+                 % (tag, cond.p_transitions - after.p_transitions, cond.n_transitions - after.n_transitions,
+                    after.p_transitions, after.n_transitions))
         pre = t <= t_hs
         for name, src, _, _ in RAILS:
             i = plot.real("i(%s)" % src)

@@ -191,7 +191,7 @@ def conduction(t, vddh, gp, gn, vl, expect_p=None, expect_n=None):
 
     PMOS conducts while vddh - gp > 0.5 V, NMOS while gn - vl > 0.5 V. expect_p and expect_n are the
     numbers of state changes (on->off plus off->on) that each gate must make in the run; any other count
-    fails. gate_dead is the least time from one device leaving "on" to the other's next entry into "on",
+    fails. With both None the counts are returned for the caller to judge. gate_dead is the least time from one device leaving "on" to the other's next entry into "on",
     over every entry that follows a conduction period of the other device (negative when they overlap).
     """
     t = np.asarray(t, dtype=float)
@@ -199,9 +199,10 @@ def conduction(t, vddh, gp, gn, vl, expect_p=None, expect_n=None):
     n = np.asarray(gn, dtype=float) - np.asarray(vl, dtype=float) - CONDUCT_MARGIN_V
     p_on, np_ = _intervals(t, p)
     n_on, nn_ = _intervals(t, n)
-    if expect_p is None or expect_n is None:
-        raise MeasureError("the expected number of gate transitions must be given")
-    if np_ != expect_p or nn_ != expect_n:
+    # expect_p/expect_n None: the caller judges the counts itself (p_transitions, n_transitions)
+    if (expect_p is None) != (expect_n is None):
+        raise MeasureError("give both expected gate transition counts, or neither")
+    if expect_p is not None and (np_ != expect_p or nn_ != expect_n):
         raise MeasureError("gate transitions: PMOS %d (expected %d), NMOS %d (expected %d)"
                            % (np_, expect_p, nn_, expect_n))
     gaps = []

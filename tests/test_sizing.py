@@ -254,3 +254,14 @@ def test_command_fails_on_missing_cells(tt_header, tmp_path, monkeypatch, capsys
     _env(monkeypatch, tt_header, tmp_path)
     assert sizing.main(["--cells", case("nofolder")]) == 1
     assert "can't read cell file" in capsys.readouterr().err
+
+
+def test_command_reads_signoff_netlist(tt_header, tmp_path, monkeypatch, capsys):
+    """Without --cells the sizes come from $SIGNOFF_NETLIST, which must hold all three subcircuits."""
+    _env(monkeypatch, tt_header, tmp_path)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert sizing.main([]) == 1
+    assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_NETLIST", case("mantx_hs_shift.spice"))
+    assert sizing.main([]) == 1
+    assert "no .subckt mantx_ls_shift" in capsys.readouterr().err

@@ -1,0 +1,279 @@
+"""`python3 -m mantx.post BENCH`: each bench's figures end to end, on ngspice runs and on written rawfiles."""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import figures, run_deck, run_post
+from mantx.raw import read_raw, write_raw
+
+FUNCTION = ["--cmd", "10.1n:h,100.1n:l,210.1n:h,300.1n:l", "--within", "100n", "--receive", "25.1n:90n",
+            "--gate-transitions", "4:4", "--min-devices", "3", "--raw", "toy_driver.raw"]
+
+
+def _ok(r):
+    assert r.returncode == 0, r.stderr
+    return figures(r.stdout)
+
+
+def _fails(r, text):
+    assert r.returncode == 1
+    assert text in r.stderr, r.stderr
+    figures(r.stdout)
+
+
+def test_function_on_the_toy_stage(driver_run):
+    f = _ok(run_post("function", driver_run, *FUNCTION))
+    assert f["ok"] == 1
+    assert f["vgs_max_v"] == pytest.approx(3.45, abs=5e-3)
+    assert f["vds_max_v"] == pytest.approx(9.5, abs=5e-3)
+    assert f["overlap_ns"] == 0
+    assert f["gate_dead_ns"] == pytest.approx(295 + 0.5 / 3.45 - 291 - 2.8 / 3.3, rel=2e-3)
+
+
+def test_function_reports_a_planted_1ns_overlap(tmp_path):
+    # the NMOS turns off 1 ns after the PMOS turns on (gn falls from 211.2964 ns: 3.8 V at 212.1515 ns)
+    sdir = run_deck(tmp_path, "toy_driver.sp", "toy_cells.spice", kit=True,
+                    edit=lambda s: s.replace("191n 6.75 192n 3.3", "211.296428n 6.75 212.296428n 3.3"))
+    f = _ok(run_post("function", sdir, *FUNCTION))
+    assert f["overlap_ns"] == pytest.approx(1.0, rel=0.02)
+    assert f["gate_dead_ns"] == pytest.approx(-1.0, rel=0.02)
+
+
+def test_function_fails_a_wrong_schedule_and_a_lost_receive(driver_run):
+    args = list(FUNCTION)
+    args[1] = "10.1n:h,100.1n:l,120n:h,300.1n:l"            # high commanded at 120 ns: out is low until 212 ns
+    r = run_post("function", driver_run, *args)
+    assert _ok(r)["ok"] == 0 and "did not reach VDDH" in r.stdout
+    args = list(FUNCTION)
+    args[5] = "25.1n:110n"                                   # receive window runs into the falling edge
+    r = run_post("function", driver_run, *args)
+    assert _ok(r)["ok"] == 0 and "left VDDH" in r.stdout
+
+
+def test_function_cannot_run_without_its_inputs(driver_run, tmp_path):
+    _fails(run_post("function", driver_run, *FUNCTION[:-2], "--raw", "absent.raw"), "cannot read rawfile")
+    r = run_post("function", driver_run, *FUNCTION[:6], "--raw", "toy_driver.raw")
+    _fails(r, "needs one --gate-transitions")
+    assert "ok = 0" in r.stdout
+    _fails(run_post("function", driver_run, *FUNCTION[:-4], "--min-devices", "4", "--raw", "toy_driver.raw"),
+           "fewer than the 4 expected")
+    # a deck that did not save a transistor's net fails on it
+    sdir = tmp_path / "run"
+    shutil.copytree(driver_run, sdir)
+    p = read_raw(sdir / "toy_driver.raw")[0]
+    write_raw(sdir / "toy_driver.raw", [(p.title, p.plotname, [(n, ty, v) for n, ty, v in zip(p.names, p.types, p.data)
+                                                               if n != "v(xdut.xst.hv)"], False)])
+    _fails(run_post("function", sdir, *FUNCTION), "xdut.xst.xm1.d=xdut.xst.hv")
+    # a truncated rawfile
+    data = (driver_run / "toy_driver.raw").read_bytes()
+    (sdir / "toy_driver.raw").write_bytes(data[: len(data) - 100])
+    _fails(run_post("function", sdir, *FUNCTION), "truncated")
+    _fails(run_post("function", None, *FUNCTION), "SIGNOFF_DIR is not set")
+
+
+def test_pulse5_on_the_toy_stage(driver_run):
+    f = _ok(run_post("pulse5", driver_run, "--raw", "toy_driver.raw", "--edges", "2"))
+    assert f == {"delay_rise_ns": pytest.approx(9.0, rel=2e-3), "delay_fall_ns": pytest.approx(6.0, rel=2e-3),
+                 "rise_ns": pytest.approx(9.6, rel=2e-3), "fall_ns": pytest.approx(4.8, rel=2e-3)}
+    _fails(run_post("pulse5", driver_run, "--raw", "toy_driver.raw", "--edges", "3"), "expected 3 rising edges")
+
+
+def test_pulse_power_with_an_absorbing_core(power_run):
+    f = _ok(run_post("pulse", power_run, "--period", "200n", "--edges", "5"))
+    vddh = 9 * (8.9985 / 9e3 + 0.505e-3) * 1e3                 # rload at the on-chip rail, iload's mean
+    vfh = 3.3 * 3.2975 / 33e3 * 1e3
+    vfl = 3.3 * 6.599 / 66e3 * 1e3
+    assert f["power_vddh_mw"] == pytest.approx(vddh, rel=1e-3)
+    assert f["power_vfh_mw"] == pytest.approx(vfh, rel=1e-3)
+    assert f["power_vfl_mw"] == pytest.approx(vfl, rel=1e-3)
+    assert f["power_core_mw"] == 0
+    assert f["power_mw"] == pytest.approx(vddh + vfh + vfl, rel=1e-3)
+    assert f["delay_rise_ns"] == pytest.approx(9.0, rel=2e-3) and f["fall_ns"] == pytest.approx(4.0, rel=2e-3)
+    _fails(run_post("pulse", power_run, "--edges", "5"), "needs --period")
+    _fails(run_post("pulse", power_run, "--period", "200n", "--periods", "4"), "holds 3 whole periods")
+
+
+STATIC_WANT = {"vddh_high_ua": 1.0, "vddh_low_ua": 2.0, "vl_high_ua": 3.0, "vl_low_ua": 3.0, "vfh_high_ua": 1.0,
+               "vfh_low_ua": 1.0, "vfl_high_ua": 0.5, "vfl_low_ua": 0.5, "core_high_ua": 1.0, "core_low_ua": 2.0}
+
+
+def test_static_currents(static_run, tmp_path):
+    f = _ok(run_post("static", static_run, "--high", "2.2u:4.2u", "--low", "7.1u:9.1u"))
+    assert f == {k: pytest.approx(v, rel=1e-3) for k, v in STATIC_WANT.items()}
+    _fails(run_post("static", static_run, "--high", "7.1u:9.1u", "--low", "2.2u:4.2u"), "not held high")
+    _fails(run_post("static", static_run, "--high", "2.2u:4.2u", "--low", "4.5u:5.5u"), "hs_on switches")
+    _fails(run_post("static", static_run, "--high", "2.2u:3.0u", "--low", "7.1u:9.1u"), "shorter than 1 us")
+    sdir = tmp_path / "run"
+    shutil.copytree(static_run, sdir)
+    p = read_raw(sdir / "static.raw")[0]
+    write_raw(sdir / "static.raw", [(p.title, p.plotname, [(n, ty, v) for n, ty, v in zip(p.names, p.types, p.data)
+                                                           if n != "i(vvfl)"], False)])
+    _fails(run_post("static", sdir, "--high", "2.2u:4.2u", "--low", "7.1u:9.1u"), "'i(vvfl)' not in plot")
+
+
+def test_noise_bench(noise_run, switch_noise_run):
+    f = _ok(run_post("noise", noise_run))
+    k4t = 4 * 1.380649e-23 * 300.15
+    rp = 1 / (2 / 10e3 + 1 / 40e3)
+    assert f == {"out_nv": pytest.approx(np.sqrt(k4t * (1 / 10e3 + 1 / 40e3)) * rp * 1e9, rel=1e-3)}
+    r = run_post("noise", switch_noise_run)
+    assert _ok(r)["out_nv"] > 0 and "replaced by its channel thermal noise" in r.stdout
+    _fails(run_post("noise", noise_run, "--env-less"), "") if False else None
+    _fails(run_post("noise", noise_run, env={"SIGNOFF_TEMP": ""}), "SIGNOFF_TEMP is not set")
+
+
+# ---- start-up, on written rawfiles with the toy stage's netlist ---------------------------------------
+
+def _pwl(points, t):
+    return np.interp(t, *zip(*points))
+
+
+def _powerup_plot(spike=False, overlap=False, hv_peak=9.5, out_reaches=True, title="order A"):
+    """Supplies ramp (core 0-10 us, VL 10-20 us, VDDH 20-30 us), hs_on rises at 32 us, the output follows."""
+    us = 1e-6
+    corners = [0, 10 * us, 20 * us, 25 * us, 25.2 * us, 25.5 * us, 25.7 * us, 30 * us, 32 * us, 32.01 * us,
+               32.05 * us, 15 * us, 15.01 * us, 15.02 * us, 35 * us, 36 * us]
+    t = np.unique(np.concatenate((np.linspace(0, 40 * us, 800), np.geomspace(1e-12, 40 * us, 100), corners)))
+    vdd = _pwl([(0, 0), (10 * us, 1.8), (40 * us, 1.8)], t)
+    vl = _pwl([(0, 0), (10 * us, 0), (20 * us, 3.3), (40 * us, 3.3)], t)
+    vddh = _pwl([(0, 0), (20 * us, 0), (30 * us, 9.0), (40 * us, 9.0)], t)
+    hs = _pwl([(0, 0), (32 * us, 0), (32.01 * us, 1.8), (40 * us, 1.8)], t)
+    gp = vddh - _pwl([(0, 0), (32 * us, 0), (32.01 * us, 3.3), (40 * us, 3.3)], t)
+    gn = vl.copy()
+    if overlap:   # PMOS gate 1 V under VDDH 25.0-25.5 us, NMOS gate 1 V over VL 25.2-25.7 us: 0.3 us together
+        gp = gp - _pwl([(0, 0), (25 * us, 0), (25.000001 * us, 1), (25.5 * us, 1), (25.500001 * us, 0), (40 * us, 0)], t)
+        gn = gn + _pwl([(0, 0), (25.2 * us, 0), (25.200001 * us, 1), (25.7 * us, 1), (25.700001 * us, 0), (40 * us, 0)], t)
+    out = vl + (vddh - vl) * _pwl([(0, 0), (32.01 * us, 0), (32.05 * us, 1 if out_reaches else 0.5), (40 * us, 1 if out_reaches else 0.5)], t)
+    hv = _pwl([(0, 0), (35 * us, 0), (36 * us, hv_peak), (40 * us, hv_peak)], t)
+    i_small = np.full_like(t, -1e-6)
+    i_vl = i_small + (_pwl([(0, 0), (15 * us, 0), (15.01 * us, -50e-3), (15.02 * us, 0), (40 * us, 0)], t) if spike else 0)
+    vecs = [("time", "time", t), ("v(hs_on)", "voltage", hs), ("v(out)", "voltage", out), ("v(vddh)", "voltage", vddh),
+            ("v(vl)", "voltage", vl), ("v(vdd)", "voltage", vdd), ("v(xdut.gp)", "voltage", gp),
+            ("v(xdut.gn)", "voltage", gn), ("v(xdut.xst.hv)", "voltage", hv), ("i(vvddh)", "current", i_small),
+            ("i(vvl)", "current", i_vl), ("i(vvdd)", "current", i_small), ("i(vvfh)", "current", i_small),
+            ("i(vvfl)", "current", i_small)]
+    return (title, "Transient Analysis", vecs, False)
+
+
+def _powerup(driver_run, tmp_path, plots, *extra):
+    sdir = tmp_path / "pu"
+    sdir.mkdir(parents=True)
+    shutil.copy(driver_run / "run.sp", sdir / "run.sp")
+    shutil.copy(driver_run / "cells.spice", sdir / "cells.spice")
+    write_raw(sdir / "powerup.raw", plots)
+    args = ["--rail-limit-ma", "10", "--within", "1u", "--min-devices", "3"] + list(extra or ["--gate-transitions", "1:0"])
+    return run_post("powerup", sdir, *args)
+
+
+def test_powerup_good_in_both_orders(driver_run, tmp_path):
+    f = _ok(_powerup(driver_run, tmp_path, [_powerup_plot(), _powerup_plot(title="order B")]))
+    assert f["ok"] == 1 and f["overlap_ns"] == 0
+    assert f["vds_max_v"] == pytest.approx(9.5) and f["vgs_max_v"] == pytest.approx(3.3)
+    assert f["rail_peak_ma"] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("kw, why, figure, value", [
+    ({"spike": True}, "vl source current reaches 50.0", "rail_peak_ma", 50.0),
+    ({"overlap": True}, "conduct together for 300", "overlap_ns", 300.0),
+    ({"hv_peak": 10.2}, "stress over", "vds_max_v", 10.2),
+    ({"out_reaches": False}, "does not reach VDDH", "ok", 0),
+])
+def test_powerup_faults_fail(driver_run, tmp_path, kw, why, figure, value):
+    gates = ["--gate-transitions", "3:2"] if kw.get("overlap") else []
+    # the fault in the second plot (order B) only: the first is good
+    r = _powerup(driver_run, tmp_path, [_powerup_plot(), _powerup_plot(title="order B", **kw)], *gates)
+    if gates:   # one count for each plot
+        r = _powerup(driver_run, tmp_path / "b", [_powerup_plot(), _powerup_plot(title="order B", **kw)],
+                     "--gate-transitions", "1:0", "--gate-transitions", "3:2")
+    f = _ok(r)
+    assert f["ok"] == 0 and why in r.stdout
+    assert f[figure] == pytest.approx(value, rel=1e-3)
+
+
+def test_powerup_gate_counts_must_match(driver_run, tmp_path):
+    _fails(_powerup(driver_run, tmp_path, [_powerup_plot()], "--gate-transitions", "2:0"), "PMOS 1 (expected 2)")
+
+
+# ---- latch flip, on written rawfiles ---------------------------------------------------------------------
+
+def _flip_raw(path, flips=(2e-9, 3.5e-9, 2.5e-9, 3e-9), ls_flip=5e-9, miss=None, bounce=None, stuck=None):
+    """hs_on and ls_on toggle at 10, 290, 570, 850 ns (ls_on inverted); each latch crosses flips[k] after
+    edge k (the low side ls_flip after each), and its pre-driver reaches its rail 1 ns later."""
+    ns = 1e-9
+    edges = [10 * ns, 290 * ns, 570 * ns, 850 * ns]
+    corners = [e + d for e in edges for d in (0, 0.1 * ns, 0.2 * ns)]
+    lat = [(0, -1.0)]
+    drv = [(0, 9.0)]
+    for k, e in enumerate(edges):
+        s = 1.0 if k % 2 == 0 else -1.0
+        if miss == k:         # the latch holds its old state through this edge's whole window
+            hold_to = edges[k + 1] + 0.1 * ns if k + 1 < len(edges) else 1100 * ns
+            lat += [(e + 0.1 * ns, -s), (hold_to, -s)]
+            corners += [hold_to]
+            continue
+        c = e + 0.1 * ns + flips[k]
+        lat += [(c - 0.5 * ns, -s), (c + 0.5 * ns, s)]
+        corners += [c - 0.5 * ns, c + 0.5 * ns]
+        if stuck != k:
+            lvl0, lvl1 = (9.0, 5.7) if s > 0 else (5.7, 9.0)
+            drv += [(c + 0.5 * ns, lvl0), (c + 1.5 * ns, lvl1)]
+            corners += [c + 0.5 * ns, c + 1.5 * ns]
+        if bounce == k:
+            lat += [(c + 50 * ns, s), (c + 51 * ns, -s)]
+            corners += [c + 50 * ns, c + 51 * ns]
+    ls_lat = [(0, 1.0)]
+    for k, e in enumerate(edges):
+        s = -1.0 if k % 2 == 0 else 1.0
+        c = e + 0.1 * ns + ls_flip
+        ls_lat += [(c - 0.5 * ns, -s), (c + 0.5 * ns, s)]
+        corners += [c - 0.5 * ns, c + 0.5 * ns]
+    t = np.unique(np.concatenate((np.linspace(0, 1100 * ns, 600), corners)))
+    hs = _pwl([(0, 0)] + [(e + d, (1.8 if k % 2 == 0 else 0) if d else (0 if k % 2 == 0 else 1.8))
+                          for k, e in enumerate(edges) for d in (0, 0.2 * ns)] + [(1100 * ns, 0)], t)
+    latch = _pwl(sorted(lat), t)
+    ls_latch = _pwl(sorted(ls_lat), t)
+    gp = _pwl(sorted(drv), t)
+    ls_drv = 3.3 + 3.3 * (ls_latch > 0)            # reaches its rail as soon as it flips
+    one = np.ones_like(t)
+    vecs = [("time", "time", t), ("v(hs_on)", "voltage", hs), ("v(ls_on)", "voltage", 1.8 - hs),
+            ("v(xdut.xhs.q)", "voltage", 7.35 + 1.65 * latch), ("v(xdut.xhs.qb)", "voltage", 7.35 - 1.65 * latch),
+            ("v(xdut.gp)", "voltage", gp), ("v(vddh)", "voltage", 9.0 * one), ("v(vfh)", "voltage", 5.7 * one),
+            ("v(xdut.xls.q)", "voltage", 4.95 + 1.65 * ls_latch), ("v(xdut.xls.qb)", "voltage", 4.95 - 1.65 * ls_latch),
+            ("v(xdut.gn)", "voltage", ls_drv), ("v(vfl)", "voltage", 6.6 * one), ("v(vl)", "voltage", 3.3 * one)]
+    write_raw(path / "flip.raw", [("flip", "Transient Analysis", vecs, False)])
+    return path
+
+
+HS = "hs_on:xdut.xhs.q:xdut.xhs.qb:xdut.gp:vfh:vddh"
+LS = "ls_on:xdut.xls.q:xdut.xls.qb:xdut.gn:vfl:vl"
+
+
+@pytest.mark.parametrize("order", [(HS, LS), (LS, HS)])
+def test_flip_good_and_slowest(tmp_path, order):
+    sdir = _flip_raw(tmp_path)
+    f = _ok(run_post("flip", sdir, "--shifter", order[0], "--shifter", order[1], "--half-period", "277n", "--edges", "4"))
+    assert f == {"ok": 1, "flip_slowest_ns": pytest.approx(5.0, rel=1e-6)}
+    f = _ok(run_post("flip", sdir, "--shifter", HS, "--half-period", "277n", "--edges", "4"))
+    assert f["flip_slowest_ns"] == pytest.approx(3.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("kw, why", [
+    ({"miss": 2}, "latch does not change once"),
+    ({"bounce": 1}, "latch does not change once"),
+    ({"stuck": 3}, "pre-driver output does not reach"),
+])
+def test_flip_faults(tmp_path, kw, why):
+    sdir = _flip_raw(tmp_path, **kw)
+    r = run_post("flip", sdir, "--shifter", HS, "--shifter", LS, "--half-period", "277n", "--edges", "4")
+    assert _ok(r)["ok"] == 0 and why in r.stdout
+
+
+def test_flip_needs_its_edges(tmp_path):
+    sdir = _flip_raw(tmp_path)
+    r = run_post("flip", sdir, "--shifter", HS, "--half-period", "277n", "--edges", "5")
+    _fails(r, "control has 4 edges, 5 expected")
+    assert "ok = 0" in r.stdout
+    _fails(run_post("flip", sdir, "--shifter", "hs_on:xdut.xhs.q", "--half-period", "277n", "--edges", "4"),
+           "--shifter is CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL")
