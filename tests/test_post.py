@@ -52,6 +52,17 @@ def test_function_fails_a_wrong_schedule_and_a_lost_receive(driver_run):
     assert _ok(r)["ok"] == 0 and "left VDDH" in r.stdout
 
 
+def test_function_fails_when_a_gate_misses_its_commanded_transitions(driver_run):
+    # the data are all there: a gate count other than the commanded one is a driver that did not do its
+    # job (ok = 0, overlap still printed), never an unmeasurable run; both orders of the mismatch
+    for counts in ("6:4", "4:2"):
+        args = list(FUNCTION)
+        args[args.index("--gate-transitions") + 1] = counts
+        r = run_post("function", driver_run, *args)
+        f = _ok(r)
+        assert f["ok"] == 0 and f["overlap_ns"] == 0 and "differ from the commanded" in r.stdout
+
+
 def test_function_cannot_run_without_its_inputs(driver_run, tmp_path):
     _fails(run_post("function", driver_run, *FUNCTION[:-2], "--raw", "absent.raw"), "cannot read rawfile")
     r = run_post("function", driver_run, *FUNCTION[:6], "--raw", "toy_driver.raw")
@@ -134,13 +145,13 @@ def _powerup_plot(spike=False, overlap=False, hv_peak=9.5, out_reaches=True, tit
     """Supplies ramp (core 0-10 us, VL 10-20 us, VDDH 20-30 us), hs_on rises at 32 us, the output follows."""
     us = 1e-6
     corners = [0, 10 * us, 20 * us, 25 * us, 25.2 * us, 25.5 * us, 25.7 * us, 30 * us, 32 * us, 32.01 * us,
-               32.05 * us, 15 * us, 15.01 * us, 15.02 * us, 35 * us, 36 * us]
+               32.02 * us, 32.05 * us, 15 * us, 15.01 * us, 15.02 * us, 35 * us, 36 * us]
     t = np.unique(np.concatenate((np.linspace(0, 40 * us, 800), np.geomspace(1e-12, 40 * us, 100), corners)))
     vdd = _pwl([(0, 0), (10 * us, 1.8), (40 * us, 1.8)], t)
     vl = _pwl([(0, 0), (10 * us, 0), (20 * us, 3.3), (40 * us, 3.3)], t)
     vddh = _pwl([(0, 0), (20 * us, 0), (30 * us, 9.0), (40 * us, 9.0)], t)
     hs = _pwl([(0, 0), (32 * us, 0), (32.01 * us, 1.8), (40 * us, 1.8)], t)
-    gp = vddh - _pwl([(0, 0), (32 * us, 0), (32.01 * us, 3.3), (40 * us, 3.3)], t)
+    gp = vddh - _pwl([(0, 0), (32.01 * us, 0), (32.02 * us, 3.3), (40 * us, 3.3)], t)   # after hs_on's 50%
     gn = vl.copy()
     if overlap:   # PMOS gate 1 V under VDDH 25.0-25.5 us, NMOS gate 1 V over VL 25.2-25.7 us: 0.3 us together
         gp = gp - _pwl([(0, 0), (25 * us, 0), (25.000001 * us, 1), (25.5 * us, 1), (25.500001 * us, 0), (40 * us, 0)], t)
@@ -181,12 +192,9 @@ def test_powerup_good_in_both_orders(driver_run, tmp_path):
     ({"out_reaches": False}, "does not reach VDDH", "ok", 0),
 ])
 def test_powerup_faults_fail(driver_run, tmp_path, kw, why, figure, value):
-    gates = ["--gate-transitions", "3:2"] if kw.get("overlap") else []
-    # the fault in the second plot (order B) only: the first is good
-    r = _powerup(driver_run, tmp_path, [_powerup_plot(), _powerup_plot(title="order B", **kw)], *gates)
-    if gates:   # one count for each plot
-        r = _powerup(driver_run, tmp_path / "b", [_powerup_plot(), _powerup_plot(title="order B", **kw)],
-                     "--gate-transitions", "1:0", "--gate-transitions", "3:2")
+    # the fault in the second plot (order B) only: the first is good. The gate counts are taken from
+    # hs_on's rise (1:0 in both plots); the planted overlap lies before it and is judged all the same.
+    r = _powerup(driver_run, tmp_path, [_powerup_plot(), _powerup_plot(title="order B", **kw)])
     f = _ok(r)
     assert f["ok"] == 0 and why in r.stdout
     assert f[figure] == pytest.approx(value, rel=1e-3)

@@ -123,8 +123,11 @@ def test_conduction_uses_the_rails_and_checks_transition_counts():
     t, gp, gn = _gates([(10e-9, 91e-9), (211e-9, 291e-9)], [(101e-9, 191e-9), (301e-9, 391e-9)])
     with pytest.raises(MeasureError, match="PMOS 4 \\(expected 2\\)"):
         waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 2, 4)
-    with pytest.raises(MeasureError, match="must be given"):
-        waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL))
+    with pytest.raises(MeasureError, match="give both"):
+        waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 4, None)
+    # with neither count the counts are returned for the caller to judge
+    c = waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL))
+    assert (c.p_transitions, c.n_transitions) == (4, 4)
     # With VDDH at 8 V the PMOS gate at 9 V is never 0.5 V below it: zero PMOS transitions are found
     # (the count passes), and no device enters "on" after the other: the dead time is undecided (None).
     c = waves.conduction(t, np.full_like(t, 8.0), np.full_like(t, VDDH), gn, np.full_like(t, VL), 0, 4)
