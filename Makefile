@@ -2,7 +2,7 @@
 CONFIG := signoff/mantx.toml
 PYTHON ?= python3
 
-.PHONY: tt test pytest signoff pending crossings
+.PHONY: tt test pytest signoff pending crossings figures noise-probes
 
 # The main job: the whole driver on transistors at the typical corner, printing its figures.
 tt:
@@ -22,6 +22,15 @@ signoff: pending
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
+
+# Printed, not locked: the sizing bench and the output devices' Idsat and Ron at the four corners.
+figures:
+	for c in tt ss ss_cold ff; do for b in sizing outdev; do \
+	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
+
+# benches/noise_probes.inc is generated from cells/*.spice: make it again after any cell changes.
+noise-probes:
+	$(PYTHON) -m mantx.noiseprobes
 
 # The specification's crossings (design review R4), outside CI: not built yet (see signoff/pending).
 crossings:
