@@ -30,3 +30,36 @@ are `signoff sim signoff/mantx.toml BENCH --corner C` on the schematic (first cu
 - Cause: M7/M8 only slow the trip; the pull-down path M1/M3 still overpowers the latch with margin.
 - Fix (of the test, not the design): fault A is the slip that does break the flip, the widths of the
   protection PMOS M3/M4 and the latch PMOS M5/M6 swapped (tests/faults/hs_latch_sizes_swapped.patch).
+
+## 4. The power-up switch raised its own |VGS| above 3.6 V
+- Seen: `function` at `tt` with MSW 300 um: |VGS| 3.68 V on MSW at the output's falling edge.
+- Cause: MN's edge current flows through MSW into VL, lifting vls (MSW's source then) about 0.38 V above
+  VL while MSW's gate sits at VSS; at `ff` VL alone is 3.465 V, leaving 0.135 V.
+- Fix: MSW 1800 um (120 fingers of 15 um); its gate moves once, at power-up, so only area grows. Same
+  bench: 3.38 V at `tt`; the worst device at `ff` is then the translator's latch PMOS at 3.55 V.
+
+## 5. The translator's latch node stepped below VSS
+- Seen: `function` at `ss`: node x of the translator fell to -0.30 V when `in` fell, and the latch
+  PMOS MP2 (gate x, source VL) reached |VGS| 3.68 V at `tt`, 3.85 V at `ff`.
+- Cause: MN1's gate-drain overlap couples the falling input into x at the moment that nothing holds x
+  (MN1 turning off, MP1 still off).
+- Fix: 8x8 um MIM ballast (~130 fF) on x and y. Only the slow rising latch node is slowed, and it only
+  releases the idle pull-down, so neither delay moved by more than 0.4 ns. Same bench: 3.55 V at `ff`.
+
+## 6. With the core last (start-up order B), MP turned on for 0.37 us
+- Seen: `powerup` at `tt`, order B: when the core rose at 15 us, MP's gate went on for 0.37 us with the
+  controls low (MN stayed off only because its translator happened to wake the other way).
+- Cause: the translator's DCVS latch woke in a random state without the core; when the core-good node d
+  released the NOR outputs, a = NOR(x, d) pulsed high before the inputs had set the latch.
+- Fix: the x ballast capacitor goes to VL, y's to VSS: the latch wakes with x high, the state that the
+  controls held low command, so a stays 0 when d releases. Same bench: no MP transition at the core's
+  rise; MN never conducts in either order at any corner (`signoff run`).
+
+## 7. Equation (1)'s margin does not say the flip is fast
+- Seen: `sizing` at `ss_cold` prints an equation (1) margin of 7 for the final sizing (ratio 16). The
+  first cut's ratio, 6, was above its hand-estimated least value of about 3.3 (the sizing bench was not
+  run on it), yet that latch needed about 20 ns to flip at `ss_cold` (note 1).
+- Cause: equation (1) only asks that M3 can pull the node one threshold below VDDH while M5 is fully
+  on; near VFH + |Vtp| M3 has almost no overdrive left, and the latch then resolves slowly.
+- Fix: none to the equation; the `flip` bench (40 samples at `ss_cold`, slowest flip printed: 5.6 ns in
+  `signoff run`) is what judges the sizing, and the margin is printed beside it.
