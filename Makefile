@@ -32,6 +32,7 @@ figures:
 noise-probes:
 	$(PYTHON) -m mantx.noiseprobes
 
-# The specification's crossings (design review R4), outside CI: not built yet (see signoff/pending).
+# The specification's crossings, outside CI: each block's shortest bench once at each crossing,
+# written to doc/crossings.md (failures included)
 crossings:
-	@echo "crossing runs are not built yet: see signoff/pending (key crossings)"; exit 1
+	$(PYTHON) -m mantx.crossings
