@@ -1,21 +1,160 @@
-Second review of the plan: cases
-================================
+mantx design review table
+=========================
 
-Cases found by reading the plan and the specification, each checked here by the shortest simulation
-that would show it, or, for a part not built yet, written into that part's description and listed in
-``signoff/pending``. Design review R1 to R9 are in ``docs/review.md``.
+This is the project's one review table. It holds every finding of the design review
+(R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan) and the
+two cases filed for review (C1, C2). For each you find the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
+row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
+or a check's reach is at stake; *low* for how the files read.
 
-1. VL up before VDDH shorts VL into VDDH through the output devices' junctions
-   In start-up order A, with VL at 3.3 V and VDDH still at 0 V, the output NMOS's p-well-to-drain diode
-   and the output PMOS's drain-to-n-well diode in series conduct from VL into VDDH, and the NMOS (gate at
-   VL) conducts in reverse. Run: ``signoff sim signoff/mantx.toml powerup --corner tt`` with MN's source
-   tied straight to VL: 103 mA from VL into VDDH at 20 us; the start-up figure alone passed.
-   Fixed: ``cells/mantx_vlsw.spice`` holds MN's source and p-well apart from VL until VDDH is up (same
-   run: at most 0.73 mA during the ramps, 0.49 mA after the final sizing), and ``powerup``'s measurement
-   now fails on any supply current above 5 mA before ``hs_on`` rises.
+Unless a command is named, a run is ``signoff run signoff/mantx.toml`` (every corner of each row) in
+CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``.
 
-2. A short reset during a transmit pulse bypasses the dead time
-   The sequencer is not built yet. The rule is in its description (``docs/sequencer.md``, rule 6: after
-   reset both controls stay low for the longest dead time, counted from a synchronised release; the bench
-   asserts the gap between opposite controls across resets shorter than a cycle), and the case stands in
-   ``signoff/pending`` as ``seq_reset_gap``.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - Output stage budgeted as a resistor: a device sized to 200 ohm at ``ss`` takes about 9 ns to
+       50% into 12.5 pF, so both delay rows fail.
+     - high
+     - MP 150 um and MN 60 um, sized by saturation current (at least 14 mA at VGS 3.135 V at ``ss``
+       and ``ss_cold``); 200 ohm kept as the noise ceiling only.
+     - ``pulse`` delay and edge rows at every corner; ``outdev`` prints each device's Idsat and Ron
+       per corner (``make figures``).
+   * - R2
+     - Flip time leaves out the idle pull-down's drain: the rising latch node stalls until the weak
+       latch PMOS charges it.
+     - high
+     - Each pre-driver reads the node that falls on its "on" edge; the off edge is budgeted as
+       translator, rising node and pre-driver (see L1, U1).
+     - ``flip`` prints ``flip_slowest_ns``; ``gate_dead`` rows in ``function`` and ``flip``.
+   * - R3
+     - Sizing ignores the protection PMOS body effect (M3/M4 in the VDDH n-well need 3 to 5 times
+       equation (1)'s ratio at ``ss_cold``).
+     - high
+     - M3/M4 in n-wells of their own tied to their sources (drawn so in the high-side core, U3);
+       ``mantx/sizing.py`` reads M3's body from the netlist simulated.
+     - ``sizing`` at every corner (``make figures``); ``latch_flip`` row, 40 samples at ``ss_cold``;
+       LVS of ``mantx_hs_core``.
+   * - R4
+     - Ratios checked only where the rails move together; independent rails cost the translator and
+       the shifters margin.
+     - medium
+     - ``sizing`` prints each ratio at its own worst crossing; the shortest benches run at every
+       crossing.
+     - ``make crossings`` (``doc/crossings.md``); ``*_cross_margin`` figures of ``sizing``.
+   * - R5
+     - Power-up leaves the latches in random states; with the core last both output devices can
+       conduct.
+     - high
+     - Translators hold both pull-downs off without the core and wake in the "controls low" state;
+       floating latches skewed to wake off; the sequencer's reset (not built yet) holds the controls
+       low.
+     - ``startup`` row (``powerup``, both orders, every corner); the sequencer's reset test is
+       pending (``sequencer``).
+   * - R6
+     - Stress and overlap can pass on data they never saw (extracted names dropped, an overlap of 0
+       from a run with no edge).
+     - high
+     - Stress reads every transistor from the netlist simulated, extracted cells included, and fails
+       on an unresolved device or a count below the netlist's; overlap uses on-chip rails and fails
+       without the expected gate transitions.
+     - pytest ``tests/test_stress.py``, ``tests/test_waves.py``; the ``function`` post on the
+       extracted core (CHECK_R6).
+   * - R7
+     - Static current sign undefined: a rail that sinks leakage fails a lone max, and a clamp at zero
+       would pass a rail sinking 10 uA.
+     - medium
+     - The figure is the magnitude of the mean current through the rail's own source.
+     - pytest ``tests/test_supply.py``; the ten ``static`` rows at ``ff``.
+   * - R8
+     - A resistor-switch model cannot meet 15%.
+     - high
+     - Not built yet: the model's output devices are to be smooth current-limited switches.
+     - pending ``model`` and ``mantx:spec:model_delay``.
+   * - R9
+     - Runts and overlaps from the sequencer.
+     - high
+     - Not built yet: controls straight from flip-flops of exclusive states, ``dead[2:0]`` sampled in
+       reset (``doc/sequencer.md``).
+     - pending ``sequencer``, ``seq_runts`` and ``mantx:spec:seq_bench``.
+   * - L1
+     - The off edge eats the dead time: at ``ss_cold`` only 3.29 ns of the 10 ns control gap remain
+       between the output gates.
+     - high
+     - CHECK_L1
+     - ``gate_dead`` in ``function`` at every corner and ``gate_dead_flip`` over ``flip``'s 40 samples
+       at ``ss_cold``; ``make crossings``.
+   * - L2
+     - A 1 ns maximum step makes stress numerical (3.59 V read where a 0.1 ns step reads 3.51 V).
+     - medium
+     - Every transient bench that judges stress, overlap or timing steps at most 0.1 ns over its fast
+       edges; the ramp benches step longer only where halving moves no judged figure by 1%.
+     - every transient bench; the step-halving runs in ``doc/design-notes.md`` (CHECK_L2).
+   * - L3
+     - Removing VDDH with VL up shorts VL into VDDH again (78.5 mA at ``tt``): ``mantx_vlsw`` never
+       reopens.
+     - high
+     - CHECK_L3
+     - ``powerdown`` row (the project's own), every corner.
+   * - L4
+     - The start-up deck asked for repeated PWL points.
+     - low
+     - Ramps written without repeated points.
+     - ``powerup`` logs at every corner (CHECK_L4).
+   * - L5
+     - Files open with summaries.
+     - low
+     - Openings trimmed to a title as each file was touched.
+     - read at review; files not touched this round keep theirs (CHECK_L5).
+   * - U1
+     - The off edge waits for the translator: ``a = NOR(x, d)`` falls only when ``x`` rises, about 3
+       of the 8 ns.
+     - high
+     - CHECK_U1
+     - ``flip`` prints the time from each control edge to the fall of ``a`` and ``ab``; ``gate_dead``
+       rows.
+   * - U2
+     - A pre-driver that reads both latch nodes cannot tell the edges apart.
+     - medium
+     - Not taken: each pre-driver still reads the one node that falls on its "on" edge, and the rising
+       node is made fast instead (L1).
+     - ``gate_dead`` rows; ``delay_*`` rows.
+   * - U3
+     - The floor plan put M3/M4's source-tied wells in the VDDH deep n-well, shorting ``q``/``qb`` to
+       VDDH.
+     - high
+     - M3/M4 each in an n-well of its own in the substrate, outside the deep n-well; MN in its own
+       isolated p-well at ``vls``.
+     - LVS of ``mantx_hs_core`` (``signoff run signoff/mantx_hs_core.toml``); fault C.
+   * - U4
+     - An asynchronous reset cuts a control pulse shorter than the one cycle that the bench allows.
+     - medium
+     - Not built yet: the bench will allow a pulse cut by reset assertion and assert both controls low
+       until 8 cycles after the synchronised release (``doc/sequencer.md``, rules 5 and 6).
+     - pending ``sequencer``, ``seq_reset_gap``, ``seq_runts``.
+   * - U5
+     - Fault A stops reaching any simulation once the core is drawn.
+     - medium
+     - Fault A moved to the low-side shifter (the same slip), still simulated from its schematic.
+     - faults check of ``signoff run signoff/mantx.toml`` (CHECK_U5).
+   * - C1
+     - VL up before VDDH shorts VL into VDDH through the output devices' junctions (103 mA at ``tt``
+       in start-up order A).
+     - high
+     - ``mantx_vlsw`` holds MN's source and p-well apart from VL until VDDH is up (see L3 for its
+       reopening).
+     - ``powerup``'s measurement fails on any supply current above 5 mA before ``hs_on`` rises;
+       ``startup`` row.
+   * - C2
+     - A short reset during a transmit pulse bypasses the dead time.
+     - high
+     - Not built yet: ``doc/sequencer.md``, rule 6 (reset release counts as a dead time).
+     - pending ``seq_reset_gap``.
