@@ -19,12 +19,12 @@ XM3 nl1 vl q  q  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 XM4 nr1 vl qb qb sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 * M5/M6: latch PMOS, minimum-class 1 um so the pull-down path wins even at ss_cold, where M3 has
 * little overdrive left near the trip point; they set the (slower) off edge, covered by the dead time
-XM5 q  qb vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XM6 qb q  vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XM5 q  qb vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+XM6 qb q  vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
 * M7/M8: weak reset, long and narrow: M6 must overpower M8 at the trip point (margin printed by the sizing bench)
 XM7 q  qb vl vl sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XM8 qb q  vl vl sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * power-up skew capacitors, 5x5 um MIM (~50 fF each), against the latch nodes' ~20 fF
-XCq  q  vfl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCqb qb vl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCq  q  vfl  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCqb qb vl   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends mantx_ls_shift

@@ -42,12 +42,18 @@ XCe e  vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * output NOR gates a = NOR(x, d), ab = NOR(y, d) at VL; each drives an 8 um shifter pull-down
 * (~25 fF with wire): series PMOS 4 um each, NMOS 2 um, about 0.2 ns at tt
-XMAp1 a1 d  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XMAp2 a  x  a1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMAp1 a  d  a1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMAp2 a1 x  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMAn1 a  x  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMAn2 a  d  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XMBp1 b1 d  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XMBp2 ab y  b1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMBp1 ab d  b1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMBp2 b1 y  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMBn1 ab y  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMBn2 ab d  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* release from the core side: inb drops a as in falls, without waiting for x to rise through MP1
+* into its ballast; in drops ab the same way. Ratioed against the NOR's series PMOS (4 um / 1 um
+* effective) at core 1.71 V against VL 3.465 V; the fight lasts until the latch has flipped
+XMRa a  inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMRb ab in  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 .ends mantx_xlat
