@@ -7,7 +7,7 @@
 * Ports: in (q, VFH..VDDH), gp (MP gate), vddh vfh.
 .subckt mantx_hs_drv in gp vddh vfh
 * stage 1: ~15 fF on the latch node; PMOS 6 um charges stage 2's ~80 fF in ~0.3 ns at ss
-XMD1p n1 in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XMD1p n1 in vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=4.5 as=4.5 pd=19 ps=19
 XMD1n n1 in vfh  vfh  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * stage 2: NMOS 16 um pulls 0.45 pF by 3.3 V in ~0.5 ns at ss (on edge); PMOS 24 um for the off edge
 XMD2n gp n1 vfh  vfh  sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33

@@ -7,7 +7,7 @@
 * Ports: in (q, VL..VFL), gn (MN gate), vfl vl.
 .subckt mantx_ls_drv in gn vfl vl
 * stage 1: ~6 fF on the latch node
-XMD1p n1 in vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+XMD1p n1 in vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 XMD1n n1 in vl  vl  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * stage 2: ~20 fF input; NMOS 4 um pulls stage 3's ~60 fF on the on edge
 XMD2n n2 n1 vl  vl  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
