@@ -18,8 +18,8 @@ Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1
-* edges need steps of tens of ps; 1 ns at most between them
-tran 20p 3000n 0 1n
+* 0.1 ns at most (design review L2): a coarser step can skip a gate edge's peak
+tran 20p 3000n 0 0.1n
 set filetype=binary
 write pulse.raw
 .endc

@@ -18,7 +18,8 @@ Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1
-tran 20p 8u 0 10n
+* 0.1 ns at most (design review L2), as in the other transient benches
+tran 20p 8u 0 0.1n
 set filetype=binary
 write static.raw
 .endc

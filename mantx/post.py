@@ -1,43 +1,4 @@
-"""The benches' post command: `python3 -m mantx.post BENCH [options]`, from the project root.
-
-It reads what the bench's deck wrote in $SIGNOFF_DIR (BENCH.raw, or --raw) and the netlist as simulated
-($SIGNOFF_DIR/run.sp and its includes), and prints the bench's figures as `name = number` lines; every
-other line starts with `# `. Levels come from the corner: SIGNOFF_VDD (core: controls switch at half of
-it), SIGNOFF_VL and SIGNOFF_VDDH (the output swing); SIGNOFF_TEMP is the noise bench's temperature.
-A measurement that cannot be made (missing file, vector, node or edge, garbled input, undecided result)
-is an error: the reason goes to stderr and the exit status is 1. Benches with an `ok` figure print
-`ok = 0` before such an exit.
-
-Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window is T0:T1.
-
-    function  --pulse T0:PERIOD:COUNT (repeatable) | --cmd T:h|l[,T:h|l...]   commanded schedule
-              [--within T]           time to reach each level (default half the shortest --pulse period)
-              [--receive T0:T1]      windows where the output must hold VDDH (repeatable)
-              --gate-transitions NP:NN   state changes of the PMOS and NMOS conduction in the run
-              --min-devices N        least number of transistors stress must resolve
-              prints ok, vgs_max_v, vds_max_v, overlap_ns, gate_dead_ns
-    pulse     --period T [--t0 T] [--periods N]   power window: whole periods after the first two from t0
-              [--start T] [--edges N]   edges after start; N rising edges of each control expected
-              prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns, power_mw (and each rail's part)
-    pulse5    [--start T] [--edges N]; prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns
-    static    --high T0:T1 --low T0:T1   held-state windows (at least 1 us, 2 us after the last edge)
-              prints vddh_high_ua ... core_low_ua (ten figures)
-    powerup   --rail-limit-ma X      largest |current| of any supply source allowed before hs_on rises
-              --within T             time for the output to reach VDDH after hs_on rises
-              --gate-transitions NP:NN (repeatable: one per transient plot, or one for all), counted
-                                     from hs_on's rise; the overlap is judged over the whole run
-              --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
-              prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
-    flip      --shifter CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL (repeatable)   with CTRL high the latch has
-              v(Q) > v(QB) and DRV goes to ON_RAIL; with CTRL low v(Q) < v(QB) and DRV to OFF_RAIL
-              --half-period T  --edges N   (N: edges of each control, both directions, in the run)
-              prints ok, flip_slowest_ns
-    noise     [--freq F] [--exclude DEVICE (repeatable)] (raw default noise.raw; see mantx.noise)
-              prints out_nv and each device's contribution
-
-Common options: --raw FILE (relative to $SIGNOFF_DIR), --root DIR (project root, default .),
---gp NODE and --gn NODE (output gates, default xdut.gp and xdut.gn).
-"""
+"""Measurements run as the benches' post command."""
 
 import argparse
 import os
@@ -392,6 +353,58 @@ def _flip_check(t, ctrl, q, qb, drv, on_rail, off_rail, vdd, half, expect_edges,
     return ok, slowest
 
 
+def _flip_translators(args, plot, t, vdd, out):
+    """Print, for each --translator CTRL:A:AB, the slowest release of A and of AB; False on a missing fall."""
+    ok = True
+    for spec in args.translator or []:
+        parts = spec.split(":")
+        if len(parts) != 3:
+            raise MeasureError("--translator is CTRL:A:AB, not %r" % spec)
+        ctrl, a, ab = parts
+        found = waves.releases(t, plot.real(ctrl), plot.real(a), plot.real(ab), plot.real("vl"), vdd)
+        if len(found) != args.edges:
+            raise MeasureError("%s: control has %d edges, %d expected" % (ctrl, len(found), args.edges))
+        worst = {"rise": None, "fall": None}
+        for r in found:
+            name = ab if r.sense == "rise" else a
+            if r.delay is None:
+                ok = False
+                out.note("%s: %s does not fall through half of VL after the %s edge at %.4f ns"
+                         % (ctrl, name, r.sense, r.t_ctrl * 1e9))
+                continue
+            out.note("%s %s at %.4f ns: %s falls %.4f ns later" % (ctrl, r.sense, r.t_ctrl * 1e9, name, r.delay * 1e9))
+            if worst[r.sense] is None or r.delay > worst[r.sense]:
+                worst[r.sense] = r.delay
+        # a falls as the control falls, ab as it rises
+        for sense, tag in (("fall", "a"), ("rise", "ab")):
+            if worst[sense] is not None:
+                out.fig("%s_%s_fall_ns" % (ctrl, tag), worst[sense] * 1e9)
+    return ok
+
+
+def _flip_gates(args, plot, t, vdd, out):
+    """Judge the output gates over the run: False if both devices conduct at once; prints gate_dead_ns."""
+    cond = _conduction(plot, args, (None, None))
+    edges = []
+    for ctrl in sorted({s.split(":")[0] for s in args.shifter}):
+        tc, sense = waves.crossings(t, plot.real(ctrl), vdd / 2)
+        edges += [(te, ctrl, "rising" if s > 0 else "falling") for te, s in zip(tc, sense)]
+    edges.sort()
+    ok = True
+    for start, end in waves.together(cond):
+        ok = False
+        before = [e for e in edges if e[0] <= start]
+        after = "after the %s edge of %s at %.4f ns" % (before[-1][2], before[-1][1], before[-1][0] * 1e9) \
+            if before else "before any control edge"
+        out.note("both output devices conduct for %.4f ns from %.4f ns, %s: an incorrect flip"
+                 % ((end - start) * 1e9, start * 1e9, after))
+    out.note("gate transitions: PMOS %d, NMOS %d" % (cond.p_transitions, cond.n_transitions))
+    if cond.gate_dead is None:
+        raise MeasureError("no device turned on after the other had conducted: gate dead time undecided")
+    out.fig("gate_dead_ns", cond.gate_dead * 1e9)
+    return ok
+
+
 def bench_flip(args, out):
     vdd = env_float("SIGNOFF_VDD")
     if not args.shifter or args.half_period is None or args.edges is None:
@@ -410,6 +423,10 @@ def bench_flip(args, out):
         ok = ok and good
         slowest = max(slowest, slow)
     out.fig("flip_slowest_ns", slowest * 1e9)
+    if not _flip_translators(args, plot, t, vdd, out):
+        ok = False
+    if args.gates and not _flip_gates(args, plot, t, vdd, out):
+        ok = False
     out.fig("ok", 1 if ok else 0, "%d")
 
 
@@ -423,31 +440,41 @@ def bench_noise(args, out):
 
 
 def parser():
-    p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__.split("\n\n")[0],
-                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p = argparse.ArgumentParser(
+        prog="python3 -m mantx.post", description="Print a bench's figures as `name = number` lines from what "
+        "its deck wrote in $SIGNOFF_DIR; other lines start with '# '. Levels come from SIGNOFF_VDD, SIGNOFF_VL "
+        "and SIGNOFF_VDDH. A measurement that cannot be made exits 1 (benches with `ok` print ok = 0 first). "
+        "Times take SPICE suffixes (100n, 1.5u); a window is T0:T1.")
     p.add_argument("bench", choices=BENCHES)
-    p.add_argument("--raw", action="append", help="rawfile in $SIGNOFF_DIR (default BENCH.raw)")
+    p.add_argument("--raw", action="append", help="rawfile in $SIGNOFF_DIR (default BENCH.raw; powerup: repeatable)")
     p.add_argument("--root", default=".", help="project root (default .)")
-    p.add_argument("--gp", default="xdut.gp")
-    p.add_argument("--gn", default="xdut.gn")
-    p.add_argument("--pulse", action="append")
-    p.add_argument("--cmd", action="append")
-    p.add_argument("--within")
-    p.add_argument("--receive", action="append")
-    p.add_argument("--gate-transitions", action="append")
-    p.add_argument("--min-devices", type=int)
-    p.add_argument("--period")
-    p.add_argument("--t0")
-    p.add_argument("--periods", type=int)
-    p.add_argument("--start")
-    p.add_argument("--edges", type=int)
-    p.add_argument("--high")
-    p.add_argument("--low")
-    p.add_argument("--rail-limit-ma")
-    p.add_argument("--shifter", action="append")
-    p.add_argument("--half-period")
-    p.add_argument("--freq")
-    p.add_argument("--exclude", action="append")
+    p.add_argument("--gp", default="xdut.gp", help="output PMOS gate")
+    p.add_argument("--gn", default="xdut.gn", help="output NMOS gate")
+    p.add_argument("--pulse", action="append", help="function: T0:PERIOD:COUNT of transmit pulses")
+    p.add_argument("--cmd", action="append", help="function: commanded levels T:h|l[,T:h|l...]")
+    p.add_argument("--within", help="function, powerup: time for the output to reach a commanded level")
+    p.add_argument("--receive", action="append", help="function: window T0:T1 in which the output holds VDDH")
+    p.add_argument("--gate-transitions", action="append",
+                   help="function, powerup: NP:NN state changes of the PMOS and NMOS conduction")
+    p.add_argument("--min-devices", type=int, help="function, powerup: least transistors stress must resolve")
+    p.add_argument("--period", help="pulse: the pulse period, for the power window")
+    p.add_argument("--t0", help="pulse: start of the first period")
+    p.add_argument("--periods", type=int, help="pulse: whole periods in the power window")
+    p.add_argument("--start", help="pulse, pulse5: edges after this time")
+    p.add_argument("--edges", type=int, help="pulse, pulse5: rising edges of each control; flip: edges of each control")
+    p.add_argument("--high", help="static: held-high window")
+    p.add_argument("--low", help="static: held-low window")
+    p.add_argument("--rail-limit-ma", help="powerup: largest supply current before hs_on rises")
+    p.add_argument("--shifter", action="append", help="flip: CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL; with CTRL high "
+                   "v(Q) > v(QB) and DRV goes to ON_RAIL")
+    p.add_argument("--half-period", help="flip: time each flip has")
+    p.add_argument("--translator", action="append",
+                   help="flip: CTRL:A:AB; prints the slowest fall of A after CTRL falls and of AB after it rises")
+    p.add_argument("--gates", action="store_true",
+                   help="flip: judge the output gates (--gp, --gn); both conducting is an incorrect flip; "
+                   "prints gate_dead_ns")
+    p.add_argument("--freq", help="noise: frequency (default 1.8meg)")
+    p.add_argument("--exclude", action="append", help="noise: device left out")
     return p
 
 

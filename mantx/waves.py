@@ -1,16 +1,4 @@
-"""Waveform measurements of the driver: delays and edges, conduction overlap and gate dead time, and the
-function checks (commanded levels reached, receive hold).
-
-Every waveform is taken as piecewise linear between the simulator's time points (which are not evenly
-spaced), so a crossing time is the linear interpolation between the two points that straddle the level.
-
-Levels follow the specification ("Conditions and definitions"):
-- Controls (`hs_on`, `ls_on`, at the driver's pins) switch at half the core supply (SIGNOFF_VDD / 2).
-- The output swing is from VL to VDDH (the corner's SIGNOFF_VL and SIGNOFF_VDDH); delay is to its 50%
-  point, edges are 10% to 90%, and "reached a level" means within 10% of the swing of it.
-- An output device conducts while its gate is driven more than 0.5 V beyond its off rail, taken from the
-  on-chip rails: PMOS while v(vddh) - v(xdut.gp) > 0.5 V, NMOS while v(xdut.gn) - v(vl) > 0.5 V.
-"""
+"""Waveform measurements of the driver."""
 
 from dataclasses import dataclass
 
@@ -18,6 +6,11 @@ import numpy as np
 
 from .raw import MeasureError
 
+# Every waveform is piecewise linear between the simulator's (uneven) time points, so a crossing is the
+# interpolation between the two points that straddle the level. Controls switch at half the core supply;
+# the output swings from VL to VDDH (delay at 50%, edges at 10% and 90%).
+
+# conduction mark of an output device, beyond its off rail (on-chip rails)
 CONDUCT_MARGIN_V = 0.5
 LEVEL_BAND = 0.1        # share of the swing within which a level counts as reached
 
@@ -219,8 +212,59 @@ def conduction(t, vddh, gp, gn, vl, expect_p=None, expect_n=None):
     return Conduction(_overlap(t, p, n), p_on, n_on, np_, nn_, gate_dead)
 
 
+def together(cond):
+    """The intervals (start, end) in which both output devices of a Conduction conduct."""
+    both = []
+    for p0, p1 in cond.p_on:
+        for n0, n1 in cond.n_on:
+            start, end = max(p0, n0), min(p1, n1)
+            if end > start:
+                both.append((start, end))
+    return sorted(both)
+
+
 # ----------------------------------------------------------------------------------------------------
-# (c) function checks
+# (c) translator release
+
+
+@dataclass
+class Release:
+    sense: str          # 'rise' or 'fall' (of the control)
+    t_ctrl: float       # 50% of the control
+    t_fall: object      # 50% fall of the output it releases (ab on a rise, a on a fall), or None
+    t_end: float        # end of the window searched (next control edge, or the run's end)
+
+    @property
+    def delay(self):
+        return None if self.t_fall is None else self.t_fall - self.t_ctrl
+
+
+def releases(t, ctrl, a, ab, vl, vdd):
+    """For each edge of a translator's control, when the output that it releases falls through half of VL.
+
+    A rising control releases `ab`, a falling one releases `a`: that output must fall through 0.5 v(vl)
+    (on-chip, point by point) after the control's 50% point and before the control's next edge. The
+    first such fall in the window counts; None where there is none. Returns [Release] in time order.
+    """
+    t = np.asarray(t, dtype=float)
+    tc, sense = crossings(t, ctrl, vdd / 2)
+    if len(tc) == 0:
+        raise MeasureError("the translator's control never crosses %.4g V" % (vdd / 2))
+    half = 0.5 * np.asarray(vl, dtype=float)
+    fa = crossings(t, np.asarray(a, dtype=float) - half, 0.0, "fall")[0]
+    fab = crossings(t, np.asarray(ab, dtype=float) - half, 0.0, "fall")[0]
+    out = []
+    for k, (te, s) in enumerate(zip(tc, sense)):
+        t_end = tc[k + 1] if k + 1 < len(tc) else t[-1]
+        falls = fab if s > 0 else fa
+        inside = falls[(falls > te) & (falls <= t_end)]
+        out.append(Release("rise" if s > 0 else "fall", float(te), float(inside[0]) if len(inside) else None,
+                           float(t_end)))
+    return out
+
+
+# ----------------------------------------------------------------------------------------------------
+# (d) function checks
 
 
 def band(level, vl, vddh):
