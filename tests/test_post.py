@@ -285,3 +285,121 @@ def test_flip_needs_its_edges(tmp_path):
     assert "ok = 0" in r.stdout
     _fails(run_post("flip", sdir, "--shifter", "hs_on:xdut.xhs.q", "--half-period", "277n", "--edges", "4"),
            "--shifter is CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL")
+
+
+# ---- flip: translator release and gate dead time, on a written two-cycle rawfile --------------------------
+
+CYCLE = {"hs": [(20e-9, "r"), (300e-9, "f"), (600e-9, "r"), (880e-9, "f")],
+         "ls": [(310e-9, "r"), (590e-9, "f"), (890e-9, "r"), (1170e-9, "f")]}
+
+
+def _cycle_raw(path, gate=None, release=None, never=None, drop=None):
+    """Two cycles with 10 ns between the controls (each edge's 50% point 0.1 ns after its listed start).
+
+    gate[side] lists, per edge of that side, the delay from the edge's 50% point to the start of a 1 ns
+    gate ramp over its 3.3 V domain; the 0.5 V conduction mark is passed 0.5/3.3 of the way into a turn-on
+    ramp and 2.8/3.3 into a turn-off ramp. release[side] lists per edge the delay to the 50% fall of the
+    translator output it releases (ab on a rise, a on a fall); never = (side, k) leaves that fall out.
+    Each latch flips 2 ns after its edge. drop names a vector left out of the file."""
+    ns = 1e-9
+    gate = gate or {"hs": [1.0 * ns] * 4, "ls": [1.0 * ns] * 4}
+    release = release or {"hs": [0.5 * ns, 1.1 * ns] * 2, "ls": [0.5 * ns, 1.1 * ns] * 2}
+    rails = {"hs": (9.0, 5.7), "ls": (3.3, 6.6)}       # (off level, on level) of each output gate
+    corners, waves_out = [], {}
+    for side, edges in CYCLE.items():
+        ctrl, lat, drv, a, ab = [(0, 0)], [(0, -1.0)], [(0, rails[side][0])], [(0, 0)], [(0, 3.3)]
+        for k, (e, kind) in enumerate(edges):
+            c = e + 0.1 * ns
+            on = kind == "r"
+            ctrl += [(e, 0 if on else 1.8), (e + 0.2 * ns, 1.8 if on else 0)]
+            lat += [(c + 1.5 * ns, -1.0 if on else 1.0), (c + 2.5 * ns, 1.0 if on else -1.0)]
+            g0, g1 = rails[side] if on else rails[side][::-1]
+            drv += [(c + gate[side][k], g0), (c + gate[side][k] + 1 * ns, g1)]
+            d = release[side][k]
+            falling, rising = (ab, a) if on else (a, ab)
+            if never != (side, k):
+                falling += [(c + d - 0.1 * ns, 3.3), (c + d + 0.1 * ns, 0)]
+            rising += [(c + 0.4 * ns, 0), (c + 0.6 * ns, 3.3)]
+        for w in (ctrl, lat, drv, a, ab):
+            corners += [p[0] for p in w]
+        waves_out[side] = (ctrl, lat, drv, a, ab)
+    t = np.unique(np.concatenate((np.linspace(0, 1450 * ns, 900), corners)))
+    one = np.ones_like(t)
+    vecs = [("time", "time", t), ("v(vddh)", "voltage", 9.0 * one), ("v(vfh)", "voltage", 5.7 * one),
+            ("v(vl)", "voltage", 3.3 * one), ("v(vfl)", "voltage", 6.6 * one)]
+    for side, (ctrl, lat, drv, a, ab) in waves_out.items():
+        mid = 7.35 if side == "hs" else 4.95
+        latch = _pwl(sorted(lat), t)
+        vecs += [("v(%s_on)" % side, "voltage", _pwl(ctrl, t)), ("v(%s.q)" % side, "voltage", mid + 1.65 * latch),
+                 ("v(%s.qb)" % side, "voltage", mid - 1.65 * latch), ("v(xdut.g%s)" % side[0].replace("h", "p").replace("l", "n"), "voltage", _pwl(sorted(drv), t)),
+                 ("v(%s.a)" % side, "voltage", _pwl(sorted(a), t)), ("v(%s.ab)" % side, "voltage", _pwl(sorted(ab), t))]
+    vecs = [v for v in vecs if v[0] != drop]
+    write_raw(path / "flip.raw", [("flip", "Transient Analysis", vecs, False)])
+    return path
+
+
+CYCLE_ARGS = ["--shifter", "hs_on:hs.q:hs.qb:xdut.gp:vfh:vddh", "--shifter", "ls_on:ls.q:ls.qb:xdut.gn:vfl:vl",
+              "--half-period", "277.8n", "--edges", "4"]
+TRANSLATORS = ["--translator", "hs_on:hs.a:hs.ab", "--translator", "ls_on:ls.a:ls.ab"]
+MARK_ON, MARK_OFF = 0.5 / 3.3, 2.8 / 3.3      # of a 1 ns ramp
+
+
+@pytest.mark.parametrize("hs, ls, least", [
+    # high side off late into the low side's first turn-on: least gap in the first direction
+    ([1e-9, 3e-9, 1e-9, 1e-9], [1e-9] * 4, 10 - 3 + 1 - MARK_OFF + MARK_ON),
+    # low side off late on its last fall, which no hs_on rise follows: no gap is cut short
+    ([1e-9] * 4, [1e-9, 1e-9, 1e-9, 4e-9], 10 - MARK_OFF + MARK_ON),
+])
+def test_flip_gate_dead_time(tmp_path, hs, ls, least):
+    sdir = _cycle_raw(tmp_path, gate={"hs": hs, "ls": ls})
+    f = _ok(run_post("flip", sdir, *CYCLE_ARGS, "--gates"))
+    assert f["ok"] == 1
+    assert f["gate_dead_ns"] == pytest.approx(least, abs=1e-4)
+
+
+def test_flip_gate_dead_time_both_directions(tmp_path):
+    # low side off 2.5 ns late on its first fall: the gap to the high side's second turn-on is the least
+    sdir = _cycle_raw(tmp_path, gate={"hs": [1e-9] * 4, "ls": [1e-9, 3.5e-9, 1e-9, 1e-9]})
+    f = _ok(run_post("flip", sdir, *CYCLE_ARGS, "--gates"))
+    assert f["gate_dead_ns"] == pytest.approx(10 - 3.5 + 1 - MARK_OFF + MARK_ON, abs=1e-4)
+
+
+def test_flip_both_conducting_is_an_incorrect_flip(tmp_path):
+    # the high side turns off 12 ns after hs_on falls: the low side is on 2 ns before it leaves
+    sdir = _cycle_raw(tmp_path, gate={"hs": [1e-9, 12e-9, 1e-9, 1e-9], "ls": [1e-9] * 4})
+    r = run_post("flip", sdir, *CYCLE_ARGS, "--gates")
+    f = _ok(r)
+    assert f["ok"] == 0 and "an incorrect flip" in r.stdout and "rising edge of ls_on at 310.1" in r.stdout
+    assert f["gate_dead_ns"] == pytest.approx(10 - 12 + 1 - MARK_OFF + MARK_ON, abs=1e-4)
+    # without --gates the same run is judged on its latches alone (core_flip's use)
+    assert _ok(run_post("flip", sdir, *CYCLE_ARGS)) == {"ok": 1, "flip_slowest_ns": pytest.approx(2.0, abs=1e-4)}
+
+
+@pytest.mark.parametrize("hs", [[0.5e-9, 1.1e-9, 0.4e-9, 2.3e-9], [0.4e-9, 2.3e-9, 0.5e-9, 1.1e-9]])
+def test_flip_translator_release(tmp_path, hs):
+    sdir = _cycle_raw(tmp_path, release={"hs": hs, "ls": [0.6e-9, 1.0e-9, 0.6e-9, 1.0e-9]})
+    f = _ok(run_post("flip", sdir, *CYCLE_ARGS, *TRANSLATORS))
+    assert f["ok"] == 1
+    assert f["hs_on_a_fall_ns"] == pytest.approx(2.3, abs=1e-4)
+    assert f["hs_on_ab_fall_ns"] == pytest.approx(0.5, abs=1e-4)
+    assert f["ls_on_a_fall_ns"] == pytest.approx(1.0, abs=1e-4)
+    assert f["ls_on_ab_fall_ns"] == pytest.approx(0.6, abs=1e-4)
+
+
+def test_flip_translator_that_never_releases(tmp_path):
+    sdir = _cycle_raw(tmp_path, never=("ls", 3))
+    r = run_post("flip", sdir, *CYCLE_ARGS, *TRANSLATORS)
+    f = _ok(r)
+    assert f["ok"] == 0 and "ls.a does not fall" in r.stdout
+    assert f["ls_on_a_fall_ns"] == pytest.approx(1.1, abs=1e-4)
+
+
+def test_flip_new_options_fail_on_missing_input(tmp_path):
+    sdir = _cycle_raw(tmp_path, drop="v(ls.ab)")
+    _fails(run_post("flip", sdir, *CYCLE_ARGS, *TRANSLATORS), "'ls.ab' not in plot")
+    _fails(run_post("flip", sdir, *CYCLE_ARGS, "--translator", "hs_on:hs.a"), "--translator is CTRL:A:AB")
+    sdir = _cycle_raw(tmp_path, drop="v(xdut.gn)")
+    r = run_post("flip", sdir, "--shifter", "hs_on:hs.q:hs.qb:xdut.gp:vfh:vddh", "--half-period", "277.8n",
+                 "--edges", "4", "--gates")
+    _fails(r, "'xdut.gn' not in plot")
+    assert "ok = 0" in r.stdout

@@ -160,3 +160,62 @@ def test_real_run_of_the_toy_stage(driver_run):
     c = waves.conduction(t, p.real("vddh"), p.real("xdut.gp"), p.real("xdut.gn"), p.real("vl"), 4, 4)
     assert c.overlap == 0.0
     assert c.gate_dead == pytest.approx((295 + 0.5 / 3.45 - 291 - 2.8 / 3.3) * 1e-9, rel=2e-3)
+
+
+# ---- translator release --------------------------------------------------------------------------------
+
+def _translator(delays_a, delays_ab, never=None):
+    """Control rising at 100 and 700 ns, falling at 400 and 1000 ns (50% 0.1 ns later); ab falls
+    delays_ab[k] after rise k, a falls delays_a[k] after fall k (each 50% point), except where never."""
+    ns = 1e-9
+    rises, falls = [100 * ns, 700 * ns], [400 * ns, 1000 * ns]
+    ctrl = [(0, 0)]
+    for r, f in zip(rises, falls):
+        ctrl += [(r, 0), (r + 0.2 * ns, VDD), (f, VDD), (f + 0.2 * ns, 0)]
+    ctrl += [(1200 * ns, 0)]
+    a, ab = [(0, 0)], [(0, VL)]
+    for k, (r, f) in enumerate(zip(rises, falls)):
+        a += [(r + 0.5 * ns, 0), (r + 0.7 * ns, VL)]
+        ab += [(r + 0.1 * ns + delays_ab[k] - 0.1 * ns, VL), (r + 0.1 * ns + delays_ab[k] + 0.1 * ns, 0)]
+        if never != k:
+            a += [(f + 0.1 * ns + delays_a[k] - 0.1 * ns, VL), (f + 0.1 * ns + delays_a[k] + 0.1 * ns, 0)]
+        else:
+            a += [(f + 250 * ns, VL)]
+        ab += [(f + 0.5 * ns, 0), (f + 0.7 * ns, VL)]
+    if never is not None:
+        a += [(1200 * ns, VL)]
+    t = _axis(1200 * ns, [p[0] for p in ctrl + a + ab])
+    return t, _pwl(ctrl, t), _pwl(sorted(a), t), _pwl(sorted(ab), t)
+
+
+@pytest.mark.parametrize("da, dab", [((1.2e-9, 3.1e-9), (0.5e-9, 0.4e-9)), ((3.1e-9, 1.2e-9), (0.4e-9, 0.5e-9))])
+def test_release_times_of_a_and_ab(da, dab):
+    t, ctrl, a, ab = _translator(da, dab)
+    r = waves.releases(t, ctrl, a, ab, np.full_like(t, VL), VDD)
+    assert [x.sense for x in r] == ["rise", "fall", "rise", "fall"]
+    got = [x.delay for x in r]
+    assert got == [pytest.approx(d, abs=1e-13) for d in (dab[0], da[0], dab[1], da[1])]
+
+
+def test_release_reads_vl_on_chip_and_reports_a_missing_fall():
+    t, ctrl, a, ab = _translator((1.2e-9, 1.2e-9), (0.5e-9, 0.5e-9), never=1)
+    r = waves.releases(t, ctrl, a, ab, np.full_like(t, VL), VDD)
+    assert r[3].delay is None and r[1].delay == pytest.approx(1.2e-9, abs=1e-13)
+    # with VL read as twice its value the half-way mark sits above a's swing: no fall is seen at all
+    r = waves.releases(t, ctrl, a, ab, np.full_like(t, 2 * VL), VDD)
+    assert all(x.delay is None for x in r)
+    with pytest.raises(MeasureError, match="never crosses"):
+        waves.releases(t, np.zeros_like(t), a, ab, np.full_like(t, VL), VDD)
+
+
+def test_together_lists_the_overlaps():
+    p_on = [(10e-9, 91e-9), (211e-9, 291e-9)]
+    n_on = [(90e-9, 191e-9), (290e-9, 391e-9)]
+    t, gp, gn = _gates(p_on, n_on)
+    c = waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 4, 4)
+    both = waves.together(c)
+    assert len(both) == 2
+    assert both[0] == (pytest.approx(90e-9, abs=1e-11), pytest.approx(91e-9, abs=1e-11))
+    assert both[1] == (pytest.approx(290e-9, abs=1e-11), pytest.approx(291e-9, abs=1e-11))
+    t, gp, gn = _gates(p_on, [(95e-9, 191e-9), (301e-9, 391e-9)])
+    assert waves.together(waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 4, 4)) == []
