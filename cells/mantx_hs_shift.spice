@@ -1,29 +1,26 @@
-* mantx_hs_shift: high-side dynamic floating level shifter (the driver paper's Fig. 4 topology).
-* Pull-downs M1/M2 are ground-referenced (body VSS, drains rise to VDDH); M3..M8 float between
-* VFH = VDDH - 3.3 V and VDDH. When M1 pulls nl1 to VSS, protection PMOS M3 drags nl2 (q) down until the
-* latch M5/M6 flips; weak reset M7 then pulls nl2 to VFH, which cuts M3 off: current flows only while the
-* latch flips. M3/M4 sit in n-wells tied to their own sources (no body effect, never a well at VL).
-* The NMOS M7/M8 are in an isolated p-well at VFH inside a deep n-well at VDDH.
-* Power-up skew: kit MIMs tie q to VDDH and qb to VFH, so the latch wakes in its off state (q high).
-* "on" (a = VL): q falls to VFH; "off" (ab = VL): qb falls, q rises.
-* Drain/source areas: unshared diffusion 0.5 um long, ad = as = 0.5 W, pd = ps = 2 (W + 0.5).
-* Ports: a ab (0/VL from mantx_xlat), q qb (latch nodes nl2/nr2, VFH..VDDH), vddh vfh vss.
+* mantx_hs_shift: high-side dynamic floating level shifter
 .subckt mantx_hs_shift a ab q qb vddh vfh vss
-* M1/M2: equation (2) needs (W/L)1/(W/L)5 >= ~0.5 at Vin = VL 3.135 V; 8 um also sinks ~2 mA so the
-* flip is fast; drains see up to 9.5 V (ff), within the 10.5 V drain rating
+* junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
+
+* pull-downs, body VSS: equation (2) margin 5.4 at ss_cold, least VL against widest swing; drains reach 9.5 V
 XM1 nl1 a  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 XM2 nr1 ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-* M3/M4: equation (1) with zero body bias needs (W/L)3/(W/L)5 >= ~3.3 at a 3.135 V swing; drawn 16
+
+* protection PMOS, gate VFH, each in an n-well of its own tied to its source (no body effect)
 XM3 nl1 vfh q  q  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 XM4 nr1 vfh qb qb sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
-* M5/M6: latch PMOS, minimum-class 1 um so the pull-down path wins even at ss_cold, where M3 has
-* little overdrive left near the trip point; they set the (slower) off edge, covered by the dead time
+
+* latch PMOS. Their width sets the off edge: q rises through M5, driven by the swing less |Vtp| while M4
+* holds qb, and charges nl1 from 0 V on its way. 3 um leaves equation (1) a margin of 2.0 at ss_cold
 XM5 q  qb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
 XM6 qb q  vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
-* M7/M8: weak reset, long and narrow: M6 must overpower M8 at the trip point (margin printed by the sizing bench)
+
+* weak reset to VFH, long and narrow: M6 must overpower M8 at the trip point
 XM7 q  qb vfh vfh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XM8 qb q  vfh vfh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* power-up skew capacitors, 5x5 um MIM (~50 fF each), against the latch nodes' ~20 fF
+
+* power-up skew, q to VDDH and qb to VFH, so that the latch wakes off (q high). 3x3 um MIM (~20 fF):
+* 5x5 um loaded q with 50 fF and took 2 ns of the off edge at ss_cold
 XCq  q  vddh sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCqb qb vfh  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends mantx_hs_shift

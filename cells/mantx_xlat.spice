@@ -1,18 +1,8 @@
-* mantx_xlat: ground-referenced 1.8-to-3.3 V translator (core VDD/VSS in, VL/VSS out).
-* A core inverter makes the complement; NMOS MN1/MN2 (gates at core level) pull the cross-coupled
-* PMOS MP1/MP2 at VL (a DCVS latch, no static current). The outputs are NOR gates of the latch node and
-* the core-good node d, so that with the core absent both a and ab are 0 (both shifter pull-downs off).
-* Core-good detector: MD1 (gate at VDD) pulls d low against the weak keeper MK; a kit MIM from d to VL
-* makes d rise with VL when the core is absent, so the keeper latches d = VL (outputs held at 0), and
-* the latch itself wakes in the state that in = 0 commands (ballast skew below).
-* Once the core is up, MD1 holds d at VSS and the keeper is off: no static current in either state.
-* a follows in (0/VL); ab is its complement. Device names as read by mantx/sizing.py:
-*   MN1/MN2 translator NMOS, MP1/MP2 latch PMOS (ratio from equation (2) at core 1.71 V vs VL 3.465 V),
-*   MD1/MK core-good pull-down and keeper (the same ratio form).
-* Drain/source areas: unshared diffusion 0.5 um long, ad = as = 0.5 W, pd = ps = 2 (W + 0.5).
-* Ports: in (core-level control), a ab (0/VL), vdd (core), vl, vss.
+* mantx_xlat: 1.8-to-3.3 V translator
 .subckt mantx_xlat in a ab vdd vl vss
-* core inverter: complement of in, 1.8 V domain; sized to drive MN2's 8 um gate in well under 0.3 ns
+* junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
+
+* core inverter: drives MN2 and the release MRa, 12 um of gate, in about 0.3 ns
 XMI1n inb in  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMI1p inb in  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
@@ -20,7 +10,7 @@ XMI1p inb in  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * equation (2) form asks (W/L)n/(W/L)p >= about 3 there; drawn 8/1 (margin printed by the sizing bench)
 XMN1 x in  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 XMN2 y inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-* latch PMOS: weak so the NMOS wins; 1 um still charges the NOR inputs (~15 fF) in about 0.3 ns at ss
+* latch PMOS: weak so the NMOS wins; its slow rise into the ballast no longer times a's fall (MRa below)
 XMP1 x y vl vl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMP2 y x vl vl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 * latch-node ballast, 8x8 um MIM (~130 fF) each. (1) When in falls, MN1's gate-drain overlap steps the
@@ -30,7 +20,8 @@ XMP2 y x vl vl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XCx x vl  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCy y vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* core-good detector: MD1 against keeper MK (long, weak: flips once at power-up, speed irrelevant)
+* core-good detector: d = VL holds a = ab = 0 while the core is absent; MD1 clears it once the core is
+* up, and the keeper MK (long, weak) is then off, so no static current
 XMD1 d vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMK  d e   vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * inverter d -> e closes the keeper loop; minimum devices
@@ -40,8 +31,9 @@ XMEp e d vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.
 XCd d  vl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCe e  vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* output NOR gates a = NOR(x, d), ab = NOR(y, d) at VL; each drives an 8 um shifter pull-down
-* (~25 fF with wire): series PMOS 4 um each, NMOS 2 um, about 0.2 ns at tt
+* output NOR gates a = NOR(x, d), ab = NOR(y, d), each into an 8 um shifter pull-down and 20 fF of wire.
+* Put the x- and y-gated PMOS at VL: a falling while x is still low then kicks x less below VSS through
+* their overlap (MP2's |VGS| at ff 3.576 V with them at the output, 3.553 V here)
 XMAp1 a  d  a1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMAp2 a1 x  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMAn1 a  x  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
@@ -51,9 +43,10 @@ XMBp2 b1 y  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMBn1 ab y  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMBn2 ab d  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
-* release from the core side: inb drops a as in falls, without waiting for x to rise through MP1
-* into its ballast; in drops ab the same way. Ratioed against the NOR's series PMOS (4 um / 1 um
-* effective) at core 1.71 V against VL 3.465 V; the fight lasts until the latch has flipped
+* release from the core side (design review U1): inb pulls a down as in falls, 3 ns before x has risen
+* through MP1 into its ballast; in pulls ab down as in rises. They fight the NOR's series PMOS only until
+* the latch has flipped, and are off in both held states. 4 um: a falls 1.1 ns after in at ss_cold, 1.6 ns
+* with core 1.71 V against VL 3.465 V; 8 um gains 0.3 ns there but slows the on edge through inb
 XMRa a  inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMRb ab in  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 .ends mantx_xlat
