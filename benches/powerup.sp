@@ -1,5 +1,4 @@
-* powerup: whole driver, supplies ramped in the specification's two orders with the controls low, then
-* hs_on raised; the start-up row (and the rail current during the ramps)
+* powerup: start-up in both orders with the controls low, then hs_on raised
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
@@ -9,15 +8,17 @@
 * Order B: VDDH and VL with their floating rails 0-10 us, core 10-20 us.
 * The start times are parameters; the control block runs order A, then order B.
 .param tcore=0 tlow=10u thigh=20u
-Vvddh vddh_s 0 pwl(0 0 {thigh} 0 {thigh+10u} {vddh})
+
+* start each ramp at its first corner: a point at t = 0 ahead of a ramp from 0 repeats a time point
+Vvddh vddh_s 0 pwl({thigh} 0 {thigh+10u} {vddh})
 Rvddh vddh_s vddh 1
-Vvl   vl_s   0 pwl(0 0 {tlow} 0 {tlow+10u} {vl})
+Vvl   vl_s   0 pwl({tlow} 0 {tlow+10u} {vl})
 Rvl   vl_s   vl 1
-Vvdd  vdd_s  0 pwl(0 0 {tcore} 0 {tcore+10u} {vdd})
+Vvdd  vdd_s  0 pwl({tcore} 0 {tcore+10u} {vdd})
 Rvdd  vdd_s  vdd 1
-Vvfh  vddh_s vfh_s pwl(0 0 {thigh} 0 {thigh+10u} {vfloat})
+Vvfh  vddh_s vfh_s pwl({thigh} 0 {thigh+10u} {vfloat})
 Rvfh  vfh_s  vfh 10
-Vvfl  vfl_s  vl_s pwl(0 0 {tlow} 0 {tlow+10u} {vfloat})
+Vvfl  vfl_s  vl_s pwl({tlow} 0 {tlow+10u} {vfloat})
 Rvfl  vfl_s  vfl 10
 
 * controls: held low (a sequencer in reset; 0 V whether or not the core is up), through 200 ohm;
@@ -26,6 +27,11 @@ Vhs  hs_s 0 pwl(0 0 35u 0 35.0002u {vdd})
 Rhs  hs_s hs_on 200
 Vls  ls_s 0 0
 Rls  ls_s ls_on 200
+
+* step grid: ngspice lands a step on every corner of this pulse train, so over hs_on's edge (100 ns
+* from 10 ns before it) no step exceeds 0.1 ns; elsewhere the ramps step up to 1 ns
+Vgrid grid 0 pulse(0 1 34.99u 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid grid 0 1k
 
 Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 
@@ -38,14 +44,14 @@ Cm  cm2 0 3p
 .control
 set num_threads=1
 * start from all rails at 0 V (uic: no operating point, every node at 0)
-tran 1n 40u 0 10n uic
+tran 1n 40u 0 1n uic
 set filetype=binary
 write powerup_a.raw
 alterparam tcore=10u
 alterparam tlow=0
 alterparam thigh=0
 reset
-tran 1n 40u 0 10n uic
+tran 1n 40u 0 1n uic
 write powerup_b.raw
 .endc
 .end

@@ -1,32 +1,48 @@
-* mantx_vlsw: power-up switch between VL and the output NMOS's source and p-well (vls).
-* With VL up and VDDH still at 0 V, MN's p-well-to-drain diode and MP's drain-to-n-well diode would carry
-* current from VL into VDDH, and MN (gate at VL) would conduct in reverse. MSW (n-well at VL) holds vls
-* apart from VL until VDDH exceeds VL: no diode or channel path joins VL to out while it is off.
-* Sense: MPS (source and n-well at VFH = VDDH - 3.3 V, gate at VL) conducts only when VFH exceeds
-* VL + |Vtp|, i.e. when VDDH > VL + 4.3 V; MNC (gate at VL) clamps the sensed node hup to VL - Vtn
-* for MS2's gate. MS2 flips the latch swg/swgb (inverter A, weak keeper inverter B) once; a MIM from swg
-* to VL (and MSW's own gate-to-well capacitance) makes swg wake high with VL (switch off).
-* After the flip MS2 holds swg at VSS and the keeper PMOS is off: no static current in either state.
-* If VDDH later falls the latch stays set; the specification's start-up orders never do that.
-* Drain/source areas: unshared diffusion 0.5 um long, ad = as = 0.5 W, pd = ps = 2 (W + 0.5);
-* MSW as fingers with shared diffusion, ad = as = 0.3 W, pd = ps = W + 0.6 per finger.
-* Ports: vls (to mantx_out's vl), vfh, vl, vss.
+* mantx_vlsw: VL switch for the output NMOS's source and p-well
 .subckt mantx_vlsw vls vfh vl vss
-* sense: |VGS| of MPS is VL - VFH, at most 3.465 V (VFH = 0 before VDDH); it only charges a gate
-XMPS m   vl  vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* set sense: on once VFH exceeds VL + |Vtp|; MNC clamps hup to VL - Vtn for the NMOS gates below
+* MPS 4 um must beat MDH (gate at VL) at ss_cold, where VFH tops out only 2.23 V above VL
+XMPS m   vl  vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMNC m   vl  hup vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* MS2: gate at ~2 V (VL - Vtn with body effect, ss_cold) must overpower keeper MBp (L 4 um)
-XMS2 swg hup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* latch: inverter A swg -> swgb (minimum), keeper inverter B swgb -> swg (weak PMOS)
-XMAn swgb swg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* reset sense: on once VFH falls below VL - |Vtp|, reverse biased by at least 2.2 V while VDDH is up
+* MPR 4 um against the weak MDR: the switch opens within a few tenths of a volt of VFH = VL - |Vtp|
+XMPR r   vfh vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+
+* set-reset pair: each sense pulls its node up against the other node's weak pull-down, then wins it
+* over; long and narrow so either sense device wins near its own threshold
+XMDR r   hup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMDH hup r   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* r floats at VL from MPR's turn-off until the set, while VFH rises another 3.5 V: MPR's gate-drain
+* overlap lifted it 0.39 V above VL (over 3.6 V on MDH's gate at ff); an 8x8 um MIM (~130 fF) holds it near VL
+XCr  r    vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* set: MS2 is slow on purpose. With the controls low the load floats near 0 V, and closing MSW charges
+* it to VL through MN: a 4 um MS2 closed the switch in 5 ns with 11 mA from VL at tt; 0.42/4 takes
+* about 0.7 us and 0.25 mA. Its gate, about 2 V at ss_cold, still beats keeper MBp (L 8 um)
+XMS2 swg hup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* reset: MPU lifts MSW's gate at once (the keeper alone takes microseconds) and holds it at VL while the
+* switch is open and vls follows the output: at VDDH's return the high side flips back on and the output
+* steps 3.6 V; MSW's gate-drain overlap lifted swg 0.18 V above VL with a 4 um MPU (3.65 V at ff)
+XMIp rb  r   vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMIn rb  r   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMPU swg rb  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
+
+* latch: inverter A swg -> swgb, keeper inverter B swgb -> swg (weak PMOS)
+* MAn 1 um holds swgb at VSS as swg rises: at 0.42 um swgb dipped 0.14 V below VSS (MBp 3.60 V at ff)
+XMAn swgb swg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMAp swgb swg vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMBn swg swgb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMBp swg swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* power-up skew, 5x5 um MIMs
+XMBp swg swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* power-up skew, 5x5 um MIMs: swg wakes high with VL (switch open)
 XCs  swg  vl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCsb swgb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* MSW: 120 x 15 um = 1800 um (about 0.003 mm2). MN's falling-edge current lifts vls above VL by the
-* switch's on-resistance, and MSW's |VGS| (gate at VSS) is vls itself: 300 um gave 3.68 V at tt; at
-* ff (VL 3.465 V) the lift must stay well under 0.135 V. Its gate moves once, at power-up.
+
+* MSW: 120 x 15 um = 1800 um; MN's falling-edge current lifts vls, MSW's source then, above VL, and
+* with its gate at VSS its |VGS| is vls itself: 300 um gave 3.68 V at tt (design note 4)
 XMSW vls swg vl vl sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 m=120 ad=4.5 as=4.5 pd=15.6 ps=15.6
 .ends mantx_vlsw

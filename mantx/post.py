@@ -1,43 +1,4 @@
-"""The benches' post command: `python3 -m mantx.post BENCH [options]`, from the project root.
-
-It reads what the bench's deck wrote in $SIGNOFF_DIR (BENCH.raw, or --raw) and the netlist as simulated
-($SIGNOFF_DIR/run.sp and its includes), and prints the bench's figures as `name = number` lines; every
-other line starts with `# `. Levels come from the corner: SIGNOFF_VDD (core: controls switch at half of
-it), SIGNOFF_VL and SIGNOFF_VDDH (the output swing); SIGNOFF_TEMP is the noise bench's temperature.
-A measurement that cannot be made (missing file, vector, node or edge, garbled input, undecided result)
-is an error: the reason goes to stderr and the exit status is 1. Benches with an `ok` figure print
-`ok = 0` before such an exit.
-
-Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window is T0:T1.
-
-    function  --pulse T0:PERIOD:COUNT (repeatable) | --cmd T:h|l[,T:h|l...]   commanded schedule
-              [--within T]           time to reach each level (default half the shortest --pulse period)
-              [--receive T0:T1]      windows where the output must hold VDDH (repeatable)
-              --gate-transitions NP:NN   state changes of the PMOS and NMOS conduction in the run
-              --min-devices N        least number of transistors stress must resolve
-              prints ok, vgs_max_v, vds_max_v, overlap_ns, gate_dead_ns
-    pulse     --period T [--t0 T] [--periods N]   power window: whole periods after the first two from t0
-              [--start T] [--edges N]   edges after start; N rising edges of each control expected
-              prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns, power_mw (and each rail's part)
-    pulse5    [--start T] [--edges N]; prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns
-    static    --high T0:T1 --low T0:T1   held-state windows (at least 1 us, 2 us after the last edge)
-              prints vddh_high_ua ... core_low_ua (ten figures)
-    powerup   --rail-limit-ma X      largest |current| of any supply source allowed before hs_on rises
-              --within T             time for the output to reach VDDH after hs_on rises
-              --gate-transitions NP:NN (repeatable: one per transient plot, or one for all), counted
-                                     from hs_on's rise; the overlap is judged over the whole run
-              --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
-              prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
-    flip      --shifter CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL (repeatable)   with CTRL high the latch has
-              v(Q) > v(QB) and DRV goes to ON_RAIL; with CTRL low v(Q) < v(QB) and DRV to OFF_RAIL
-              --half-period T  --edges N   (N: edges of each control, both directions, in the run)
-              prints ok, flip_slowest_ns
-    noise     [--freq F] [--exclude DEVICE (repeatable)] (raw default noise.raw; see mantx.noise)
-              prints out_nv and each device's contribution
-
-Common options: --raw FILE (relative to $SIGNOFF_DIR), --root DIR (project root, default .),
---gp NODE and --gn NODE (output gates, default xdut.gp and xdut.gn).
-"""
+"""Figures of the benches, from what their decks wrote."""
 
 import argparse
 import os
@@ -52,11 +13,58 @@ from . import supply, waves
 from .netlist import read_netlist
 from .raw import MeasureError, find_plot, read_raw, transient
 
-BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "flip", "noise")
+BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "flip", "noise")
 RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
 VGS_LIMIT, VDS_LIMIT = 3.6, 10.0
+
+USAGE = """\
+Run from the project root after a bench's deck: it reads what the deck wrote in $SIGNOFF_DIR (BENCH.raw,
+or --raw) and the netlist as simulated ($SIGNOFF_DIR/run.sp and its includes), and prints the bench's
+figures as `name = number` lines; every other line starts with `# `. Levels come from the corner:
+SIGNOFF_VDD (controls switch at half of it), SIGNOFF_VL and SIGNOFF_VDDH (the output swing);
+SIGNOFF_TEMP is the noise bench's temperature. A measurement that cannot be made (missing file, vector,
+node or edge, garbled input, undecided result) is an error: the reason goes to stderr and the exit status
+is 1. Benches with an `ok` figure print `ok = 0` before such an exit.
+
+Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window is T0:T1.
+
+  function  --pulse T0:PERIOD:COUNT (repeatable) | --cmd T:h|l[,T:h|l...]   commanded schedule
+            [--within T]           time to reach each level (default half the shortest --pulse period)
+            [--receive T0:T1]      windows where the output must hold VDDH (repeatable)
+            --gate-transitions NP:NN   state changes of the PMOS and NMOS conduction in the run
+            --min-devices N        least number of transistors stress must resolve
+            prints ok, vgs_max_v, vds_max_v, overlap_ns, gate_dead_ns
+  pulse     --period T [--t0 T] [--periods N]   power window: whole periods after the first two from t0
+            [--start T] [--edges N]   edges after start; N rising edges of each control expected
+            prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns, power_mw (and each rail's part)
+  pulse5    [--start T] [--edges N]; prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns
+  static    --high T0:T1 --low T0:T1   held-state windows (at least 1 us, 2 us after the last edge)
+            prints vddh_high_ua ... core_low_ua (ten figures)
+  powerup   --rail-limit-ma X      largest |current| of any supply source allowed before hs_on rises
+            --within T             time for the output to reach VDDH after hs_on rises
+            --gate-transitions NP:NN (repeatable: one per transient plot, or one for all), counted
+                                   from hs_on's rise; the overlap is judged over the whole run
+            --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
+            prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
+  powerdown --cmd T:h|l[,T:h|l...] (one per transient plot, or one for all)   control edges
+            --settle T             after each control edge the rails are not judged for this long
+            --rail-limit-ma X      largest |current| of any supply source allowed elsewhere
+            --within T             time for the output to reach each commanded level
+            --gate-transitions NP:NN (one per plot, or one for all), counted from the first edge
+            --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
+            prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
+  flip      --shifter CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL (repeatable)   with CTRL high the latch has
+            v(Q) > v(QB) and DRV goes to ON_RAIL; with CTRL low v(Q) < v(QB) and DRV to OFF_RAIL
+            --half-period T  --edges N   (N: edges of each control, both directions, in the run)
+            prints ok, flip_slowest_ns
+  noise     [--freq F] [--exclude DEVICE (repeatable)] (raw default noise.raw; see mantx.noise)
+            prints out_nv and each device's contribution
+
+Common options: --raw FILE (relative to $SIGNOFF_DIR), --root DIR (project root, default .),
+--gp NODE and --gn NODE (output gates, default xdut.gp and xdut.gn).
+"""
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -162,11 +170,7 @@ def _schedule(args):
             cmds.append((t0 + k * per, "l"))
             cmds.append((t0 + k * per + per / 2, "h"))
     for c in args.cmd or []:
-        for item in c.split(","):
-            parts = item.split(":")
-            if len(parts) != 2 or parts[1].strip().lower() not in ("h", "l"):
-                raise MeasureError("--cmd items are T:h or T:l, not %r" % item)
-            cmds.append((number(parts[0]), parts[1].strip().lower()))
+        cmds.extend(_commands(c))
     if not cmds:
         raise MeasureError("function needs a commanded schedule (--pulse or --cmd)")
     if args.within is not None:
@@ -281,6 +285,98 @@ def bench_static(args, out):
                     "%.6g")
 
 
+def _ramp_plots(args, default):
+    """(tag, plot) of every transient plot of the --raw files, each with a rising time axis and no nan."""
+    plots = []
+    for f in args.raw or [default]:
+        path = os.path.join(args.sdir, f)
+        for p in read_raw(path):
+            if not p.plotname.lower().startswith("transient"):
+                continue
+            t = p.real("time")
+            if np.any(np.diff(t) <= 0) or not all(np.all(np.isfinite(v)) for v in p.data):
+                raise MeasureError("%s: bad transient plot (time not rising, or nan)" % path)
+            plots.append(("%s (%s)" % (os.path.basename(path), p.title), p))
+    if not plots:
+        raise MeasureError("no transient plot in %s" % ", ".join(args.raw or [default]))
+    return plots
+
+
+def _each(values, plots, option):
+    """One value of a per-plot option for each plot: as many values as plots, or one for all."""
+    if not values:
+        raise MeasureError("%s is needed" % option)
+    if len(values) == 1:
+        values = values * len(plots)
+    if len(values) != len(plots):
+        raise MeasureError("%d %s for %d transient plots" % (len(values), option, len(plots)))
+    return values
+
+
+def _commands(text):
+    """[(time, 'h' or 'l')] from T:h|l[,T:h|l...]."""
+    cmds = []
+    for item in text.split(","):
+        parts = item.split(":")
+        if len(parts) != 2 or parts[1].strip().lower() not in ("h", "l"):
+            raise MeasureError("--cmd items are T:h or T:l, not %r" % item)
+        cmds.append((number(parts[0]), parts[1].strip().lower()))
+    return sorted(cmds)
+
+
+def _ramp_judge(args, nl, tag, plot, t_from, expect, judged, limit, out):
+    """Stress, overlap, gate counts and rail peak of one ramp plot; returns (ok, StressResult, overlap, peak).
+
+    The overlap is taken over the whole run; the commanded gate transitions are counted from t_from (before
+    it, while a floating domain is below the devices' thresholds, a gate may pass the 0.5 V conduction mark
+    and back: reported, and judged only through the overlap). Rail currents count where judged(t) holds.
+    """
+    t = plot.real("time")
+    ok = True
+    res = stress_mod.measure(nl, plot, args.min_devices)
+    out.note("%s: vgs %.4f V on %s, vds %.4f V on %s" % (tag, res.vgs_max, res.worst_vgs.name,
+                                                           res.vds_max, res.worst_vds.name))
+    if res.vgs_max > VGS_LIMIT or res.vds_max > VDS_LIMIT:
+        ok = False
+        out.note("%s: stress over %.1f V VGS or %.1f V VDS" % (tag, VGS_LIMIT, VDS_LIMIT))
+
+    # count the gate transitions from t_from
+    cond = _conduction(plot, args, (None, None))
+    k = int(np.searchsorted(t, t_from))
+    after = waves.conduction(t[k:], plot.real("vddh")[k:], plot.real(args.gp)[k:], plot.real(args.gn)[k:],
+                             plot.real("vl")[k:], expect[0], expect[1])
+    out.note("%s: gate transitions before %.4f us: PMOS %d, NMOS %d; after: PMOS %d, NMOS %d"
+             % (tag, t_from * 1e6, cond.p_transitions - after.p_transitions,
+                cond.n_transitions - after.n_transitions, after.p_transitions, after.n_transitions))
+    if cond.overlap > 0:
+        ok = False
+        out.note("%s: output devices conduct together for %.4f ns" % (tag, cond.overlap * 1e9))
+
+    # rail currents where judged
+    mask = judged(t)
+    peak = 0.0
+    for name, src, _, _ in RAILS:
+        i = plot.real("i(%s)" % src)[mask]
+        if len(i) == 0:
+            raise MeasureError("%s: no point where the rail currents are judged" % tag)
+        kk = int(np.argmax(np.abs(i)))
+        pk = float(abs(i[kk])) * 1e3
+        peak = max(peak, pk)
+        if pk > limit:
+            ok = False
+            out.note("%s: %s source current reaches %.4f mA at %.4f us (limit %.4g mA)"
+                     % (tag, name, pk, t[mask][kk] * 1e6, limit))
+    return ok, res, cond.overlap, peak
+
+
+def _ramp_figures(out, ok, overlap, vgs, vds, peak):
+    out.fig("overlap_ns", overlap * 1e9)
+    out.fig("vgs_max_v", vgs)
+    out.fig("vds_max_v", vds)
+    out.fig("rail_peak_ma", peak)
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
 def bench_powerup(args, out):
     vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
     if args.rail_limit_ma is None or args.within is None or args.min_devices is None:
@@ -288,72 +384,66 @@ def bench_powerup(args, out):
     if not args.gate_transitions:
         raise MeasureError("powerup needs --gate-transitions NP:NN")
     within, limit = number(args.within), number(args.rail_limit_ma)
-    files = args.raw or ["powerup.raw"]
-    plots = []
-    for f in files:
-        path = os.path.join(args.sdir, f)
-        for p in read_raw(path):
-            if p.plotname.lower().startswith("transient"):
-                plots.append((path, p))
-    if not plots:
-        raise MeasureError("no transient plot in %s" % ", ".join(files))
-    expects = [pair(g) for g in args.gate_transitions]
-    if len(expects) == 1:
-        expects = expects * len(plots)
-    if len(expects) != len(plots):
-        raise MeasureError("%d --gate-transitions for %d transient plots" % (len(expects), len(plots)))
+    plots = _ramp_plots(args, "powerup.raw")
+    expects = [pair(g) for g in _each(args.gate_transitions, plots, "--gate-transitions")]
     nl = _netlist(args, out)
     ok, overlap, vgs, vds, peak = True, 0.0, 0.0, 0.0, 0.0
-    for (path, plot), expect in zip(plots, expects):
+    for (tag, plot), expect in zip(plots, expects):
         t = plot.real("time")
-        if np.any(np.diff(t) <= 0) or not all(np.all(np.isfinite(v)) for v in plot.data):
-            raise MeasureError("%s: bad transient plot (time not rising, or nan)" % path)
-        tag = "%s (%s)" % (os.path.basename(path), plot.title)
-        res = stress_mod.measure(nl, plot, args.min_devices)
-        out.note("%s: vgs %.4f V on %s, vds %.4f V on %s" % (tag, res.vgs_max, res.worst_vgs.name,
-                                                               res.vds_max, res.worst_vds.name))
-        vgs, vds = max(vgs, res.vgs_max), max(vds, res.vds_max)
-        # overlap over the whole run, from t = 0; the commanded gate transitions are counted from hs_on's
-        # rise (before it, while a floating domain is below the devices' thresholds, a gate may pass the
-        # 0.5 V conduction mark and back: reported, and judged only through the overlap)
-        cond = _conduction(plot, args, (None, None))
-        overlap = max(overlap, cond.overlap)
         hs_r, _ = waves.crossings(t, plot.real("hs_on"), vdd / 2, "rise")
         if len(hs_r) == 0:
             raise MeasureError("%s: hs_on never rises" % tag)
         t_hs = hs_r[0]
-        k = int(np.searchsorted(t, t_hs))
-        after = waves.conduction(t[k:], plot.real("vddh")[k:], plot.real(args.gp)[k:], plot.real(args.gn)[k:],
-                                 plot.real("vl")[k:], expect[0], expect[1])
-        out.note("%s: gate transitions before hs_on rises: PMOS %d, NMOS %d; after: PMOS %d, NMOS %d"
-                 % (tag, cond.p_transitions - after.p_transitions, cond.n_transitions - after.n_transitions,
-                    after.p_transitions, after.n_transitions))
-        pre = t <= t_hs
-        for name, src, _, _ in RAILS:
-            i = plot.real("i(%s)" % src)
-            pk = float(np.max(np.abs(np.concatenate((i[pre], [np.interp(t_hs, t, i)])))) * 1e3)
-            if pk > peak:
-                peak = pk
-            if pk > limit:
-                ok = False
-                out.note("%s: %s source current reaches %.4f mA before hs_on rises (limit %.4g mA)"
-                         % (tag, name, pk, limit))
+
+        # judge the rails up to hs_on's rise; the output's own edge follows it
+        good, res, ov, pk = _ramp_judge(args, nl, tag, plot, t_hs, expect, lambda x: x <= t_hs, limit, out)
+        ok = ok and good
+        vgs, vds, overlap, peak = max(vgs, res.vgs_max), max(vds, res.vds_max), max(overlap, ov), max(peak, pk)
+
         tr = waves.reach_time(t, plot.real("out"), t_hs, "h", vl, vddh, within)
         if tr is None:
             ok = False
             out.note("%s: output does not reach VDDH within %.4g ns of hs_on rising at %.4f ns"
                      % (tag, within * 1e9, t_hs * 1e9))
-        if cond.overlap > 0:
-            ok = False
-            out.note("%s: output devices conduct together for %.4f ns" % (tag, cond.overlap * 1e9))
-        if res.vgs_max > VGS_LIMIT or res.vds_max > VDS_LIMIT:
-            ok = False
-            out.note("%s: stress over %.1f V VGS or %.1f V VDS" % (tag, VGS_LIMIT, VDS_LIMIT))
-    out.fig("overlap_ns", overlap * 1e9)
-    out.fig("vgs_max_v", vgs)
-    out.fig("vds_max_v", vds)
-    out.fig("rail_peak_ma", peak)
-    out.fig("ok", 1 if ok else 0, "%d")
+    _ramp_figures(out, ok, overlap, vgs, vds, peak)
+
+
+def bench_powerdown(args, out):
+    vl, vddh = env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    if None in (args.rail_limit_ma, args.within, args.settle, args.min_devices):
+        raise MeasureError("powerdown needs --rail-limit-ma, --within, --settle and --min-devices")
+    within, settle, limit = number(args.within), number(args.settle), number(args.rail_limit_ma)
+    plots = _ramp_plots(args, "powerdown.raw")
+    schedules = [_commands(c) for c in _each(args.cmd, plots, "--cmd")]
+    expects = [pair(g) for g in _each(args.gate_transitions, plots, "--gate-transitions")]
+    nl = _netlist(args, out)
+    ok, overlap, vgs, vds, peak = True, 0.0, 0.0, 0.0, 0.0
+    for (tag, plot), cmds, expect in zip(plots, schedules, expects):
+        t = plot.real("time")
+        if cmds[-1][0] + settle > t[-1]:
+            raise MeasureError("%s: the run ends before the last control edge at %.4f us has settled"
+                               % (tag, cmds[-1][0] * 1e6))
+
+        # judge the rails everywhere but the settling time after each control edge
+        def judged(x, cmds=cmds):
+            quiet = np.ones(len(x), dtype=bool)
+            for tc, _ in cmds:
+                quiet &= ~((x >= tc) & (x < tc + settle))
+            return quiet
+
+        good, res, ov, pk = _ramp_judge(args, nl, tag, plot, cmds[0][0], expect, judged, limit, out)
+        ok = ok and good
+        vgs, vds, overlap, peak = max(vgs, res.vgs_max), max(vds, res.vds_max), max(overlap, ov), max(peak, pk)
+
+        # check the output reaches each commanded level
+        for tc, level in cmds:
+            if waves.reach_time(t, plot.real("out"), tc, level, vl, vddh, within) is None:
+                ok = False
+                out.note("%s: output does not reach %s within %.4g ns of the edge at %.4f us"
+                         % (tag, "VDDH" if level == "h" else "VL", within * 1e9, tc * 1e6))
+        out.note("%s: %d control edges checked, rails judged outside %.4g us after each" %
+                 (tag, len(cmds), settle * 1e6))
+    _ramp_figures(out, ok, overlap, vgs, vds, peak)
 
 
 def _flip_check(t, ctrl, q, qb, drv, on_rail, off_rail, vdd, half, expect_edges, label, out):
@@ -423,7 +513,7 @@ def bench_noise(args, out):
 
 
 def parser():
-    p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__.split("\n\n")[0],
+    p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__, epilog=USAGE,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("bench", choices=BENCHES)
     p.add_argument("--raw", action="append", help="rawfile in $SIGNOFF_DIR (default BENCH.raw)")
@@ -444,6 +534,7 @@ def parser():
     p.add_argument("--high")
     p.add_argument("--low")
     p.add_argument("--rail-limit-ma")
+    p.add_argument("--settle")
     p.add_argument("--shifter", action="append")
     p.add_argument("--half-period")
     p.add_argument("--freq")
@@ -464,13 +555,15 @@ def main(argv=None):
             bench_static(args, out)
         elif args.bench == "powerup":
             bench_powerup(args, out)
+        elif args.bench == "powerdown":
+            bench_powerdown(args, out)
         elif args.bench == "flip":
             bench_flip(args, out)
         elif args.bench == "noise":
             bench_noise(args, out)
     except (MeasureError, ValueError, OSError) as e:
         print("mantx.post %s: error: %s" % (args.bench, e), file=sys.stderr)
-        if args.bench in ("function", "powerup", "flip") and not any(l.startswith("ok =") for l in out.lines):
+        if args.bench in ("function", "powerup", "powerdown", "flip") and not any(l.startswith("ok =") for l in out.lines):
             print("ok = 0")
         return 1
     return 0

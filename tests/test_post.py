@@ -285,3 +285,103 @@ def test_flip_needs_its_edges(tmp_path):
     assert "ok = 0" in r.stdout
     _fails(run_post("flip", sdir, "--shifter", "hs_on:xdut.xhs.q", "--half-period", "277n", "--edges", "4"),
            "--shifter is CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL")
+
+
+# ---- power-down, on written rawfiles with the toy stage's netlist ----------------------------------------
+
+def _powerdown_plot(rail_spikes=(), out_falls=True, overlap=False, title="run b"):
+    """Supplies up in order A, hs_on from 35 us, VDDH down 40-50 us and up 55-65 us, one transmit pulse
+    (ls_on 70.01-70.2676 us, hs_on back at 70.2776 us). rail_spikes: (source, t_us, amps) each 10 ns wide."""
+    us = 1e-6
+    edges = [35, 35.01, 48, 60, 64.5, 64.500001, 65, 65.000001, 70, 70.01, 70.02, 70.03, 70.26, 70.2676, 70.27,
+             70.2776, 70.28, 70.29]
+    spikes = [x for _, t0, _ in rail_spikes for x in (t0, t0 + 0.01, t0 + 0.02)]
+    t = np.unique(np.concatenate((np.linspace(0, 71 * us, 1500), np.array(edges + spikes) * us)))
+    vdd = _pwl([(0, 0), (10 * us, 1.8), (71 * us, 1.8)], t)
+    vl = _pwl([(0, 0), (10 * us, 0), (20 * us, 3.3), (71 * us, 3.3)], t)
+    vddh = _pwl([(0, 0), (20 * us, 0), (30 * us, 9), (40 * us, 9), (50 * us, 0), (55 * us, 0), (65 * us, 9),
+                 (71 * us, 9)], t)
+    hs = _pwl([(0, 0), (35 * us, 0), (35.01 * us, 1.8), (70 * us, 1.8), (70.001 * us, 0), (70.2776 * us, 0),
+               (70.2786 * us, 1.8), (71 * us, 1.8)], t)
+    ls = _pwl([(0, 0), (70.01 * us, 0), (70.011 * us, 1.8), (70.2676 * us, 1.8), (70.2686 * us, 0), (71 * us, 0)], t)
+    p_on = _pwl([(0, 0), (35.01 * us, 0), (35.02 * us, 1), (48 * us, 1), (48.01 * us, 0), (60 * us, 0),
+                 (60.01 * us, 1), (70 * us, 1), (70.01 * us, 0), (70.28 * us, 0), (70.29 * us, 1), (71 * us, 1)], t)
+    n_on = _pwl([(0, 0), (70.02 * us, 0), (70.03 * us, 1), (70.26 * us, 1), (70.27 * us, 0), (71 * us, 0)], t)
+    if overlap:   # NMOS on 64.5-65 us, inside the PMOS's 60-70 us: 0.5 us together
+        n_on = n_on + _pwl([(0, 0), (64.5 * us, 0), (64.500001 * us, 1), (65 * us, 1), (65.000001 * us, 0), (71 * us, 0)], t)
+    gp = vddh - 3.3 * p_on
+    gn = vl + 3.3 * n_on
+    low = _pwl([(0, 0), (70.03 * us, 0), (70.04 * us, 1 if out_falls else 0), (70.27 * us, 1 if out_falls else 0),
+                (70.29 * us, 0), (71 * us, 0)], t)
+    out = vddh - (vddh - vl) * low
+    currents = {s: np.full_like(t, -1e-6) for s in ("vvddh", "vvl", "vvdd", "vvfh", "vvfl")}
+    for src, t0, amps in rail_spikes:
+        currents[src] = currents[src] + _pwl([(0, 0), (t0 * us, 0), ((t0 + 0.01) * us, amps), ((t0 + 0.02) * us, 0),
+                                              (71 * us, 0)], t)
+    vecs = [("time", "time", t), ("v(hs_on)", "voltage", hs), ("v(ls_on)", "voltage", ls), ("v(out)", "voltage", out),
+            ("v(vddh)", "voltage", vddh), ("v(vl)", "voltage", vl), ("v(vdd)", "voltage", vdd),
+            ("v(xdut.gp)", "voltage", gp), ("v(xdut.gn)", "voltage", gn), ("v(xdut.xst.hv)", "voltage", vddh)]
+    vecs += [("i(%s)" % s, "current", currents[s]) for s in ("vvddh", "vvl", "vvdd", "vvfh", "vvfl")]
+    return (title, "Transient Analysis", vecs, False)
+
+
+POWERDOWN = ["--cmd", "35u:h,70.01u:l,70.2776u:h", "--settle", "200n", "--rail-limit-ma", "5", "--within", "100n",
+             "--gate-transitions", "5:2", "--min-devices", "3"]
+
+
+def _powerdown(driver_run, tmp_path, plots, args=POWERDOWN):
+    sdir = tmp_path / "pd"
+    sdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(driver_run / "run.sp", sdir / "run.sp")
+    shutil.copy(driver_run / "cells.spice", sdir / "cells.spice")
+    write_raw(sdir / "powerdown.raw", plots)
+    return run_post("powerdown", sdir, *args)
+
+
+def test_powerdown_good(driver_run, tmp_path):
+    f = _ok(_powerdown(driver_run, tmp_path, [_powerdown_plot()]))
+    assert f == {"ok": 1, "overlap_ns": 0, "vgs_max_v": pytest.approx(3.3), "vds_max_v": pytest.approx(9.0),
+                 "rail_peak_ma": pytest.approx(1e-3)}
+
+
+@pytest.mark.parametrize("spikes, worst", [
+    ((("vvl", 48.0, -0.007), ("vvddh", 48.0, 0.006)), "vl source current reaches 7.0010 mA at 48.0100 us"),
+    ((("vvl", 48.0, -0.006), ("vvddh", 48.0, 0.007)), "vddh source current reaches 6.9990 mA at 48.0100 us"),
+])
+def test_powerdown_takes_the_worst_rail(driver_run, tmp_path, spikes, worst):
+    # VL sinks or VDDH sources: both over the limit, the larger is the figure
+    r = _powerdown(driver_run, tmp_path, [_powerdown_plot(rail_spikes=spikes)])
+    f = _ok(r)
+    assert f["ok"] == 0 and f["rail_peak_ma"] == pytest.approx(7.0, rel=1e-3)
+    assert worst in r.stdout
+
+
+def test_powerdown_judges_rails_outside_the_settling_time(driver_run, tmp_path):
+    # 20 mA 50 ns after hs_on's edge is the output's own edge; 300 ns after it, it is judged
+    f = _ok(_powerdown(driver_run, tmp_path, [_powerdown_plot(rail_spikes=(("vvddh", 35.04, -0.02),))]))
+    assert f["ok"] == 1 and f["rail_peak_ma"] == pytest.approx(1e-3)
+    f = _ok(_powerdown(driver_run, tmp_path, [_powerdown_plot(rail_spikes=(("vvddh", 35.3, -0.02),))]))
+    assert f["ok"] == 0 and f["rail_peak_ma"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_powerdown_faults_fail(driver_run, tmp_path):
+    r = _powerdown(driver_run, tmp_path, [_powerdown_plot(out_falls=False)])
+    assert _ok(r)["ok"] == 0 and "does not reach VL within 100 ns of the edge at 70.0100 us" in r.stdout
+    r = _powerdown(driver_run, tmp_path, [_powerdown_plot(), _powerdown_plot(overlap=True, title="run c")],
+                   POWERDOWN[:-4] + ["--gate-transitions", "5:2", "--gate-transitions", "5:4", "--min-devices", "3"])
+    f = _ok(r)
+    assert f["ok"] == 0 and f["overlap_ns"] == pytest.approx(500.0, rel=1e-3) and "run c" in r.stdout
+
+
+def test_powerdown_cannot_run_without_its_inputs(driver_run, tmp_path):
+    two = [_powerdown_plot(), _powerdown_plot(title="run c")]
+    r = _powerdown(driver_run, tmp_path, two, POWERDOWN + ["--cmd", "35u:h", "--cmd", "35u:h"])
+    _fails(r, "3 --cmd for 2 transient plots")
+    assert "ok = 0" in r.stdout
+    _fails(_powerdown(driver_run, tmp_path, two, POWERDOWN[2:]), "--cmd is needed")
+    _fails(_powerdown(driver_run, tmp_path, two, ["--cmd", "35u:h,70.9u:h"] + POWERDOWN[2:]),
+           "ends before the last control edge")
+    _fails(_powerdown(driver_run, tmp_path, two, ["--cmd", "35u:x"] + POWERDOWN[2:]), "--cmd items are T:h or T:l")
+    _fails(_powerdown(driver_run, tmp_path, two, POWERDOWN[:2] + POWERDOWN[4:]), "needs --rail-limit-ma, --within, --settle")
+    _fails(_powerdown(driver_run, tmp_path, two, POWERDOWN[:-4] + ["--gate-transitions", "4:2", "--min-devices", "3"]),
+           "PMOS 5 (expected 4)")
