@@ -2,7 +2,7 @@
 CONFIG := signoff/mantx.toml
 PYTHON ?= python3
 
-.PHONY: tt test pytest signoff pending crossings figures noise-probes
+.PHONY: tt test pytest signoff pending crossings figures noise-probes layout layout-picture
 
 # The main job: the whole driver on transistors at the typical corner, printing its figures.
 tt:
@@ -35,3 +35,14 @@ noise-probes:
 # The specification's crossings (design review R4), outside CI: not built yet (see signoff/pending).
 crossings:
 	@echo "crossing runs are not built yet: see signoff/pending (key crossings)"; exit 1
+
+# The drawn high-side core: Magic in batch runs layout/mantx_hs_core.tcl and writes build/layout/.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mantx_hs_core.tcl < /dev/null
+	test -s build/layout/mantx_hs_core.gds
+
+# A picture of the drawn core for the docs, from the built layout.
+layout-picture: layout
+	klayout -zz -rd gds=build/layout/mantx_hs_core.gds -rd png=doc/img/mantx_hs_core.png -r layout/picture.py

@@ -1,0 +1,384 @@
+# mantx_hs_core layout
+
+# Sizes: total width, fingers, length (um); they follow cells/mantx_hs_shift.spice and mantx_hs_drv.spice
+array set size {
+    M1   {8    2 0.5}
+    M3   {16   4 0.5}
+    M5   {1    1 0.5}
+    M7   {0.42 1 1}
+    MD1n {2    1 0.5}
+    MD1p {6    2 0.5}
+    MD2n {16   4 0.5}
+    MD2p {24   6 0.5}
+}
+# skew MIMs, w and l (um)
+set mim_w 5
+set mim_l 5
+
+set top mantx_hs_core
+
+# Drawing rules used below (um)
+set tap 0.41        ;# tap ring width: contact 0.17 with 0.12 tap around it
+set pitch 0.6       ;# m2 track pitch
+set ndiff_ptap 0.4  ;# diffusion to tap ring (diff/tap.15b 0.37)
+set well_tap 0.33   ;# n-well around an MV n-tap or p-diffusion
+set ptap_ntap 0.8   ;# p-tap to n-tap or p-diffusion in n-well (diff/tap.20 0.76)
+
+snap internal
+load $top -force
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] \
+        [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]]
+    paint $layer
+}
+
+proc square {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+
+# via stacks, centred at x y
+proc via1 {x y} { square m1 $x $y 0.16; square via1 $x $y 0.13; square m2 $x $y 0.16 }
+proc via2 {x y} { square m2 $x $y 0.19; square via2 $x $y 0.14; square m3 $x $y 0.25 }
+proc via3 {x y} { square m3 $x $y 0.25; square via3 $x $y 0.16; square m4 $x $y 0.25 }
+proc mcon {x y} { square li $x $y 0.145; square mcon $x $y 0.085; square m1 $x $y 0.15 }
+
+# m2 track of one net at height y
+proc track {y x0 x1} { rect m2 [expr {min($x0,$x1)-0.16}] [expr {$y-0.16}] [expr {max($x0,$x1)+0.16}] [expr {$y+0.16}] }
+
+# m3 spine of one net at x
+proc spine {x y0 y1} { rect m3 [expr {$x-0.25}] [expr {min($y0,$y1)-0.25}] [expr {$x+0.25}] [expr {max($y0,$y1)+0.25}] }
+
+# tap ring: outer box, tap type and its contact
+proc ring {x0 y0 x1 y1 diff cont} {
+    global tap
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0+$tap}]  $x0 [expr {$y1-$tap}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0+$tap}] $y1  [expr {$x1-$tap}] $y0 $x1 $y1] {
+        rect $diff $a $b $c $d
+        rect li $a $b $c $d
+    }
+    set e 0.12
+    foreach {a b c d} [list [expr {$x0+$e}] [expr {$y0+$e}] [expr {$x1-$e}] [expr {$y0+$tap-$e}] \
+                            [expr {$x0+$e}] [expr {$y1-$tap+$e}] [expr {$x1-$e}] [expr {$y1-$e}] \
+                            [expr {$x0+$e}] [expr {$y0+$e}] [expr {$x0+$tap-$e}] [expr {$y1-$e}] \
+                            [expr {$x1-$tap+$e}] [expr {$y0+$e}] [expr {$x1-$e}] [expr {$y1-$e}]] {
+        rect $cont $a $b $c $d
+    }
+}
+
+# Place one generated transistor (a subcell) with its gate pads on side n or s; the pad-side diffusion
+# edge sits at yedge and the gates are centred on x. Records contact and gate x, diffusion span, pad y.
+proc device {name type w nf l side x yedge} {
+    global top dev
+    set cell ${top}_[string tolower $name]
+    load $cell -force
+    box values 0 0 0 0
+    set params [dict merge [sky130::${type}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc [expr {$side eq "n"}] botc [expr {$side eq "s"}]]]
+    sky130::${type}_draw $params
+    set units0 [units]
+    units microns
+    box values -100um -100um 100um 100um
+    select area [expr {[string match *nfet* $type] ? "mvnfet" : "mvpfet"}]
+    lassign [select bbox] gx0 gy0 gx1 gy1
+    box values -100um -100um 100um 100um
+    select area pc
+    lassign [select bbox] px0 py0 px1 py1
+    select clear
+    units {*}$units0
+    save $cell
+    load $top
+    set dx [expr {$x - ($gx0+$gx1)/2.0}]
+    set dy [expr {$side eq "n" ? $yedge-$gy1 : $yedge-$gy0}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $dx] [um $dy]
+    set p [expr {$l + 0.29}]
+    set g0 [expr {$gx0 + $l/2.0 + $dx}]
+    set dev($name,c) {}
+    set dev($name,g) {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend dev($name,c) [expr {$g0 - $p/2.0 + $k*$p}] }
+    for {set k 0} {$k < $nf} {incr k} { lappend dev($name,g) [expr {$g0 + $k*$p}] }
+    set dev($name,y0) [expr {$gy0+$dy}]
+    set dev($name,y1) [expr {$gy1+$dy}]
+    set dev($name,pad) [expr {($py0+$py1)/2.0 + $dy}]
+    set dev($name,l) $l
+    set dev($name,x0) [expr {$g0 - $p/2.0 - 0.145}]
+    set dev($name,x1) [expr {[lindex $dev($name,c) end] + 0.145}]
+}
+
+# contact strip k of a device, stretched to y (with a via1 there when asked)
+proc strip {name k y {via 1}} {
+    global dev
+    set x [lindex $dev($name,c) $k]
+    set ym [expr {($dev($name,y0)+$dev($name,y1))/2.0}]
+    rect m1 [expr {$x-0.115}] $ym [expr {$x+0.115}] $y
+    if {$via} { via1 $x $y }
+}
+
+# gate pad k of a device, stretched to y with a via1 there
+proc stub {name k y} {
+    global dev
+    set x [lindex $dev($name,g) $k]
+    rect m1 [expr {$x-0.16}] $dev($name,pad) [expr {$x+0.16}] $y
+    via1 $x $y
+}
+
+# tie a dummy gate k to contact j of the same device, at pad height
+proc tie {name k j} {
+    global dev
+    set xc [lindex $dev($name,c) $j]
+    set xg [lindex $dev($name,g) $k]
+    set h [expr {$dev($name,l)/2.0 - 0.02}]
+    set yp $dev($name,pad)
+    set yd [expr {$yp > $dev($name,y1) ? $dev($name,y1) : $dev($name,y0)}]
+    rect m1 [expr {$xc-0.115}] $yd [expr {$xc+0.115}] [expr {$yp+($yp>$yd ? 0.115 : -0.115)}]
+    rect m1 $xc [expr {$yp-0.115}] [expr {$xg+($xg>$xc ? $h : -$h)}] [expr {$yp+0.115}]
+}
+
+# every k-th strip from `from` to y, with an mcon there (onto a tap ring)
+proc strips_to_ring {name ks y} {
+    foreach k $ks { strip $name $k $y 0; mcon [lindex $::dev($name,c) $k] $y }
+}
+
+proc label_at {text layer x y} {
+    box values [um [expr {$x-0.05}]] [um [expr {$y-0.05}]] [um [expr {$x+0.05}]] [um [expr {$y+0.05}]]
+    label $text c $layer
+    port make
+}
+
+proc seq {a b {step 1}} { set r {}; for {set i $a} {$i <= $b} {incr i $step} { lappend r $i }; return $r }
+
+# Pull-downs M1/M2: one row, dummy at each end, sources shared on the axis
+lassign $size(M1) w nf l
+set nA [expr {2*$nf + 2}]
+set fwA [expr {double($w)/$nf}]
+set ringA0 0.0
+set trackA [expr {$ringA0 + $tap + 0.45}]
+set yA0 [expr {$trackA + 0.75}]
+device M12 sky130_fd_pr__nfet_g5v0d10v5 $fwA $nA $l s 0.0 $yA0
+set yA1 $dev(M12,y1)
+set ringA1 [expr {$yA1 + $ndiff_ptap + $tap}]
+set xA [expr {-$dev(M12,x0) + $ndiff_ptap + $tap}]
+ring -$xA $ringA0 $xA $ringA1 mvpsd mvpsc
+
+# sources and dummies to the VSS ring; drains up to nl1 / nr1
+strips_to_ring M12 [concat 0 [seq 1 $nA 2] $nA] [expr {$ringA1 - $tap/2}]
+set ynl [expr {$ringA1 + 0.5}]
+foreach k [seq 2 $nf 2] { strip M12 $k $ynl; strip M12 [expr {$nA-$k}] $ynl }
+tie M12 0 0
+tie M12 [expr {$nA-1}] $nA
+foreach k [seq 1 $nf] { stub M12 $k $trackA; stub M12 [expr {$nA-1-$k}] $trackA }
+track $trackA [expr {-$xA-1.0}] [lindex $dev(M12,g) $nf]
+track $trackA [expr {$xA+1.0}] [lindex $dev(M12,g) [expr {$nf+1}]]
+label_at a m2 [expr {-$xA-0.8}] $trackA
+label_at ab m2 [expr {$xA+0.8}] $trackA
+mcon [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
+label_at vss m1 [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
+
+# Protection PMOS M3/M4: each in an n-well of its own tied to its source (q / qb), dummy at the outer end
+lassign $size(M3) w nf l
+set fwB [expr {double($w)/$nf}]
+set nB [expr {$nf + 1}]
+set wB [expr {$nB*($l+0.29) + 0.29}]
+set xb 2.2
+set ringB0 [expr {$ynl + 0.5}]
+set yB0 [expr {$ringB0 + $tap + $ndiff_ptap}]
+set yB1 [expr {$yB0 + $fwB}]
+device M3 sky130_fd_pr__pfet_g5v0d10v5 $fwB $nB $l n [expr {-$xb - $wB/2}] $yB1
+device M4 sky130_fd_pr__pfet_g5v0d10v5 $fwB $nB $l n [expr {$xb + $wB/2}] $yB1
+set ringB1 [expr {$dev(M3,pad) + 0.115 + 0.3 + $tap}]
+set xB0 [expr {$xb + $wB + $ndiff_ptap + $tap}]
+set xB1 [expr {$xb - $ndiff_ptap - $tap}]
+ring -$xB0 $ringB0 -$xB1 $ringB1 mvnsd mvnsc
+ring $xB1 $ringB0 $xB0 $ringB1 mvnsd mvnsc
+rect nwell [expr {-$xB0-$well_tap}] [expr {$ringB0-$well_tap}] [expr {-$xB1+$well_tap}] [expr {$ringB1+$well_tap}]
+rect nwell [expr {$xB1-$well_tap}] [expr {$ringB0-$well_tap}] [expr {$xB0+$well_tap}] [expr {$ringB1+$well_tap}]
+
+# sources and the dummy to the well ring; drains down to nl1 / nr1; gates up to VFH
+set ybr [expr {$ringB0 + $tap/2}]
+strips_to_ring M3 [concat 0 [seq 1 $nB 2]] $ybr
+strips_to_ring M4 [concat $nB [seq 0 [expr {$nB-1}] 2]] $ybr
+foreach k [seq 2 $nB 2] { strip M3 $k $ynl; strip M4 [expr {$nB-$k}] $ynl }
+track $ynl [lindex $dev(M3,c) 2] [lindex $dev(M12,c) 2]
+track $ynl [lindex $dev(M4,c) [expr {$nB-2}]] [lindex $dev(M12,c) [expr {$nA-2}]]
+tie M3 0 0
+tie M4 [expr {$nB-1}] $nB
+set yvfh [expr {$ringB1 + 0.5}]
+foreach k [seq 1 $nf] { stub M3 $k $yvfh; stub M4 [expr {$nB-1-$k}] $yvfh }
+track $yvfh [lindex $dev(M3,g) 1] [lindex $dev(M4,g) end-1]
+label_at vfh m2 -0.8 $yvfh
+label_at nl1 m2 [lindex $dev(M12,c) 2] $ynl
+label_at nr1 m2 [lindex $dev(M12,c) [expr {$nA-2}]] $ynl
+
+# q / qb leave the well rings at their inner top corners
+set xq [expr {$xB1 + $tap/2}]
+set ybt [expr {$ringB1 - $tap/2}]
+foreach x [list -$xq $xq] { mcon $x $ybt; via1 $x $ybt; via2 $x $ybt }
+
+# Skew MIMs beside the q / qb spines, above the VFH track: Cq to VDDH, Cqb to VFH. The capacitor plate
+# keeps 1.34 um from any other metal3 (capm.11), so each MIM sits that far from its spine.
+foreach name {cq cqb} {
+    load ${top}_$name -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $mim_w l $mim_l]]
+    save ${top}_$name
+}
+load $top
+set mhalf [expr {$mim_w/2.0 + 0.93}]
+set mim0 [expr {$yvfh + 0.6}]
+set mim1 [expr {$mim0 + $mim_l + 0.4}]
+set ymim [expr {($mim0 + $mim1)/2.0}]
+set xmim [expr {$xq + 1.45 + $mhalf}]
+box values 0 0 0 0
+getcell ${top}_cq h child 0 0 parent [um -$xmim] [um $ymim]
+getcell ${top}_cqb child 0 0 parent [um $xmim] [um $ymim]
+
+# Deep n-well at VDDH: isolated p-well at VFH (row C) under the VDDH n-well (row D)
+set dnw0 [expr {max($ringB1 + $well_tap + 4.5, $mim1 + 0.8)}]
+set ringC0 [expr {$dnw0 + 1.16}]
+foreach k {1 2 3} { set tC$k [expr {$ringC0 + $tap + 0.45 + ($k-1)*$pitch}] }
+
+proc fw {name} { global size; lassign $size($name) w nf; return [expr {double($w)/$nf}] }
+proc span {nf l} { return [expr {$nf*($l+0.29) + 0.29}] }
+set yC1 [expr {$tC3 + 0.5 + max([fw M7], [fw MD1n], [fw MD2n])}]
+foreach k {1 2 3} { set pC$k [expr {$yC1 + 0.75 + ($k-1)*$pitch}] }
+set ringC1 [expr {$pC3 + 0.45 + $tap}]
+set yM0 [expr {$ringC1 + $ptap_ntap}]
+set yM1 [expr {$yM0 + $tap}]
+foreach k {3 2 1} { set pD$k [expr {$yM1 + 0.45 + (3-$k)*$pitch}] }
+set yD0 [expr {$pD1 + 0.75}]
+set yD1 [expr {$yD0 + max([fw M5], [fw MD1p], [fw MD2p])}]
+foreach k {1 2 3} { set sD$k [expr {$yD1 + 0.5 + ($k-1)*$pitch}] }
+set yT1 [expr {$sD3 + 0.45 + $tap}]
+
+# latch: M7/M8 and M5/M6 mirrored about the axis, drains inward, a dummy tied to the rail outside each
+set xc 0.8
+lassign $size(M7) w7 n7 l7
+lassign $size(M5) w5 n5 l5
+set s7 [span [expr {$n7+1}] $l7]
+set s5 [span [expr {$n5+1}] $l5]
+device M7 sky130_fd_pr__nfet_g5v0d10v5 [fw M7] [expr {$n7+1}] $l7 n [expr {-$xc-$s7/2}] $yC1
+device M8 sky130_fd_pr__nfet_g5v0d10v5 [fw M7] [expr {$n7+1}] $l7 n [expr {$xc+$s7/2}] $yC1
+device M5 sky130_fd_pr__pfet_g5v0d10v5 [fw M5] [expr {$n5+1}] $l5 s [expr {-$xc-$s5/2}] $yD0
+device M6 sky130_fd_pr__pfet_g5v0d10v5 [fw M5] [expr {$n5+1}] $l5 s [expr {$xc+$s5/2}] $yD0
+
+# pre-driver: stage 1 and stage 2 columns to the right, n1 and gp spines beside them
+set xr [expr {$xc + max($s7, $s5)}]
+foreach name {MD1n MD1p MD2n MD2p} { lassign $size($name) w nf l; set sp($name) [span $nf $l] }
+set w1 [expr {max($sp(MD1n), $sp(MD1p))}]
+set w2 [expr {max($sp(MD2n), $sp(MD2p))}]
+set x1 [expr {$xr + 1.6 + $w1/2}]
+set xn1 [expr {$xr + 1.6 + $w1 + 0.8}]
+set x2 [expr {$xr + 1.6 + $w1 + 1.6 + $w2/2}]
+set xgp [expr {$x2 + $w2/2 + 0.8}]
+foreach {name type x y side} [list MD1n nfet $x1 $yC1 n  MD2n nfet $x2 $yC1 n  MD1p pfet $x1 $yD0 s  MD2p pfet $x2 $yD0 s] {
+    lassign $size($name) w nf l
+    device $name sky130_fd_pr__${type}_g5v0d10v5 [fw $name] $nf $l $side $x $y
+}
+
+# p-well ring (VFH), n-tap ring and middle bar (VDDH), wells
+set xC0 [expr {$dev(M7,x0) - $ndiff_ptap - $tap}]
+set xC1 [expr {$x2 + $w2/2 + $ndiff_ptap + $tap}]
+ring $xC0 $ringC0 $xC1 $ringC1 mvpsd mvpsc
+set xdl [expr {$xC0 - 1.16}]
+set xdr [expr {$xC1 + 1.16}]
+set dnw1 [expr {$yT1 + 0.2}]
+ring [expr {$xdl-0.07}] [expr {$dnw0-0.07}] [expr {$xdr+0.07}] $yT1 mvnsd mvnsc
+ring [expr {$xdl-0.07}] [expr {$dnw0-0.07}] [expr {$xdr+0.07}] $yM1 mvnsd mvnsc
+rect dnwell $xdl $dnw0 $xdr $dnw1
+rect nwell [expr {$xdl-0.4}] [expr {$dnw0-0.4}] [expr {$xdr+0.4}] [expr {$dnw1+0.4}]
+box values [um [expr {$xdl+1.03}]] [um [expr {$dnw0+1.03}]] [um [expr {$xdr-1.03}]] [um [expr {$ringC1+0.13}]]
+erase nwell
+
+# row C: sources to the VFH ring, drains down to their tracks, gates up to theirs
+set yCr [expr {$ringC0 + $tap/2}]
+strips_to_ring M7 {0 1} $yCr
+strips_to_ring M8 {1 2} $yCr
+strip M7 2 $tC1
+strip M8 0 $tC1
+tie M7 0 0
+tie M8 1 2
+stub M7 1 $pC1
+stub M8 0 $pC2
+strips_to_ring MD1n {0} $yCr
+strip MD1n 1 $tC2
+stub MD1n 0 $pC2
+lassign $size(MD2n) w nf l
+strips_to_ring MD2n [seq 0 $nf 2] $yCr
+foreach k [seq 1 $nf 2] { strip MD2n $k $tC3 }
+foreach k [seq 0 [expr {$nf-1}]] { stub MD2n $k $pC3 }
+track $tC1 -$xq [lindex $dev(M7,c) 2]
+track $tC1 $xq [lindex $dev(M8,c) 0]
+track $tC2 [lindex $dev(MD1n,c) 1] $xn1
+track $tC3 [lindex $dev(MD2n,c) 1] $xgp
+track $pC1 [lindex $dev(M7,g) 1] $xq
+track $pC2 -$xq [lindex $dev(MD1n,g) 0]
+track $pC3 $xn1 [lindex $dev(MD2n,g) end]
+
+# row D: the same, mirrored in y
+set yDr [expr {$yT1 - $tap/2}]
+strips_to_ring M5 {0 1} $yDr
+strips_to_ring M6 {1 2} $yDr
+strip M5 2 $sD1
+strip M6 0 $sD1
+tie M5 0 0
+tie M6 1 2
+stub M5 1 $pD1
+stub M6 0 $pD2
+lassign $size(MD1p) w nf l
+strips_to_ring MD1p [seq 0 $nf 2] $yDr
+foreach k [seq 1 $nf 2] { strip MD1p $k $sD2 }
+foreach k [seq 0 [expr {$nf-1}]] { stub MD1p $k $pD2 }
+lassign $size(MD2p) w nf l
+strips_to_ring MD2p [seq 0 $nf 2] $yDr
+foreach k [seq 1 $nf 2] { strip MD2p $k $sD3 }
+foreach k [seq 0 [expr {$nf-1}]] { stub MD2p $k $pD3 }
+track $sD1 -$xq [lindex $dev(M5,c) 2]
+track $sD1 $xq [lindex $dev(M6,c) 0]
+track $sD2 [lindex $dev(MD1p,c) 1] $xn1
+track $sD3 [lindex $dev(MD2p,c) 1] $xgp
+track $pD1 [lindex $dev(M5,g) 1] $xq
+track $pD2 -$xq [lindex $dev(MD1p,g) end]
+track $pD3 $xn1 [lindex $dev(MD2p,g) end]
+
+# spines: q and qb from the M3/M4 well rings to the latch, n1 and gp within the pre-driver
+spine -$xq $ybt $sD1
+spine $xq $ybt $sD1
+foreach y [list $tC1 $pC2 $pD2 $sD1] { via2 -$xq $y }
+foreach y [list $tC1 $pC1 $pD1 $sD1] { via2 $xq $y }
+spine $xn1 $tC2 $sD2
+foreach y [list $tC2 $pC3 $pD3 $sD2] { via2 $xn1 $y }
+spine $xgp $tC3 $sD3
+foreach y [list $tC3 $sD3] { via2 $xgp $y }
+
+# VFH from the M3/M4 gate track to the p-well ring
+spine 0 $yvfh $yCr
+via2 0 $yvfh
+mcon 0 $yCr; via1 0 $yCr; via2 0 $yCr
+
+# MIM plates: tops to q / qb on metal4, Cq bottom up to the VDDH ring, Cqb bottom down to VFH
+foreach sgn {-1 1} {
+    set xs [expr {$sgn*$xq}]
+    via3 $xs $ymim
+    rect m4 $xs [expr {$ymim-0.5}] [expr {$sgn*($xmim-$mhalf+1.0)}] [expr {$ymim+0.5}]
+}
+set xtab [expr {max(-$xmim, $xdl + 0.6)}]
+set ydr [expr {$dnw0 + 0.135}]
+rect m3 [expr {$xtab-0.3}] [expr {$mim1-0.5}] [expr {$xtab+0.3}] $ydr
+mcon $xtab $ydr; via1 $xtab $ydr; via2 $xtab $ydr
+set xtab [expr {$xmim - $mhalf + 1.0}]
+rect m3 [expr {$xtab-0.3}] $yvfh [expr {$xtab+0.3}] [expr {$mim0+0.5}]
+via2 $xtab $yvfh
+
+# ports and probes
+mcon [expr {$xdl+0.135}] $yDr
+label_at vddh m1 [expr {$xdl+0.135}] $yDr
+label_at gp m3 $xgp [expr {($tC3+$sD3)/2}]
+label_at q m3 -$xq [expr {($ybt+$mim0)/2}]
+label_at qb m3 $xq [expr {($ybt+$mim0)/2}]
+label_at n1 m3 $xn1 [expr {($tC2+$sD2)/2}]
+
+# write the cell and its GDS into the current folder
+save $top
+gds write $top.gds
