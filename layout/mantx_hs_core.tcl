@@ -1,6 +1,8 @@
-# mantx_hs_core layout
+# mantx_hs_core: drawn high-side core
 
-# Sizes: total width, fingers, length (um); they follow cells/mantx_hs_shift.spice and mantx_hs_drv.spice
+# device sizes: total width, fingers, length (um)
+# Resize here and in cells/mantx_hs_shift.spice or mantx_hs_drv.spice together. M1 and M3 keep an even
+# finger count (sources at both ends of each device), M5 and M7 a single finger.
 array set size {
     M1   {8    2 0.5}
     M3   {16   4 0.5}
@@ -11,18 +13,18 @@ array set size {
     MD2n {16   4 0.5}
     MD2p {24   6 0.5}
 }
-# skew MIMs, w and l (um)
+# skew MIMs (um)
 set mim_w 5
 set mim_l 5
 
 set top mantx_hs_core
 
-# Drawing rules used below (um)
-set tap 0.41        ;# tap ring width: contact 0.17 with 0.12 tap around it
-set pitch 0.6       ;# m2 track pitch
+# spacings (um)
+set tap 0.41        ;# tap ring width: contact 0.17 with 0.12 of tap around it
+set pitch 0.6       ;# metal2 track pitch
 set ndiff_ptap 0.4  ;# diffusion to tap ring (diff/tap.15b 0.37)
-set well_tap 0.33   ;# n-well around an MV n-tap or p-diffusion
-set ptap_ntap 0.8   ;# p-tap to n-tap or p-diffusion in n-well (diff/tap.20 0.76)
+set well_tap 0.33   ;# n-well around an MV n-tap or p-diffusion (diff/tap.17, 19)
+set ptap_ntap 0.8   ;# p-tap to n-tap or to p-diffusion in an n-well (diff/tap.20 0.76)
 
 snap internal
 load $top -force
@@ -43,10 +45,10 @@ proc via2 {x y} { square m2 $x $y 0.19; square via2 $x $y 0.14; square m3 $x $y 
 proc via3 {x y} { square m3 $x $y 0.25; square via3 $x $y 0.16; square m4 $x $y 0.25 }
 proc mcon {x y} { square li $x $y 0.145; square mcon $x $y 0.085; square m1 $x $y 0.15 }
 
-# m2 track of one net at height y
+# metal2 track of one net at height y
 proc track {y x0 x1} { rect m2 [expr {min($x0,$x1)-0.16}] [expr {$y-0.16}] [expr {max($x0,$x1)+0.16}] [expr {$y+0.16}] }
 
-# m3 spine of one net at x
+# metal3 spine of one net at x
 proc spine {x y0 y1} { rect m3 [expr {$x-0.25}] [expr {min($y0,$y1)-0.25}] [expr {$x+0.25}] [expr {max($y0,$y1)+0.25}] }
 
 # tap ring: outer box, tap type and its contact
@@ -66,8 +68,8 @@ proc ring {x0 y0 x1 y1 diff cont} {
     }
 }
 
-# Place one generated transistor (a subcell) with its gate pads on side n or s; the pad-side diffusion
-# edge sits at yedge and the gates are centred on x. Records contact and gate x, diffusion span, pad y.
+# place a generated transistor as a subcell: gate pads on side n or s, pad-side diffusion edge at yedge,
+# gates centred on x; keeps its contact and gate x, diffusion span and pad height in dev()
 proc device {name type w nf l side x yedge} {
     global top dev
     set cell ${top}_[string tolower $name]
@@ -106,7 +108,7 @@ proc device {name type w nf l side x yedge} {
     set dev($name,x1) [expr {[lindex $dev($name,c) end] + 0.145}]
 }
 
-# contact strip k of a device, stretched to y (with a via1 there when asked)
+# stretch contact strip k to y, with a via1 there unless asked not to
 proc strip {name k y {via 1}} {
     global dev
     set x [lindex $dev($name,c) $k]
@@ -115,7 +117,7 @@ proc strip {name k y {via 1}} {
     if {$via} { via1 $x $y }
 }
 
-# gate pad k of a device, stretched to y with a via1 there
+# stretch gate pad k to y, with a via1 there
 proc stub {name k y} {
     global dev
     set x [lindex $dev($name,g) $k]
@@ -123,7 +125,7 @@ proc stub {name k y} {
     via1 $x $y
 }
 
-# tie a dummy gate k to contact j of the same device, at pad height
+# tie dummy gate k to contact j of the same device, at pad height
 proc tie {name k j} {
     global dev
     set xc [lindex $dev($name,c) $j]
@@ -135,20 +137,30 @@ proc tie {name k j} {
     rect m1 $xc [expr {$yp-0.115}] [expr {$xg+($xg>$xc ? $h : -$h)}] [expr {$yp+0.115}]
 }
 
-# every k-th strip from `from` to y, with an mcon there (onto a tap ring)
+# land contact strips ks on a tap ring at y
 proc strips_to_ring {name ks y} {
     foreach k $ks { strip $name $k $y 0; mcon [lindex $::dev($name,c) $k] $y }
 }
 
-proc label_at {text layer x y} {
+# butt the ring's tap against a device's end diffusion (w or e), along its whole width; the diffusion
+# grows by 0.01 um so that the tap keeps 0.3 um from the gate (poly.6)
+proc butt {name end diff tap} {
+    global dev ndiff_ptap
+    set s [expr {$end eq "w" ? -1 : 1}]
+    set x [expr {$end eq "w" ? $dev($name,x0) : $dev($name,x1)}]
+    rect $diff $x $dev($name,y0) [expr {$x + $s*0.01}] $dev($name,y1)
+    rect $tap [expr {$x + $s*0.01}] $dev($name,y0) [expr {$x + $s*$ndiff_ptap}] $dev($name,y1)
+}
+
+proc label_at {text layer x y {port 1}} {
     box values [um [expr {$x-0.05}]] [um [expr {$y-0.05}]] [um [expr {$x+0.05}]] [um [expr {$y+0.05}]]
     label $text c $layer
-    port make
+    if {$port} { port make }
 }
 
 proc seq {a b {step 1}} { set r {}; for {set i $a} {$i <= $b} {incr i $step} { lappend r $i }; return $r }
 
-# Pull-downs M1/M2: one row, dummy at each end, sources shared on the axis
+# pull-downs M1/M2: one row in the VSS ring, a dummy at each end, sources shared on the axis
 lassign $size(M1) w nf l
 set nA [expr {2*$nf + 2}]
 set fwA [expr {double($w)/$nf}]
@@ -160,8 +172,10 @@ set yA1 $dev(M12,y1)
 set ringA1 [expr {$yA1 + $ndiff_ptap + $tap}]
 set xA [expr {-$dev(M12,x0) + $ndiff_ptap + $tap}]
 ring -$xA $ringA0 $xA $ringA1 mvpsd mvpsc
+butt M12 w mvndiff mvpsd
+butt M12 e mvndiff mvpsd
 
-# sources and dummies to the VSS ring; drains up to nl1 / nr1
+# sources to the ring, drains up to nl1 / nr1, gates down to a / ab
 strips_to_ring M12 [concat 0 [seq 1 $nA 2] $nA] [expr {$ringA1 - $tap/2}]
 set ynl [expr {$ringA1 + 0.5}]
 foreach k [seq 2 $nf 2] { strip M12 $k $ynl; strip M12 [expr {$nA-$k}] $ynl }
@@ -175,7 +189,8 @@ label_at ab m2 [expr {$xA+0.8}] $trackA
 mcon [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
 label_at vss m1 [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
 
-# Protection PMOS M3/M4: each in an n-well of its own tied to its source (q / qb), dummy at the outer end
+# protection PMOS M3/M4: each in an n-well of its own tied to its source (q / qb), dummy outside.
+# The wells stay 2 um apart (nwell.8) and 4.5 um from the deep n-well (nwell.7).
 lassign $size(M3) w nf l
 set fwB [expr {double($w)/$nf}]
 set nB [expr {$nf + 1}]
@@ -194,7 +209,7 @@ ring $xB1 $ringB0 $xB0 $ringB1 mvnsd mvnsc
 rect nwell [expr {-$xB0-$well_tap}] [expr {$ringB0-$well_tap}] [expr {-$xB1+$well_tap}] [expr {$ringB1+$well_tap}]
 rect nwell [expr {$xB1-$well_tap}] [expr {$ringB0-$well_tap}] [expr {$xB0+$well_tap}] [expr {$ringB1+$well_tap}]
 
-# sources and the dummy to the well ring; drains down to nl1 / nr1; gates up to VFH
+# sources to the well ring, drains down to nl1 / nr1, gates up to VFH
 set ybr [expr {$ringB0 + $tap/2}]
 strips_to_ring M3 [concat 0 [seq 1 $nB 2]] $ybr
 strips_to_ring M4 [concat $nB [seq 0 [expr {$nB-1}] 2]] $ybr
@@ -207,16 +222,16 @@ set yvfh [expr {$ringB1 + 0.5}]
 foreach k [seq 1 $nf] { stub M3 $k $yvfh; stub M4 [expr {$nB-1-$k}] $yvfh }
 track $yvfh [lindex $dev(M3,g) 1] [lindex $dev(M4,g) end-1]
 label_at vfh m2 -0.8 $yvfh
-label_at nl1 m2 [lindex $dev(M12,c) 2] $ynl
-label_at nr1 m2 [lindex $dev(M12,c) [expr {$nA-2}]] $ynl
+label_at nl1 m2 [lindex $dev(M12,c) 2] $ynl 0
+label_at nr1 m2 [lindex $dev(M12,c) [expr {$nA-2}]] $ynl 0
 
 # q / qb leave the well rings at their inner top corners
 set xq [expr {$xB1 + $tap/2}]
 set ybt [expr {$ringB1 - $tap/2}]
 foreach x [list -$xq $xq] { mcon $x $ybt; via1 $x $ybt; via2 $x $ybt }
 
-# Skew MIMs beside the q / qb spines, above the VFH track: Cq to VDDH, Cqb to VFH. The capacitor plate
-# keeps 1.34 um from any other metal3 (capm.11), so each MIM sits that far from its spine.
+# skew MIMs beside the q / qb spines, Cq mirrored so that both bottom-plate straps face outward.
+# A MIM keeps 1.34 um from metal3 of another net (capm.11), so each sits that far from its spine.
 foreach name {cq cqb} {
     load ${top}_$name -force
     box values 0 0 0 0
@@ -234,7 +249,7 @@ box values 0 0 0 0
 getcell ${top}_cq h child 0 0 parent [um -$xmim] [um $ymim]
 getcell ${top}_cqb child 0 0 parent [um $xmim] [um $ymim]
 
-# Deep n-well at VDDH: isolated p-well at VFH (row C) under the VDDH n-well (row D)
+# deep n-well at VDDH: the isolated p-well at VFH (row C) under the VDDH n-well (row D)
 set dnw0 [expr {max($ringB1 + $well_tap + 4.5, $mim1 + 0.8)}]
 set ringC0 [expr {$dnw0 + 1.16}]
 foreach k {1 2 3} { set tC$k [expr {$ringC0 + $tap + 0.45 + ($k-1)*$pitch}] }
@@ -252,7 +267,7 @@ set yD1 [expr {$yD0 + max([fw M5], [fw MD1p], [fw MD2p])}]
 foreach k {1 2 3} { set sD$k [expr {$yD1 + 0.5 + ($k-1)*$pitch}] }
 set yT1 [expr {$sD3 + 0.45 + $tap}]
 
-# latch: M7/M8 and M5/M6 mirrored about the axis, drains inward, a dummy tied to the rail outside each
+# latch: M7/M8 and M5/M6 mirrored about the axis, drains inward, a rail-tied dummy outside each
 set xc 0.8
 lassign $size(M7) w7 n7 l7
 lassign $size(M5) w5 n5 l5
@@ -371,13 +386,13 @@ set xtab [expr {$xmim - $mhalf + 1.0}]
 rect m3 [expr {$xtab-0.3}] $yvfh [expr {$xtab+0.3}] [expr {$mim0+0.5}]
 via2 $xtab $yvfh
 
-# ports and probes
+# ports, and probes for the benches
 mcon [expr {$xdl+0.135}] $yDr
 label_at vddh m1 [expr {$xdl+0.135}] $yDr
 label_at gp m3 $xgp [expr {($tC3+$sD3)/2}]
-label_at q m3 -$xq [expr {($ybt+$mim0)/2}]
-label_at qb m3 $xq [expr {($ybt+$mim0)/2}]
-label_at n1 m3 $xn1 [expr {($tC2+$sD2)/2}]
+label_at q m3 -$xq [expr {($ybt+$mim0)/2}] 0
+label_at qb m3 $xq [expr {($ybt+$mim0)/2}] 0
+label_at n1 m3 $xn1 [expr {($tC2+$sD2)/2}] 0
 
 # write the cell and its GDS into the current folder
 save $top
