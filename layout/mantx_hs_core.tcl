@@ -195,7 +195,7 @@ lassign $size(M3) w nf l
 set fwB [expr {double($w)/$nf}]
 set nB [expr {$nf + 1}]
 set wB [expr {$nB*($l+0.29) + 0.29}]
-set xb 2.2
+set xb 2.2         ;# inner diffusion edge of M3 and M4 from the axis
 set ringB0 [expr {$ynl + 0.5}]
 set yB0 [expr {$ringB0 + $tap + $ndiff_ptap}]
 set yB1 [expr {$yB0 + $fwB}]
@@ -268,7 +268,7 @@ foreach k {1 2 3} { set sD$k [expr {$yD1 + 0.5 + ($k-1)*$pitch}] }
 set yT1 [expr {$sD3 + 0.45 + $tap}]
 
 # latch: M7/M8 and M5/M6 mirrored about the axis, drains inward, a rail-tied dummy outside each
-set xc 0.8
+set xc 0.8         ;# inner diffusion edge of the latch devices from the axis
 lassign $size(M7) w7 n7 l7
 lassign $size(M5) w5 n5 l5
 set s7 [span [expr {$n7+1}] $l7]
