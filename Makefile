@@ -1,38 +1,49 @@
-# mantx: make targets. The sign-off command `signoff` must be on PATH (it is the project's sign-off tool).
+# mantx make targets
 CONFIG := signoff/mantx.toml
+CORE_CONFIG := signoff/mantx_hs_core.toml
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
-.PHONY: tt test pytest signoff pending crossings figures noise-probes
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes
 
-# The main job: the whole driver on transistors at the typical corner, printing its figures.
-tt:
-	for b in function pulse pulse5 static noise flip powerup outdev sizing; do \
-	  signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+# run the whole driver at the typical corner
+tt: layout
+	for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
-# The test command (what CI runs): unit tests of the measurements, then the whole sign-off run.
-# The last line of `signoff run` is the verdict; only SIGNOFF PASS is signed off. SIGNOFF FAIL exits 1.
-test: pytest signoff
+# run the tests: pytest, the layout from source, then signoff run on the core and on the driver
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# draw the high-side core: Magic in batch writes build/layout/ from layout/mantx_hs_core.tcl
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mantx_hs_core.tcl < /dev/null
+	test -s build/layout/mantx_hs_core.gds
+
+# draw the picture of the core for the docs (generated; committed as doc/img/mantx_hs_core.png)
+layout-picture: layout
+	klayout -zz -rd gds=build/layout/mantx_hs_core.gds -rd png=doc/img/mantx_hs_core.png -r layout/picture.py
+
+# run signoff on each configuration; only SIGNOFF PASS is signed off, and SIGNOFF FAIL exits 1
 signoff: pending
-	signoff run $(CONFIG)
+	status=0; for c in $(CORE_CONFIG) $(CONFIG); do signoff run $$c || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-# Printed, not locked: the sizing bench and the output devices' Idsat and Ron at the four corners.
+# run each block's shortest bench at the specification's crossings, outside CI (writes doc/crossings.md)
+crossings: layout
+	$(PYTHON) -m mantx.crossings
+
+# print the sizing bench and the output devices' Idsat and Ron at the four corners
 figures:
 	for c in tt ss ss_cold ff; do for b in sizing outdev; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
-# benches/noise_probes.inc is generated from cells/*.spice: make it again after any cell changes.
+# write benches/noise_probes.inc again after any cell changes (generated from cells/*.spice)
 noise-probes:
 	$(PYTHON) -m mantx.noiseprobes
-
-# The specification's crossings, outside CI: each block's shortest bench once at each crossing,
-# written to doc/crossings.md (failures included)
-crossings:
-	$(PYTHON) -m mantx.crossings
