@@ -8,11 +8,11 @@ BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizi
 .PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes
 
 # run the whole driver at the typical corner
-tt: layout
+tt: noise-probes
 	for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
-# run the tests: pytest, the layout from source, then signoff run on the core and on the driver
-test: pytest layout signoff
+# run the tests: pytest, the layout and the noise probes from source, then signoff run on the core and on the driver
+test: pytest noise-probes signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +44,7 @@ figures:
 	for c in tt ss ss_cold ff; do for b in sizing outdev; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
-# write benches/noise_probes.inc again after any cell changes (generated from cells/*.spice)
-noise-probes:
-	$(PYTHON) -m mantx.noiseprobes
+# write the noise bench's probes from the netlist it simulates: the cells, with the core extracted
+noise-probes: layout
+	signoff extract $(CORE_CONFIG)
+	$(PYTHON) -m mantx.noiseprobes --extracted build/extracted/mantx_hs_core.spice

@@ -29,5 +29,5 @@ setplot noise1
 write noise.raw all
 .endc
 * probes for the specification's treatment of a negative or nan device (generated; its .control runs next)
-.include benches/noise_probes.inc
+.include build/noise_probes.inc
 .end

@@ -1,0 +1,52 @@
+"""mantx.noiseprobes: an extracted netlist takes the place of its cell's schematic."""
+
+import pytest
+
+from mantx import noiseprobes
+from mantx.raw import MeasureError
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3"
+DRIVER = """* toy driver
+.subckt mantx_driver hs_on ls_on out vddh vfh vfl vl vdd vss
+Xcore hs_on out vss mantx_core
+.ends mantx_driver
+"""
+CORE = ".subckt mantx_core a y vss\nXM1 y a vss vss %s\n.ends mantx_core\n" % NFET
+EXTRACTED = ".subckt mantx_core a y vss\nX0 y a vss vss %s\nX1 y a n1 vss %s\nX2 n1 a vss vss %s\n.ends\n" % (
+    NFET, NFET, NFET)
+
+
+@pytest.fixture
+def root(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "mantx_driver.spice").write_text(DRIVER)
+    (tmp_path / "cells" / "mantx_core.spice").write_text(CORE)
+    (tmp_path / "build").mkdir()
+    return tmp_path
+
+
+def test_schematic_alone(root):
+    devs = noiseprobes.transistors(str(root))
+    assert [d.name for d in devs] == ["xdut.xcore.xm1"]
+
+
+def test_extraction_replaces_the_schematic(root):
+    path = root / "build" / "mantx_core.spice"
+    path.write_text(EXTRACTED)
+    devs = noiseprobes.transistors(str(root), [str(path)])
+    assert sorted(d.name for d in devs) == ["xdut.xcore.x0", "xdut.xcore.x1", "xdut.xcore.x2"]
+    assert "xdut.xcore.n1" in {d.d for d in devs} | {d.s for d in devs}
+    text = noiseprobes.render(devs, [str(path)])
+    assert text.count("\nIprb") == 3 and "GENERATED" in text.splitlines()[0]
+
+
+def test_missing_extraction_fails(root):
+    with pytest.raises(MeasureError):
+        noiseprobes.transistors(str(root), [str(root / "build" / "none.spice")])
+
+
+def test_extraction_without_subcircuit_fails(root):
+    path = root / "build" / "garbled.spice"
+    path.write_text("* nothing here\nX0 a b c d e\n")
+    with pytest.raises(MeasureError):
+        noiseprobes.transistors(str(root), [str(path)])
