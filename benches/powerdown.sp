@@ -31,12 +31,14 @@ Vls  ls_s 0    pwl({tpulse+10n} 0 {tpulse+10.2n} {vdd} {tpulse+267.6n} {vdd} {tp
 Rls  ls_s ls_on 200
 
 * step grids: ngspice lands a step on every corner of these pulse trains, so over each control edge
-* (100 ns from 10 ns before it) no step exceeds 0.1 ns; elsewhere the ramps step up to 1 ns
-Vgrid1 grid1 0 pulse(0 1 34.99u 0.1n 0.1n 0.1n 0.4n 250)
+* (100 ns from 10 ns before it) no step exceeds 0.1 ns; elsewhere the ramps step up to 0.5 ns. Each grid
+* sits half a step off the controls' corners: two breakpoints femtoseconds apart stop ngspice (timestep
+* too small at 70 us with a 0.25 ns ramp step)
+Vgrid1 grid1 0 pulse(0 1 34.98995u 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid1 grid1 0 1k
-Vgrid2 grid2 0 pulse(0 1 {tpulse-10n} 0.1n 0.1n 0.1n 0.4n 250)
+Vgrid2 grid2 0 pulse(0 1 {tpulse-10.05n} 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid2 grid2 0 1k
-Vgrid3 grid3 0 pulse(0 1 {tpulse+267.6n} 0.1n 0.1n 0.1n 0.4n 250)
+Vgrid3 grid3 0 pulse(0 1 {tpulse+267.55n} 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid3 grid3 0 1k
 
 Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
@@ -51,14 +53,14 @@ Cm  cm2 0 3p
 set num_threads=1
 set filetype=binary
 * start from all rails at 0 V (uic: no operating point, every node at 0)
-tran 1n 72u 0 1n uic
+tran 0.5n 72u 0 0.5n uic
 write powerdown_a.raw
 alterparam thup=55u
 alterparam tldown=1
 alterparam tcdown=1
 alterparam tpulse=70u
 reset
-tran 1n 71u 0 1n uic
+tran 0.5n 71u 0 0.5n uic
 write powerdown_b.raw
 .endc
 .end

@@ -29,8 +29,9 @@ Vls  ls_s 0 0
 Rls  ls_s ls_on 200
 
 * step grid: ngspice lands a step on every corner of this pulse train, so over hs_on's edge (100 ns
-* from 10 ns before it) no step exceeds 0.1 ns; elsewhere the ramps step up to 1 ns
-Vgrid grid 0 pulse(0 1 34.99u 0.1n 0.1n 0.1n 0.4n 250)
+* from 10 ns before it) no step exceeds 0.1 ns; elsewhere the ramps step up to 0.5 ns. The grid sits half
+* a step off the control's corners: two breakpoints femtoseconds apart stop ngspice (timestep too small)
+Vgrid grid 0 pulse(0 1 34.98995u 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid grid 0 1k
 
 Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
@@ -44,14 +45,14 @@ Cm  cm2 0 3p
 .control
 set num_threads=1
 * start from all rails at 0 V (uic: no operating point, every node at 0)
-tran 1n 40u 0 1n uic
+tran 0.5n 40u 0 0.5n uic
 set filetype=binary
 write powerup_a.raw
 alterparam tcore=10u
 alterparam tlow=0
 alterparam thigh=0
 reset
-tran 1n 40u 0 1n uic
+tran 0.5n 40u 0 0.5n uic
 write powerup_b.raw
 .endc
 .end

@@ -1,7 +1,10 @@
 # mantx design notes
 
 One entry per design failure met while building the driver: what was seen, its cause, the fix. Runs
-are `signoff sim signoff/mantx.toml BENCH --corner C` on the schematic (first cut) unless named.
+are `signoff sim signoff/mantx.toml BENCH --corner C` unless named. Entries 1 to 7 are from the first
+cut, on the schematic with a 1 ns maximum step; entries 8 on are from the second round (off edge,
+power-down, the drawn core), on the schematic with a 0.1 ns step until entry 16, where the driver first
+ran on the extracted core.
 
 ## 1. High-side latch nearly hung at ss_cold (first sizing)
 - Seen: `function` at `ss_cold`, first cut (M3/M4 12 um, M5/M6 2 um, M7/M8 0.42/1): after `hs_on` rose,
@@ -14,6 +17,8 @@ are `signoff sim signoff/mantx.toml BENCH --corner C` on the schematic (first cu
   every corner flips (rise delay 2.2 to 3.1 ns, fall 2.9 to 3.8 ns; same run, four corners).
 
 ## 2. VL up before VDDH shorted VL into VDDH (start-up order A)
+
+The switch described here latched closed for good; entry 11 replaces it.
 - Seen: `powerup` at `tt`, order A, with MN's source and p-well tied straight to VL: 103 mA from VL into
   VDDH at 20 us, when VL was up and VDDH still at 0 V. The start-up figure itself did not see it (no
   overlap, no over-stress, the output reached VDDH later).
@@ -63,3 +68,112 @@ are `signoff sim signoff/mantx.toml BENCH --corner C` on the schematic (first cu
   on; near VFH + |Vtp| M3 has almost no overdrive left, and the latch then resolves slowly.
 - Fix: none to the equation; the `flip` bench (40 samples at `ss_cold`, slowest flip printed: 5.6 ns in
   `signoff run`) is what judges the sizing, and the margin is printed beside it.
+
+## 8. The release alone did not widen the dead time at ss_cold
+- Seen: `function` at `ss_cold` with the translator's new release NMOS (XMRa/XMRb, 4 um) and the first
+  latch: `a` now fell 1.1 ns after `hs_on` (3.6 ns before), yet `gate_dead_ns` stayed at 3.28 ns (tt
+  5.63, ss 3.84, ff 6.75). `q` still took about 6 ns to cross the pre-driver's trip point.
+- Cause: while M4 holds `qb` at VFH + |Vtp|, the 1 um latch PMOS M5 has only about 2 V of drive; it
+  charges `q` with its 50 fF skew MIM and then the idle pull-down's drain `nl1` from 0 V through M3.
+- Fix: M5/M6 3 um and the skew MIMs 3x3 um, in both shifters. `gate_dead_ns` 7.50 at `ss_cold` (tt
+  8.25, ss 7.68, ff 8.58; 1 ns step). Equation (1)'s margin falls from 7 to 2.0 at `ss_cold`, still
+  above 1 at every corner and crossing (`sizing`).
+
+## 9. The release kicked the translator's latch node below VSS
+- Seen: `function` at `ff` after entry 8: the worst |VGS| rose from 3.551 V to 3.576 V, on the
+  translator's latch PMOS MP2.
+- Cause: with the release NMOS pulling `a` down while `x` is still undriven, the gate-drain overlap of
+  the NOR's x-gated PMOS (then at the output end of the series stack) coupled `a`'s fall into `x`.
+- Fix: the x- and y-gated PMOS moved to the VL end of each NOR stack, the d-gated one to the output:
+  3.553 V at `ff`.
+
+## 10. The stronger latch PMOS slowed the on edge
+- Seen: after entry 8 the low-side on edge (`ls_on` to `gn` at its mark) grew from 1.77 to 2.31 ns at
+  `ss_cold`.
+- Cause: M5 now holds `q` further above VFH + |Vtp| while the pull-down drags it, close to the
+  pre-driver's first trip point.
+- Fix: the first pre-driver stage's PMOS raised (high side 6 to 9 um, low side 3 to 6 um), which lifts
+  the trip point. Final: `gate_dead_ns` 7.99 / 7.36 / 7.14 / 8.37 at tt / ss / ss_cold / ff (0.1 ns
+  step), least 6.97 ns over `flip`'s 40 samples at `ss_cold`; delays 3.59 / 3.89 ns at `ss`, better
+  than the first cut's 3.66 / 4.01 ns. Three attempts are recorded: release alone (3.28 ns at
+  `ss_cold`), with M5/M6 and the skew MIMs (7.50), with the NOR order and pre-driver (7.14).
+
+## 11. The VL switch never reopened when VDDH went away
+- Seen: the new `powerdown` bench on the first-cut `mantx_vlsw` at `tt` (VDDH ramped down and up with
+  VL and the core up): 79.3 mA from VL into VDDH at 50 us, `ok = 0` (the cell swapped into a copy of the
+  run folder, post with `--min-devices 72`).
+- Cause: the switch's latch was set once by the VDDH sense and nothing reset it, so MN's p-well diode
+  and MP's drain diode joined VL to the falling VDDH.
+- Fix: a reset sense MPR (source VL, gate VFH), off by at least 2.2 V while VDDH is up, in a
+  cross-coupled set-reset pair with the set sense (MDR/MDH, 0.42/8 um), and MPU (20 um) lifting MSW's
+  gate when it fires. The same bench: at most 0.36 mA from VL, and `powerdown` met at every corner. The
+  switch opens at VDDH 3.50 / 3.34 / 3.11 / 3.99 V (tt / ss / ss_cold / ff) with the bench's floating
+  rail falling in proportion to VDDH: 0.1 to 0.6 V below the plan's VL plus a junction drop. No current
+  flows there, since the path needs VDDH about 0.6 V below VL; the shortfall stands in
+  `signoff/pending` (`vlsw_reopen`).
+
+## 12. Closing the new switch drew 11 mA from VL
+- Seen: `powerup` at `tt`, 0.1 ns step: with a regenerative set and a 4 um MS2 the switch closed in 5 ns
+  and drew 11.2 mA from VL (a 10 ns ramp step had read 6.1 mA, in one point).
+- Cause: with the controls low the output floats near 0 V, and closing MSW charges it to VL through MN.
+- Fix: MS2 0.42/4 um and the keeper at L 8 um: the gate now takes about 0.7 us and VL gives 0.25 mA.
+
+## 13. Nodes of the new switch left their rails
+- Seen: `powerup` and `powerdown` at `tt` and `ff`: node `r` at 3.69 V (MDH's |VGS|), `swgb` 0.14 V
+  below VSS (MBp 3.60 V), `swg` 3.65 V as VDDH returned (1 ns step).
+- Cause: each node floats or is weakly held while a neighbour moves through a gate-drain overlap: `r`
+  while VFH rises 3.5 V past MPR, `swgb` as `swg` switches, `swg` as `vls` follows the output's step
+  with MSW open.
+- Fix: an 8x8 um MIM on `r`; MAn 1 um; MPU 20 um holding `swg` at VL. Worst switch device at `ff`:
+  3.52 V.
+
+## 14. Power-down in receive drew 9 mA as VDDH came back
+- Seen: `powerdown` with `hs_on` held high through the VDDH cycle, at every corner, before entries 8 to
+  10 were merged: 7.07 / 5.65 / 8.88 / 5.17 mA (tt / ss / ss_cold / ff) on VDDH about 61 us in, as VDDH
+  returned.
+- Cause: with the floating rail falling in proportion to VDDH, the high-side latch woke in its skewed
+  "off" state between VDDH of about 3 and 5 to 6 V, the output floated, and when the latch flipped back
+  MP recharged the 15 pF load in a step.
+- Fix: none aimed at it; with the latch of entries 8 to 10 (3 um M5/M6, 3x3 um skew MIMs) the same bench
+  draws at most 1.19 / 1.36 / 1.56 / 1.68 mA (ss / ss_cold / tt / ff). MP still leaves and re-enters
+  conduction once as the floating domain collapses and returns, so the bench counts 5 PMOS transitions
+  in that run, not 7.
+
+## 15. Drawing the core: five slips that LVS and DRC caught
+- Seen, while writing `layout/mantx_hs_core.tcl` (`signoff extract signoff/mantx_hs_core.toml`, then
+  the whole run): `nl1` shorted to VSS (the pull-down row's source list picked drain contacts); `ab`
+  shorted to VSS (its gate stub landed on the dummy); three of M4's gates open (the VFH track ended at
+  its first gate); MIMs within 1.34 um of the `q`/`qb` metal3 (capm.11); butted n-taps on M3/M4 passed
+  Magic's check in the script but failed diff/tap.20 and .11 after the GDS round trip.
+- Cause: coordinates and contact indices written by hand; the butting rule differs once the GDS is
+  read back.
+- Fix: each index and track corrected; MIMs moved out; M3/M4 keep a tap ring 0.4 um away, and butting
+  stays on the pull-down row. Magic's transistor generator also fails its contacts with `units microns`
+  set for the whole script, so the script switches units only while it reads a device's outline.
+
+## 16. The drawn core failed core_flip at tt with the first translator
+- Seen: `signoff sim signoff/mantx_hs_core.toml core_flip --corner tt`, extracted core, first-cut
+  translator: 2 of 40 samples `ok = 0`.
+- Cause: `a` rose about 1.5 ns before `ab` fell, so both pull-downs were on and the latch sat
+  symmetric, `q - qb` within 1 mV for about 0.75 ns; the measurement counts its three sign changes as
+  an incorrect flip, although the latch then settled (design review U1).
+- Fix: the translator's release devices (entry 8) remove the overlap: 40 of 40 at every corner
+  (`signoff run signoff/mantx_hs_core.toml`).
+
+## 17. Step size
+- The transient benches that judge stress, overlap or timing (`function`, `pulse`, `pulse5`, `flip`,
+  `static`) step at most 0.1 ns. Halving it once (0.05 ns, one run each) moved every judged figure by
+  under 0.5%: `function` at `ss_cold` VGS +0.07%, VDS +0.02%, `gate_dead` +0.35%, overlap 0; at `ff`
+  VGS 3.5518 to 3.5537 V (+0.05%); `pulse` at `ss_cold` delays +0.15% and +0.05%, edges -0.03% and
+  -0.01%, power 0%; `pulse5` under 0.15%; `flip` slowest flip +0.07%, `a` fall +0.24%, `ab` fall
+  +0.43%, `gate_dead` +0.35%; `static` at `ff` under 0.01% (schematic, before the core was extracted).
+- The ramp benches (`powerup`, `powerdown`) step at most 0.1 ns over each control edge (a grid of
+  pulse-train corners) and 0.5 ns elsewhere. At `tt`, extracted core (`signoff sim signoff/mantx.toml
+  powerup powerdown --corner tt` on copies with the ramp step set): from 1 ns to 0.5 ns powerup's rail
+  peak moved 0.2713 to 0.2771 mA (+2.1%), so 1 ns was not fine enough; from 0.5 ns to 0.25 ns it moved
+  to 0.2764 mA (-0.25%), and powerdown's rail peak (1.5697 mA), both benches' stress (3.4138 and
+  3.4143 V, 9.0207 and 9.0209 V) and overlap (0) did not move at all.
+- The first 0.25 ns run stopped with "timestep too small" at 70 us + 20 ps: a corner of the step grid
+  fell on the control's own corner to within floating-point precision. The grids now sit half a grid
+  step off the controls' corners.
+
