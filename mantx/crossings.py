@@ -1,6 +1,7 @@
 """Crossing runs of the driver's shortest benches."""
 
 import argparse
+import concurrent.futures
 import datetime
 import os
 import re
@@ -135,16 +136,18 @@ def main(argv=None):
                                 description="Run the shortest benches at each crossing and write %s." % DOC)
     p.add_argument("--bench", action="append", choices=BENCHES, help="benches to run (default: all)")
     p.add_argument("--crossing", action="append", help="crossings to run (default: all)")
-    p.add_argument("-j", type=int, default=4, help="cores for each signoff sim")
+    p.add_argument("-j", type=int, default=2, help="cores for each signoff sim")
+    p.add_argument("--jobs", type=int, default=4, help="signoff sims at once")
     args = p.parse_args(argv)
     benches = args.bench or list(BENCHES)
     chosen = [c for c in CROSSINGS if not args.crossing or c[0] in args.crossing]
     if args.crossing and len(chosen) != len(args.crossing):
         p.error("unknown crossing among %s" % args.crossing)
-    results = []
-    for name, corner, settings, about in chosen:
-        rs = [run_one(name, bench, corner, settings, args.j) for bench in benches]
-        results.append((name, corner, settings, about, rs))
+    # run every crossing and bench pair, a few at once, each in its own folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        runs = {(c[0], b): pool.submit(run_one, c[0], b, c[1], c[2], args.j) for c in chosen for b in benches}
+    results = [(name, corner, settings, about, [runs[(name, b)].result() for b in benches])
+               for name, corner, settings, about in chosen]
     write_doc(results, benches)
     return 1 if any(r["failed"] for *_, rs in results for r in rs) else 0
 

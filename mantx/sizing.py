@@ -1,32 +1,4 @@
-"""Latch-flip sizing of mantx's translators and floating level shifters (a signoff command bench).
-
-Recomputes, at one corner, the least aspect ratios of equations (1) and (2) of "A Two-Level, High
-Voltage Driver Circuit with Nanosecond Delay for Ultrasonic Transducers" (section II-B), as written in
-the architecture's "Latch-flip sizing", from device parameters extracted by ngspice DC runs of the
-kit's models at this corner, and prints each ratio as drawn over its least value (the margin: above 1
-the pull-down wins and the latch flips).
-
-    python3 -m mantx.sizing [--cells DIR]
-
-Run by signoff once per corner from the project's root, as a command bench that lists
-mantx_hs_shift, mantx_ls_shift and mantx_xlat in `cell`. It reads SIGNOFF_HEADER (the kit's models at
-this corner, with .temp), SIGNOFF_DIR (work folder), SIGNOFF_CORNER, SIGNOFF_VDD (core), SIGNOFF_VDDH,
-SIGNOFF_VL, SIGNOFF_VFLOAT (the floating swing) and SIGNOFF_TEMP, and the drawn sizes from the three
-subcircuits in SIGNOFF_NETLIST (the listed cells as signoff simulates them), or, with --cells DIR,
-from DIR/mantx_hs_shift.spice, DIR/mantx_ls_shift.spice and DIR/mantx_xlat.spice. Its stdout holds
-`name = number` figures and `# ` lines. It exits 1, with the reason on stderr, when a cell can't be
-read, a simulation fails or a parameter can't be extracted.
-
-Extraction (each device at its drawn W, L, ad, as, pd, ps, at the body bias it has in the equation):
-- Vth: linear extrapolation at the maximum of gm = dId/dVGS, |VDS| = 50 mV, |VGS| swept 0..3.6 V in
-  10 mV steps: Vth = VGS(gm max) - Id/gm - VDS/2. Thresholds are magnitudes.
-- Kp (process transconductance, referred to the drawn W/L), least-squares fit with that Vth held:
-  a device the equation takes as saturated (M1, M3, the translator NMOS; M6 and M8 in the reset check)
-  to Id = Kp/2 W/L (VGS - Vth)^2 with VDS = VGS; a device the equation takes in triode (the latch
-  PMOS M5 at VSD = Vth6) to Id = Kp W/L [(VSG - Vth) VSD - VSD^2/2] at that VSD. The fit spans the
-  gate drive the device has where the equation is applied, over the specification's rail ranges
-  (VL and the floating swing 3.135..3.465 V, core 1.71..1.89 V).
-"""
+"""Latch-flip sizing of the translators and the floating level shifters."""
 
 import argparse
 import math
@@ -702,10 +674,43 @@ class Bench:
             out(f"{name} = {v:.4g}")
 
 
+USAGE = """\
+Recomputes, at one corner, the least aspect ratios of equations (1) and (2) of "A Two-Level, High
+Voltage Driver Circuit with Nanosecond Delay for Ultrasonic Transducers" (section II-B), as written in
+the architecture's "Latch-flip sizing", from device parameters extracted by ngspice DC runs of the
+kit's models at this corner, and prints each ratio as drawn over its least value (the margin: above 1
+the pull-down wins and the latch flips).
+
+    python3 -m mantx.sizing [--cells DIR]
+
+Run by signoff once per corner from the project's root, as a command bench that lists
+mantx_hs_shift, mantx_ls_shift and mantx_xlat in `cell`. It reads SIGNOFF_HEADER (the kit's models at
+this corner, with .temp), SIGNOFF_DIR (work folder), SIGNOFF_CORNER, SIGNOFF_VDD (core), SIGNOFF_VDDH,
+SIGNOFF_VL, SIGNOFF_VFLOAT (the floating swing) and SIGNOFF_TEMP, and the drawn sizes from the three
+subcircuits in SIGNOFF_NETLIST (the listed cells as signoff simulates them), or, with --cells DIR,
+from DIR/mantx_hs_shift.spice, DIR/mantx_ls_shift.spice and DIR/mantx_xlat.spice. Its stdout holds
+`name = number` figures and `# ` lines. It exits 1, with the reason on stderr, when a cell can't be
+read, a simulation fails or a parameter can't be extracted.
+
+Extraction (each device at its drawn W, L, ad, as, pd, ps, at the body bias it has in the equation):
+- Vth: linear extrapolation at the maximum of gm = dId/dVGS, |VDS| = 50 mV, |VGS| swept 0..3.6 V in
+  10 mV steps: Vth = VGS(gm max) - Id/gm - VDS/2. Thresholds are magnitudes.
+- Kp (process transconductance, referred to the drawn W/L), least-squares fit with that Vth held:
+  a device the equation takes as saturated (M1, M3, the translator NMOS; M6 and M8 in the reset check)
+  to Id = Kp/2 W/L (VGS - Vth)^2 with VDS = VGS; a device the equation takes in triode (the latch
+  PMOS M5 at VSD = Vth6) to Id = Kp W/L [(VSG - Vth) VSD - VSD^2/2] at that VSD. The fit spans the
+  gate drive the device has where the equation is applied, over the specification's rail ranges
+  (VL and the floating swing 3.135..3.465 V, core 1.71..1.89 V).
+"""
+
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m mantx.sizing", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python3 -m mantx.sizing", description=__doc__, epilog=USAGE,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", metavar="DIR",
                     help="read the cells from DIR/<cell>.spice instead of $SIGNOFF_NETLIST")
+    ap.add_argument("--cell-file", metavar="CELL=FILE", action="append", default=[],
+                    help="read CELL from FILE (a drawn block's schematic, whose sizes LVS holds the layout to)")
     args = ap.parse_args(argv)
     try:
         header = _env("SIGNOFF_HEADER")
@@ -725,6 +730,15 @@ def main(argv=None):
             if not os.path.isfile(netlist):
                 raise SizingError(f"SIGNOFF_NETLIST {netlist} is not a file")
             cell = lambda name: netlist
+        files = {}
+        for item in args.cell_file:
+            name, sep, path = item.partition("=")
+            if not sep or name not in ("mantx_hs_shift", "mantx_ls_shift", "mantx_xlat") or not path:
+                raise SizingError(f"--cell-file takes CELL=FILE with CELL a shifter or the translator, not {item!r}")
+            files[name] = path
+        if files:
+            base = cell
+            cell = lambda name: files.get(name) or base(name)
         bench = Bench(cell("mantx_hs_shift"), cell("mantx_ls_shift"), cell("mantx_xlat"),
                       os.path.abspath(header), os.path.abspath(workdir), rails)
         bench.extract()

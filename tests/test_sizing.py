@@ -265,3 +265,23 @@ def test_command_reads_signoff_netlist(tt_header, tmp_path, monkeypatch, capsys)
     monkeypatch.setenv("SIGNOFF_NETLIST", case("mantx_hs_shift.spice"))
     assert sizing.main([]) == 1
     assert "no .subckt mantx_ls_shift" in capsys.readouterr().err
+
+
+def test_cell_file_takes_a_drawn_cell_from_its_schematic(tt_header, tmp_path, monkeypatch, capsys):
+    """A netlist without mantx_hs_shift (the core is extracted) passes with that cell from its file."""
+    _env(monkeypatch, tt_header, tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(open(case("mantx_ls_shift.spice")).read() + open(case("mantx_xlat.spice")).read())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert sizing.main([]) == 1
+    assert "no .subckt mantx_hs_shift" in capsys.readouterr().err
+    assert sizing.main(["--cell-file", "mantx_hs_shift=" + case("mantx_hs_shift.spice")]) == 0
+    assert "hs_eq1_margin = " in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("item", ["mantx_hs_shift", "mantx_out=cells/mantx_out.spice", "mantx_hs_shift="])
+def test_garbled_cell_file_fails(tt_header, tmp_path, monkeypatch, capsys, item):
+    _env(monkeypatch, tt_header, tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", case("mantx_hs_shift.spice"))
+    assert sizing.main(["--cell-file", item]) == 1
+    assert "--cell-file takes CELL=FILE" in capsys.readouterr().err

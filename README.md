@@ -7,63 +7,100 @@ shifter (a cross-coupled latch in a 3.3 V floating domain, flipped by ground-ref
 through protection PMOS) drives each side of the push-pull stage, and draws current only while it flips.
 
 ```
- core 1.8 V             VL domain (0..VL)        floating domains                      output
-                                           ┌──── VDDH .. VFH = VDDH-3.3 ────┐
- hs_on ─► mantx_xlat ─ a,ab ─► mantx_hs_shift ─ q ─► mantx_hs_drv ─ gp ─┐
- ls_on ─► mantx_xlat ─ a,ab ─► mantx_ls_shift ─ q ─► mantx_ls_drv ─ gn ─┤ mantx_out ─ out ─► CMUT (BVD)
-                                           └──── VFL = VL+3.3 .. VL ────────┘     │ vls
-                                                       mantx_vlsw (VL to MN's source, closed once VDDH is up)
+ core 1.8 V           VL domain (0..VL)       floating domains                       output
+                                   ┌──────── VDDH .. VFH = VDDH-3.3 ────────┐
+                                   │ mantx_hs_core (drawn)                  │
+ hs_on ─► mantx_xlat ─ a,ab ─► mantx_hs_shift ─ q ─► mantx_hs_drv ─ gp ────┐
+                                   └────────────────────────────────────────┘ │
+ ls_on ─► mantx_xlat ─ a,ab ─► mantx_ls_shift ─ q ─► mantx_ls_drv ─ gn ─────┤ mantx_out ─ out ─► CMUT (BVD)
+                                   └──────── VFL = VL+3.3 .. VL ────────────┘          │ vls
+                                       mantx_vlsw (VL to MN's source: closed while VDDH is up, open without it)
 ```
 
-Blocks (cells/, one hand-written SPICE subcircuit each, sizes explained beside the devices):
-`mantx_xlat` (1.8-to-3.3 V translator with a core-good gate), `mantx_hs_shift` and `mantx_ls_shift`
-(the floating shifters, M1 to M8), `mantx_hs_drv` and `mantx_ls_drv` (tapered pre-drivers),
-`mantx_out` (MP 150 um, MN 60 um), `mantx_vlsw` (power-up switch), and the levels `mantx_hs_core`
-(high-side shifter and pre-driver) and `mantx_driver` (top, with MIM decoupling and estimated wire loads).
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the
+device.
+
+| block | what it does |
+|---|---|
+| `mantx_xlat` | 1.8-to-3.3 V translator: DCVS latch, core-good gate, and release devices that pull the idle output down from the core side as the control changes |
+| `mantx_hs_shift`, `mantx_ls_shift` | the dynamic floating level shifters (M1 to M8) |
+| `mantx_hs_drv`, `mantx_ls_drv` | tapered pre-drivers into the output gates |
+| `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current |
+| `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls |
+| `mantx_hs_core` | the high-side shifter and its pre-driver: the drawn block (`layout/mantx_hs_core.tcl`) |
+| `mantx_driver` | the top level, with on-chip MIM decoupling and estimated wire loads |
+
+![The drawn high-side core](doc/img/mantx_hs_core.png)
+
+The high-side core is drawn by one Magic Tcl script from the kit's device generators: pull-downs in
+the substrate inside a VSS ring, the protection PMOS each in an n-well of its own outside the deep
+n-well, and the floating domain in one deep n-well at VDDH with its p-well at VFH. It is 978 um2.
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/mantx.toml` (SIGNOFF OPEN), on the **schematic**
-(transistors with junction areas and estimated wire loads; nothing is extracted yet and there is no
-model yet). "Worst" is over the corners the row names (tt, ss, ss_cold, ff unless said).
+Every figure below comes from the two sign-off runs of this revision, `signoff run
+signoff/mantx_hs_core.toml` (SIGNOFF PASS) and `signoff run signoff/mantx.toml` (SIGNOFF OPEN: only
+the model, sequencer and flow rows are open), 2026-12-22. In the driver's run the high-side core is
+simulated from its **extracted** layout and every other block from its **schematic** (transistors with
+junction areas and estimated wire loads); signoff labels such mixed runs "schematic". "Worst" is over
+the corners that the row names (tt, ss, ss_cold, ff unless said). There is no model yet.
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| function, typical alone and every corner | 1 | 1 | met, schematic |
-| largest VGS, any transistor, any instant | 3.6 V | 3.551 V (ff) | met, schematic |
-| largest VDS | 10 V | 9.511 V (ff) | met, schematic |
-| output devices conducting together | 0 ns | 0 ns | met, schematic |
-| start-up, both supply orders | 1 | 1 | met, schematic |
-| delay, rising output (high-side path extracted) | 12 ns | 3.66 ns (ss) | met on the schematic; extraction not done |
-| delay, falling output (high-side path extracted) | 12 ns | 4.01 ns (ss) | met on the schematic; extraction not done |
-| output rise 10-90% | 20 ns | 3.26 ns (ss) | met on the schematic; extraction not done |
-| output fall 90-10% | 20 ns | 3.63 ns (ss) | met on the schematic; extraction not done |
-| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.028 uA (VDDH, output high) | met, schematic |
-| power at 1.8 MHz (tt) | 3.0 mW | 1.52 mW | met, schematic |
-| receive noise at 1.8 MHz, estimated from .noise | 2.5 nV/rtHz | 0.97 nV/rtHz (ss) | met, schematic |
-| latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met, schematic |
+| function, typical alone and every corner | 1 | 1 | met |
+| largest VGS, any transistor, any instant | 3.6 V | 3.565 V (ff) | met |
+| largest VDS | 10 V | 9.514 V (ff) | met |
+| output devices conducting together | 0 ns | 0 ns | met |
+| start-up, both supply orders | 1 | 1 | met |
+| delay, rising output | 12 ns | 3.47 ns (ss) | met, high-side core extracted |
+| delay, falling output | 12 ns | 3.85 ns (ss) | met, high-side core extracted |
+| output rise 10-90% | 20 ns | 3.23 ns (ss) | met, high-side core extracted |
+| output fall 90-10% | 20 ns | 3.62 ns (ss) | met, high-side core extracted |
+| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.032 uA (VDDH, output high) | met |
+| power at 1.8 MHz (tt) | 3.0 mW | 1.51 mW | met |
+| receive noise at 1.8 MHz, estimated from .noise | 2.5 nV/rtHz | 0.97 nV/rtHz (ss) | met |
+| latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met |
 | model delay against extracted transistors | 15 % | not measured | not built yet (pending) |
 | sequencer bench, reset test, flow slacks and violations | 0 | not measured | not built yet (pending) |
-| stretch: delay at slow | 8 ns | 4.01 ns (ss) | met, schematic (gates nothing) |
-| stretch: edges at 5 MHz | 15 ns | 3.63 ns (ss) | met, schematic (gates nothing) |
+| stretch: delay at slow | 8 ns | 3.85 ns (ss) | met (gates nothing) |
+| stretch: edges at 5 MHz | 15 ns | 3.62 ns (ss) | met (gates nothing) |
 
-What is not met or not built stands in `signoff/pending`, which CI prints. The high-side core is not
-drawn yet, so the delay and edge rows, which the specification names on the high-side path extracted,
-are schematic figures only. Design notes: `docs/design-notes.md`; the review table: `docs/review.md`
-and `doc/design_review.rst`; the sequencer to be built: `docs/sequencer.md`.
+The project's own rows (not locked):
 
-## Commands (fresh machine)
+| row | limit | worst (corner) | state |
+|---|---|---|---|
+| `gate_dead`: gap between the output gates, 10 ns between the controls | at least 5 ns | 6.95 ns (ss_cold) | met |
+| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.83 ns | met |
+| `powerdown`: supplies removed and VDDH cycled, rail current, overlap, stress | 1 | 1 (rail peak 1.68 mA at ff) | met |
+| `core_flip` and `core_flip_corners`: the drawn core alone, extracted, 40 samples at each corner | 1 | 1 in every sample | met |
 
-The project needs `signoff`, the project's sign-off command, on PATH (with ngspice and the SKY130 kit
-under `$PDK_ROOT`). Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all
-that fails stands in `signoff/pending`.
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and its LVS matches. Each
+design failure met on the way is in `doc/design-notes.md`, and the crossings of the supply ranges are
+in `doc/crossings.md`. What is not met or not built stands in `signoff/pending`, which CI prints.
 
-- The main job, the whole driver on transistors at typical, printing its figures:
-  `make tt`
-- The tests (what CI runs through `bash .ci/run`): pytest of the measurements, then the whole
-  sign-off run, printing the pending list first:
-  `make test`
+## Commands
 
-`make figures` prints the sizing bench (latch-flip ratios over their least values, at each corner and at
-the specification's crossings) and the output devices' saturation current and on-resistance at the four
-corners; those figures are printed, not locked.
+The project needs `signoff`, the project's sign-off command, on PATH, with ngspice, Magic, Netgen,
+KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict: only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that fails stands in `signoff/pending`.
+
+- The main job, the whole driver on transistors at typical, printing its figures: `make tt`
+- The tests (what CI runs through `bash .ci/run`): `make test`. It runs pytest, draws the core
+  (`make layout`), extracts it and writes the noise bench's probes, prints the pending list, then runs
+  `signoff run` on `signoff/mantx_hs_core.toml` and on `signoff/mantx.toml`.
+
+Other targets: `make crossings` runs each block's shortest bench at the crossings of the supply ranges
+and writes `doc/crossings.md` (outside CI); `make figures` prints the latch-flip sizing margins and the
+output devices' saturation current and on-resistance at the four corners; `make layout-picture` draws
+`doc/img/mantx_hs_core.png` from the built layout.
+
+## Documents
+
+| file | what it holds |
+|---|---|
+| `doc/design_review.rst` | the review table: every finding, its severity, its fix and the run that covers it |
+| `doc/design-notes.md` | each design failure met, with its cause and fix |
+| `doc/crossings.md` | the crossing runs (generated by `make crossings`) |
+| `doc/sequencer.md` | the sequencer to be built |
