@@ -66,8 +66,9 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - Stress reads every transistor from the netlist simulated, extracted cells included, and fails
        on an unresolved device or a count below the netlist's; overlap uses on-chip rails and fails
        without the expected gate transitions.
-     - pytest ``tests/test_stress.py``, ``tests/test_waves.py``; the ``function`` post on the
-       extracted core (CHECK_R6).
+     - pytest ``tests/test_stress.py``, ``tests/test_waves.py``; every post of the driver's benches
+       on the extracted core (107 transistors resolved, 37 of them the drawn core's, with its shorted
+       dummies).
    * - R7
      - Static current sign undefined: a rail that sinks leakage fails a lone max, and a clamp at zero
        would pass a rail sinking 10 uA.
@@ -89,7 +90,9 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - The off edge eats the dead time: at ``ss_cold`` only 3.29 ns of the 10 ns control gap remain
        between the output gates.
      - high
-     - CHECK_L1
+     - The idle pull-down is released from the core side (U1), the latch PMOS is 3 um with 3x3 um skew
+       MIMs, and the first pre-driver stage is larger (``doc/design-notes.md``, entries 8 to 10).
+       ``gate_dead_ns`` 6.95 ns at ``ss_cold``, 8.38 ns at ``ff``; least 6.83 ns over the 40 samples.
      - ``gate_dead`` in ``function`` at every corner and ``gate_dead_flip`` over ``flip``'s 40 samples
        at ``ss_cold``; ``make crossings``.
    * - L2
@@ -97,28 +100,38 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - medium
      - Every transient bench that judges stress, overlap or timing steps at most 0.1 ns over its fast
        edges; the ramp benches step longer only where halving moves no judged figure by 1%.
-     - every transient bench; the step-halving runs in ``doc/design-notes.md`` (CHECK_L2).
+     - every transient bench; the step-halving runs in ``doc/design-notes.md``, entry 17 (every judged
+       figure moved under 0.5%).
    * - L3
      - Removing VDDH with VL up shorts VL into VDDH again (78.5 mA at ``tt``): ``mantx_vlsw`` never
        reopens.
      - high
-     - CHECK_L3
+     - ``mantx_vlsw`` has a reset sense (MPR, source VL, gate VFH) in a set-reset pair with its set
+       sense; it reopens as VDDH falls (``doc/design-notes.md``, entries 11 to 13). The old switch drew
+       79.3 mA in ``powerdown`` at ``tt``, the new one at most 0.36 mA from VL. It reopens 0.1 to
+       0.6 V below the plan's VL plus a junction drop, where no current flows yet: listed in
+       ``signoff/pending`` as ``vlsw_reopen``.
      - ``powerdown`` row (the project's own), every corner.
    * - L4
      - The start-up deck asked for repeated PWL points.
      - low
      - Ramps written without repeated points.
-     - ``powerup`` logs at every corner (CHECK_L4).
+     - ``powerup`` logs at every corner: no warning at ``tt``, ``ss``, ``ss_cold``
+       or ``ff`` (the old deck warned five times at ``tt``).
    * - L5
      - Files open with summaries.
      - low
      - Openings trimmed to a title as each file was touched.
-     - read at review; files not touched this round keep theirs (CHECK_L5).
+     - read at review. Files not touched this round keep their openings
+       (``cells/mantx_driver.spice``, ``cells/mantx_out.spice``, ``mantx/netlist.py``, ``mantx/noise.py``
+       and others).
    * - U1
      - The off edge waits for the translator: ``a = NOR(x, d)`` falls only when ``x`` rises, about 3
        of the 8 ns.
      - high
-     - CHECK_U1
+     - NMOS XMRa (``a`` to VSS, gate ``inb``) and XMRb (``ab`` to VSS, gate ``in``), 4 um, in each
+       translator; off in both held states. ``a`` now falls 1.04 to 1.14 ns after the control at
+       ``ss_cold`` (3.6 ns before).
      - ``flip`` prints the time from each control edge to the fall of ``a`` and ``ab``; ``gate_dead``
        rows.
    * - U2
@@ -144,7 +157,9 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - Fault A stops reaching any simulation once the core is drawn.
      - medium
      - Fault A moved to the low-side shifter (the same slip), still simulated from its schematic.
-     - faults check of ``signoff run signoff/mantx.toml`` (CHECK_U5).
+     - faults check of ``signoff run signoff/mantx.toml``
+       (``tests/faults/ls_latch_sizes_swapped.patch``: ``function_tt`` missed, 2449 ns of overlap at
+       ``tt``).
    * - C1
      - VL up before VDDH shorts VL into VDDH through the output devices' junctions (103 mA at ``tt``
        in start-up order A).

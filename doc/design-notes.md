@@ -177,3 +177,11 @@ The switch described here latched closed for good; entry 11 replaces it.
   fell on the control's own corner to within floating-point precision. The grids now sit half a grid
   step off the controls' corners.
 
+
+## 18. Drawing the core hid the high-side shifter from the sizing bench
+- Seen: the first `make crossings` run: `sizing` stopped at every crossing with "mantx_hs_shift is not in
+  library.cells" once `signoff/mantx.toml` took the drawn core in place of its two children.
+- Cause: the bench listed `mantx_hs_shift` in its `cell`, and the netlist that signoff simulates now
+  holds the core's extraction, whose devices carry no schematic names.
+- Fix: the bench lists `mantx_hs_core` and reads the high-side shifter's sizes from its schematic
+  (`--cell-file mantx_hs_shift=cells/mantx_hs_shift.spice`), which LVS holds the layout to within 1%.
