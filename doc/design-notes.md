@@ -185,3 +185,16 @@ The switch described here latched closed for good; entry 11 replaces it.
   holds the core's extraction, whose devices carry no schematic names.
 - Fix: the bench lists `mantx_hs_core` and reads the high-side shifter's sizes from its schematic
   (`--cell-file mantx_hs_shift=cells/mantx_hs_shift.spice`), which LVS holds the layout to within 1%.
+
+## 19. The drawn latch leaves 9 mV of gate-source margin at the fast, cold crossing
+- Seen: `make crossings`, crossing `fast_cold_high_supply` (`ff` at 0 C, supplies high): |VGS| 3.591 V
+  on the drawn core's latch PMOS (`xdut.xhs.x5`, gate `qb`) in `powerdown`, 3.573 V in `function`; the
+  limit is 3.6 V. On the schematic the same device stays under 3.549 V.
+- Cause: as `q` falls about 3 V on the high side's on edge, the extracted 2.6 fF between `q` and `qb`
+  kicks `qb` 0.107 V below VFH, where only the weak M8 and the 3x3 um skew MIM hold it. Most of that
+  coupling is inside the latch devices (gate poly beside the other node's drain strips): spacing the
+  `q` and `qb` gate tracks one track further apart took it only to 2.39 fF, and was not kept.
+- Fix: none yet; the row is met at every corner and crossing. A larger MIM on `qb` alone (its rise
+  only finishes the flip, which the pre-driver does not wait for) is the candidate: on the schematic
+  5x5 um moved `gate_dead_ns` at `ss_cold` from 7.13 to 7.20 ns and the rising delay at `ss` from 3.54
+  to 3.59 ns.
