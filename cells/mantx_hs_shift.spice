@@ -22,5 +22,5 @@ XM8 qb q  vfh vfh sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.8
 * power-up skew, q to VDDH and qb to VFH, so that the latch wakes off (q high). 3x3 um MIM (~20 fF):
 * 5x5 um loaded q with 50 fF and took 2 ns of the off edge at ss_cold
 XCq  q  vddh sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCqb qb vfh  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCqb qb vfh  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends mantx_hs_shift

@@ -13,9 +13,8 @@ array set size {
     MD2n {16   4 0.5}
     MD2p {24   6 0.5}
 }
-# skew MIMs (um)
-set mim_w 3
-set mim_l 3
+# skew MIMs, w and l (um): Cq on q, Cqb on qb
+array set mim {cq {3 3} cqb {5 5}}
 
 set top mantx_hs_core
 
@@ -233,21 +232,26 @@ foreach x [list -$xq $xq] { mcon $x $ybt; via1 $x $ybt; via2 $x $ybt }
 # skew MIMs beside the q / qb spines, Cq mirrored so that both bottom-plate straps face outward.
 # A MIM keeps 1.34 um from metal3 of another net (capm.11), so each sits that far from its spine.
 foreach name {cq cqb} {
+    lassign $mim($name) mw ml
     load ${top}_$name -force
     box values 0 0 0 0
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $mim_w l $mim_l]]
+        [list w $mw l $ml]]
     save ${top}_$name
 }
 load $top
-set mhalf [expr {$mim_w/2.0 + 0.93}]
 set mim0 [expr {$yvfh + 0.6}]
-set mim1 [expr {$mim0 + $mim_l + 0.4}]
-set ymim [expr {($mim0 + $mim1)/2.0}]
-set xmim [expr {$xq + 1.45 + $mhalf}]
+foreach name {cq cqb} {
+    lassign $mim($name) mw ml
+    set mhalf($name) [expr {$mw/2.0 + 0.93}]
+    set xmim($name) [expr {$xq + 1.45 + $mhalf($name)}]
+    set mtop($name) [expr {$mim0 + $ml + 0.4}]
+    set ymim($name) [expr {($mim0 + $mtop($name))/2.0}]
+}
+set mim1 [expr {max($mtop(cq), $mtop(cqb))}]
 box values 0 0 0 0
-getcell ${top}_cq h child 0 0 parent [um -$xmim] [um $ymim]
-getcell ${top}_cqb child 0 0 parent [um $xmim] [um $ymim]
+getcell ${top}_cq h child 0 0 parent [um -$xmim(cq)] [um $ymim(cq)]
+getcell ${top}_cqb child 0 0 parent [um $xmim(cqb)] [um $ymim(cqb)]
 
 # deep n-well at VDDH: the isolated p-well at VFH (row C) under the VDDH n-well (row D)
 set dnw0 [expr {max($ringB1 + $well_tap + 4.5, $mim1 + 0.8)}]
@@ -373,16 +377,16 @@ via2 0 $yvfh
 mcon 0 $yCr; via1 0 $yCr; via2 0 $yCr
 
 # MIM plates: tops to q / qb on metal4, Cq bottom up to the VDDH ring, Cqb bottom down to VFH
-foreach sgn {-1 1} {
+foreach {name sgn} {cq -1 cqb 1} {
     set xs [expr {$sgn*$xq}]
-    via3 $xs $ymim
-    rect m4 $xs [expr {$ymim-0.5}] [expr {$sgn*($xmim-$mhalf+1.0)}] [expr {$ymim+0.5}]
+    via3 $xs $ymim($name)
+    rect m4 $xs [expr {$ymim($name)-0.5}] [expr {$sgn*($xmim($name)-$mhalf($name)+1.0)}] [expr {$ymim($name)+0.5}]
 }
-set xtab [expr {max(-$xmim, $xdl + 0.6)}]
+set xtab [expr {max(-$xmim(cq), $xdl + 0.6)}]
 set ydr [expr {$dnw0 + 0.135}]
-rect m3 [expr {$xtab-0.3}] [expr {$mim1-0.5}] [expr {$xtab+0.3}] $ydr
+rect m3 [expr {$xtab-0.3}] [expr {$mtop(cq)-0.5}] [expr {$xtab+0.3}] $ydr
 mcon $xtab $ydr; via1 $xtab $ydr; via2 $xtab $ydr
-set xtab [expr {$xmim - $mhalf + 1.0}]
+set xtab [expr {$xmim(cqb) - $mhalf(cqb) + 1.0}]
 rect m3 [expr {$xtab-0.3}] $yvfh [expr {$xtab+0.3}] [expr {$mim0+0.5}]
 via2 $xtab $yvfh
 

@@ -186,7 +186,7 @@ The switch described here latched closed for good; entry 11 replaces it.
 - Fix: the bench lists `mantx_hs_core` and reads the high-side shifter's sizes from its schematic
   (`--cell-file mantx_hs_shift=cells/mantx_hs_shift.spice`), which LVS holds the layout to within 1%.
 
-## 19. The drawn latch leaves 9 mV of gate-source margin at the fast, cold crossing
+## 19. The drawn latch left 9 mV of gate-source margin at the fast, cold crossing
 - Seen: `make crossings`, crossing `fast_cold_high_supply` (`ff` at 0 C, supplies high): |VGS| 3.591 V
   on the drawn core's latch PMOS (`xdut.xhs.x5`, gate `qb`) in `powerdown`, 3.573 V in `function`; the
   limit is 3.6 V. On the schematic the same device stays under 3.549 V.
@@ -194,7 +194,8 @@ The switch described here latched closed for good; entry 11 replaces it.
   kicks `qb` 0.107 V below VFH, where only the weak M8 and the 3x3 um skew MIM hold it. Most of that
   coupling is inside the latch devices (gate poly beside the other node's drain strips): spacing the
   `q` and `qb` gate tracks one track further apart took it only to 2.39 fF, and was not kept.
-- Fix: none yet; the row is met at every corner and crossing. A larger MIM on `qb` alone (its rise
-  only finishes the flip, which the pre-driver does not wait for) is the candidate: on the schematic
-  5x5 um moved `gate_dead_ns` at `ss_cold` from 7.13 to 7.20 ns and the rising delay at `ss` from 3.54
-  to 3.59 ns.
+- Fix: the MIM on `qb` alone grows to 5x5 um (`Cq` stays 3x3, since `q`'s rise is the off edge;
+  `qb`'s rise only finishes the flip, which the pre-driver does not wait for). Same crossing: 3.550 V
+  in `function`, 3.556 V in `powerdown`. At `ss_cold` `gate_dead_ns` stays 6.95 ns and the least
+  over the 40 flip samples 6.82 ns; the rising delay at `ss` moves from 3.473 to 3.477 ns. The low-side
+  shifter, still a schematic with no wire coupling, keeps 3x3 um on both nodes.
