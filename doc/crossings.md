@@ -20,31 +20,31 @@ Slow, 0 C: VL 3.135 V against a 3.465 V floating swing (shifter headroom). Corne
 
 | bench | state | figures |
 |---|---|---|
-| flip | ran | flip_slowest_ns = 2.416..2.527 (40 runs); hs_on_a_fall_ns = 1.056..1.157 (40 runs); hs_on_ab_fall_ns = 0.499..0.5509 (40 runs); ls_on_a_fall_ns = 1.05..1.143 (40 runs); ls_on_ab_fall_ns = 0.4793..0.5356 (40 runs); gate_dead_ns = 7.665..7.79 (40 runs); ok = 1 |
-| pulse | ran | delay_rise_ns = 2.866; delay_fall_ns = 3.158; rise_ns = 2.399; fall_ns = 2.684; power_vddh_mw = 1.325; power_vfh_mw = 0.0107; power_vfl_mw = 0.0141; power_core_mw = 0.0003; power_mw = 1.351 |
-| function | ran | vgs_max_v = 3.565; vds_max_v = 8.519; overlap_ns = 0; gate_dead_ns = 7.706; ok = 1 |
+| flip | ran | flip_slowest_ns = 2.417..2.527 (40 runs); hs_on_a_fall_ns = 1.056..1.157 (40 runs); hs_on_ab_fall_ns = 0.499..0.5509 (40 runs); ls_on_a_fall_ns = 1.05..1.143 (40 runs); ls_on_ab_fall_ns = 0.4796..0.5356 (40 runs); gate_dead_ns = 7.664..7.796 (40 runs); ok = 1 |
+| pulse | ran | delay_rise_ns = 2.873; delay_fall_ns = 3.158; rise_ns = 2.399; fall_ns = 2.684; power_vddh_mw = 1.329; power_vfh_mw = 0.0111; power_vfl_mw = 0.0141; power_core_mw = 0.0003; power_mw = 1.354 |
+| function | ran | vgs_max_v = 3.542; vds_max_v = 8.517; overlap_ns = 0; gate_dead_ns = 7.721; ok = 1 |
 | sizing | ran | hs_eq1_margin = 2.977; hs_eq1_cross_margin = 1.996; hs_eq2_margin = 5.401; hs_eq2_cross_margin = 5.401; hs_reset_margin = 9.128; hs_reset_cross_margin = 7.46; ls_eq1_margin = 2.977; ls_eq1_cross_margin = 1.996; ls_eq2_margin = 5.401; ls_eq2_cross_margin = 5.401; ls_reset_margin = 5.761; ls_reset_cross_margin = 3.679; xlat_margin = 5.56; xlat_cross_margin = 4.824; xlat_keeper_margin = 22.66; xlat_keeper_cross_margin = 19.6 |
 | powerup | ran | overlap_ns = 0; vgs_max_v = 3.573; vds_max_v = 8.521; rail_peak_ma = 0.2053; ok = 1 |
-| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.573; vds_max_v = 8.523; rail_peak_ma = 1.436; ok = 1 |
+| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.547; vds_max_v = 8.521; rail_peak_ma = 1.436; ok = 1 |
 
 - `signoff sim benches/crossings.toml flip --corner ss_cold --out build/crossings/slow_cold_float_high/flip -j 2 --at vl=3.135 --at vfloat=3.465`
   - row latch_flip, met on the schematic: 1 1 = every flip correct (at least 1) at ss_cold vfloat=3.465 vl=3.135 sample 1; 40 values from 1 to 1
-  - row gate_dead_flip, met on the schematic: 7.6652 ns (at least 5) at ss_cold vfloat=3.465 vl=3.135 sample 9; 40 values from 7.6652 to 7.7903
+  - row gate_dead_flip, met on the schematic: 7.6641 ns (at least 5) at ss_cold vfloat=3.465 vl=3.135 sample 9; 40 values from 7.6641 to 7.7965
 - `signoff sim benches/crossings.toml pulse --corner ss_cold --out build/crossings/slow_cold_float_high/pulse -j 2 --at vl=3.135 --at vfloat=3.465`
-  - row delay_rise, met on the schematic: 2.8656 ns (at most 12) at ss_cold vfloat=3.465 vl=3.135
-  - row delay_fall, met on the schematic: 3.1578 ns (at most 12) at ss_cold vfloat=3.465 vl=3.135
-  - row rise_time, met on the schematic: 2.3991 ns (at most 20) at ss_cold vfloat=3.465 vl=3.135
-  - row fall_time, met on the schematic: 2.6836 ns (at most 20) at ss_cold vfloat=3.465 vl=3.135
-  - row power, met on the schematic: 1.3506 mW (at most 3) at ss_cold vfloat=3.465 vl=3.135
-  - row delay_rise_slow_stretch, met on the schematic: 2.8656 ns (at most 8) at ss_cold vfloat=3.465 vl=3.135
-  - row delay_fall_slow_stretch, met on the schematic: 3.1578 ns (at most 8) at ss_cold vfloat=3.465 vl=3.135
+  - row delay_rise, met on the schematic: 2.8729 ns (at most 12) at ss_cold vfloat=3.465 vl=3.135
+  - row delay_fall, met on the schematic: 3.1579 ns (at most 12) at ss_cold vfloat=3.465 vl=3.135
+  - row rise_time, met on the schematic: 2.3993 ns (at most 20) at ss_cold vfloat=3.465 vl=3.135
+  - row fall_time, met on the schematic: 2.684 ns (at most 20) at ss_cold vfloat=3.465 vl=3.135
+  - row power, met on the schematic: 1.3542 mW (at most 3) at ss_cold vfloat=3.465 vl=3.135
+  - row delay_rise_slow_stretch, met on the schematic: 2.8729 ns (at most 8) at ss_cold vfloat=3.465 vl=3.135
+  - row delay_fall_slow_stretch, met on the schematic: 3.1579 ns (at most 8) at ss_cold vfloat=3.465 vl=3.135
 - `signoff sim benches/crossings.toml function --corner ss_cold --out build/crossings/slow_cold_float_high/function -j 2 --at vl=3.135 --at vfloat=3.465`
   - row function_tt, met on the schematic: 1 1 = does its job (at least 1) at ss_cold vfloat=3.465 vl=3.135
   - row function, met on the schematic: 1 1 = does its job (at least 1) at ss_cold vfloat=3.465 vl=3.135
-  - row stress_vgs, met on the schematic: 3.5648 V (at most 3.6) at ss_cold vfloat=3.465 vl=3.135
-  - row stress_vds, met on the schematic: 8.5192 V (at most 10) at ss_cold vfloat=3.465 vl=3.135
+  - row stress_vgs, met on the schematic: 3.5416 V (at most 3.6) at ss_cold vfloat=3.465 vl=3.135
+  - row stress_vds, met on the schematic: 8.5168 V (at most 10) at ss_cold vfloat=3.465 vl=3.135
   - row overlap, met on the schematic: 0 ns (at most 0) at ss_cold vfloat=3.465 vl=3.135
-  - row gate_dead, met on the schematic: 7.7056 ns (at least 5) at ss_cold vfloat=3.465 vl=3.135
+  - row gate_dead, met on the schematic: 7.7207 ns (at least 5) at ss_cold vfloat=3.465 vl=3.135
 - `signoff sim benches/crossings.toml sizing --corner ss_cold --out build/crossings/slow_cold_float_high/sizing -j 2 --at vl=3.135 --at vfloat=3.465`
 - `signoff sim benches/crossings.toml powerup --corner ss_cold --out build/crossings/slow_cold_float_high/powerup -j 2 --at vl=3.135 --at vfloat=3.465`
   - row startup, met on the schematic: 1 1 = correct (at least 1) at ss_cold vfloat=3.465 vl=3.135
@@ -57,31 +57,31 @@ Slow, 0 C: core 1.71 V against VL 3.465 V (translator ratio). Corner `ss_cold`, 
 
 | bench | state | figures |
 |---|---|---|
-| flip | ran | flip_slowest_ns = 2.884..3.132 (40 runs); hs_on_a_fall_ns = 1.517..1.766 (40 runs); hs_on_ab_fall_ns = 0.7783..0.9511 (40 runs); ls_on_a_fall_ns = 1.502..1.79 (40 runs); ls_on_ab_fall_ns = 0.7375..0.9245 (40 runs); gate_dead_ns = 6.792..7.069 (40 runs); ok = 1 |
-| pulse | ran | delay_rise_ns = 3.129; delay_fall_ns = 3.564; rise_ns = 2.736; fall_ns = 2.937; power_vddh_mw = 1.244; power_vfh_mw = 0.0086; power_vfl_mw = 0.0126; power_core_mw = 0.0003; power_mw = 1.266 |
-| function | ran | vgs_max_v = 3.528; vds_max_v = 8.517; overlap_ns = 0; gate_dead_ns = 6.904; ok = 1 |
+| flip | ran | flip_slowest_ns = 2.884..3.132 (40 runs); hs_on_a_fall_ns = 1.516..1.765 (40 runs); hs_on_ab_fall_ns = 0.7783..0.9511 (40 runs); ls_on_a_fall_ns = 1.502..1.79 (40 runs); ls_on_ab_fall_ns = 0.7375..0.9245 (40 runs); gate_dead_ns = 6.786..7.07 (40 runs); ok = 1 |
+| pulse | ran | delay_rise_ns = 3.136; delay_fall_ns = 3.564; rise_ns = 2.737; fall_ns = 2.937; power_vddh_mw = 1.247; power_vfh_mw = 0.0089; power_vfl_mw = 0.0126; power_core_mw = 0.0003; power_mw = 1.269 |
+| function | ran | vgs_max_v = 3.528; vds_max_v = 8.514; overlap_ns = 0; gate_dead_ns = 6.906; ok = 1 |
 | sizing | ran | hs_eq1_margin = 1.996; hs_eq1_cross_margin = 1.996; hs_eq2_margin = 8.231; hs_eq2_cross_margin = 5.401; hs_reset_margin = 7.496; hs_reset_cross_margin = 7.46; ls_eq1_margin = 1.996; ls_eq1_cross_margin = 1.996; ls_eq2_margin = 8.231; ls_eq2_cross_margin = 5.401; ls_reset_margin = 3.873; ls_reset_cross_margin = 3.679; xlat_margin = 4.824; xlat_cross_margin = 4.824; xlat_keeper_margin = 19.6; xlat_keeper_cross_margin = 19.6 |
 | powerup | ran | overlap_ns = 0; vgs_max_v = 3.525; vds_max_v = 8.523; rail_peak_ma = 0.2841; ok = 1 |
 | powerdown | ran | overlap_ns = 0; vgs_max_v = 3.529; vds_max_v = 8.523; rail_peak_ma = 1.529; ok = 1 |
 
 - `signoff sim benches/crossings.toml flip --corner ss_cold --out build/crossings/slow_cold_vl_high/flip -j 2 --at vl=3.465`
   - row latch_flip, met on the schematic: 1 1 = every flip correct (at least 1) at ss_cold vl=3.465 sample 1; 40 values from 1 to 1
-  - row gate_dead_flip, met on the schematic: 6.7919 ns (at least 5) at ss_cold vl=3.465 sample 28; 40 values from 6.7919 to 7.0686
+  - row gate_dead_flip, met on the schematic: 6.7864 ns (at least 5) at ss_cold vl=3.465 sample 28; 40 values from 6.7864 to 7.0701
 - `signoff sim benches/crossings.toml pulse --corner ss_cold --out build/crossings/slow_cold_vl_high/pulse -j 2 --at vl=3.465`
-  - row delay_rise, met on the schematic: 3.1289 ns (at most 12) at ss_cold vl=3.465
+  - row delay_rise, met on the schematic: 3.1358 ns (at most 12) at ss_cold vl=3.465
   - row delay_fall, met on the schematic: 3.5641 ns (at most 12) at ss_cold vl=3.465
-  - row rise_time, met on the schematic: 2.7361 ns (at most 20) at ss_cold vl=3.465
+  - row rise_time, met on the schematic: 2.7369 ns (at most 20) at ss_cold vl=3.465
   - row fall_time, met on the schematic: 2.937 ns (at most 20) at ss_cold vl=3.465
-  - row power, met on the schematic: 1.2661 mW (at most 3) at ss_cold vl=3.465
-  - row delay_rise_slow_stretch, met on the schematic: 3.1289 ns (at most 8) at ss_cold vl=3.465
+  - row power, met on the schematic: 1.2687 mW (at most 3) at ss_cold vl=3.465
+  - row delay_rise_slow_stretch, met on the schematic: 3.1358 ns (at most 8) at ss_cold vl=3.465
   - row delay_fall_slow_stretch, met on the schematic: 3.5641 ns (at most 8) at ss_cold vl=3.465
 - `signoff sim benches/crossings.toml function --corner ss_cold --out build/crossings/slow_cold_vl_high/function -j 2 --at vl=3.465`
   - row function_tt, met on the schematic: 1 1 = does its job (at least 1) at ss_cold vl=3.465
   - row function, met on the schematic: 1 1 = does its job (at least 1) at ss_cold vl=3.465
   - row stress_vgs, met on the schematic: 3.5284 V (at most 3.6) at ss_cold vl=3.465
-  - row stress_vds, met on the schematic: 8.5168 V (at most 10) at ss_cold vl=3.465
+  - row stress_vds, met on the schematic: 8.5139 V (at most 10) at ss_cold vl=3.465
   - row overlap, met on the schematic: 0 ns (at most 0) at ss_cold vl=3.465
-  - row gate_dead, met on the schematic: 6.9037 ns (at least 5) at ss_cold vl=3.465
+  - row gate_dead, met on the schematic: 6.9062 ns (at least 5) at ss_cold vl=3.465
 - `signoff sim benches/crossings.toml sizing --corner ss_cold --out build/crossings/slow_cold_vl_high/sizing -j 2 --at vl=3.465`
 - `signoff sim benches/crossings.toml powerup --corner ss_cold --out build/crossings/slow_cold_vl_high/powerup -j 2 --at vl=3.465`
   - row startup, met on the schematic: 1 1 = correct (at least 1) at ss_cold vl=3.465
@@ -94,31 +94,31 @@ Fast, 85 C, every supply at its low end. Corner `ff`, vddh = 8.5, vl = 3.135, vf
 
 | bench | state | figures |
 |---|---|---|
-| flip | ran | flip_slowest_ns = 1.731..1.804 (40 runs); hs_on_a_fall_ns = 0.7817..0.8317 (40 runs); hs_on_ab_fall_ns = 0.3969..0.4228 (40 runs); ls_on_a_fall_ns = 0.7745..0.8193 (40 runs); ls_on_ab_fall_ns = 0.383..0.4121 (40 runs); gate_dead_ns = 8.078..8.154 (40 runs); ok = 1 |
-| pulse | ran | delay_rise_ns = 2.723; delay_fall_ns = 3.145; rise_ns = 2.805; fall_ns = 3.248; power_vddh_mw = 1.321; power_vfh_mw = 0.0088; power_vfl_mw = 0.0106; power_core_mw = 0.0003; power_mw = 1.341 |
-| function | ran | vgs_max_v = 3.234; vds_max_v = 8.514; overlap_ns = 0; gate_dead_ns = 8.106; ok = 1 |
+| flip | ran | flip_slowest_ns = 1.731..1.804 (40 runs); hs_on_a_fall_ns = 0.7817..0.8323 (40 runs); hs_on_ab_fall_ns = 0.3969..0.4228 (40 runs); ls_on_a_fall_ns = 0.7745..0.8193 (40 runs); ls_on_ab_fall_ns = 0.383..0.4121 (40 runs); gate_dead_ns = 8.074..8.156 (40 runs); ok = 1 |
+| pulse | ran | delay_rise_ns = 2.725; delay_fall_ns = 3.145; rise_ns = 2.805; fall_ns = 3.248; power_vddh_mw = 1.323; power_vfh_mw = 0.0089; power_vfl_mw = 0.0106; power_core_mw = 0.0003; power_mw = 1.343 |
+| function | ran | vgs_max_v = 3.216; vds_max_v = 8.512; overlap_ns = 0; gate_dead_ns = 8.107; ok = 1 |
 | sizing | ran | hs_eq1_margin = 4.491; hs_eq1_cross_margin = 4.491; hs_eq2_margin = 8.472; hs_eq2_cross_margin = 7.437; hs_reset_margin = 16.31; hs_reset_cross_margin = 16.31; ls_eq1_margin = 4.491; ls_eq1_cross_margin = 4.491; ls_eq2_margin = 8.472; ls_eq2_cross_margin = 7.437; ls_reset_margin = 10.07; ls_reset_cross_margin = 10.07; xlat_margin = 8.565; xlat_cross_margin = 7.543; xlat_keeper_margin = 38.99; xlat_keeper_cross_margin = 34.19 |
-| powerup | ran | overlap_ns = 0; vgs_max_v = 3.247; vds_max_v = 8.516; rail_peak_ma = 0.2579; ok = 1 |
-| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.247; vds_max_v = 8.518; rail_peak_ma = 1.389; ok = 1 |
+| powerup | ran | overlap_ns = 0; vgs_max_v = 3.209; vds_max_v = 8.516; rail_peak_ma = 0.2579; ok = 1 |
+| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.218; vds_max_v = 8.516; rail_peak_ma = 1.389; ok = 1 |
 
 - `signoff sim benches/crossings.toml flip --corner ff --out build/crossings/fast_hot_low_supply/flip -j 2 --at vddh=8.5 --at vl=3.135 --at vfloat=3.135 --at vdd=1.71`
   - row latch_flip, met on the schematic: 1 1 = every flip correct (at least 1) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135 sample 1; 40 values from 1 to 1
-  - row gate_dead_flip, met on the schematic: 8.0778 ns (at least 5) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135 sample 28; 40 values from 8.0778 to 8.1541
+  - row gate_dead_flip, met on the schematic: 8.0737 ns (at least 5) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135 sample 9; 40 values from 8.0737 to 8.1558
 - `signoff sim benches/crossings.toml pulse --corner ff --out build/crossings/fast_hot_low_supply/pulse -j 2 --at vddh=8.5 --at vl=3.135 --at vfloat=3.135 --at vdd=1.71`
-  - row delay_rise, met on the schematic: 2.7227 ns (at most 12) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row delay_fall, met on the schematic: 3.1449 ns (at most 12) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row rise_time, met on the schematic: 2.8046 ns (at most 20) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row delay_rise, met on the schematic: 2.7247 ns (at most 12) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row delay_fall, met on the schematic: 3.145 ns (at most 12) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row rise_time, met on the schematic: 2.805 ns (at most 20) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
   - row fall_time, met on the schematic: 3.2481 ns (at most 20) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row power, met on the schematic: 1.3411 mW (at most 3) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row delay_rise_slow_stretch, met on the schematic: 2.7227 ns (at most 8) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row delay_fall_slow_stretch, met on the schematic: 3.1449 ns (at most 8) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row power, met on the schematic: 1.3434 mW (at most 3) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row delay_rise_slow_stretch, met on the schematic: 2.7247 ns (at most 8) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row delay_fall_slow_stretch, met on the schematic: 3.145 ns (at most 8) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
 - `signoff sim benches/crossings.toml function --corner ff --out build/crossings/fast_hot_low_supply/function -j 2 --at vddh=8.5 --at vl=3.135 --at vfloat=3.135 --at vdd=1.71`
   - row function_tt, met on the schematic: 1 1 = does its job (at least 1) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
   - row function, met on the schematic: 1 1 = does its job (at least 1) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row stress_vgs, met on the schematic: 3.2336 V (at most 3.6) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row stress_vds, met on the schematic: 8.5138 V (at most 10) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row stress_vgs, met on the schematic: 3.2164 V (at most 3.6) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row stress_vds, met on the schematic: 8.5117 V (at most 10) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
   - row overlap, met on the schematic: 0 ns (at most 0) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
-  - row gate_dead, met on the schematic: 8.1062 ns (at least 5) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
+  - row gate_dead, met on the schematic: 8.1071 ns (at least 5) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
 - `signoff sim benches/crossings.toml sizing --corner ff --out build/crossings/fast_hot_low_supply/sizing -j 2 --at vddh=8.5 --at vl=3.135 --at vfloat=3.135 --at vdd=1.71`
 - `signoff sim benches/crossings.toml powerup --corner ff --out build/crossings/fast_hot_low_supply/powerup -j 2 --at vddh=8.5 --at vl=3.135 --at vfloat=3.135 --at vdd=1.71`
   - row startup, met on the schematic: 1 1 = correct (at least 1) at ff vdd=1.71 vddh=8.5 vfloat=3.135 vl=3.135
@@ -131,31 +131,31 @@ Fast, 0 C, every supply at its high end (stress). Corner `ff`, temp = 0.
 
 | bench | state | figures |
 |---|---|---|
-| flip | ran | flip_slowest_ns = 1.414..1.469 (40 runs); hs_on_a_fall_ns = 0.6163..0.6538 (40 runs); hs_on_ab_fall_ns = 0.3198..0.3381 (40 runs); ls_on_a_fall_ns = 0.6125..0.6429 (40 runs); ls_on_ab_fall_ns = 0.308..0.3288 (40 runs); gate_dead_ns = 8.396..8.479 (40 runs); ok = 1 |
-| pulse | ran | delay_rise_ns = 2.196; delay_fall_ns = 2.571; rise_ns = 2.28; fall_ns = 2.678; power_vddh_mw = 1.66; power_vfh_mw = 0.0109; power_vfl_mw = 0.0131; power_core_mw = 0.0004; power_mw = 1.685 |
-| function | ran | vgs_max_v = 3.573; vds_max_v = 9.519; overlap_ns = 0; gate_dead_ns = 8.418; ok = 1 |
+| flip | ran | flip_slowest_ns = 1.414..1.469 (40 runs); hs_on_a_fall_ns = 0.6163..0.6538 (40 runs); hs_on_ab_fall_ns = 0.3198..0.3381 (40 runs); ls_on_a_fall_ns = 0.6111..0.6429 (40 runs); ls_on_ab_fall_ns = 0.308..0.328 (40 runs); gate_dead_ns = 8.394..8.478 (40 runs); ok = 1 |
+| pulse | ran | delay_rise_ns = 2.201; delay_fall_ns = 2.581; rise_ns = 2.281; fall_ns = 2.676; power_vddh_mw = 1.663; power_vfh_mw = 0.0111; power_vfl_mw = 0.0131; power_core_mw = 0.0004; power_mw = 1.688 |
+| function | ran | vgs_max_v = 3.55; vds_max_v = 9.519; overlap_ns = 0; gate_dead_ns = 8.436; ok = 1 |
 | sizing | ran | hs_eq1_margin = 3.912; hs_eq1_cross_margin = 2.822; hs_eq2_margin = 7.668; hs_eq2_cross_margin = 5.882; hs_reset_margin = 18.31; hs_reset_cross_margin = 18.18; ls_eq1_margin = 3.912; ls_eq1_cross_margin = 2.822; ls_eq2_margin = 7.668; ls_eq2_cross_margin = 5.882; ls_reset_margin = 7.512; ls_reset_cross_margin = 5.357; xlat_margin = 8.326; xlat_cross_margin = 5.788; xlat_keeper_margin = 35.21; xlat_keeper_cross_margin = 24.48 |
-| powerup | ran | overlap_ns = 0; vgs_max_v = 3.59; vds_max_v = 9.52; rail_peak_ma = 0.3786; ok = 1 |
-| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.591; vds_max_v = 9.521; rail_peak_ma = 1.938; ok = 1 |
+| powerup | ran | overlap_ns = 0; vgs_max_v = 3.554; vds_max_v = 9.52; rail_peak_ma = 0.3786; ok = 1 |
+| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.556; vds_max_v = 9.519; rail_peak_ma = 1.938; ok = 1 |
 
 - `signoff sim benches/crossings.toml flip --corner ff --out build/crossings/fast_cold_high_supply/flip -j 2 --at temp=0`
   - row latch_flip, met on the schematic: 1 1 = every flip correct (at least 1) at ff temp=0.0 sample 1; 40 values from 1 to 1
-  - row gate_dead_flip, met on the schematic: 8.3964 ns (at least 5) at ff temp=0.0 sample 9; 40 values from 8.3964 to 8.4787
+  - row gate_dead_flip, met on the schematic: 8.3941 ns (at least 5) at ff temp=0.0 sample 9; 40 values from 8.3941 to 8.4781
 - `signoff sim benches/crossings.toml pulse --corner ff --out build/crossings/fast_cold_high_supply/pulse -j 2 --at temp=0`
-  - row delay_rise, met on the schematic: 2.1963 ns (at most 12) at ff temp=0.0
-  - row delay_fall, met on the schematic: 2.5714 ns (at most 12) at ff temp=0.0
-  - row rise_time, met on the schematic: 2.2797 ns (at most 20) at ff temp=0.0
-  - row fall_time, met on the schematic: 2.6776 ns (at most 20) at ff temp=0.0
-  - row power, met on the schematic: 1.6846 mW (at most 3) at ff temp=0.0
-  - row delay_rise_slow_stretch, met on the schematic: 2.1963 ns (at most 8) at ff temp=0.0
-  - row delay_fall_slow_stretch, met on the schematic: 2.5714 ns (at most 8) at ff temp=0.0
+  - row delay_rise, met on the schematic: 2.2014 ns (at most 12) at ff temp=0.0
+  - row delay_fall, met on the schematic: 2.5814 ns (at most 12) at ff temp=0.0
+  - row rise_time, met on the schematic: 2.2808 ns (at most 20) at ff temp=0.0
+  - row fall_time, met on the schematic: 2.6761 ns (at most 20) at ff temp=0.0
+  - row power, met on the schematic: 1.6876 mW (at most 3) at ff temp=0.0
+  - row delay_rise_slow_stretch, met on the schematic: 2.2014 ns (at most 8) at ff temp=0.0
+  - row delay_fall_slow_stretch, met on the schematic: 2.5814 ns (at most 8) at ff temp=0.0
 - `signoff sim benches/crossings.toml function --corner ff --out build/crossings/fast_cold_high_supply/function -j 2 --at temp=0`
   - row function_tt, met on the schematic: 1 1 = does its job (at least 1) at ff temp=0.0
   - row function, met on the schematic: 1 1 = does its job (at least 1) at ff temp=0.0
-  - row stress_vgs, met on the schematic: 3.5734 V (at most 3.6) at ff temp=0.0
+  - row stress_vgs, met on the schematic: 3.5495 V (at most 3.6) at ff temp=0.0
   - row stress_vds, met on the schematic: 9.5189 V (at most 10) at ff temp=0.0
   - row overlap, met on the schematic: 0 ns (at most 0) at ff temp=0.0
-  - row gate_dead, met on the schematic: 8.4178 ns (at least 5) at ff temp=0.0
+  - row gate_dead, met on the schematic: 8.4356 ns (at least 5) at ff temp=0.0
 - `signoff sim benches/crossings.toml sizing --corner ff --out build/crossings/fast_cold_high_supply/sizing -j 2 --at temp=0`
 - `signoff sim benches/crossings.toml powerup --corner ff --out build/crossings/fast_cold_high_supply/powerup -j 2 --at temp=0`
   - row startup, met on the schematic: 1 1 = correct (at least 1) at ff temp=0.0
@@ -168,31 +168,31 @@ Fast devices, 85 C, high supplies; MIM and resistors at their high corner. Corne
 
 | bench | state | figures |
 |---|---|---|
-| flip | ran | flip_slowest_ns = 1.584..1.636 (40 runs); hs_on_a_fall_ns = 0.6463..0.679 (40 runs); hs_on_ab_fall_ns = 0.3438..0.364 (40 runs); ls_on_a_fall_ns = 0.6394..0.6691 (40 runs); ls_on_ab_fall_ns = 0.3313..0.3532 (40 runs); gate_dead_ns = 8.276..8.325 (40 runs); ok = 1 |
-| pulse | ran | delay_rise_ns = 2.516; delay_fall_ns = 2.969; rise_ns = 2.585; fall_ns = 3.104; power_vddh_mw = 1.662; power_vfh_mw = 0.0112; power_vfl_mw = 0.0135; power_core_mw = 0.0004; power_mw = 1.687 |
-| function | ran | vgs_max_v = 3.555; vds_max_v = 9.508; overlap_ns = 0; gate_dead_ns = 8.296; ok = 1 |
+| flip | ran | flip_slowest_ns = 1.584..1.636 (40 runs); hs_on_a_fall_ns = 0.6463..0.679 (40 runs); hs_on_ab_fall_ns = 0.3438..0.364 (40 runs); ls_on_a_fall_ns = 0.6394..0.6691 (40 runs); ls_on_ab_fall_ns = 0.3341..0.3528 (40 runs); gate_dead_ns = 8.275..8.325 (40 runs); ok = 1 |
+| pulse | ran | delay_rise_ns = 2.517; delay_fall_ns = 2.969; rise_ns = 2.586; fall_ns = 3.104; power_vddh_mw = 1.665; power_vfh_mw = 0.0113; power_vfl_mw = 0.0135; power_core_mw = 0.0004; power_mw = 1.691 |
+| function | ran | vgs_max_v = 3.539; vds_max_v = 9.508; overlap_ns = 0; gate_dead_ns = 8.296; ok = 1 |
 | sizing | ran | hs_eq1_margin = 5.78; hs_eq1_cross_margin = 4.491; hs_eq2_margin = 9.594; hs_eq2_cross_margin = 7.437; hs_reset_margin = 26.97; hs_reset_cross_margin = 26.81; ls_eq1_margin = 5.78; ls_eq1_cross_margin = 4.491; ls_eq2_margin = 9.594; ls_eq2_cross_margin = 7.437; ls_reset_margin = 12.35; ls_reset_cross_margin = 10.07; xlat_margin = 10.48; xlat_cross_margin = 7.543; xlat_keeper_margin = 47.52; xlat_keeper_cross_margin = 34.19 |
-| powerup | ran | overlap_ns = 0; vgs_max_v = 3.573; vds_max_v = 9.514; rail_peak_ma = 0.3377; ok = 1 |
-| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.573; vds_max_v = 9.514; rail_peak_ma = 1.722; ok = 1 |
+| powerup | ran | overlap_ns = 0; vgs_max_v = 3.533; vds_max_v = 9.514; rail_peak_ma = 0.3377; ok = 1 |
+| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.546; vds_max_v = 9.514; rail_peak_ma = 1.722; ok = 1 |
 
 - `signoff sim benches/crossings.toml flip --corner ff_passives_high --out build/crossings/fast_passives_high/flip -j 2`
   - row latch_flip, met on the schematic: 1 1 = every flip correct (at least 1) at ff_passives_high sample 1; 40 values from 1 to 1
-  - row gate_dead_flip, met on the schematic: 8.2762 ns (at least 5) at ff_passives_high sample 9; 40 values from 8.2762 to 8.325
+  - row gate_dead_flip, met on the schematic: 8.2746 ns (at least 5) at ff_passives_high sample 9; 40 values from 8.2746 to 8.3249
 - `signoff sim benches/crossings.toml pulse --corner ff_passives_high --out build/crossings/fast_passives_high/pulse -j 2`
-  - row delay_rise, met on the schematic: 2.5156 ns (at most 12) at ff_passives_high
-  - row delay_fall, met on the schematic: 2.9689 ns (at most 12) at ff_passives_high
-  - row rise_time, met on the schematic: 2.5852 ns (at most 20) at ff_passives_high
+  - row delay_rise, met on the schematic: 2.5169 ns (at most 12) at ff_passives_high
+  - row delay_fall, met on the schematic: 2.969 ns (at most 12) at ff_passives_high
+  - row rise_time, met on the schematic: 2.5861 ns (at most 20) at ff_passives_high
   - row fall_time, met on the schematic: 3.1043 ns (at most 20) at ff_passives_high
-  - row power, met on the schematic: 1.6873 mW (at most 3) at ff_passives_high
-  - row delay_rise_slow_stretch, met on the schematic: 2.5156 ns (at most 8) at ff_passives_high
-  - row delay_fall_slow_stretch, met on the schematic: 2.9689 ns (at most 8) at ff_passives_high
+  - row power, met on the schematic: 1.6908 mW (at most 3) at ff_passives_high
+  - row delay_rise_slow_stretch, met on the schematic: 2.5169 ns (at most 8) at ff_passives_high
+  - row delay_fall_slow_stretch, met on the schematic: 2.969 ns (at most 8) at ff_passives_high
 - `signoff sim benches/crossings.toml function --corner ff_passives_high --out build/crossings/fast_passives_high/function -j 2`
   - row function_tt, met on the schematic: 1 1 = does its job (at least 1) at ff_passives_high
   - row function, met on the schematic: 1 1 = does its job (at least 1) at ff_passives_high
-  - row stress_vgs, met on the schematic: 3.5552 V (at most 3.6) at ff_passives_high
-  - row stress_vds, met on the schematic: 9.5079 V (at most 10) at ff_passives_high
+  - row stress_vgs, met on the schematic: 3.5386 V (at most 3.6) at ff_passives_high
+  - row stress_vds, met on the schematic: 9.5085 V (at most 10) at ff_passives_high
   - row overlap, met on the schematic: 0 ns (at most 0) at ff_passives_high
-  - row gate_dead, met on the schematic: 8.2965 ns (at least 5) at ff_passives_high
+  - row gate_dead, met on the schematic: 8.2958 ns (at least 5) at ff_passives_high
 - `signoff sim benches/crossings.toml sizing --corner ff_passives_high --out build/crossings/fast_passives_high/sizing -j 2`
 - `signoff sim benches/crossings.toml powerup --corner ff_passives_high --out build/crossings/fast_passives_high/powerup -j 2`
   - row startup, met on the schematic: 1 1 = correct (at least 1) at ff_passives_high
@@ -205,31 +205,31 @@ Slow devices, 0 C, low supplies; MIM and resistors at their low corner. Corner `
 
 | bench | state | figures |
 |---|---|---|
-| flip | ran | flip_slowest_ns = 2.639..2.859 (40 runs); hs_on_a_fall_ns = 1.072..1.177 (40 runs); hs_on_ab_fall_ns = 0.499..0.5499 (40 runs); ls_on_a_fall_ns = 1.066..1.163 (40 runs); ls_on_ab_fall_ns = 0.4797..0.5347 (40 runs); gate_dead_ns = 7.037..7.292 (40 runs); ok = 1 |
-| pulse | ran | delay_rise_ns = 3.098; delay_fall_ns = 3.563; rise_ns = 2.855; fall_ns = 3.104; power_vddh_mw = 1.322; power_vfh_mw = 0.0085; power_vfl_mw = 0.0118; power_core_mw = 0.0003; power_mw = 1.343 |
-| function | ran | vgs_max_v = 3.241; vds_max_v = 8.522; overlap_ns = 0; gate_dead_ns = 7.141; ok = 1 |
+| flip | ran | flip_slowest_ns = 2.639..2.859 (40 runs); hs_on_a_fall_ns = 1.072..1.177 (40 runs); hs_on_ab_fall_ns = 0.499..0.5499 (40 runs); ls_on_a_fall_ns = 1.066..1.163 (40 runs); ls_on_ab_fall_ns = 0.4797..0.5347 (40 runs); gate_dead_ns = 7.032..7.293 (40 runs); ok = 1 |
+| pulse | ran | delay_rise_ns = 3.106; delay_fall_ns = 3.563; rise_ns = 2.856; fall_ns = 3.104; power_vddh_mw = 1.325; power_vfh_mw = 0.0087; power_vfl_mw = 0.0118; power_core_mw = 0.0003; power_mw = 1.345 |
+| function | ran | vgs_max_v = 3.216; vds_max_v = 8.519; overlap_ns = 0; gate_dead_ns = 7.144; ok = 1 |
 | sizing | ran | hs_eq1_margin = 1.996; hs_eq1_cross_margin = 1.996; hs_eq2_margin = 6.245; hs_eq2_cross_margin = 5.401; hs_reset_margin = 7.46; hs_reset_cross_margin = 7.46; ls_eq1_margin = 1.996; ls_eq1_cross_margin = 1.996; ls_eq2_margin = 6.245; ls_eq2_cross_margin = 5.401; ls_reset_margin = 3.679; ls_reset_cross_margin = 3.679; xlat_margin = 5.56; xlat_cross_margin = 4.824; xlat_keeper_margin = 22.66; xlat_keeper_cross_margin = 19.6 |
 | powerup | ran | overlap_ns = 0; vgs_max_v = 3.261; vds_max_v = 8.524; rail_peak_ma = 0.2072; ok = 1 |
-| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.251; vds_max_v = 8.524; rail_peak_ma = 1.331; ok = 1 |
+| powerdown | ran | overlap_ns = 0; vgs_max_v = 3.222; vds_max_v = 8.524; rail_peak_ma = 1.331; ok = 1 |
 
 - `signoff sim benches/crossings.toml flip --corner ss_cold_passives_low --out build/crossings/slow_cold_passives_low/flip -j 2`
   - row latch_flip, met on the schematic: 1 1 = every flip correct (at least 1) at ss_cold_passives_low sample 1; 40 values from 1 to 1
-  - row gate_dead_flip, met on the schematic: 7.0371 ns (at least 5) at ss_cold_passives_low sample 28; 40 values from 7.0371 to 7.2918
+  - row gate_dead_flip, met on the schematic: 7.0317 ns (at least 5) at ss_cold_passives_low sample 28; 40 values from 7.0317 to 7.2931
 - `signoff sim benches/crossings.toml pulse --corner ss_cold_passives_low --out build/crossings/slow_cold_passives_low/pulse -j 2`
-  - row delay_rise, met on the schematic: 3.0983 ns (at most 12) at ss_cold_passives_low
-  - row delay_fall, met on the schematic: 3.5626 ns (at most 12) at ss_cold_passives_low
-  - row rise_time, met on the schematic: 2.8549 ns (at most 20) at ss_cold_passives_low
+  - row delay_rise, met on the schematic: 3.1055 ns (at most 12) at ss_cold_passives_low
+  - row delay_fall, met on the schematic: 3.5628 ns (at most 12) at ss_cold_passives_low
+  - row rise_time, met on the schematic: 2.8556 ns (at most 20) at ss_cold_passives_low
   - row fall_time, met on the schematic: 3.1044 ns (at most 20) at ss_cold_passives_low
-  - row power, met on the schematic: 1.3429 mW (at most 3) at ss_cold_passives_low
-  - row delay_rise_slow_stretch, met on the schematic: 3.0983 ns (at most 8) at ss_cold_passives_low
-  - row delay_fall_slow_stretch, met on the schematic: 3.5626 ns (at most 8) at ss_cold_passives_low
+  - row power, met on the schematic: 1.3455 mW (at most 3) at ss_cold_passives_low
+  - row delay_rise_slow_stretch, met on the schematic: 3.1055 ns (at most 8) at ss_cold_passives_low
+  - row delay_fall_slow_stretch, met on the schematic: 3.5628 ns (at most 8) at ss_cold_passives_low
 - `signoff sim benches/crossings.toml function --corner ss_cold_passives_low --out build/crossings/slow_cold_passives_low/function -j 2`
   - row function_tt, met on the schematic: 1 1 = does its job (at least 1) at ss_cold_passives_low
   - row function, met on the schematic: 1 1 = does its job (at least 1) at ss_cold_passives_low
-  - row stress_vgs, met on the schematic: 3.2415 V (at most 3.6) at ss_cold_passives_low
-  - row stress_vds, met on the schematic: 8.522 V (at most 10) at ss_cold_passives_low
+  - row stress_vgs, met on the schematic: 3.2163 V (at most 3.6) at ss_cold_passives_low
+  - row stress_vds, met on the schematic: 8.5186 V (at most 10) at ss_cold_passives_low
   - row overlap, met on the schematic: 0 ns (at most 0) at ss_cold_passives_low
-  - row gate_dead, met on the schematic: 7.1412 ns (at least 5) at ss_cold_passives_low
+  - row gate_dead, met on the schematic: 7.1436 ns (at least 5) at ss_cold_passives_low
 - `signoff sim benches/crossings.toml sizing --corner ss_cold_passives_low --out build/crossings/slow_cold_passives_low/sizing -j 2`
 - `signoff sim benches/crossings.toml powerup --corner ss_cold_passives_low --out build/crossings/slow_cold_passives_low/powerup -j 2`
   - row startup, met on the schematic: 1 1 = correct (at least 1) at ss_cold_passives_low
