@@ -36,7 +36,7 @@ device.
 
 The high-side core is drawn by one Magic Tcl script from the kit's device generators: pull-downs in
 the substrate inside a VSS ring, the protection PMOS each in an n-well of its own outside the deep
-n-well, and the floating domain in one deep n-well at VDDH with its p-well at VFH. It is 978 um2.
+n-well, and the floating domain in one deep n-well at VDDH with its p-well at VFH. It is 1027 um2.
 
 ## Results
 
@@ -50,11 +50,11 @@ the corners that the row names (tt, ss, ss_cold, ff unless said). There is no mo
 | row | limit | worst (corner) | state |
 |---|---|---|---|
 | function, typical alone and every corner | 1 | 1 | met |
-| largest VGS, any transistor, any instant | 3.6 V | 3.565 V (ff) | met |
-| largest VDS | 10 V | 9.514 V (ff) | met |
+| largest VGS, any transistor, any instant | 3.6 V | 3.552 V (ff) | met |
+| largest VDS | 10 V | 9.512 V (ff) | met |
 | output devices conducting together | 0 ns | 0 ns | met |
 | start-up, both supply orders | 1 | 1 | met |
-| delay, rising output | 12 ns | 3.47 ns (ss) | met, high-side core extracted |
+| delay, rising output | 12 ns | 3.48 ns (ss) | met, high-side core extracted |
 | delay, falling output | 12 ns | 3.85 ns (ss) | met, high-side core extracted |
 | output rise 10-90% | 20 ns | 3.23 ns (ss) | met, high-side core extracted |
 | output fall 90-10% | 20 ns | 3.62 ns (ss) | met, high-side core extracted |
@@ -72,13 +72,15 @@ The project's own rows (not locked):
 | row | limit | worst (corner) | state |
 |---|---|---|---|
 | `gate_dead`: gap between the output gates, 10 ns between the controls | at least 5 ns | 6.95 ns (ss_cold) | met |
-| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.83 ns | met |
-| `powerdown`: supplies removed and VDDH cycled, rail current, overlap, stress | 1 | 1 (rail peak 1.68 mA at ff) | met |
+| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.82 ns | met |
+| `powerdown`: supplies removed and VDDH cycled, rail current, overlap, stress | 1 | 1 (rail peak 1.69 mA at ff) | met |
 | `core_flip` and `core_flip_corners`: the drawn core alone, extracted, 40 samples at each corner | 1 | 1 in every sample | met |
 
-The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and its LVS matches. Each
-design failure met on the way is in `doc/design-notes.md`, and the crossings of the supply ranges are
-in `doc/crossings.md`. What is not met or not built stands in `signoff/pending`, which CI prints.
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and its LVS matches. At the
+crossings of the supply ranges (`make crossings`, `doc/crossings.md`) every bench ran and every row
+held; the least margins there are 27 mV of gate-source voltage (3.573 V, the low-side latch PMOS at
+power-up with VL 3.135 V against a 3.465 V floating swing) and a gate dead time of 6.79 ns. Each design
+failure met on the way is in `doc/design-notes.md`. What is not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Commands
 
