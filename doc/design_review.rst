@@ -92,7 +92,7 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - high
      - The idle pull-down is released from the core side (U1), the latch PMOS is 3 um with 3x3 um skew
        MIMs, and the first pre-driver stage is larger (``doc/design-notes.md``, entries 8 to 10).
-       ``gate_dead_ns`` 6.95 ns at ``ss_cold``, 8.38 ns at ``ff``; least 6.83 ns over the 40 samples.
+       ``gate_dead_ns`` 6.95 ns at ``ss_cold``, 8.38 ns at ``ff``; least 6.82 ns over the 40 samples.
      - ``gate_dead`` in ``function`` at every corner and ``gate_dead_flip`` over ``flip``'s 40 samples
        at ``ss_cold``; ``make crossings``.
    * - L2
