@@ -310,56 +310,38 @@ rect nwell [expr {$xdl-0.4}] [expr {$dnw0-0.4}] [expr {$xdr+0.4}] [expr {$dnw1+0
 box values [um [expr {$xdl+1.03}]] [um [expr {$dnw0+1.03}]] [um [expr {$xdr-1.03}]] [um [expr {$ringC1+0.13}]]
 erase nwell
 
-# row C: sources to the VFH ring, drains down to their tracks, gates up to theirs
-set yCr [expr {$ringC0 + $tap/2}]
-strips_to_ring M7 {0 1} $yCr
-strips_to_ring M8 {1 2} $yCr
-strip M7 2 $tC1
-strip M8 0 $tC1
-tie M7 0 0
-tie M8 1 2
-stub M7 1 $pC1
-stub M8 0 $pC2
-strips_to_ring MD1n {0} $yCr
-strip MD1n 1 $tC2
-stub MD1n 0 $pC2
-lassign $size(MD2n) w nf l
-strips_to_ring MD2n [seq 0 $nf 2] $yCr
-foreach k [seq 1 $nf 2] { strip MD2n $k $tC3 }
-foreach k [seq 0 [expr {$nf-1}]] { stub MD2n $k $pC3 }
-track $tC1 -$xq [lindex $dev(M7,c) 2]
-track $tC1 $xq [lindex $dev(M8,c) 0]
-track $tC2 [lindex $dev(MD1n,c) 1] $xn1
-track $tC3 [lindex $dev(MD2n,c) 1] $xgp
-track $pC1 [lindex $dev(M7,g) 1] $xq
-track $pC2 -$xq [lindex $dev(MD1n,g) 0]
-track $pC3 $xn1 [lindex $dev(MD2n,g) end]
+# one latch row and its two pre-driver stages: sources to the ring at yr, drains to the tracks d1 (latch),
+# d2 and d3 (stages), gates to g1 (qb), g2 (q) and g3 (n1)
+proc latch_row {left right stage1 stage2 yr d1 d2 d3 g1 g2 g3} {
+    global dev size xq xn1 xgp
+    strips_to_ring $left {0 1} $yr
+    strips_to_ring $right {1 2} $yr
+    strip $left 2 $d1
+    strip $right 0 $d1
+    tie $left 0 0
+    tie $right 1 2
+    stub $left 1 $g1
+    stub $right 0 $g2
+    foreach {stage d g} [list $stage1 $d2 $g2 $stage2 $d3 $g3] {
+        lassign $size($stage) w nf l
+        strips_to_ring $stage [seq 0 $nf 2] $yr
+        foreach k [seq 1 $nf 2] { strip $stage $k $d }
+        foreach k [seq 0 [expr {$nf-1}]] { stub $stage $k $g }
+    }
+    track $d1 -$xq [lindex $dev($left,c) 2]
+    track $d1 $xq [lindex $dev($right,c) 0]
+    track $d2 [lindex $dev($stage1,c) 1] $xn1
+    track $d3 [lindex $dev($stage2,c) 1] $xgp
+    track $g1 [lindex $dev($left,g) 1] $xq
+    track $g2 -$xq [lindex $dev($stage1,g) end]
+    track $g3 $xn1 [lindex $dev($stage2,g) end]
+}
 
-# row D: the same, mirrored in y
+# row C to the VFH ring, row D to the VDDH ring, mirrored in y
+set yCr [expr {$ringC0 + $tap/2}]
 set yDr [expr {$yT1 - $tap/2}]
-strips_to_ring M5 {0 1} $yDr
-strips_to_ring M6 {1 2} $yDr
-strip M5 2 $sD1
-strip M6 0 $sD1
-tie M5 0 0
-tie M6 1 2
-stub M5 1 $pD1
-stub M6 0 $pD2
-lassign $size(MD1p) w nf l
-strips_to_ring MD1p [seq 0 $nf 2] $yDr
-foreach k [seq 1 $nf 2] { strip MD1p $k $sD2 }
-foreach k [seq 0 [expr {$nf-1}]] { stub MD1p $k $pD2 }
-lassign $size(MD2p) w nf l
-strips_to_ring MD2p [seq 0 $nf 2] $yDr
-foreach k [seq 1 $nf 2] { strip MD2p $k $sD3 }
-foreach k [seq 0 [expr {$nf-1}]] { stub MD2p $k $pD3 }
-track $sD1 -$xq [lindex $dev(M5,c) 2]
-track $sD1 $xq [lindex $dev(M6,c) 0]
-track $sD2 [lindex $dev(MD1p,c) 1] $xn1
-track $sD3 [lindex $dev(MD2p,c) 1] $xgp
-track $pD1 [lindex $dev(M5,g) 1] $xq
-track $pD2 -$xq [lindex $dev(MD1p,g) end]
-track $pD3 $xn1 [lindex $dev(MD2p,g) end]
+latch_row M7 M8 MD1n MD2n $yCr $tC1 $tC2 $tC3 $pC1 $pC2 $pC3
+latch_row M5 M6 MD1p MD2p $yDr $sD1 $sD2 $sD3 $pD1 $pD2 $pD3
 
 # spines: q and qb from the M3/M4 well rings to the latch, n1 and gp within the pre-driver
 spine -$xq $ybt $sD1
