@@ -92,7 +92,8 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - high
      - The idle pull-down is released from the core side (U1), the latch PMOS is 3 um with 3x3 um skew
        MIMs, and the first pre-driver stage is larger (``doc/design-notes.md``, entries 8 to 10).
-       ``gate_dead_ns`` 6.95 ns at ``ss_cold``, 8.38 ns at ``ff``; least 6.82 ns over the 40 samples.
+       ``gate_dead_ns`` 6.95 ns at ``ss_cold``, 8.38 ns at ``ff``; least 6.82 ns over the 40 samples
+       (``signoff run signoff/mantx.toml``, high-side core extracted).
      - ``gate_dead`` in ``function`` at every corner and ``gate_dead_flip`` over ``flip``'s 40 samples
        at ``ss_cold``; ``make crossings``.
    * - L2
@@ -108,7 +109,8 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - high
      - ``mantx_vlsw`` has a reset sense (MPR, source VL, gate VFH) in a set-reset pair with its set
        sense; it reopens as VDDH falls (``doc/design-notes.md``, entries 11 to 13). The old switch drew
-       79.3 mA in ``powerdown`` at ``tt``, the new one at most 0.36 mA from VL. It reopens 0.1 to
+       79.3 mA in ``powerdown`` at ``tt``, the new one at most 0.36 mA from VL (``signoff sim
+       signoff/mantx.toml powerdown``, schematic, before the core was extracted). It reopens 0.1 to
        0.6 V below the plan's VL plus a junction drop, where no current flows yet: listed in
        ``signoff/pending`` as ``vlsw_reopen``.
      - ``powerdown`` row (the project's own), every corner.
@@ -130,8 +132,9 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
        of the 8 ns.
      - high
      - NMOS XMRa (``a`` to VSS, gate ``inb``) and XMRb (``ab`` to VSS, gate ``in``), 4 um, in each
-       translator; off in both held states. ``a`` now falls 1.04 to 1.14 ns after the control at
-       ``ss_cold`` (3.6 ns before).
+       translator; off in both held states. ``a`` now falls 1.06 to 1.16 ns after the control at
+       ``ss_cold`` over the 40 ``flip`` samples (3.6 ns before; ``signoff sim signoff/mantx.toml flip
+       --corner ss_cold``, high-side core extracted).
      - ``flip`` prints the time from each control edge to the fall of ``a`` and ``ab``; ``gate_dead``
        rows.
    * - U2
@@ -159,7 +162,7 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - Fault A moved to the low-side shifter (the same slip), still simulated from its schematic.
      - faults check of ``signoff run signoff/mantx.toml``
        (``tests/faults/ls_latch_sizes_swapped.patch``: ``function_tt`` missed, 2449 ns of overlap at
-       ``tt``).
+       ``tt`` in one ``signoff sim`` run of the patched copy, on the schematic).
    * - C1
      - VL up before VDDH shorts VL into VDDH through the output devices' junctions (103 mA at ``tt``
        in start-up order A).

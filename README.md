@@ -77,7 +77,7 @@ The project's own rows (not locked):
 | `core_flip` and `core_flip_corners`: the drawn core alone, extracted, 40 samples at each corner | 1 | 1 in every sample | met |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and its LVS matches. At the
-crossings of the supply ranges (`make crossings`, `doc/crossings.md`) every bench ran and every row
+crossings of the supply ranges (`make crossings`, `doc/crossings.md`, the same netlists) every bench ran and every row
 held; the least margins there are 27 mV of gate-source voltage (3.573 V, the low-side latch PMOS at
 power-up with VL 3.135 V against a 3.465 V floating swing) and a gate dead time of 6.79 ns. Each design
 failure met on the way is in `doc/design-notes.md`. What is not met or not built stands in `signoff/pending`, which CI prints.

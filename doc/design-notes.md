@@ -3,8 +3,9 @@
 One entry per design failure met while building the driver: what was seen, its cause, the fix. Runs
 are `signoff sim signoff/mantx.toml BENCH --corner C` unless named. Entries 1 to 7 are from the first
 cut, on the schematic with a 1 ns maximum step; entries 8 on are from the second round (off edge,
-power-down, the drawn core), on the schematic with a 0.1 ns step until entry 16, where the driver first
-ran on the extracted core.
+power-down, the drawn core). Entries 8 to 14 are on the schematic, each with the step it names (1 ns
+before the 0.1 ns step came in); entries 15 to 19 are on the drawn core, extracted, unless they say
+schematic.
 
 ## 1. High-side latch nearly hung at ss_cold (first sizing)
 - Seen: `function` at `ss_cold`, first cut (M3/M4 12 um, M5/M6 2 um, M7/M8 0.42/1): after `hs_on` rose,
