@@ -6,8 +6,10 @@ Each of the driver's shortest benches ran once at each crossing of the specifica
 ranges that the architecture lists, outside CI, through `benches/crossings.toml` (the driver's
 configuration with two corners that set the kit's MIM and resistor corners against the
 devices'). A bench with mismatch rows ran its samples; a figure over several runs shows
-its least and largest value. The `row` lines are signoff's own, as it printed them. The
-estimated wire loads of cells/mantx_driver.spice are fixed capacitors and were not varied.
+its least and largest value. The high-side core is simulated from its extracted layout and
+every other block from its schematic; signoff labels such runs "schematic" in its `row`
+lines, which are quoted as it printed them. The estimated wire loads of
+cells/mantx_driver.spice are fixed capacitors and were not varied.
 Benches run: flip, pulse, function, sizing, powerup, powerdown.
 
 ## Failures
