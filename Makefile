@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes seq flow
 
 # run the whole driver at the typical corner
 tt: noise-probes
@@ -48,3 +48,11 @@ figures:
 noise-probes: layout
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m mantx.noiseprobes --extracted build/extracted/mantx_hs_core.spice
+
+# run the sequencer's self-checking bench and reset test in Icarus
+seq:
+	$(PYTHON) -m mantx.seq
+
+# route the sequencer with the kit's stock OpenROAD flow in build/flow and print its slack
+flow:
+	$(PYTHON) -m mantx.flow

@@ -36,11 +36,16 @@ module mantx_seq_tb;
   // clock, rising edges at 5 ns + k * 10 ns
   always #(Period / 2) clk = ~clk;
 
+  typedef enum {BothHigh, ShortPulse, HoldOff, Gap, Model, Coverage} kind_t;
+
+  int failed[Coverage+1];
+
   // count one check, report the first failures
-  function automatic void check(bit ok, string what);
+  function automatic void check(kind_t kind, bit ok, string what);
     checks++;
     if (!ok) begin
       failures++;
+      failed[kind]++;
       if (failures <= ReportLimit)
         $display("seq_bench: FAIL at %0.3f ns (%s): %s", $realtime, group, what);
     end
@@ -77,12 +82,12 @@ module mantx_seq_tb;
     realtime gap;
 
     if (checking && was[side] === 1'b0 && now === 1'b1) begin
-      check($realtime >= hold_until,
+      check(HoldOff, $realtime >= hold_until,
             $sformatf("%s rose %0.1f ns before 8 cycles after the synchronised release", name,
                       hold_until - $realtime));
       if (fall_time[other] >= 0.0) begin
         gap = $realtime - fall_time[other];
-        check(gap >= gap_owed[other] - 0.001,
+        check(Gap, gap >= gap_owed[other] - 0.001,
               $sformatf("%s rose %0.1f ns after the other control fell; %0.1f ns owed", name, gap,
                         gap_owed[other]));
         gaps_seen[other][int'(gap_owed[other] / Period)]++;
@@ -93,7 +98,7 @@ module mantx_seq_tb;
     if (checking && was[side] === 1'b1 && now === 1'b0) begin
       if (rst_n === 1'b0) pulses_cut++;
       else
-        check($realtime - rise_time[side] >= Period - 0.001,
+        check(ShortPulse, $realtime - rise_time[side] >= Period - 0.001,
               $sformatf("%s pulse of %0.1f ns, under one cycle", name, $realtime - rise_time[side]));
       fall_time[side] = $realtime;
       gap_owed[side] = (rst_n === 1'b0 ? LongestDead : dead_in_force) * Period;
@@ -107,16 +112,16 @@ module mantx_seq_tb;
 
   // never both high, even between two updates of one time step
   always @(hs_on or ls_on)
-    if (checking) check(!(hs_on === 1'b1 && ls_on === 1'b1), "hs_on and ls_on both high");
+    if (checking) check(BothHigh, !(hs_on === 1'b1 && ls_on === 1'b1), "hs_on and ls_on both high");
 
   // judge every event once its time step has settled: 1 ps on, where no stimulus falls
   always @(clk or rst_n or pulse or tx or dead or hs_on or ls_on) begin
     #0.001;
     if (checking) begin
-      check(!(hs_on === 1'b1 && ls_on === 1'b1), "hs_on and ls_on both high");
-      check($realtime >= hold_until || (hs_on === 1'b0 && ls_on === 1'b0),
+      check(BothHigh, !(hs_on === 1'b1 && ls_on === 1'b1), "hs_on and ls_on both high");
+      check(HoldOff, $realtime >= hold_until || (hs_on === 1'b0 && ls_on === 1'b0),
             "a control high before 8 cycles after the synchronised release");
-      check(hs_on === model_hs && ls_on === model_ls,
+      check(Model, hs_on === model_hs && ls_on === model_ls,
             $sformatf("hs_on %b ls_on %b, model %b %b", hs_on, ls_on, model_hs, model_ls));
     end
   end
@@ -302,9 +307,9 @@ module mantx_seq_tb;
     // every dead time and the reset-cut pulses were exercised
     group = "coverage";
     for (int cycles = 1; cycles <= LongestDead; cycles++)
-      check(gaps_seen[0][cycles] > 0 && gaps_seen[1][cycles] > 0,
+      check(Coverage, gaps_seen[0][cycles] > 0 && gaps_seen[1][cycles] > 0,
             $sformatf("no gap of %0d cycles checked in both directions", cycles));
-    check(pulses_cut > 0, "no control pulse cut by reset");
+    check(Coverage, pulses_cut > 0, "no control pulse cut by reset");
     $display("seq_bench: gaps checked, hs to ls, by cycles owed: %0d %0d %0d %0d %0d %0d %0d %0d",
              gaps_seen[0][1], gaps_seen[0][2], gaps_seen[0][3], gaps_seen[0][4],
              gaps_seen[0][5], gaps_seen[0][6], gaps_seen[0][7], gaps_seen[0][8]);
@@ -313,6 +318,8 @@ module mantx_seq_tb;
              gaps_seen[1][5], gaps_seen[1][6], gaps_seen[1][7], gaps_seen[1][8]);
     $display("seq_bench: control pulses cut by reset: %0d", pulses_cut);
 
+    $display("seq_bench: failures by check: both high %0d, short pulse %0d, hold-off %0d, gap %0d, model %0d, coverage %0d",
+             failed[BothHigh], failed[ShortPulse], failed[HoldOff], failed[Gap], failed[Model], failed[Coverage]);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
