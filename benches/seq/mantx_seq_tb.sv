@@ -260,6 +260,8 @@ module mantx_seq_tb;
     for (int d = 0; d < 8; d++) train(d[2:0]);
     progress();
 
+    // Assert reset on a clock edge and at 0.5 ns steps between; a release on an edge is left out, as its
+    // outcome in zero-delay simulation is the simulator's order of events.
     group = "resets of 1 and 2 ns";
     for (int d = 0; d < 8; d++) begin
       restart(3'(7 - d));
@@ -268,8 +270,8 @@ module mantx_seq_tb;
       settle();
       for (int width = 1; width <= 2; width++)
         for (int state = 0; state < 4; state++)
-          for (int phase = 0; phase < 10; phase++)
-            reset_at(d[2:0], state, phase + 0.5, width);
+          for (int step = 0; step <= 10; step++)
+            reset_at(d[2:0], state, step == 0 ? 0.0 : step - 0.5, width);
     end
     progress();
 
