@@ -200,3 +200,11 @@ The switch described here latched closed for good; entry 11 replaces it.
   in `function`, 3.556 V in `powerdown`. At `ss_cold` `gate_dead_ns` stays 6.95 ns and the least
   over the 40 flip samples 6.82 ns; the rising delay at `ss` moves from 3.473 to 3.477 ns. The low-side
   shifter, still a schematic with no wire coupling, keeps 3x3 um on both nodes.
+
+## 20. The sequencer's first reference model disagreed with the design
+- Seen: the first self-checking bench, with its reference model written as a SystemVerilog class,
+  turned the high side off one clock edge before `rtl/mantx_seq.sv` did.
+- Cause: Icarus 13 reads unpacked-array properties and bit-selects of class properties wrongly
+  (`a[1] = 1` reads back 0; `a[N-1]` returns the whole vector). The design was right.
+- Fix: the reference model is a behavioural module (`benches/seq/mantx_seq_model.sv`); the design
+  was not changed.

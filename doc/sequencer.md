@@ -1,7 +1,7 @@
-# mantx_seq: the non-overlap and mode sequencer (not built yet)
+# mantx_seq: the non-overlap and mode sequencer
 
-This is the description that `rtl/mantx_seq.sv` will be built to. Nothing here is built or simulated
-yet; every rule below stands in `signoff/pending` until the logic and its bench exist.
+`rtl/mantx_seq.sv` makes the driver's two controls from a transmit pulse and a mode pin. It is
+synthesisable SystemVerilog for the sky130hd cells of the core domain, about 40 cells.
 
 Ports: `clk rst_n pulse tx dead[2:0] hs_on ls_on`. Clock 100 MHz (10 ns a cycle).
 
@@ -27,7 +27,44 @@ Rules:
    on about 4.7 ns after `ls_on` fell while MN's off edge may take 8 ns, so both output devices would
    conduct. The off state ("no side conducting") must not be taken as needing no wait.
 
-The self-checking bench will assert, at every event: `hs_on` and `ls_on` are never both high; no
-control pulse is shorter than one cycle; and the gap from one control falling to the opposite control
-rising is at least the dead time in force, including across resets shorter than a cycle (rst_n low for
-1 ns and for 2 ns, placed at each phase of the clock) and mid-pulse mode changes.
+## How it is built
+
+Five flip-flops hold the state: `hs_on` and `ls_on` themselves, `waiting` (the dead state) and a
+3-bit `count`. In reset the state is "waiting with the longest count", so the off state and the dead
+state are one. A two-stage synchroniser releases reset; assertion clears every flip-flop at once. The
+dead-time pins are copied into `dead_cycles` on each clock edge while the synchronised reset holds.
+
+| dead[2:0] | gap from one control falling to the other rising |
+|---|---|
+| 0 | 1 cycle (10 ns), the shortest |
+| n | n + 1 cycles |
+| after reset, any setting | 8 cycles from the synchronised release |
+
+## Verification
+
+Run `make seq`: it compiles the design and two benches from source in Icarus and prints `failures`
+and `reset_unknowns` (the `seq` bench of `signoff/mantx.toml`, rows `seq_bench` and `seq_reset`).
+
+- `benches/seq/mantx_seq_tb.sv` checks the design against `benches/seq/mantx_seq_model.sv`, a
+  behavioural model written from the rules above, at every event: the controls are never both high;
+  no control pulse is shorter than one cycle, except one cut short by reset assertion (design review
+  U4); both controls stay low until 8 cycles after the synchronised release; the gap from one control
+  falling to the other rising is at least the dead time in force; the outputs match the model. Its
+  cases are pulse trains and runts at every `dead` setting, resets of 1 ns and 2 ns asserted at each
+  0.5 ns phase of the clock in each state, mode changes in mid-pulse, and 20,000 random steps from a
+  fixed seed. It fails unless gaps of 1 to 8 cycles were seen both ways and a pulse was cut by reset.
+- `benches/seq/mantx_seq_reset_tb.sv` starts with every flip-flop and input unknown and counts the
+  unknown output bits under reset and after release.
+- Fault D (`tests/faults/seq_reset_skips_dead_time.patch`) resets the dead counter to zero, the usual
+  habit for counters; the bench then counts tens of thousands of failures.
+
+The bench never releases reset exactly on a clock edge: in zero-delay simulation the outcome would
+be Icarus's order of events, not the design's.
+
+Run `make flow` to take the design through the kit's stock OpenROAD flow on sky130hd (`flow/`,
+100 MHz, slow and fast corners with a 5% derate); it prints the four slacks and the routing
+violations (the `flow` bench). Its parasitics come from the platform's nominal extraction rules at
+both corners.
+
+In the driver's `function` bench the design runs inside ngspice through d_cosim, and its controls
+drive the translators through 200 ohm with 200 ps edges.
