@@ -21,7 +21,7 @@ Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 .control
 set num_threads=1
 save hs_on ls_on xdut.gp xdut.gn vddh vfh vfl vl out
-tran 20p 1900n 0 0.1n
+tran 20p 1900n 0 0.02n
 set filetype=binary
 write gates.raw
 .endc
