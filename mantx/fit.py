@@ -117,22 +117,26 @@ def ron_fit(vds, ids, vmax=0.05):
     return 1.0 / g
 
 
-def isat_fit(vds, ids, v_lo, v_hi):
-    """Saturation current: the current that moves a capacitor from VDS v_hi down to v_lo in the same time.
+def saturation_fit(vds, ids, v_lo, v_hi):
+    """Saturation current and its slope: the straight line isat (1 + lambda VDS) through I over VDS v_lo..v_hi.
 
-    Over that range the device slews the output, so its equivalent current is the harmonic mean
-    (v_hi - v_lo) / integral(dV / I).
+    Over that range the device slews the output from the far rail to 50%; isat is the line's current at zero
+    VDS, lambda its relative slope (channel-length modulation), in 1/V.
     """
     v, i = _sweep(vds, ids, "saturation current")
     if not (v[0] <= v_lo < v_hi <= v[-1]):
         raise MeasureError("saturation current: %.4g..%.4g V is outside the sweep %.4g..%.4g V"
                            % (v_lo, v_hi, v[0], v[-1]))
-    grid = np.union1d(v[(v > v_lo) & (v < v_hi)], [v_lo, v_hi])
-    ig = np.interp(grid, v, i)
-    if np.any(ig <= 0):
+    sel = (v >= v_lo * (1 - 1e-9)) & (v <= v_hi * (1 + 1e-9))
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError("saturation current: fewer than three points in %.4g..%.4g V" % (v_lo, v_hi))
+    if np.any(i[sel] <= 0):
         raise MeasureError("saturation current: current is not positive in %.4g..%.4g V" % (v_lo, v_hi))
-    inverse = np.sum(np.diff(grid) * (1 / ig[:-1] + 1 / ig[1:]) / 2)
-    return float((v_hi - v_lo) / inverse)
+    slope, isat = np.polyfit(v[sel], i[sel], 1)
+    if not isat > 0 or slope < 0:
+        raise MeasureError("saturation current: line %.4g A + %.4g A/V does not describe a saturated device"
+                           % (isat, slope))
+    return float(isat), float(slope / isat)
 
 
 def vth_fit(vgs, ids, v_lo, v_hi):

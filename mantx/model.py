@@ -24,8 +24,8 @@ driver's blocks. It reads SIGNOFF_HEADER (the kit at this corner, with .param an
 SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_VDDH, SIGNOFF_VL and SIGNOFF_VFLOAT, and in this order:
 
   1. runs benches/model/gates.sp and benches/model/devices.sp on the blocks, and fits each side's lags
-     (control to gate, on and off edges), each output device's on-resistance, saturation current and
-     threshold, and the output capacitance;
+     (control to gate, on and off edges), each output device's on-resistance, saturation current with its
+     slope, and threshold, and the output capacitance;
   2. compiles model/mantx_driver.va with OpenVAF into SIGNOFF_DIR;
   3. runs the pulse bench's deck (benches/pulse.sp) twice, on the model and on the transistors, measures
      both with the pulse bench's own edge measurement and prints delay_err_pct, the worse edge's
@@ -220,11 +220,11 @@ def fit_devices(corner):
         if np.median(np.sign(-i[1:])) <= 0:
             raise MeasureError("%s: the VDS sweep's current has the wrong sign" % dev)
         ron = fit.ron_fit(v, current)
-        # take the current that slews the output from the far rail to 50% (the delay's point)
-        isat = fit.isat_fit(v, current, corner.swing / 2, corner.swing)
+        # fit the saturation line where the device slews the output from the far rail to 50%
+        isat, lam = fit.saturation_fit(v, current, corner.swing / 2, corner.swing)
         vg, ig = read_columns(os.path.join(corner.sdir, "model_%s_vgs.txt" % dev), 2)
         vth = fit.vth_fit(vg, np.abs(ig), corner.vfloat / 2, corner.vfloat)
-        devices[dev] = {"ron": ron, "isat": isat, "vth": vth}
+        devices[dev] = {"ron": ron, "isat": isat, "lambda": lam, "vth": vth}
     f, re_i, im_i = read_columns(os.path.join(corner.sdir, "model_cout.txt"), 3)
     cout = -im_i[0] / (2 * np.pi * f[0])
     if not 0 < cout < 100e-12:
@@ -255,7 +255,7 @@ def model_card(corner, lags, devices, cout):
         for sense in ("on", "off"):
             values.append(("%s_dead_%s" % (side, sense), lags[side, sense].dead))
             values.append(("%s_tau_%s" % (side, sense), lags[side, sense].tau))
-        for key in ("isat", "ron", "vth"):
+        for key in ("isat", "lambda", "ron", "vth"):
             values.append(("%s_%s" % (dev, key), devices[dev][key]))
     values.append(("cout", cout))
     lines = [".model mantx_model mantx_driver"] + ["+ %s=%.6g" % kv for kv in values]
@@ -333,6 +333,7 @@ def main(argv=None):
                 fig("%s_dead_%s_ns" % (side, sense), lag.dead * 1e9)
                 fig("%s_tau_%s_ns" % (side, sense), lag.tau * 1e9)
             fig("%s_isat_ma" % dev, devices[dev]["isat"] * 1e3)
+            fig("%s_lambda_per_v" % dev, devices[dev]["lambda"])
             fig("%s_ron_ohm" % dev, devices[dev]["ron"], "%.3f")
             fig("%s_vth_v" % dev, devices[dev]["vth"])
         fig("cout_pf", cout * 1e12)

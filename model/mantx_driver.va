@@ -24,11 +24,13 @@ module mantx_driver(hs_on, ls_on, out, vddh, vl, vss);
     parameter real ls_tau_on = 0.2n from (0:inf);
     parameter real ls_tau_off = 0.2n from (0:inf);
 
-    // output devices at full gate drive
+    // output devices at full gate drive: saturation current at zero VDS and its slope
     parameter real mp_isat = 20m from (0:inf);
+    parameter real mp_lambda = 0.05 from [0:inf);
     parameter real mp_ron = 50 from (0:inf);
     parameter real mp_vth = 1.0 from [0:inf);
     parameter real mn_isat = 20m from (0:inf);
+    parameter real mn_lambda = 0.05 from [0:inf);
     parameter real mn_ron = 50 from (0:inf);
     parameter real mn_vth = 1.0 from [0:inf);
 
@@ -100,9 +102,9 @@ module mantx_driver(hs_on, ls_on, out, vddh, vl, vss);
 
         // output devices: V/Ron at low VDS, limited smoothly to the saturation current
         drive = overdrive(V(hs_gate), vswing, mp_vth, vknee);
-        mp_i = drive * mp_isat * tanh(V(vddh, out) / (mp_ron * mp_isat));
+        mp_i = drive * mp_isat * (1 + mp_lambda * abs(V(vddh, out))) * tanh(V(vddh, out) / (mp_ron * mp_isat));
         drive = overdrive(V(ls_gate), vswing, mn_vth, vknee);
-        mn_i = drive * mn_isat * tanh(V(out, vl) / (mn_ron * mn_isat));
+        mn_i = drive * mn_isat * (1 + mn_lambda * abs(V(out, vl))) * tanh(V(out, vl) / (mn_ron * mn_isat));
         I(vddh, out) <+ mp_i;
         I(out, vl) <+ mn_i;
         I(out, vss) <+ ddt(cout * V(out, vss));

@@ -101,18 +101,20 @@ def test_ron_fit_known_answer():
     assert fit.ron_fit(v, _device(45.0, 25e-3, v)) == pytest.approx(45.0, rel=0.01)
 
 
-def test_isat_fit_is_the_harmonic_mean_over_the_slew():
+def test_saturation_fit_known_answer():
     v = np.linspace(0, 6, 601)
-    assert fit.isat_fit(v, np.full_like(v, 20e-3), 2.85, 5.7) == pytest.approx(20e-3, rel=1e-9)
-    # I = a V over 2..4 V takes ln 2 / a per farad: harmonic mean 2 a / ln 2
-    assert fit.isat_fit(v, 1e-3 * v + 1e-12, 2.0, 4.0) == pytest.approx(2e-3 / math.log(2), rel=1e-3)
+    isat, lam = fit.saturation_fit(v, 20e-3 * (1 + 0.06 * v), 2.85, 5.7)
+    assert isat == pytest.approx(20e-3, rel=1e-6)
+    assert lam == pytest.approx(0.06, rel=1e-6)
 
 
-def test_isat_fit_half_the_current_is_half():
+def test_saturation_fit_half_the_device_is_half_the_current():
     v = np.linspace(0, 6, 601)
-    full = fit.isat_fit(v, _device(45.0, 25e-3, v), 2.85, 5.7)
-    half = fit.isat_fit(v, _device(90.0, 12.5e-3, v), 2.85, 5.7)
+    full, lam_full = fit.saturation_fit(v, _device(45.0, 25e-3, v), 2.85, 5.7)
+    half, lam_half = fit.saturation_fit(v, _device(90.0, 12.5e-3, v), 2.85, 5.7)
+    assert full == pytest.approx(25e-3, rel=0.02)
     assert half == pytest.approx(full / 2, rel=1e-3)
+    assert lam_half == pytest.approx(lam_full, rel=1e-3)
 
 
 def test_vth_fit_known_answer():
@@ -127,9 +129,11 @@ def test_device_fits_fail_on_bad_sweeps():
     with pytest.raises(MeasureError):
         fit.ron_fit(v, -i)
     with pytest.raises(MeasureError):
-        fit.isat_fit(v, i, 3.0, 7.0)
+        fit.saturation_fit(v, i, 3.0, 7.0)
     with pytest.raises(MeasureError):
-        fit.isat_fit(v[::-1], i[::-1], 2.85, 5.7)
+        fit.saturation_fit(v[::-1], i[::-1], 2.85, 5.7)
+    with pytest.raises(MeasureError):
+        fit.saturation_fit(v, 30e-3 - 1e-3 * v, 2.85, 5.7)
     bad = i.copy()
     bad[10] = np.inf
     with pytest.raises(MeasureError):
