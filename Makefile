@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes model
 
 # run the whole driver at the typical corner
 tt: noise-probes
@@ -48,3 +48,7 @@ figures:
 noise-probes: layout
 	signoff extract $(CORE_CONFIG)
 	$(PYTHON) -m mantx.noiseprobes --extracted build/extracted/mantx_hs_core.spice
+
+# fit the Verilog-A model and compare it with the transistors at the four corners (the model bench)
+model: layout
+	for c in tt ss ss_cold ff; do signoff sim $(CONFIG) model --corner $$c || exit 1; done

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import fit, waves
 from .post import number
-from .raw import MeasureError, read_raw, transient
+from .raw import MeasureError, transient
 
 SIDES = (("hs", "mp"), ("ls", "mn"))
 SETTLE_BAND_V = 1e-3
@@ -215,18 +215,19 @@ def fit_devices(corner):
     run_ngspice(corner, "model_devices", text, files + ["model_cout.txt"])
     devices = {}
     for dev in ("mp", "mn"):
+        # read the drain current out of the holding source: negative for either device
         v, i = read_columns(os.path.join(corner.sdir, "model_%s_vds.txt" % dev), 2)
         current = np.abs(i)
         if np.median(np.sign(-i[1:])) <= 0:
             raise MeasureError("%s: the VDS sweep's current has the wrong sign" % dev)
         ron = fit.ron_fit(v, current)
         # fit the saturation line where the device slews the output from the far rail to 50%
-        isat, lam = fit.saturation_fit(v, current, corner.swing / 2, corner.swing)
+        isat, slope = fit.saturation_fit(v, current, corner.swing / 2, corner.swing)
         vg, ig = read_columns(os.path.join(corner.sdir, "model_%s_vgs.txt" % dev), 2)
         vth = fit.vth_fit(vg, np.abs(ig), corner.vfloat / 2, corner.vfloat)
-        devices[dev] = {"ron": ron, "isat": isat, "lambda": lam, "vth": vth}
-    f, re_i, im_i = read_columns(os.path.join(corner.sdir, "model_cout.txt"), 3)
-    cout = -im_i[0] / (2 * np.pi * f[0])
+        devices[dev] = {"ron": ron, "isat": isat, "lambda": slope, "vth": vth}
+    frequency, _, imaginary = read_columns(os.path.join(corner.sdir, "model_cout.txt"), 3)
+    cout = -imaginary[0] / (2 * np.pi * frequency[0])
     if not 0 < cout < 100e-12:
         raise MeasureError("output capacitance %.4g F is not a capacitance of the output stage" % cout)
     return devices, cout
@@ -343,12 +344,12 @@ def main(argv=None):
         with open(os.path.join(corner.sdir, "mantx_model.inc"), "w") as f:
             f.write(model_card(corner, lags, devices, cout))
         model, _ = pulse_run(corner, "model", True, start, args.edges)
-        tran, _ = pulse_run(corner, "tran", False, start, args.edges)
+        transistor, _ = pulse_run(corner, "transistor", False, start, args.edges)
         for key in ("delay_rise", "delay_fall", "rise", "fall"):
             fig("model_%s_ns" % key, model[key] * 1e9)
-            fig("tran_%s_ns" % key, tran[key] * 1e9)
+            fig("transistor_%s_ns" % key, transistor[key] * 1e9)
         err, edge = fit.delay_error_pct({"rise": model["delay_rise"], "fall": model["delay_fall"]},
-                                        {"rise": tran["delay_rise"], "fall": tran["delay_fall"]})
+                                        {"rise": transistor["delay_rise"], "fall": transistor["delay_fall"]})
         print("# worse edge: %s" % edge, flush=True)
         fig("delay_err_pct", err, "%.3f")
 

@@ -1,6 +1,5 @@
 // mantx_driver: behavioural model of the CMUT transmit driver
 
-`include "constants.vams"
 `include "disciplines.vams"
 
 module mantx_driver(hs_on, ls_on, out, vddh, vl, vss);
@@ -37,14 +36,15 @@ module mantx_driver(hs_on, ls_on, out, vddh, vl, vss);
     // drain junctions and overlap at the output
     parameter real cout = 0.5p from [0:inf);
 
-    // Keep the lag states at picofarad scale: a unit capacitor would put 1e9 A through a 1 ns lag.
+    // Each lag is tau dx/dt = u - x, written as a current balance on its state node. Keep the state
+    // nodes at picofarad scale: a unit capacitor would put 1e9 A through a 1 ns lag.
     localparam real cstate = 1p;
     localparam real wctrl = 0.05;       // control threshold width, V
     localparam real wstage = 0.02;      // stage threshold width, share of the state
     localparam real wdir = 0.01;        // edge direction width, share of the state
     localparam real vknee = 0.1;        // gate overdrive rounding at threshold, V
 
-    real hs_in, ls_in, u, tau, vgs, vov, drive, mp_i, mn_i;
+    real hs_in, ls_in, u, tau, drive, mp_i, mn_i;
 
     analog function real step;
         input x, w;

@@ -207,7 +207,7 @@ def _lines(text):
 
 def test_pulse_decks_share_the_pulse_benchs_controls(tmp_path):
     corner = _Corner(tmp_path)
-    tran = model.deck(corner, "benches/pulse.sp", True, [(r"write\s+pulse\.raw", "write tran_pulse.raw")])
+    tran = model.deck(corner, "benches/pulse.sp", True, [(r"write\s+pulse\.raw", "write transistor_pulse.raw")])
     on_model = model.deck(corner, "benches/pulse.sp", False,
                           [(r"write\s+pulse\.raw", "write model_pulse.raw"),
                            (r"Xdut\s.*\bmantx_driver", "Ndut hs_on ls_on out vddh vl 0 mantx_model")])
