@@ -12,7 +12,7 @@ import pytest
 
 from conftest import ROOT
 from mantx import fit, model
-from mantx.raw import MeasureError
+from mantx.raw import MeasureError, write_raw
 
 CASES = ROOT / "tests" / "cases" / "model"
 VDD = 1.8
@@ -295,3 +295,17 @@ def test_model_delay_follows_its_dead_time_and_current(tmp_path):
     # half the saturation current slews the 10 pF load in twice the time
     assert weaker["step_edge"] == pytest.approx(2 * base["step_edge"], rel=0.1)
     assert base["step_high"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_run_that_stops_short_fails(tmp_path):
+    class Where:
+        sdir = str(tmp_path)
+    t = np.linspace(0, 1e-6, 101)
+    write_raw(str(tmp_path / "short.raw"), [("short", "Transient Analysis", [("time", "time", t),
+                                                                            ("v(out)", "voltage", t * 0)], False)])
+    with pytest.raises(MeasureError):
+        model.checked_transient(Where, "short.raw", 3e-6)
+    assert model.checked_transient(Where, "short.raw", 1e-6).npoints == 101
+    (tmp_path / "cut.raw").write_bytes((tmp_path / "short.raw").read_bytes()[:-100])
+    with pytest.raises(MeasureError):
+        model.checked_transient(Where, "cut.raw", 1e-6)
