@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes seq flow
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes seq flow model
 
 # run the whole driver at the typical corner
 tt: noise-probes
@@ -56,3 +56,7 @@ seq:
 # route the sequencer with the kit's stock OpenROAD flow in build/flow and print its slack
 flow:
 	$(PYTHON) -m mantx.flow
+
+# fit the Verilog-A model and compare it with the transistors at the four corners (the model bench)
+model: layout
+	for c in tt ss ss_cold ff; do signoff sim $(CONFIG) model --corner $$c || exit 1; done
