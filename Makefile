@@ -5,17 +5,22 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes cosim runts
 
 # run the whole driver at the typical corner
 tt: noise-probes
 	for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
 # run the tests: pytest, the layout and the noise probes from source, then signoff run on the core and on the driver
-test: pytest noise-probes signoff
+test: pytest noise-probes cosim signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# compile the sequencer for ngspice's d_cosim (Icarus, simulation="ivlng"): one input and one output vector
+cosim:
+	rm -rf build/cosim && mkdir -p build/cosim
+	iverilog -g2012 -Wall -o build/cosim/mantx_seq.vvp benches/cosim/mantx_seq_cosim.sv rtl/mantx_seq.sv
 
 # draw the high-side core: Magic in batch writes build/layout/ from layout/mantx_hs_core.tcl
 layout:

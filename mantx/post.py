@@ -30,12 +30,19 @@ is 1. Benches with an `ok` figure print `ok = 0` before such an exit.
 
 Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window is T0:T1.
 
-  function  --pulse T0:PERIOD:COUNT (repeatable) | --cmd T:h|l[,T:h|l...]   commanded schedule
-            [--within T]           time to reach each level (default half the shortest --pulse period)
+  function  --pulse T0:PERIOD:COUNT (repeatable) | --cmd T:h|l[,T:h|l...]   commanded schedule: the
+                                   times of the clock edges that launch hs_on (h) and ls_on (l)
+            --launch T             each control rises within T of its command; any other rise fails
+            [--within T]           time to reach each level from the control's rise (default half the
+                                   shortest --pulse period)
+            --control-gap T        every handover (one control falls, the other rises next) takes T
             [--receive T0:T1]      windows where the output must hold VDDH (repeatable)
+            [--reset T0:T1]        windows of reset: controls low, neither output device on, output
+                                   held at VDDH by the load (repeatable)
             --gate-transitions NP:NN   state changes of the PMOS and NMOS conduction in the run
             --min-devices N        least number of transistors stress must resolve
-            prints ok, vgs_max_v, vds_max_v, overlap_ns, gate_dead_ns
+            prints ok, control_gap_min_ns, control_gap_max_ns, vgs_max_v, vds_max_v, overlap_ns,
+            gate_dead_ns
   pulse     --period T [--t0 T] [--periods N]   power window: whole periods after the first two from t0
             [--start T] [--edges N]   edges after start; N rising edges of each control expected
             prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns, power_mw (and each rail's part)
@@ -185,22 +192,57 @@ def _schedule(args):
 
 
 def bench_function(args, out):
-    vl, vddh = env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
     if args.gate_transitions is None or len(args.gate_transitions) != 1:
         raise MeasureError("function needs one --gate-transitions NP:NN")
     if args.min_devices is None:
         raise MeasureError("function needs --min-devices N")
+    if args.launch is None or args.control_gap is None:
+        raise MeasureError("function needs --launch T and --control-gap T")
     cmds, within = _schedule(args)
+    launch, gap = number(args.launch), number(args.control_gap)
     plot = transient(_raw_path(args, "function"))
     t, vout = plot.real("time"), plot.real("out")
+    hs_on, ls_on = plot.real("hs_on"), plot.real("ls_on")
     ok = True
-    for tc, level in cmds:
-        tr = waves.reach_time(t, vout, tc, level, vl, vddh, within)
-        if tr is None:
+
+    # match each command with the control edge that the sequencer made, and time the output from it
+    found, extra = waves.launches(t, hs_on, ls_on, vdd, cmds, launch)
+    for x in found:
+        name = "hs_on" if x.level == "h" else "ls_on"
+        start = x.t_ctrl
+        if start is None:
             ok = False
-            out.note("output did not reach %s within %.4g ns of the command at %.4f ns"
-                     % ("VDDH" if level == "h" else "VL", within * 1e9, tc * 1e9))
-    out.note("%d commanded levels checked, each within %.4g ns" % (len(cmds), within * 1e9))
+            start = x.t_cmd
+            out.note("%s did not rise within %.4g ns of the command at %.4f ns" % (name, launch * 1e9, x.t_cmd * 1e9))
+        if waves.reach_time(t, vout, start, x.level, vl, vddh, within) is None:
+            ok = False
+            out.note("output did not reach %s within %.4g ns of %s rising at %.4f ns"
+                     % ("VDDH" if x.level == "h" else "VL", within * 1e9, name, start * 1e9))
+    for te, name in extra:
+        ok = False
+        out.note("%s rose at %.4f ns with no command: an extra pulse" % (name, te * 1e9))
+    out.note("%d commanded levels checked: each control within %.4g ns of its command, the output within "
+             "%.4g ns of the control" % (len(cmds), launch * 1e9, within * 1e9))
+
+    # check the gap at each handover between the controls
+    hands, both = waves.handovers(t, hs_on, ls_on, vdd)
+    if both > 0:
+        ok = False
+        out.note("hs_on and ls_on are both high for %.4f ns" % (both * 1e9))
+    for h in hands:
+        if abs(h.gap - gap) > waves.GAP_TOLERANCE:
+            ok = False
+            out.note("%s rises %.4f ns after the other control fell at %.4f ns, not %.4g ns"
+                     % (h.name, h.gap * 1e9, h.t_fall * 1e9, gap * 1e9))
+    if hands:
+        out.fig("control_gap_min_ns", min(h.gap for h in hands) * 1e9)
+        out.fig("control_gap_max_ns", max(h.gap for h in hands) * 1e9)
+        out.note("%d handovers between the controls" % len(hands))
+    else:
+        ok = False
+        out.note("no handover between the controls: the gate dead time has no control gap to stand on")
+
     for w in args.receive or []:
         t0, t1 = window(w)
         held, vmin, vmax = waves.hold(t, vout, t0, t1, "h", vl, vddh)
@@ -222,6 +264,18 @@ def bench_function(args, out):
     if not counts_ok:
         ok = False
         out.note("gate transitions differ from the commanded schedule")
+
+    # in reset both controls are low, both output devices off, and the load holds the output at VDDH
+    for w in args.reset or []:
+        t0, t1 = window(w)
+        q = waves.quiet(t, hs_on, ls_on, vout, cond, t0, t1, vl, vddh)
+        out.note("reset %.4g..%.4g us: controls at most %.4f V, output %.4f..%.4f V, %s"
+                 % (t0 * 1e6, t1 * 1e6, q.control_max, q.out_min, q.out_max,
+                    " and ".join(q.conducting) + " conducting" if q.conducting else "both devices off"))
+        if q.control_max >= vdd / 2 or q.conducting or not q.held:
+            ok = False
+            out.note("reset window %s: a control high, a device conducting, or the output off VDDH" % w)
+
     if cond.gate_dead is not None:
         out.fig("gate_dead_ns", cond.gate_dead * 1e9)
     elif counts_ok:
@@ -582,6 +636,10 @@ def parser():
     p.add_argument("--cmd", action="append", help="function: commanded levels T:h|l[,T:h|l...]")
     p.add_argument("--within", help="function, powerup: time for the output to reach a commanded level")
     p.add_argument("--receive", action="append", help="function: window T0:T1 in which the output holds VDDH")
+    p.add_argument("--launch", help="function: time from a command to the rise of its control")
+    p.add_argument("--control-gap", help="function: time from one control falling to the other rising")
+    p.add_argument("--reset", action="append", help="function: window T0:T1 of reset (controls low, devices "
+                   "off, output held at VDDH)")
     p.add_argument("--gate-transitions", action="append",
                    help="function, powerup: NP:NN state changes of the PMOS and NMOS conduction")
     p.add_argument("--min-devices", type=int, help="function, powerup, powerdown: least transistors stress must resolve")

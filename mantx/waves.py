@@ -304,3 +304,93 @@ def hold(t, out, t0, t1, level, vl, vddh):
     _, vw = clip(t, out, t0, t1)
     vmin, vmax = float(np.min(vw)), float(np.max(vw))
     return (vmin >= lo and vmax <= hi), vmin, vmax
+
+
+# ----------------------------------------------------------------------------------------------------
+# (e) controls made by the sequencer
+
+# Both controls leave the sequencer through equal bridges, so a handover gap is a whole number of clock
+# cycles; what remains is the interpolation of two 50% points on 0.2 ns edges.
+GAP_TOLERANCE = 20e-12
+
+
+@dataclass
+class Launch:
+    t_cmd: float        # clock edge that launches the control
+    level: str          # 'h' (hs_on rises) or 'l' (ls_on rises)
+    t_ctrl: object      # 50% rise of that control within the launch window, or None
+
+
+def launches(t, hs_on, ls_on, vdd, cmds, launch):
+    """Match each commanded (time, level) with the rise of its control through half of vdd.
+
+    Level 'h' is launched by hs_on, 'l' by ls_on; the rise must come within launch after the command's
+    time, and each rise serves one command. Returns ([Launch] in the order of cmds, and [(time, name)] of
+    the control rises that no command launched, in time order).
+    """
+    rises = {"h": crossings(t, hs_on, vdd / 2, "rise")[0], "l": crossings(t, ls_on, vdd / 2, "rise")[0]}
+    used = {"h": set(), "l": set()}
+    found = []
+    for tc, level in cmds:
+        if level not in rises:
+            raise MeasureError("level %r is neither h nor l" % level)
+        r = rises[level]
+        free = [k for k in np.nonzero((r >= tc) & (r <= tc + launch))[0] if k not in used[level]]
+        if free:
+            used[level].add(free[0])
+        found.append(Launch(tc, level, float(r[free[0]]) if free else None))
+    extra = sorted((float(x), "hs_on" if level == "h" else "ls_on")
+                   for level in ("h", "l") for k, x in enumerate(rises[level]) if k not in used[level])
+    return found, extra
+
+
+@dataclass
+class Handover:
+    t_fall: float       # 50% fall of the control that hands over
+    t_rise: float       # 50% rise of the other control
+    name: str           # the control that rises
+
+    @property
+    def gap(self):
+        return self.t_rise - self.t_fall
+
+
+def handovers(t, hs_on, ls_on, vdd):
+    """(handovers, time both high): every rise of one control whose latest control fall before it was
+    the other's, with that fall; a control that falls and rises again (a reset) hands over nothing.
+
+    The second value is the total time both controls are above half of vdd.
+    """
+    hs_on, ls_on = np.asarray(hs_on, dtype=float), np.asarray(ls_on, dtype=float)
+    events = []
+    for name, v in (("hs_on", hs_on), ("ls_on", ls_on)):
+        tc, sense = crossings(t, v, vdd / 2)
+        events += [(float(x), name, int(s)) for x, s in zip(tc, sense)]
+    events.sort()
+    found, last_fall = [], None
+    for x, name, s in events:
+        if s < 0:
+            last_fall = (x, name)
+        elif last_fall is not None and last_fall[1] != name:
+            found.append(Handover(last_fall[0], x, name))
+    return found, _overlap(np.asarray(t, dtype=float), hs_on - vdd / 2, ls_on - vdd / 2)
+
+
+@dataclass
+class Quiet:
+    control_max: float  # highest control voltage in the window, V
+    conducting: list    # output devices ('PMOS', 'NMOS') that conduct anywhere in the window
+    held: bool          # output within 10% of the swing of VDDH throughout
+    out_min: float
+    out_max: float
+
+
+def quiet(t, hs_on, ls_on, out, cond, t0, t1, vl, vddh):
+    """What a window of reset shows: the controls' highest voltage, the output devices that conduct in
+    it (from a Conduction of the same run), and whether the load holds the output at VDDH."""
+    _, hw = clip(t, hs_on, t0, t1)
+    _, lw = clip(t, ls_on, t0, t1)
+    conducting = [name for name, on in (("PMOS", cond.p_on), ("NMOS", cond.n_on))
+                  if any(a < t1 and b > t0 for a, b in on)]
+    held, vmin, vmax = hold(t, out, t0, t1, "h", vl, vddh)
+    return Quiet(float(max(np.max(hw), np.max(lw))), conducting, held, vmin, vmax)

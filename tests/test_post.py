@@ -8,8 +8,54 @@ import pytest
 from conftest import figures, run_deck, run_post
 from mantx.raw import read_raw, write_raw
 
-FUNCTION = ["--cmd", "10.1n:h,100.1n:l,210.1n:h,300.1n:l", "--within", "100n", "--receive", "25.1n:90n",
-            "--gate-transitions", "4:4", "--min-devices", "3", "--raw", "toy_driver.raw"]
+# The toy run's controls rewritten as a sequencer makes them (toy_function.raw): each edge takes 0.2 ns
+# from the time listed, so the 50% points are 0.1 ns later; every handover takes 10 ns.
+HS_EDGES = (10e-9, 90e-9, 210e-9, 290e-9)
+LS_EDGES = (100e-9, 200e-9, 300e-9, 390e-9)
+FUNCTION = ["--cmd", "10n:h,100n:l,210n:h,300n:l", "--launch", "0.5n", "--within", "100n", "--control-gap", "10n",
+            "--receive", "25.1n:90n", "--reset", "92n:100n", "--gate-transitions", "4:4", "--min-devices", "3",
+            "--raw", "toy_function.raw"]
+
+
+def _option(args, name, value):
+    args = list(args)
+    args[args.index(name) + 1] = value
+    return args
+
+
+def _control(starts, t_end):
+    """PWL points of a control with 0.2 ns edges starting at each time, alternately rising and falling."""
+    points, level = [(0.0, 0.0)], 0
+    for s in starts:
+        points += [(s, level * 1.8), (s + 0.2e-9, (1 - level) * 1.8)]
+        level = 1 - level
+    return points + [(t_end, level * 1.8)]
+
+
+def _sequenced(src, dst, hs=HS_EDGES, ls=LS_EDGES):
+    """Copy the toy run src to dst and write toy_function.raw there with the controls replaced."""
+    if src != dst:
+        shutil.copytree(src, dst)
+    p = read_raw(dst / "toy_driver.raw")[0]
+    t = p.real("time")
+    hs_pts, ls_pts = _control(hs, t[-1]), _control(ls, t[-1])
+    tn = np.union1d(t, [x for x, _ in hs_pts + ls_pts])
+    vectors = []
+    for n, ty, v in zip(p.names, p.types, p.data):
+        if n == "v(hs_on)":
+            v = _pwl(hs_pts, tn)
+        elif n == "v(ls_on)":
+            v = _pwl(ls_pts, tn)
+        else:
+            v = np.interp(tn, t, v)
+        vectors.append((n, ty, v))
+    write_raw(dst / "toy_function.raw", [(p.title, p.plotname, vectors, False)])
+    return dst
+
+
+@pytest.fixture(scope="module")
+def function_run(driver_run, tmp_path_factory):
+    return _sequenced(driver_run, tmp_path_factory.mktemp("function") / "run")
 
 
 def _ok(r):
@@ -23,63 +69,124 @@ def _fails(r, text):
     figures(r.stdout)
 
 
-def test_function_on_the_toy_stage(driver_run):
-    f = _ok(run_post("function", driver_run, *FUNCTION))
+def test_function_on_the_toy_stage(function_run):
+    r = run_post("function", function_run, *FUNCTION)
+    f = _ok(r)
     assert f["ok"] == 1
+    assert f["control_gap_min_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert f["control_gap_max_ns"] == pytest.approx(10.0, abs=1e-3)
     assert f["vgs_max_v"] == pytest.approx(3.45, abs=5e-3)
     assert f["vds_max_v"] == pytest.approx(9.5, abs=5e-3)
     assert f["overlap_ns"] == 0
     assert f["gate_dead_ns"] == pytest.approx(295 + 0.5 / 3.45 - 291 - 2.8 / 3.3, rel=2e-3)
+    assert "3 handovers" in r.stdout and "both devices off" in r.stdout
 
 
 def test_function_reports_a_planted_1ns_overlap(tmp_path):
     # the NMOS turns off 1 ns after the PMOS turns on (gn falls from 211.2964 ns: 3.8 V at 212.1515 ns)
     sdir = run_deck(tmp_path, "toy_driver.sp", "toy_cells.spice", kit=True,
                     edit=lambda s: s.replace("191n 6.75 192n 3.3", "211.296428n 6.75 212.296428n 3.3"))
-    f = _ok(run_post("function", sdir, *FUNCTION))
+    f = _ok(run_post("function", _sequenced(sdir, sdir), *FUNCTION))
     assert f["overlap_ns"] == pytest.approx(1.0, rel=0.02)
     assert f["gate_dead_ns"] == pytest.approx(-1.0, rel=0.02)
+    assert f["ok"] == 0
 
 
-def test_function_fails_a_wrong_schedule_and_a_lost_receive(driver_run):
-    args = list(FUNCTION)
-    args[1] = "10.1n:h,100.1n:l,120n:h,300.1n:l"            # high commanded at 120 ns: out is low until 212 ns
-    r = run_post("function", driver_run, *args)
-    assert _ok(r)["ok"] == 0 and "did not reach VDDH" in r.stdout
-    args = list(FUNCTION)
-    args[5] = "25.1n:110n"                                   # receive window runs into the falling edge
-    r = run_post("function", driver_run, *args)
+def test_function_fails_a_wrong_schedule_and_a_lost_receive(function_run):
+    args = _option(FUNCTION, "--cmd", "10n:h,100n:l,120n:h,300n:l")    # high commanded at 120 ns
+    r = run_post("function", function_run, *args)
+    assert _ok(r)["ok"] == 0 and "hs_on did not rise within 0.5 ns of the command at 120.0000" in r.stdout
+    assert "hs_on rose at 210.1000 ns with no command" in r.stdout
+    args = _option(FUNCTION, "--receive", "25.1n:110n")               # receive window runs into the fall
+    r = run_post("function", function_run, *args)
     assert _ok(r)["ok"] == 0 and "left VDDH" in r.stdout
 
 
-def test_function_fails_when_a_gate_misses_its_commanded_transitions(driver_run):
+def test_function_times_the_output_from_the_control(function_run):
+    # commands 0.4 ns before the controls; out first reaches VDDH's band (8.43 V) at 23.9 ns, 13.8 ns after
+    # hs_on's 50% point and 14.2 ns after its command
+    args = _option(FUNCTION, "--cmd", "9.7n:h,99.7n:l,209.7n:h,299.7n:l")
+    assert _ok(run_post("function", function_run, *_option(args, "--within", "13.85n")))["ok"] == 1
+    r = run_post("function", function_run, *_option(args, "--within", "13.75n"))
+    assert _ok(r)["ok"] == 0 and "did not reach VDDH within 13.75 ns of hs_on rising at 10.1000 ns" in r.stdout
+
+
+def test_function_fails_a_control_late_or_extra(function_run):
+    r = run_post("function", function_run, *_option(FUNCTION, "--launch", "0.05n"))
+    f = _ok(r)
+    assert f["ok"] == 0 and r.stdout.count("did not rise within 0.05 ns") == 4
+    r = run_post("function", function_run, *_option(FUNCTION, "--cmd", "10n:h,100n:l,210n:h"))
+    assert _ok(r)["ok"] == 0 and "ls_on rose at 300.1000 ns with no command: an extra pulse" in r.stdout
+
+
+@pytest.mark.parametrize("ls, least, most", [
+    ((102e-9, 200e-9, 300e-9, 390e-9), 10.0, 12.0),     # the long gap first
+    ((100e-9, 200e-9, 302e-9, 390e-9), 10.0, 12.0),     # the long gap last
+    ((100e-9, 200e-9, 298e-9, 390e-9), 8.0, 10.0),      # one gap short
+])
+def test_function_judges_every_handover(function_run, tmp_path, ls, least, most):
+    sdir = _sequenced(function_run, tmp_path / "run", ls=ls)
+    r = run_post("function", sdir, *_option(FUNCTION, "--launch", "2.5n"))
+    f = _ok(r)
+    assert f["control_gap_min_ns"] == pytest.approx(least, abs=1e-3)
+    assert f["control_gap_max_ns"] == pytest.approx(most, abs=1e-3)
+    assert f["ok"] == 0 and "not 10 ns" in r.stdout
+
+
+def test_function_fails_controls_high_together(function_run, tmp_path):
+    # ls_on rises 1 ns before hs_on falls: no handover is left there, and they overlap for 1 ns
+    sdir = _sequenced(function_run, tmp_path / "run", hs=(10e-9, 101e-9, 210e-9, 290e-9))
+    r = run_post("function", sdir, *FUNCTION)
+    f = _ok(r)
+    assert f["ok"] == 0 and "both high for 1.0000 ns" in r.stdout and "2 handovers" in r.stdout
+
+
+@pytest.mark.parametrize("reset, why", [
+    ("92n:101.5n", "NMOS conducting"),                  # gn reaches 3.8 V at 101.145 ns
+    ("89n:95n", "PMOS conducting"),                     # hs_on high until 90.1 ns, gp off at 91.85 ns
+    ("92n:103n", "NMOS conducting"),                    # and out leaves VDDH from 102.1 ns
+])
+def test_function_reset_window(function_run, reset, why):
+    r = run_post("function", function_run, *_option(FUNCTION, "--reset", reset))
+    assert _ok(r)["ok"] == 0 and why in r.stdout and "reset window %s" % reset in r.stdout
+
+
+def test_function_fails_when_a_gate_misses_its_commanded_transitions(function_run):
     # the data are all there: a gate count other than the commanded one is a driver that did not do its
     # job (ok = 0, overlap still printed), never an unmeasurable run; both orders of the mismatch
     for counts in ("6:4", "4:2"):
-        args = list(FUNCTION)
-        args[args.index("--gate-transitions") + 1] = counts
-        r = run_post("function", driver_run, *args)
+        r = run_post("function", function_run, *_option(FUNCTION, "--gate-transitions", counts))
         f = _ok(r)
         assert f["ok"] == 0 and f["overlap_ns"] == 0 and "differ from the commanded" in r.stdout
 
 
-def test_function_cannot_run_without_its_inputs(driver_run, tmp_path):
-    _fails(run_post("function", driver_run, *FUNCTION[:-2], "--raw", "absent.raw"), "cannot read rawfile")
-    r = run_post("function", driver_run, *FUNCTION[:6], "--raw", "toy_driver.raw")
+def _without(args, name):
+    k = args.index(name)
+    return args[:k] + args[k + 2:]
+
+
+def test_function_cannot_run_without_its_inputs(function_run, tmp_path):
+    _fails(run_post("function", function_run, *_option(FUNCTION, "--raw", "absent.raw")), "cannot read rawfile")
+    r = run_post("function", function_run, *_without(FUNCTION, "--gate-transitions"))
     _fails(r, "needs one --gate-transitions")
     assert "ok = 0" in r.stdout
-    _fails(run_post("function", driver_run, *FUNCTION[:-4], "--min-devices", "4", "--raw", "toy_driver.raw"),
-           "fewer than the 4 expected")
-    # a deck that did not save a transistor's net fails on it
+    _fails(run_post("function", function_run, *_without(FUNCTION, "--launch")), "needs --launch T and --control-gap T")
+    _fails(run_post("function", function_run, *_without(FUNCTION, "--control-gap")), "needs --launch T and --control-gap T")
+    _fails(run_post("function", function_run, *_option(FUNCTION, "--control-gap", "ten")), "not a number")
+    _fails(run_post("function", function_run, *_option(FUNCTION, "--reset", "100n:92n")), "ends before it starts")
+    _fails(run_post("function", function_run, *_option(FUNCTION, "--min-devices", "4")), "fewer than the 4 expected")
+    # a deck that did not save a transistor's net, or a control, fails on it
     sdir = tmp_path / "run"
-    shutil.copytree(driver_run, sdir)
-    p = read_raw(sdir / "toy_driver.raw")[0]
-    write_raw(sdir / "toy_driver.raw", [(p.title, p.plotname, [(n, ty, v) for n, ty, v in zip(p.names, p.types, p.data)
-                                                               if n != "v(xdut.xst.hv)"], False)])
-    _fails(run_post("function", sdir, *FUNCTION), "xdut.xst.xm1.d=xdut.xst.hv")
+    shutil.copytree(function_run, sdir)
+    p = read_raw(sdir / "toy_function.raw")[0]
+    for gone, why in (("v(xdut.xst.hv)", "xdut.xst.xm1.d=xdut.xst.hv"), ("v(ls_on)", "'ls_on' not in plot")):
+        write_raw(sdir / "toy_function.raw", [(p.title, p.plotname, [(n, ty, v) for n, ty, v in
+                                                                     zip(p.names, p.types, p.data) if n != gone],
+                                               False)])
+        _fails(run_post("function", sdir, *FUNCTION), why)
     # a truncated rawfile
-    data = (driver_run / "toy_driver.raw").read_bytes()
-    (sdir / "toy_driver.raw").write_bytes(data[: len(data) - 100])
+    data = (function_run / "toy_function.raw").read_bytes()
+    (sdir / "toy_function.raw").write_bytes(data[: len(data) - 100])
     _fails(run_post("function", sdir, *FUNCTION), "truncated")
     _fails(run_post("function", None, *FUNCTION), "SIGNOFF_DIR is not set")
 

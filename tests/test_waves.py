@@ -219,3 +219,79 @@ def test_together_lists_the_overlaps():
     assert both[1] == (pytest.approx(290e-9, abs=1e-11), pytest.approx(291e-9, abs=1e-11))
     t, gp, gn = _gates(p_on, [(95e-9, 191e-9), (301e-9, 391e-9)])
     assert waves.together(waves.conduction(t, np.full_like(t, VDDH), gp, gn, np.full_like(t, VL), 4, 4)) == []
+
+
+# ---- controls made by the sequencer --------------------------------------------------------------------
+
+def _control(starts, t_end):
+    """A control with 0.2 ns edges starting at each time (ns), alternately rising and falling."""
+    points, level = [(0.0, 0.0)], 0
+    for s in starts:
+        points += [(s * 1e-9, level * VDD), ((s + 0.2) * 1e-9, (1 - level) * VDD)]
+        level = 1 - level
+    return points + [(t_end, level * VDD)]
+
+
+def _sequenced(hs, ls, t_end=500e-9):
+    hs_pts, ls_pts = _control(hs, t_end), _control(ls, t_end)
+    t = _axis(t_end, [p[0] for p in hs_pts + ls_pts])
+    return t, _pwl(hs_pts, t), _pwl(ls_pts, t)
+
+
+def test_launches_match_each_command_once():
+    t, hs, ls = _sequenced((10, 90, 210, 290), (100, 200))
+    cmds = [(10e-9, "h"), (100e-9, "l"), (210e-9, "h"), (300e-9, "l")]
+    found, extra = waves.launches(t, hs, ls, VDD, cmds, 0.5e-9)
+    got = [x.t_ctrl for x in found]
+    assert got[:3] == [pytest.approx(x, abs=1e-13) for x in (10.1e-9, 100.1e-9, 210.1e-9)]
+    assert got[3] is None and extra == []
+    # a window that ends before the 50% point finds nothing; a rise that no command launched is extra
+    found, extra = waves.launches(t, hs, ls, VDD, cmds[:1], 0.09e-9)
+    assert found[0].t_ctrl is None
+    assert [(pytest.approx(x, abs=1e-13), n) for x, n in extra] == [(10.1e-9, "hs_on"), (100.1e-9, "ls_on"),
+                                                                    (210.1e-9, "hs_on")]
+    # two commands in one window: one rise serves one command only
+    found, _ = waves.launches(t, hs, ls, VDD, [(10e-9, "h"), (10.05e-9, "h")], 0.5e-9)
+    assert found[0].t_ctrl == pytest.approx(10.1e-9, abs=1e-13) and found[1].t_ctrl is None
+    with pytest.raises(MeasureError, match="neither h nor l"):
+        waves.launches(t, hs, ls, VDD, [(10e-9, "x")], 0.5e-9)
+
+
+@pytest.mark.parametrize("ls, gaps", [
+    ((102, 200, 300, 390), (12, 10, 10)),               # the long gap first
+    ((100, 200, 302, 390), (10, 10, 12)),               # the long gap last
+])
+def test_handover_gaps(ls, gaps):
+    t, hs, lsv = _sequenced((10, 90, 210, 290), ls)
+    found, both = waves.handovers(t, hs, lsv, VDD)
+    assert [h.name for h in found] == ["ls_on", "hs_on", "ls_on"]
+    assert [h.gap for h in found] == [pytest.approx(g * 1e-9, abs=1e-13) for g in gaps]
+    assert both == 0.0
+
+
+def test_a_reset_hands_over_nothing_and_overlap_is_timed():
+    # hs_on falls at 200 ns (reset) and rises again at 290 ns: not a handover
+    t, hs, ls = _sequenced((10, 90, 150, 200, 290), (100, 140))
+    found, both = waves.handovers(t, hs, ls, VDD)
+    assert [(h.name, pytest.approx(h.gap, abs=1e-13)) for h in found] == [("ls_on", 10e-9), ("hs_on", 10e-9)]
+    # ls_on rises 1 ns before hs_on falls
+    t, hs, ls = _sequenced((10, 101), (100, 200))
+    found, both = waves.handovers(t, hs, ls, VDD)
+    assert found == [] and both == pytest.approx(1e-9, abs=1e-13)
+
+
+def test_quiet_window_of_a_reset():
+    t, hs, ls = _sequenced((10, 90), (100, 200))
+    out = _pwl([(0, VDDH), (300e-9, VDDH), (310e-9, VL), (500e-9, VL)], t)
+    p_on = [(11e-9, 92e-9)]
+    n_on = [(101e-9, 202e-9)]
+    t2, gp, gn = _gates(p_on, n_on, t_end=500e-9)
+    cond = waves.conduction(t2, np.full_like(t2, VDDH), gp, gn, np.full_like(t2, VL))
+    q = waves.quiet(t, hs, ls, out, cond, 93e-9, 99e-9, VL, VDDH)
+    assert q.control_max == pytest.approx(0.0) and q.conducting == [] and q.held
+    q = waves.quiet(t, hs, ls, out, cond, 80e-9, 105e-9, VL, VDDH)
+    assert q.control_max == pytest.approx(VDD) and q.conducting == ["PMOS", "NMOS"]
+    q = waves.quiet(t, hs, ls, out, cond, 250e-9, 305e-9, VL, VDDH)
+    assert q.conducting == [] and not q.held and q.out_min == pytest.approx(VDDH - 0.5 * SW)
+    with pytest.raises(MeasureError, match="not inside the run"):
+        waves.quiet(t, hs, ls, out, cond, 450e-9, 600e-9, VL, VDDH)

@@ -1,0 +1,21 @@
+// mantx_seq_cosim: the sequencer on one input and one output vector
+`timescale 1ns / 1ps
+
+// d_cosim maps its node lists onto the top module's ports by position, most significant bit first:
+// inputs [clk rst_n pulse tx dead2 dead1 dead0], outputs [hs_on ls_on]
+module mantx_seq_cosim (
+    input  logic [6:0] in,
+    output logic [1:0] out
+);
+
+  mantx_seq sequencer (
+      .clk  (in[6]),
+      .rst_n(in[5]),
+      .pulse(in[4]),
+      .tx   (in[3]),
+      .dead (in[2:0]),
+      .hs_on(out[1]),
+      .ls_on(out[0])
+  );
+
+endmodule
