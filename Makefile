@@ -22,6 +22,13 @@ cosim:
 	rm -rf build/cosim && mkdir -p build/cosim
 	iverilog -g2012 -Wall -o build/cosim/mantx_seq.vvp benches/cosim/mantx_seq_cosim.sv rtl/mantx_seq.sv
 
+# run design review R9's and U4's runts once at ss_cold and ff, outside CI; each run's figures stay in
+# build/runts/BENCH.CORNER/ (run.log)
+runts: layout cosim
+	rm -rf build/runts
+	for c in ss_cold ff; do for b in runts runts_reset; do \
+	  signoff sim benches/runts.toml $$b --corner $$c --out build/runts/$$b.$$c || exit 1; done; done
+
 # draw the high-side core: Magic in batch writes build/layout/ from layout/mantx_hs_core.tcl
 layout:
 	rm -rf build/layout && mkdir -p build/layout
