@@ -5,17 +5,29 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes seq flow model
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes seq flow model cosim runts datasheet
 
 # run the whole driver at the typical corner
-tt: noise-probes
+tt: noise-probes cosim
 	for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
 # run the tests: pytest, the layout and the noise probes from source, then signoff run on the core and on the driver
-test: pytest noise-probes signoff
+test: pytest noise-probes cosim signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# compile the sequencer for ngspice's d_cosim (Icarus, simulation="ivlng"): one input and one output vector
+cosim:
+	rm -rf build/cosim && mkdir -p build/cosim
+	iverilog -g2012 -Wall -o build/cosim/mantx_seq.vvp benches/cosim/mantx_seq_cosim.sv rtl/mantx_seq.sv
+
+# run design review R9's and U4's runts once at ss_cold and ff, outside CI; each run's figures stay in
+# build/runts/BENCH.CORNER/ (run.log)
+runts: layout cosim
+	rm -rf build/runts
+	for c in ss_cold ff; do for b in runts runts_reset; do \
+	  signoff sim benches/runts.toml $$b --corner $$c --out build/runts/$$b.$$c || exit 1; done; done
 
 # draw the high-side core: Magic in batch writes build/layout/ from layout/mantx_hs_core.tcl
 layout:
@@ -36,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 # run each block's shortest bench at the specification's crossings, outside CI (writes doc/crossings.md)
-crossings: layout
+crossings: layout cosim
 	$(PYTHON) -m mantx.crossings
 
 # print the sizing bench and the output devices' Idsat and Ron at the four corners
@@ -60,3 +72,8 @@ flow:
 # fit the Verilog-A model and compare it with the transistors at the four corners (the model bench)
 model: layout
 	for c in tt ss ss_cold ff; do signoff sim $(CONFIG) model --corner $$c || exit 1; done
+
+# draw the datasheet's curves and write its characteristics table from the last `make signoff` run
+# (generated: doc/img/pulse_tt.png, corners.png, burst.png and the table in doc/datasheet.md)
+datasheet:
+	$(PYTHON) -m mantx.datasheet --run build/signoff/mantx --burst build/signoff/mantx/spec/model/tt/burst.raw
