@@ -3,7 +3,7 @@ mantx design review table
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan) and the
-two cases filed for review (C1, C2). For each you find the failing case, its severity, the fix or the
+three cases filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
 or a check's reach is at stake; *low* for how the files read.
@@ -55,10 +55,10 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
        conduct.
      - high
      - Translators hold both pull-downs off without the core and wake in the "controls low" state;
-       floating latches skewed to wake off; the sequencer's reset (not built yet) holds the controls
+       floating latches skewed to wake off; the sequencer's asynchronous reset holds the controls
        low.
-     - ``startup`` row (``powerup``, both orders, every corner); the sequencer's reset test is
-       pending (``sequencer``).
+     - ``startup`` row (``powerup``, both orders, every corner); ``seq_reset`` row (the Icarus reset
+       test, every flip-flop unknown at power-up).
    * - R6
      - Stress and overlap can pass on data they never saw (extracted names dropped, an overlap of 0
        from a run with no edge).
@@ -78,14 +78,19 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
    * - R8
      - A resistor-switch model cannot meet 15%.
      - high
-     - Not built yet: the model's output devices are to be smooth current-limited switches.
-     - pending ``model`` and ``mantx:spec:model_delay``.
+     - The model's output devices are smooth current-limited switches (V/Ron, limited by a tanh to
+       Isat (1 + lambda VDS)); delay, saturation current and on-resistance are separate fits from
+       block runs at each corner (``mantx/model.py``, ``doc/design-notes.md``, entry 21).
+     - ``model_delay`` row at every corner; pytest ``tests/test_model.py``; fault B moves the fits
+       (entry 21).
    * - R9
      - Runts and overlaps from the sequencer.
      - high
-     - Not built yet: controls straight from flip-flops of exclusive states, ``dead[2:0]`` sampled in
-       reset (``doc/sequencer.md``).
-     - pending ``sequencer``, ``seq_runts`` and ``mantx:spec:seq_bench``.
+     - Controls straight from the state flip-flops, ``dead[2:0]`` sampled in reset
+       (``doc/sequencer.md``). The runt run: every latch ends off and the output devices never
+       conduct together, but a runt still moves the output (C3).
+     - ``seq_bench`` row (both controls never high, no pulse under a cycle, at every event);
+       ``make runts`` at ``ss_cold`` and ``ff``, outside CI (``doc/design-notes.md``, entry 22).
    * - L1
      - The off edge eats the dead time: at ``ss_cold`` only 3.29 ns of the 10 ns control gap remain
        between the output gates.
@@ -153,9 +158,10 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
    * - U4
      - An asynchronous reset cuts a control pulse shorter than the one cycle that the bench allows.
      - medium
-     - Not built yet: the bench will allow a pulse cut by reset assertion and assert both controls low
-       until 8 cycles after the synchronised release (``doc/sequencer.md``, rules 5 and 6).
-     - pending ``sequencer``, ``seq_reset_gap``, ``seq_runts``.
+     - The bench allows a pulse cut by reset assertion and asserts both controls low until 8 cycles
+       after the synchronised release, across 1 ns and 2 ns resets at each 0.5 ns phase of the
+       clock; the cut pulse joined the runt run.
+     - ``seq_bench`` row; ``make runts`` (``doc/design-notes.md``, entry 22).
    * - U5
      - Fault A stops reaching any simulation once the core is drawn.
      - medium
@@ -174,5 +180,16 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
    * - C2
      - A short reset during a transmit pulse bypasses the dead time.
      - high
-     - Not built yet: ``doc/sequencer.md``, rule 6 (reset release counts as a dead time).
-     - pending ``seq_reset_gap``.
+     - Reset puts the sequencer in its dead state with the longest count, so both controls stay low
+       for 8 cycles from the synchronised release (``doc/sequencer.md``, rule 6).
+     - ``seq_bench`` row; fault D (``tests/faults/seq_reset_skips_dead_time.patch``, the counter
+       reset to zero) is caught by it.
+   * - C3
+     - A runt, or a control cut by reset, moves the output without flipping its latch: the low
+       side's 1 ns runt at ``ss_cold`` takes the output to 6.41 V; a 2 ns control cut by reset leaves
+       it at 4.4 V, floating, for about 98 ns.
+     - low
+     - None in the circuit: each pre-driver reads the latch node that falls first (U2), and in reset
+       the output is high impedance as specified; the sequencer makes no shorter pulse. The
+       datasheet says what a reset during a pulse does.
+     - ``make runts`` (``doc/design-notes.md``, entry 22).

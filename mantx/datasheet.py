@@ -21,8 +21,8 @@ ROWS = (
     ("delay_fall", "Delay, control 50% to output 50%, falling output", "every corner", "transistors"),
     ("rise_time", "Output rise time, 10% to 90%", "every corner", "transistors"),
     ("fall_time", "Output fall time, 90% to 10%", "every corner", "transistors"),
-    ("rise_5mhz_stretch", "Output rise time at 5 MHz", "every corner", "transistors"),
-    ("fall_5mhz_stretch", "Output fall time at 5 MHz", "every corner", "transistors"),
+    ("rise_5mhz_stretch", "Output rise time at 5 MHz (stretch row, gates nothing)", "every corner", "transistors"),
+    ("fall_5mhz_stretch", "Output fall time at 5 MHz (stretch row, gates nothing)", "every corner", "transistors"),
     ("gate_dead", "Gap between the output gates, 10 ns between the controls", "every corner", "transistors"),
     ("gate_dead_flip", "The same gap, least of 40 mismatch samples", "ss_cold", "transistors"),
     ("overlap", "Output devices conducting together", "every corner", "transistors"),
@@ -220,11 +220,25 @@ def plot_burst(path, png):
     axes[0].set_ylabel("output (V)")
     axes[0].set_xlabel("time (us)")
     axes[0].set_title("Model: 64 pulses at 1.8 MHz, then receive (tt)", fontsize=9)
-    tail = t >= t[-1] - (t[-1] - t[0]) * 0.25
-    axes[1].plot(t[tail], out[tail], color="k", lw=0.6)
-    axes[1].set_ylabel("output (V)")
-    axes[1].set_xlabel("time (us)")
-    axes[1].set_title("receive settling after the burst", fontsize=8)
+    # settle as the model bench defines it: toward the mean of the run's last 500 ns, from the last rise
+    final = out[t >= t[-1] - 0.5].mean()
+    middle = 0.5 * (out.max() + out.min())
+    rises = np.nonzero((out[:-1] < middle) & (out[1:] >= middle))[0]
+    if len(rises) == 0:
+        raise raw.MeasureError("%s: the output never rises" % path)
+    last = t[rises[-1]]
+    after = t >= last
+    since = (t[after] - last) * 1e3
+    error = (out[after] - final) * 1e3
+    axes[1].plot(since, error, color="k", lw=0.6)
+    axes[1].axhspan(-1, 1, color="g", alpha=0.2, label="within 1 mV")
+    late = since > 50
+    span = max(5.0, 1.2 * np.abs(error[late]).max()) if late.any() else 5.0
+    axes[1].set_ylim(-span, span)
+    axes[1].set_ylabel("output - final (mV)")
+    axes[1].set_xlabel("time after the last rising edge (ns)")
+    axes[1].set_title("receive settling after the burst, final %.4f V" % final, fontsize=8)
+    axes[1].legend(fontsize=7, loc="upper right")
     for ax in axes:
         ax.grid(True, lw=0.3)
     stamp(fig, path)

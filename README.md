@@ -31,6 +31,8 @@ device.
 | `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls |
 | `mantx_hs_core` | the high-side shifter and its pre-driver: the drawn block (`layout/mantx_hs_core.tcl`) |
 | `mantx_driver` | the top level, with on-chip MIM decoupling and estimated wire loads |
+| `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) |
+| `mantx_driver.va` (`model/`) | the event-free Verilog-A model of the driver, fitted at each corner by the `model` bench |
 
 ![The drawn high-side core](doc/img/mantx_hs_core.png)
 
@@ -41,17 +43,19 @@ n-well, and the floating domain in one deep n-well at VDDH with its p-well at VF
 ## Results
 
 Every figure below comes from the two sign-off runs of this revision, `signoff run
-signoff/mantx_hs_core.toml` (SIGNOFF PASS) and `signoff run signoff/mantx.toml` (SIGNOFF OPEN: only
-the model, sequencer and flow rows are open), 2026-12-22. In the driver's run the high-side core is
-simulated from its **extracted** layout and every other block from its **schematic** (transistors with
-junction areas and estimated wire loads); signoff labels such mixed runs "schematic". "Worst" is over
-the corners that the row names (tt, ss, ss_cold, ff unless said). There is no model yet.
+signoff/mantx_hs_core.toml` and `signoff run signoff/mantx.toml`, both SIGNOFF PASS, 2026-12-22
+(`make signoff`). In the driver's run the high-side core is simulated from its **extracted** layout
+and every other block from its **schematic** (transistors with junction areas and estimated wire
+loads); signoff labels such mixed runs "schematic". The `function` bench is driven by the sequencer
+through d_cosim; the other benches drive the controls directly. "Worst" is over the corners that the
+row names (tt, ss, ss_cold, ff unless said). The datasheet (`doc/datasheet.md`) gives min, typical and
+max of each row from the same run.
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
 | function, typical alone and every corner | 1 | 1 | met |
-| largest VGS, any transistor, any instant | 3.6 V | 3.552 V (ff) | met |
-| largest VDS | 10 V | 9.512 V (ff) | met |
+| largest VGS, any transistor, any instant | 3.6 V | 3.554 V (ff) | met |
+| largest VDS | 10 V | 9.515 V (ff) | met |
 | output devices conducting together | 0 ns | 0 ns | met |
 | start-up, both supply orders | 1 | 1 | met |
 | delay, rising output | 12 ns | 3.48 ns (ss) | met, high-side core extracted |
@@ -62,8 +66,12 @@ the corners that the row names (tt, ss, ss_cold, ff unless said). There is no mo
 | power at 1.8 MHz (tt) | 3.0 mW | 1.51 mW | met |
 | receive noise at 1.8 MHz, estimated from .noise | 2.5 nV/rtHz | 0.97 nV/rtHz (ss) | met |
 | latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met |
-| model delay against extracted transistors | 15 % | not measured | not built yet (pending) |
-| sequencer bench, reset test, flow slacks and violations | 0 | not measured | not built yet (pending) |
+| model delay against extracted transistors, worse edge | 15 % | 3.72 % (ff) | met, **model** against transistors |
+| sequencer: failed checks of its self-checking bench | 0 | 0 of 1,031,190 | met |
+| sequencer: unknown output bits in the reset test | 0 | 0 | met |
+| sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 5.908 / 7.159 ns | met |
+| sequencer routed, hold slack at slow / fast | at least 0 | 0.629 / 0.156 ns | met |
+| sequencer: routing violations | 0 | 0 | met |
 | stretch: delay at slow | 8 ns | 3.85 ns (ss) | met (gates nothing) |
 | stretch: edges at 5 MHz | 15 ns | 3.62 ns (ss) | met (gates nothing) |
 
@@ -71,16 +79,19 @@ The project's own rows (not locked):
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| `gate_dead`: gap between the output gates, 10 ns between the controls | at least 5 ns | 6.95 ns (ss_cold) | met |
+| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.97 ns (ss_cold) | met |
 | `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.82 ns | met |
-| `powerdown`: supplies removed and VDDH cycled, rail current, overlap, stress | 1 | 1 (rail peak 1.69 mA at ff) | met |
+| `powerdown`: supplies removed and VDDH cycled, rail current, overlap, stress | 1 | 1 (rail peak 1.694 mA at ff) | met |
 | `core_flip` and `core_flip_corners`: the drawn core alone, extracted, 40 samples at each corner | 1 | 1 in every sample | met |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and its LVS matches. At the
-crossings of the supply ranges (`make crossings`, `doc/crossings.md`, the same netlists) every bench ran and every row
-held; the least margins there are 27 mV of gate-source voltage (3.573 V, the low-side latch PMOS at
+crossings of the supply ranges (`make crossings`, `doc/crossings.md`, the same netlists, with the
+`function` bench of that time, before the sequencer drove it) every bench ran and every row held; the least margins there are 27 mV of gate-source voltage (3.573 V, the low-side latch PMOS at
 power-up with VL 3.135 V against a 3.465 V floating swing) and a gate dead time of 6.79 ns. Each design
-failure met on the way is in `doc/design-notes.md`. What is not met or not built stands in `signoff/pending`, which CI prints.
+failure met on the way is in `doc/design-notes.md`. Faults A to D (a latch sizing slip, the output
+PMOS's multiplier dropped, a well drawn into the deep n-well, the sequencer's dead counter reset to
+zero) are each caught. What is not met stands in `signoff/pending`, which CI prints: one target of the
+plan with no row (`vlsw_reopen`).
 
 ## Commands
 
@@ -90,13 +101,18 @@ KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is 
 
 - The main job, the whole driver on transistors at typical, printing its figures: `make tt`
 - The tests (what CI runs through `bash .ci/run`): `make test`. It runs pytest, draws the core
-  (`make layout`), extracts it and writes the noise bench's probes, prints the pending list, then runs
-  `signoff run` on `signoff/mantx_hs_core.toml` and on `signoff/mantx.toml`.
+  (`make layout`), extracts it and writes the noise bench's probes, compiles the sequencer for d_cosim
+  (`make cosim`), prints the pending list, then runs `signoff run` on `signoff/mantx_hs_core.toml` and
+  on `signoff/mantx.toml`. The second run also fits the model, runs the sequencer's benches in Icarus
+  and takes the sequencer through the kit's stock OpenROAD flow.
 
 Other targets: `make crossings` runs each block's shortest bench at the crossings of the supply ranges
 and writes `doc/crossings.md` (outside CI); `make figures` prints the latch-flip sizing margins and the
 output devices' saturation current and on-resistance at the four corners; `make layout-picture` draws
-`doc/img/mantx_hs_core.png` from the built layout.
+`doc/img/mantx_hs_core.png` from the built layout; `make seq`, `make flow` and `make model` run the
+sequencer's benches, its flow and the model bench at the four corners alone; `make runts` runs design
+review R9's runts at `ss_cold` and `ff` (outside CI); `make datasheet` draws the datasheet's curves and
+writes its characteristics table from the last `make signoff` run.
 
 ## Documents
 
@@ -105,4 +121,5 @@ output devices' saturation current and on-resistance at the four corners; `make 
 | `doc/design_review.rst` | the review table: every finding, its severity, its fix and the run that covers it |
 | `doc/design-notes.md` | each design failure met, with its cause and fix |
 | `doc/crossings.md` | the crossing runs (generated by `make crossings`) |
-| `doc/sequencer.md` | the sequencer to be built |
+| `doc/datasheet.md` | the datasheet: pins, operation, conditions, characteristics and curves |
+| `doc/sequencer.md` | the sequencer: its rules, how it is built and its benches |

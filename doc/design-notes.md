@@ -177,7 +177,10 @@ The switch described here latched closed for good; entry 11 replaces it.
 - The first 0.25 ns run stopped with "timestep too small" at 70 us + 20 ps: a corner of the step grid
   fell on the control's own corner to within floating-point precision. The grids now sit half a grid
   step off the controls' corners.
-
+- The `function` bench driven by the sequencer through d_cosim was checked the same way at `tt`
+  (`signoff sim signoff/mantx.toml function --corner tt` on a copy with `tran 10p 3700n 0 0.05n`):
+  |VGS| 3.3846 to 3.3855 V, |VDS| 9.0175 to 9.0204 V, `gate_dead_ns` 7.9579 to 7.9597 ns, each
+  under 0.05%.
 
 ## 18. Drawing the core hid the high-side shifter from the sizing bench
 - Seen: the first `make crossings` run: `sizing` stopped at every crossing with "mantx_hs_shift is not in
@@ -208,3 +211,67 @@ The switch described here latched closed for good; entry 11 replaces it.
   (`a[1] = 1` reads back 0; `a[N-1]` returns the whole vector). The design was right.
 - Fix: the reference model is a behavioural module (`benches/seq/mantx_seq_model.sv`); the design
   was not changed.
+
+## 21. Fitting the model: four misses before the delay error met its row
+Each was seen in `signoff sim signoff/mantx.toml model --corner tt` while the model was built.
+- Seen: a straight line through the square root of the drain current against VGS gave the output
+  devices a threshold of -0.24 V. Cause: the 0.5 um g5v0d10v5 devices are velocity-saturated at full
+  drive, so the current is linear in VGS above about 1.7 V. Fix: the drive is in step with the
+  overdrive, and the threshold comes from a straight line through the current.
+- Seen: the output sat 0.13 V off its rail before each edge, and `delay_err_pct` was 4.72. Cause: an
+  algebraic 0.3 V knee at threshold left about 0.19 mA in each "off" device. Fix: an exponential
+  (softplus) knee of 0.1 V: 2.37.
+- Seen: with one saturation current (the harmonic mean over the half swing) the model's edges were 7
+  to 10% fast. Cause: the real current falls about 20% from VDS 5 V to 2 V. Fix: the fitted slope
+  lambda, Isat (1 + lambda VDS): edges about 4% fast.
+- Seen: the gate time constants came out about 5% off. Cause: at a 0.1 ns step the 0.26 ns gate edge
+  had about three points. Fix: the gate run (`benches/model/gates.sp`) steps at 20 ps.
+
+The model leaves out the VL switch's series drop: `vls` rises about 0.09 V while MN pulls at `tt`,
+which is why the falling edge is always the worse one (the model 2 to 4% fast).
+
+Fault B (`tests/faults/mp_multiplier_dropped.patch`, the output PMOS written without `m=10`) moved the
+model's fits with it, in `signoff sim signoff/mantx.toml model --corner tt` on a patched copy:
+
+| figure | clean | fault B |
+|---|---|---|
+| MP saturation current | 20.00 mA | 2.000 mA |
+| MP on-resistance | 45.36 ohm | 453.6 ohm |
+| output capacitance | 0.091 pF | 0.034 pF |
+| model / transistor rising delay | 2.68 / 2.70 ns | 14.59 / 14.63 ns |
+| `delay_err_pct` | 2.339 | 1.946 |
+
+The transistors' rising delay at `tt` (14.63 ns) misses `delay_rise`, which catches the fault.
+
+## 22. Runts and controls cut by reset (design review R9, U4)
+`make runts` ran once, outside CI, at `ss_cold` and `ff`: 1 ns and 3 ns runts into each translator
+(direct controls, the other control low, `benches/runts.sp`), and a control cut by a 1 ns and a 2 ns
+reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/runts_reset.sp`).
+- Every latch ended off, and the output devices never conducted together: the closest the two came
+  was 0.486 V (`ss_cold`) and 0.482 V (`ff`) short of the conduction mark.
+- The latch came within millivolts of its trip point three times (the low side's 1 ns runt at `ff`,
+  -3 mV; the cut controls at `ss_cold`, -2 mV and +53 mV) and sat there for up to 1.5 ns, yet
+  resolved off within 4.4 ns: the control's falling edge turns it back off actively. R9's half-flipped
+  latch with its gate mid-rail did not appear.
+- Seen: a runt that flips no latch still drives its output gate fully on for 1.7 to 2.1 ns and moves
+  the output 2 to 3 V (the low side's 1 ns runt at `ss_cold`: to 6.41 V). Cause: each pre-driver reads
+  the latch node that falls first on its "on" edge (design review U2), before the latch decides. A
+  2 ns control cut by reset moves the output about 4 V (to 4.4 V, or from VL to 7.9 V) and leaves it
+  floating there, held by the CMUT, for about 98 ns until the sequencer's 8-cycle wait ends. Fix: none
+  in the circuit. The sequencer makes no pulse shorter than a cycle except one cut by reset, and in
+  reset the specification asks for a high-impedance output; the datasheet says what a reset during a
+  pulse does (design review C3).
+
+## 23. The VL switch's reopening point against the plan (not met; analysis, not simulated)
+- Seen: `mantx_vlsw` reopens at VDDH 3.50 / 3.34 / 3.11 / 3.99 V (tt / ss / ss_cold / ff) in
+  `powerdown`, where the bench's high floating rail falls in proportion to VDDH; the plan asks for
+  VL plus a junction drop (3.7 to 4.1 V). Only one design was built and simulated (entry 11).
+- Cause: the reset sense MPR (source VL, gate VFH) can fire only once VFH is a PMOS threshold below
+  VL. A sense that fires earlier needs a reference above VL that stays up while VDDH falls. VFL is the
+  only one. A PMOS with its source at VFL and its gate at VFH conducts in normal operation (VFH is up
+  to 1.9 V below VFL at VDDH 8.5 V). With its gate at VDDH it would see 6.6 V of gate-source voltage
+  once VDDH is gone. A level detector on VDDH itself needs a divider or a biased pull-down, which
+  draws static current.
+- No fix was made. Junctions conduct only once VDDH is about 0.6 V below VL, and the switch opens
+  0.4 V (ff) to 1.2 V (ss_cold) above that; `powerdown` is met with at most 1.69 mA from VL. The
+  target stays in `signoff/pending` as `vlsw_reopen`.
