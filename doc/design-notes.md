@@ -273,5 +273,5 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   once VDDH is gone. A level detector on VDDH itself needs a divider or a biased pull-down, which
   draws static current.
 - No fix was made. Junctions conduct only once VDDH is about 0.6 V below VL, and the switch opens
-  0.4 V (ff) to 1.2 V (ss_cold) above that; `powerdown` is met with at most 1.69 mA from VL. The
+  0.6 V (ss_cold) to 1.1 V (ff) above that; `powerdown` is met with at most 1.69 mA from VL. The
   target stays in `signoff/pending` as `vlsw_reopen`.
