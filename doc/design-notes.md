@@ -273,5 +273,5 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   once VDDH is gone. A level detector on VDDH itself needs a divider or a biased pull-down, which
   draws static current.
 - No fix was made. Junctions conduct only once VDDH is about 0.6 V below VL, and the switch opens
-  0.6 V (ss_cold) to 1.1 V (ff) above that; `powerdown` is met with at most 1.69 mA from VL. The
-  target stays in `signoff/pending` as `vlsw_reopen`.
+  0.6 V (ss_cold) to 1.1 V (ff) above that; `powerdown` is met (rail peak at most 1.69 mA; at most 0.36 mA
+  from VL). The target stays in `signoff/pending` as `vlsw_reopen`.
