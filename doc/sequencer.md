@@ -29,10 +29,11 @@ Rules:
 
 ## How it is built
 
-Five flip-flops hold the state: `hs_on` and `ls_on` themselves, `waiting` (the dead state) and a
+Six flip-flops hold the state: `hs_on` and `ls_on` themselves, `waiting` (the dead state) and a
 3-bit `count`. In reset the state is "waiting with the longest count", so the off state and the dead
-state are one. A two-stage synchroniser releases reset; assertion clears every flip-flop at once. The
-dead-time pins are copied into `dead_cycles` on each clock edge while the synchronised reset holds.
+state are one. A two-stage synchroniser releases reset. Assertion acts at once on the state and the
+synchronisers: both controls low, `waiting` set, the longest count. The dead-time pins are copied
+into `dead_cycles`, which has no reset, on each clock edge while the synchronised reset holds.
 
 | dead[2:0] | gap from one control falling to the other rising |
 |---|---|
