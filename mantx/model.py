@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import fit, waves
-from .post import number
+from .post import env, env_float, number
 from .raw import MeasureError, transient
 
 SIDES = (("hs", "mp"), ("ls", "mn"))
@@ -36,22 +36,6 @@ SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_VDDH, SIGNOFF_VL and SIGNOFF_VFLOAT, and in
 Every fitted parameter is printed as a figure. stdout holds `name = number` lines and `# ` lines; any
 simulation or measurement that fails stops the run with the reason on stderr and exit status 1.
 """
-
-
-# environment
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None or not value.strip():
-        raise MeasureError("environment variable %s is not set" % name)
-    return value
-
-
-def env_float(name):
-    try:
-        return float(env(name))
-    except ValueError:
-        raise MeasureError("environment variable %s=%r is not a number" % (name, os.environ[name]))
 
 
 class Corner:

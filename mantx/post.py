@@ -1,6 +1,7 @@
 """Figures of the benches, from what their decks wrote."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -103,14 +104,22 @@ def pair(text):
     return int(parts[0]), int(parts[1])
 
 
-def env_float(name):
+def env(name):
     v = os.environ.get(name)
     if v is None or not v.strip():
         raise MeasureError("environment variable %s is not set" % name)
+    return v
+
+
+def env_float(name):
+    v = env(name)
     try:
-        return float(v)
+        x = float(v)
     except ValueError:
         raise MeasureError("environment variable %s=%r is not a number" % (name, v))
+    if not math.isfinite(x):
+        raise MeasureError("environment variable %s=%r is not finite" % (name, v))
+    return x
 
 
 def env_dir():

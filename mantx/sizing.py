@@ -10,6 +10,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from mantx.post import env, env_float
+from mantx.raw import MeasureError
+
 # Specification's ranges of the rails (3.3 V +-5 %, 1.8 V +-5 %) and the worst crossings (R4).
 VL_RANGE = (3.135, 3.465)
 SWING_RANGE = (3.135, 3.465)
@@ -23,7 +26,7 @@ VDS_LIN = 0.05      # |VDS| of the threshold sweep (V)
 TRIP_HALF = 0.1     # half-width of the reset check's fit window around its gate drive (V)
 
 
-class SizingError(Exception):
+class SizingError(MeasureError):
     """A cell that can't be read, a simulation that failed, or a parameter that can't be extracted."""
 
 
@@ -426,24 +429,6 @@ def interp(vgs, ids, v):
 # The bench
 # --------------------------------------------------------------------------------------------------
 
-def _env(name):
-    v = os.environ.get(name)
-    if v is None or v == "":
-        raise SizingError(f"{name} is not set")
-    return v
-
-
-def _fenv(name):
-    v = _env(name)
-    try:
-        x = float(v)
-    except ValueError as e:
-        raise SizingError(f"{name}={v!r} is not a number") from e
-    if not math.isfinite(x):
-        raise SizingError(f"{name}={v!r} is not finite")
-    return x
-
-
 def _half_circuit(tag, sh, side, rails):
     """The pulled half of a shifter at one set of rails, for its operating point: pd's gate at Vin,
     pr as drawn, the latch PMOS `hold` fully on (the rising node still at the bottom rail, which also
@@ -713,20 +698,20 @@ def main(argv=None):
                     help="read CELL from FILE (a drawn block's schematic, whose sizes LVS holds the layout to)")
     args = ap.parse_args(argv)
     try:
-        header = _env("SIGNOFF_HEADER")
+        header = env("SIGNOFF_HEADER")
         if not os.path.isfile(header):
             raise SizingError(f"SIGNOFF_HEADER {header} is not a file")
-        workdir = _env("SIGNOFF_DIR")
+        workdir = env("SIGNOFF_DIR")
         os.makedirs(workdir, exist_ok=True)
-        rails = {"corner": _env("SIGNOFF_CORNER"), "temp": os.environ.get("SIGNOFF_TEMP", "?"),
-                 "vdd": _fenv("SIGNOFF_VDD"), "vddh": _fenv("SIGNOFF_VDDH"), "vl": _fenv("SIGNOFF_VL"),
-                 "swing": _fenv("SIGNOFF_VFLOAT")}
+        rails = {"corner": env("SIGNOFF_CORNER"), "temp": os.environ.get("SIGNOFF_TEMP", "?"),
+                 "vdd": env_float("SIGNOFF_VDD"), "vddh": env_float("SIGNOFF_VDDH"), "vl": env_float("SIGNOFF_VL"),
+                 "swing": env_float("SIGNOFF_VFLOAT")}
         # the netlist signoff simulates: its listed cells, one file holding all three subcircuits
         # ($SIGNOFF_NETLIST); --cells DIR reads the cell files instead (a run without signoff)
         if args.cells:
             cell = lambda name: os.path.join(args.cells, f"{name}.spice")
         else:
-            netlist = _env("SIGNOFF_NETLIST")
+            netlist = env("SIGNOFF_NETLIST")
             if not os.path.isfile(netlist):
                 raise SizingError(f"SIGNOFF_NETLIST {netlist} is not a file")
             cell = lambda name: netlist
@@ -744,7 +729,7 @@ def main(argv=None):
         bench.extract()
         lines = []
         bench.report(lines.append)   # every figure is checked before any line is printed
-    except SizingError as e:
+    except MeasureError as e:
         print(f"mantx.sizing: {e}", file=sys.stderr)
         return 1
     print("\n".join(lines))

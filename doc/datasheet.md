@@ -183,7 +183,7 @@ Delay and edges at each corner (the rows of the run above). The worst delay, 3.8
 ![The model's 64-pulse burst](img/burst.png)
 
 The model running a 64-pulse burst at 1.8 MHz and the receive hold after it (`model` bench at `tt`).
-The output settles within 1 mV of VDDH 294 ns after the last rising edge; the motional branch of the
+The output settles within 1 mV of VDDH 294 ns after the last `hs_on` rise; the motional branch of the
 CMUT rings for a few hundred nanoseconds.
 
 ![The drawn high-side core](img/mantx_hs_core.png)
@@ -208,7 +208,7 @@ the `.osdi` file in ngspice with `pre_osdi` in the `.control` section.
 | ff | 2.405 / 2.759 ns | 2.424 / 2.866 ns | 3.72% | 456 ns |
 
 The model leaves out the VL switch's series drop, so its falling edge is 2 to 4% fast. Settling is
-the time from the last rising edge until the output stays within 1 mV of its final value; it jumps
+the time from the last `hs_on` rise until the output stays within 1 mV of its final value; it jumps
 between corners as the ringing's last excursion crosses the band on one half-cycle or the next.
 
 ## Known limits
