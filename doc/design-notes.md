@@ -213,7 +213,8 @@ The switch described here latched closed for good; entry 11 replaces it.
   was not changed.
 
 ## 21. Fitting the model: four misses before the delay error met its row
-Each was seen in `signoff sim signoff/mantx.toml model --corner tt` while the model was built.
+Each was seen in `signoff sim signoff/mantx.toml model --corner tt` while the model was built; its
+transistor runs have the high-side core extracted and every other block from its schematic.
 - Seen: a straight line through the square root of the drain current against VGS gave the output
   devices a threshold of -0.24 V. Cause: the 0.5 um g5v0d10v5 devices are velocity-saturated at full
   drive, so the current is linear in VGS above about 1.7 V. Fix: the drive is in step with the
@@ -244,7 +245,8 @@ model's fits with it, in `signoff sim signoff/mantx.toml model --corner tt` on a
 The transistors' rising delay at `tt` (14.63 ns) misses `delay_rise`, which catches the fault.
 
 ## 22. Runts and controls cut by reset (design review R9, U4)
-`make runts` ran once, outside CI, at `ss_cold` and `ff`: 1 ns and 3 ns runts into each translator
+`make runts` ran once, outside CI, at `ss_cold` and `ff` (high-side core extracted, every other
+block from its schematic): 1 ns and 3 ns runts into each translator
 (direct controls, the other control low, `benches/runts.sp`), and a control cut by a 1 ns and a 2 ns
 reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/runts_reset.sp`).
 - Every latch ended off, and the output devices never conducted together: the closest the two came
@@ -275,3 +277,11 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
 - No fix was made. Junctions conduct only once VDDH is about 0.6 V below VL, and the switch opens
   0.6 V (ss_cold) to 1.1 V (ff) above that; `powerdown` is met (rail peak at most 1.69 mA; at most 0.36 mA
   from VL). The target stays in `signoff/pending` as `vlsw_reopen`.
+
+## 24. Two bench slips in the runt run
+- Seen: the first runt deck (`benches/runts.sp`) stopped at its measurements. Cause: a
+  control-section `meas ... val=` does not take a brace expression such as `{vdd/2}`. Fix: the deck
+  reads the core supply into a vector (`let ctrl_mark = v(vdd_s)[0]/2`) and measures at `$&ctrl_mark`.
+- Seen: the first `make runts` kept only the `ff` runs. Cause: each `signoff sim` empties its output
+  folder, so the second corner erased the first. Fix: each run writes to its own folder (`--out
+  build/runts/BENCH.CORNER`).
