@@ -3,6 +3,7 @@ CONFIG := signoff/mantx.toml
 CORE_CONFIG := signoff/mantx_hs_core.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
 .PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes seq flow model cosim runts datasheet
@@ -29,11 +30,12 @@ runts: layout cosim
 	for c in ss_cold ff; do for b in runts runts_reset; do \
 	  signoff sim benches/runts.toml $$b --corner $$c --out build/runts/$$b.$$c || exit 1; done; done
 
-# draw the high-side core: Magic in batch writes build/layout/ from layout/mantx_hs_core.tcl
+# draw every block: Magic in batch writes build/layout/BLOCK.gds from layout/BLOCK.tcl
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mantx_hs_core.tcl < /dev/null
-	test -s build/layout/mantx_hs_core.gds
+	for b in $(LAYOUTS); do \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$b.tcl < /dev/null) || exit 1; \
+	  test -s build/layout/$$b.gds || { echo "no layout written: $$b" >&2; exit 1; }; done
 
 # draw the picture of the core for the docs (generated; committed as doc/img/mantx_hs_core.png)
 layout-picture: layout

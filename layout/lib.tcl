@@ -1,0 +1,143 @@
+# Layout routines shared by the block scripts
+
+# spacings (um)
+set tap 0.41        ;# tap ring width: contact 0.17 with 0.12 of tap around it
+set pitch 0.6       ;# metal2 track pitch
+set ndiff_ptap 0.4  ;# diffusion to tap ring (diff/tap.15b 0.37)
+set well_tap 0.33   ;# n-well around an MV n-tap or p-diffusion (diff/tap.17, 19)
+set ptap_ntap 0.8   ;# p-tap to n-tap or to p-diffusion in an n-well (diff/tap.20 0.76)
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] \
+        [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]]
+    paint $layer
+}
+
+proc square {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+
+# via stacks, centred at x y
+proc via1 {x y} { square m1 $x $y 0.16; square via1 $x $y 0.13; square m2 $x $y 0.16 }
+proc via2 {x y} { square m2 $x $y 0.19; square via2 $x $y 0.14; square m3 $x $y 0.25 }
+proc via3 {x y} { square m3 $x $y 0.25; square via3 $x $y 0.16; square m4 $x $y 0.25 }
+proc mcon {x y} { square li $x $y 0.145; square mcon $x $y 0.085; square m1 $x $y 0.15 }
+
+# metal2 track of one net at height y
+proc track {y x0 x1} { rect m2 [expr {min($x0,$x1)-0.16}] [expr {$y-0.16}] [expr {max($x0,$x1)+0.16}] [expr {$y+0.16}] }
+
+# metal3 spine of one net at x
+proc spine {x y0 y1} { rect m3 [expr {$x-0.25}] [expr {min($y0,$y1)-0.25}] [expr {$x+0.25}] [expr {max($y0,$y1)+0.25}] }
+
+# tap ring: outer box, tap type and its contact
+proc ring {x0 y0 x1 y1 diff cont} {
+    global tap
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0+$tap}]  $x0 [expr {$y1-$tap}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0+$tap}] $y1  [expr {$x1-$tap}] $y0 $x1 $y1] {
+        rect $diff $a $b $c $d
+        rect li $a $b $c $d
+    }
+    set e 0.12
+    foreach {a b c d} [list [expr {$x0+$e}] [expr {$y0+$e}] [expr {$x1-$e}] [expr {$y0+$tap-$e}] \
+                            [expr {$x0+$e}] [expr {$y1-$tap+$e}] [expr {$x1-$e}] [expr {$y1-$e}] \
+                            [expr {$x0+$e}] [expr {$y0+$e}] [expr {$x0+$tap-$e}] [expr {$y1-$e}] \
+                            [expr {$x1-$tap+$e}] [expr {$y0+$e}] [expr {$x1-$e}] [expr {$y1-$e}]] {
+        rect $cont $a $b $c $d
+    }
+}
+
+# place a generated transistor as a subcell: gate pads on side n or s, pad-side diffusion edge at yedge,
+# gates centred on x; keeps its contact and gate x, diffusion span and pad height in dev()
+proc device {name type w nf l side x yedge} {
+    global top dev
+    set cell ${top}_[string tolower $name]
+    load $cell -force
+    box values 0 0 0 0
+    set params [dict merge [sky130::${type}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc [expr {$side eq "n"}] botc [expr {$side eq "s"}]]]
+    sky130::${type}_draw $params
+    set units0 [units]
+    units microns
+    box values -100um -100um 100um 100um
+    select area [expr {[string match *nfet* $type] ? "mvnfet" : "mvpfet"}]
+    lassign [select bbox] gx0 gy0 gx1 gy1
+    box values -100um -100um 100um 100um
+    select area pc
+    lassign [select bbox] px0 py0 px1 py1
+    select clear
+    units {*}$units0
+    save $cell
+    load $top
+    set dx [expr {$x - ($gx0+$gx1)/2.0}]
+    set dy [expr {$side eq "n" ? $yedge-$gy1 : $yedge-$gy0}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $dx] [um $dy]
+    set p [expr {$l + 0.29}]
+    set g0 [expr {$gx0 + $l/2.0 + $dx}]
+    set dev($name,c) {}
+    set dev($name,g) {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend dev($name,c) [expr {$g0 - $p/2.0 + $k*$p}] }
+    for {set k 0} {$k < $nf} {incr k} { lappend dev($name,g) [expr {$g0 + $k*$p}] }
+    set dev($name,y0) [expr {$gy0+$dy}]
+    set dev($name,y1) [expr {$gy1+$dy}]
+    set dev($name,pad) [expr {($py0+$py1)/2.0 + $dy}]
+    set dev($name,l) $l
+    set dev($name,x0) [expr {$g0 - $p/2.0 - 0.145}]
+    set dev($name,x1) [expr {[lindex $dev($name,c) end] + 0.145}]
+}
+
+# stretch contact strip k to y, with a via1 there unless asked not to
+proc strip {name k y {via 1}} {
+    global dev
+    set x [lindex $dev($name,c) $k]
+    set ym [expr {($dev($name,y0)+$dev($name,y1))/2.0}]
+    rect m1 [expr {$x-0.115}] $ym [expr {$x+0.115}] $y
+    if {$via} { via1 $x $y }
+}
+
+# stretch gate pad k to y, with a via1 there
+proc stub {name k y} {
+    global dev
+    set x [lindex $dev($name,g) $k]
+    rect m1 [expr {$x-0.16}] $dev($name,pad) [expr {$x+0.16}] $y
+    via1 $x $y
+}
+
+# tie dummy gate k to contact j of the same device, at pad height
+proc tie {name k j} {
+    global dev
+    set xc [lindex $dev($name,c) $j]
+    set xg [lindex $dev($name,g) $k]
+    set h [expr {$dev($name,l)/2.0 - 0.02}]
+    set yp $dev($name,pad)
+    set yd [expr {$yp > $dev($name,y1) ? $dev($name,y1) : $dev($name,y0)}]
+    rect m1 [expr {$xc-0.115}] $yd [expr {$xc+0.115}] [expr {$yp+($yp>$yd ? 0.115 : -0.115)}]
+    rect m1 $xc [expr {$yp-0.115}] [expr {$xg+($xg>$xc ? $h : -$h)}] [expr {$yp+0.115}]
+}
+
+# land contact strips ks on a tap ring at y
+proc strips_to_ring {name ks y} {
+    foreach k $ks { strip $name $k $y 0; mcon [lindex $::dev($name,c) $k] $y }
+}
+
+# butt the ring's tap against a device's end diffusion (w or e), along its whole width; the diffusion
+# grows by 0.01 um so that the tap keeps 0.3 um from the gate (poly.6)
+proc butt {name end diff tap} {
+    global dev ndiff_ptap
+    set s [expr {$end eq "w" ? -1 : 1}]
+    set x [expr {$end eq "w" ? $dev($name,x0) : $dev($name,x1)}]
+    rect $diff $x $dev($name,y0) [expr {$x + $s*0.01}] $dev($name,y1)
+    rect $tap [expr {$x + $s*0.01}] $dev($name,y0) [expr {$x + $s*$ndiff_ptap}] $dev($name,y1)
+}
+
+proc label_at {text layer x y {port 1}} {
+    box values [um [expr {$x-0.05}]] [um [expr {$y-0.05}]] [um [expr {$x+0.05}]] [um [expr {$y+0.05}]]
+    label $text c $layer
+    if {$port} { port make }
+}
+
+proc seq {a b {step 1}} { set r {}; for {set i $a} {$i <= $b} {incr i $step} { lappend r $i }; return $r }
+
+# finger width and diffusion span of a device
+proc fw {name} { global size; lassign $size($name) w nf; return [expr {double($w)/$nf}] }
+proc span {nf l} { return [expr {$nf*($l+0.29) + 0.29}] }
