@@ -6,9 +6,10 @@
 * Both runs first power up in order A (core 0-10 us, VL 10-20 us, VDDH 20-30 us) with the controls low,
 * then hold the output at VDDH in receive (hs_on high from 35 us) while the supplies move.
 * Run a: VDDH with VFH down 40-50 us, VL with VFL 50-60 us, then the core 60-70 us.
-* Run b: VDDH with VFH down 40-50 us and up again 55-65 us, VL and the core up; one transmit pulse at 70 us.
-* A time of 1 s is never reached: it parks a ramp beyond the run.
-.param thdown=40u thup=1 tldown=50u tcdown=60u tpulse=1
+* Run b: VDDH with VFH down 40-50 us and up again 55-65 us, VL and the core up; one transmit pulse at
+* 51 us, while VDDH is missing (design review X1), and one at 70 us.
+* A time of 1 s is never reached: it parks a ramp or a pulse beyond the run.
+.param thdown=40u thup=1 tldown=50u tcdown=60u tdark=1 tpulse=1
 
 * start each ramp at its first corner: a point at t = 0 would repeat order A's core start
 Vvddh vddh_s 0 pwl(20u 0 30u {vddh} {thdown} {vddh} {thdown+10u} 0 {thup} 0 {thup+10u} {vddh})
@@ -22,12 +23,14 @@ Rvfl  vfl_s  vfl 10
 Vvdd  vdd_s  0 pwl(0 0 10u {vdd} {tcdown} {vdd} {tcdown+10u} 0)
 Rvdd  vdd_s  vdd 1
 
-* controls through 200 ohm: hs_on rises at 35 us and follows the core down; run b's transmit pulse has
-* the specification's 10 ns non-overlap and 257.6 ns of ls_on
+* controls through 200 ohm: hs_on rises at 35 us and follows the core down; run b's transmit pulses
+* have the specification's 10 ns non-overlap and 257.6 ns of ls_on
 Vhs0 hs_a 0    pwl(35u 0 35.0002u {vdd} {tcdown} {vdd} {tcdown+10u} 0)
-Vhs1 hs_s hs_a pwl({tpulse} 0 {tpulse+0.2n} {-vdd} {tpulse+277.6n} {-vdd} {tpulse+277.8n} 0)
+Vhs1 hs_b hs_a pwl({tdark} 0 {tdark+0.2n} {-vdd} {tdark+277.6n} {-vdd} {tdark+277.8n} 0)
+Vhs2 hs_s hs_b pwl({tpulse} 0 {tpulse+0.2n} {-vdd} {tpulse+277.6n} {-vdd} {tpulse+277.8n} 0)
 Rhs  hs_s hs_on 200
-Vls  ls_s 0    pwl({tpulse+10n} 0 {tpulse+10.2n} {vdd} {tpulse+267.6n} {vdd} {tpulse+267.8n} 0)
+Vls0 ls_a 0    pwl({tdark+10n} 0 {tdark+10.2n} {vdd} {tdark+267.6n} {vdd} {tdark+267.8n} 0)
+Vls1 ls_s ls_a pwl({tpulse+10n} 0 {tpulse+10.2n} {vdd} {tpulse+267.6n} {vdd} {tpulse+267.8n} 0)
 Rls  ls_s ls_on 200
 
 * step grids: ngspice lands a step on every corner of these pulse trains, so over each control edge
@@ -40,6 +43,8 @@ Vgrid2 grid2 0 pulse(0 1 {tpulse-10.05n} 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid2 grid2 0 1k
 Vgrid3 grid3 0 pulse(0 1 {tpulse+267.55n} 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid3 grid3 0 1k
+Vgrid4 grid4 0 pulse(0 1 {tdark-10.05n} 0.1n 0.1n 0.1n 0.4n 750)
+Rgrid4 grid4 0 1k
 
 Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 
@@ -58,6 +63,7 @@ write powerdown_a.raw
 alterparam thup=55u
 alterparam tldown=1
 alterparam tcdown=1
+alterparam tdark=51u
 alterparam tpulse=70u
 reset
 tran 0.5n 71u 0 0.5n uic

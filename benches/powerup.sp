@@ -4,10 +4,12 @@
 
 * ramps (specification, "Start-up"): each supply rises linearly over 10 us; each floating rail ramps
 * with its own reference rail (its 3.3 V rises in proportion, never ahead of the reference).
-* Order A: core 0-10 us, then VL with VFL 10-20 us, then VDDH with VFH 20-30 us.
+* Order A: core 0-10 us, then VL with VFL 10-20 us, then VDDH with VFH 22-32 us.
 * Order B: VDDH and VL with their floating rails 0-10 us, core 10-20 us.
+* In order A ls_on pulses at 20.5 us, with VL and the core up and VDDH still missing (design review X1);
+* order B parks that pulse at 1 s, beyond the run.
 * The start times are parameters; the control block runs order A, then order B.
-.param tcore=0 tlow=10u thigh=20u
+.param tcore=0 tlow=10u thigh=22u tdark=20.5u
 
 * start each ramp at its first corner: a point at t = 0 ahead of a ramp from 0 repeats a time point
 Vvddh vddh_s 0 pwl({thigh} 0 {thigh+10u} {vddh})
@@ -22,17 +24,19 @@ Vvfl  vfl_s  vl_s pwl({tlow} 0 {tlow+10u} {vfloat})
 Rvfl  vfl_s  vfl 10
 
 * controls: held low (a sequencer in reset; 0 V whether or not the core is up), through 200 ohm;
-* hs_on rises at 35 us, after every supply is up in both orders; ls_on stays low
+* hs_on rises at 35 us, after every supply is up in both orders; ls_on pulses once for 257.6 ns
 Vhs  hs_s 0 pwl(0 0 35u 0 35.0002u {vdd})
 Rhs  hs_s hs_on 200
-Vls  ls_s 0 0
+Vls  ls_s 0 pwl({tdark} 0 {tdark+0.2n} {vdd} {tdark+257.6n} {vdd} {tdark+257.8n} 0)
 Rls  ls_s ls_on 200
 
-* step grid: ngspice lands a step on every corner of this pulse train, so over hs_on's edge (100 ns
-* from 10 ns before it) no step exceeds 0.1 ns; elsewhere the ramps step up to 0.5 ns. The grid sits half
-* a step off the control's corners: two breakpoints femtoseconds apart stop ngspice (timestep too small)
+* step grids: ngspice lands a step on every corner of these pulse trains, so over hs_on's edge (100 ns
+* from 10 ns before it) and ls_on's pulse (280 ns) no step exceeds 0.1 ns; elsewhere the ramps step up
+* to 0.5 ns. Each grid sits half a step off the control's corners: two breakpoints femtoseconds apart stop ngspice (timestep too small)
 Vgrid grid 0 pulse(0 1 34.98995u 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid grid 0 1k
+Vgrid2 grid2 0 pulse(0 1 {tdark-10.05n} 0.1n 0.1n 0.1n 0.4n 700)
+Rgrid2 grid2 0 1k
 
 Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
 
@@ -51,6 +55,7 @@ write powerup_a.raw
 alterparam tcore=10u
 alterparam tlow=0
 alterparam thigh=0
+alterparam tdark=1
 reset
 tran 0.5n 40u 0 0.5n uic
 write powerup_b.raw

@@ -2,14 +2,15 @@
 .subckt mantx_driver hs_on ls_on out vddh vfh vfl vl vdd vss
 
 * translators, shifters and pre-drivers
-Xxlath hs_on ah abh vdd vl vss mantx_xlat
-Xxlatl ls_on al abl vdd vl vss mantx_xlat
+Xxlath hs_on ah abh vdd vl vss vss mantx_xlat
+Xxlatl ls_on al abl vdd vl vss hold mantx_xlat
 Xhs    ah abh gp vddh vfh vss mantx_hs_core
 Xls    al abl ql qbl vfl vl vss mantx_ls_shift
 Xlsdrv ql gn vfl vl mantx_ls_drv
 
-* output stage; the VL switch keeps MN's source apart from VL until VDDH is up
-Xsw    vls vfh vl vss mantx_vlsw
+* output stage; the VL switch keeps MN's source apart from VL until VDDH is up, and holds the low side
+* off meanwhile
+Xsw    vls vfh vl vss hold mantx_vlsw
 Xout   gp gn out vddh vls mantx_out
 
 * decoupling: 11 x (30 x 30 um) MIM, about 20 pF per floating domain: keeps each 10 ohm-fed rail

@@ -1,5 +1,5 @@
 * mantx_vlsw: VL switch for the output NMOS's source and p-well
-.subckt mantx_vlsw vls vfh vl vss
+.subckt mantx_vlsw vls vfh vl vss hold
 
 * set sense: on once VFH exceeds VL + |Vtp|; MNC clamps hup to VL - Vtn for the NMOS gates below
 * MPS 4 um must beat MDH (gate at VL) at ss_cold, where VFH tops out only 2.23 V above VL
@@ -37,6 +37,12 @@ XMAn swgb swg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 
 XMAp swgb swg vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMBn swg swgb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMBp swg swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* hold: high while the switch is open, so that the low-side translator keeps both pull-downs off
+* without VDDH (design review X1); a clean copy of swg, whose fall through MS2 takes microseconds.
+* MHn 2 um holds it at VSS against the translator's edges coupled through its gate overlap
+XMHn hold swgb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMHp hold swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * power-up skew, 5x5 um MIMs: swg wakes high with VL (switch open)
 XCs  swg  vl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -1,5 +1,5 @@
 * mantx_xlat: 1.8-to-3.3 V translator
-.subckt mantx_xlat in a ab vdd vl vss
+.subckt mantx_xlat in a ab vdd vl vss hold
 * junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
 
 * core inverter: drives MN2 and the release MRa, 12 um of gate, in about 0.3 ns
@@ -31,17 +31,25 @@ XMEp e d vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.
 XCd d  vl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCe e  vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* output NOR gates a = NOR(x, d), ab = NOR(y, d), each into an 8 um shifter pull-down and 20 fF of wire.
-* Put the x- and y-gated PMOS at VL: a falling while x is still low then kicks x less below VSS through
-* their overlap (MP2's |VGS| at ff 3.576 V with them at the output, 3.553 V here)
-XMAp1 a  d  a1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XMAp2 a1 x  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* output NOR gates a = NOR(x, d, hold), ab = NOR(y, d, hold), each into an 8 um shifter pull-down and
+* 20 fF of wire. hold comes from mantx_vlsw, high while the VL switch is open (design review X1); the
+* high-side instance ties it to VSS. Put the x- and y-gated PMOS at VL: a falling while x is still low
+* then kicks x less below VSS through their overlap (MP2's |VGS| at ff 3.576 V with them at the output,
+* 3.553 V here). The hold-gated PMOS sit in the middle for the same reason: at the output, ab's fall
+* kicked hold 0.11 V below VSS. The static-gated PMOS are 6 um, so that three in series rise about as
+* fast as two did.
+XMAp1 a  d  a1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XMAp0 a1 hold a0 vl sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XMAp2 a0 x  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMAn1 a  x  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMAn2 a  d  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XMBp1 ab d  b1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XMBp2 b1 y  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMAn3 a  hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMBp1 ab d  b1  vl  sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XMBp0 b1 hold b0 vl sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XMBp2 b0 y  vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMBn1 ab y  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMBn2 ab d  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMBn3 ab hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * release from the core side (design review U1): inb pulls a down as in falls, 3 ns before x has risen
 * through MP1 into its ballast; in pulls ab down as in rises. They fight the NOR's series PMOS only until

@@ -14,67 +14,11 @@ from . import supply, waves
 from .netlist import read_netlist
 from .raw import MeasureError, find_plot, read_raw, transient
 
-BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "flip", "noise")
+BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "reset_first", "flip", "noise")
 RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
 VGS_LIMIT, VDS_LIMIT = 3.6, 10.0
-
-USAGE = """\
-Run from the project root after a bench's deck: it reads what the deck wrote in $SIGNOFF_DIR (BENCH.raw,
-or --raw) and the netlist as simulated ($SIGNOFF_DIR/run.sp and its includes), and prints the bench's
-figures as `name = number` lines; every other line starts with `# `. Levels come from the corner:
-SIGNOFF_VDD (controls switch at half of it), SIGNOFF_VL and SIGNOFF_VDDH (the output swing);
-SIGNOFF_TEMP is the noise bench's temperature. A measurement that cannot be made (missing file, vector,
-node or edge, garbled input, undecided result) is an error: the reason goes to stderr and the exit status
-is 1. Benches with an `ok` figure print `ok = 0` before such an exit.
-
-Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window is T0:T1.
-
-  function  --pulse T0:PERIOD:COUNT (repeatable) | --cmd T:h|l[,T:h|l...]   commanded schedule: the
-                                   times of the clock edges that launch hs_on (h) and ls_on (l)
-            --launch T             each control rises within T of its command; any other rise fails
-            [--within T]           time to reach each level from the control's rise (default half the
-                                   shortest --pulse period)
-            --control-gap T        every handover (one control falls, the other rises next) takes T
-            [--receive T0:T1]      windows where the output must hold VDDH (repeatable)
-            [--reset T0:T1]        windows of reset: controls low, neither output device on, output
-                                   held at VDDH by the load (repeatable)
-            --gate-transitions NP:NN   state changes of the PMOS and NMOS conduction in the run
-            --min-devices N        least number of transistors stress must resolve
-            prints ok, control_gap_min_ns, control_gap_max_ns, vgs_max_v, vds_max_v, overlap_ns,
-            gate_dead_ns
-  pulse     --period T [--t0 T] [--periods N]   power window: whole periods after the first two from t0
-            [--start T] [--edges N]   edges after start; N rising edges of each control expected
-            prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns, power_mw (and each rail's part)
-  pulse5    [--start T] [--edges N]; prints delay_rise_ns, delay_fall_ns, rise_ns, fall_ns
-  static    --high T0:T1 --low T0:T1   held-state windows (at least 1 us, 2 us after the last edge)
-            prints vddh_high_ua ... core_low_ua (ten figures)
-  powerup   --rail-limit-ma X      largest |current| of any supply source allowed before hs_on rises
-            --within T             time for the output to reach VDDH after hs_on rises
-            --gate-transitions NP:NN (repeatable: one per transient plot, or one for all), counted
-                                   from hs_on's rise; the overlap is judged over the whole run
-            --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
-            prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
-  powerdown --cmd T:h|l[,T:h|l...] (one per transient plot, or one for all)   control edges
-            --settle T             after each control edge the rails are not judged for this long
-            --rail-limit-ma X      largest |current| of any supply source allowed elsewhere
-            --within T             time for the output to reach each commanded level
-            --gate-transitions NP:NN (one per plot, or one for all), counted from the first edge
-            --min-devices N [--raw FILE (repeatable)]   every transient plot of every file is judged
-            prints ok, overlap_ns, vgs_max_v, vds_max_v, rail_peak_ma
-  flip      --shifter CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL (repeatable)   with CTRL high the latch has
-            v(Q) > v(QB) and DRV goes to ON_RAIL; with CTRL low v(Q) < v(QB) and DRV to OFF_RAIL
-            --half-period T  --edges N   (N: edges of each control, both directions, in the run)
-            [--translator CTRL:A:AB (repeatable)]   prints CTRL_a_fall_ns and CTRL_ab_fall_ns
-            [--gates]              both output devices conducting after a flip is an incorrect flip
-            prints ok, flip_slowest_ns (and gate_dead_ns with --gates)
-  noise     [--freq F] [--exclude DEVICE (repeatable)] (raw default noise.raw; see mantx.noise)
-            prints out_nv and each device's contribution
-
-Common options: --raw FILE (relative to $SIGNOFF_DIR), --root DIR (project root, default .),
---gp NODE and --gn NODE (output gates, default xdut.gp and xdut.gn).
-"""
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -483,6 +427,7 @@ def bench_powerdown(args, out):
     expects = [pair(g) for g in _each(args.gate_transitions, plots, "--gate-transitions")]
     nl = _netlist(args, out)
     ok, overlap, vgs, vds, peak = True, 0.0, 0.0, 0.0, 0.0
+    reopen = margin = None
     for (tag, plot), cmds, expect in zip(plots, schedules, expects):
         t = plot.real("time")
         if cmds[-1][0] + settle > t[-1]:
@@ -508,7 +453,24 @@ def bench_powerdown(args, out):
                          % (tag, "VDDH" if level == "h" else "VL", within * 1e9, tc * 1e6))
         out.note("%s: %d control edges checked, rails judged outside %.4g us after each" %
                  (tag, len(cmds), settle * 1e6))
+
+        # VDDH at which the VL switch's open flag rises, against VL - 0.3 V (design review W5)
+        if args.reopen:
+            tr = waves.reopen_time(t, plot.real("vddh"), plot.real(args.reopen), plot.real("vl"), cmds[0][0])
+            if tr is None:
+                ok = False
+                out.note("%s: %s never rises as VDDH falls" % (tag, args.reopen))
+                continue
+            v, v_vl = float(np.interp(tr, t, plot.real("vddh"))), float(np.interp(tr, t, plot.real("vl")))
+            out.note("%s: %s rises at %.4f us, VDDH %.4f V, VL %.4f V" % (tag, args.reopen, tr * 1e6, v, v_vl))
+            reopen = v if reopen is None else min(reopen, v)
+            margin = v - (v_vl - 0.3) if margin is None else min(margin, v - (v_vl - 0.3))
     _ramp_figures(out, ok, overlap, vgs, vds, peak)
+    if args.reopen:
+        if reopen is None:
+            raise MeasureError("%s never rises as VDDH falls" % args.reopen)
+        out.fig("reopen_vddh_v", reopen)
+        out.fig("reopen_margin_v", margin)
 
 
 def _flip_check(t, ctrl, q, qb, drv, on_rail, off_rail, vdd, half, expect_edges, label, out):
@@ -634,8 +596,8 @@ def bench_noise(args, out):
 
 
 def parser():
-    p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__, epilog=USAGE,
-                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__ + " Reads $SIGNOFF_DIR; a figure "
+                                "that cannot be measured exits 1.")
     p.add_argument("bench", choices=BENCHES)
     p.add_argument("--raw", action="append", help="rawfile in $SIGNOFF_DIR (default BENCH.raw; powerup: repeatable)")
     p.add_argument("--root", default=".", help="project root (default .)")
@@ -661,6 +623,8 @@ def parser():
     p.add_argument("--low", help="static: held-low window")
     p.add_argument("--rail-limit-ma", help="powerup: largest supply current before hs_on rises; powerdown: anywhere "
                    "outside the settling after a control edge")
+    p.add_argument("--reopen", help="powerdown: the VL switch's open flag; prints the VDDH at which it rises "
+                   "and its margin over VL - 0.3 V")
     p.add_argument("--settle", help="powerdown: time after each control edge in which the rails are not judged")
     p.add_argument("--shifter", action="append", help="flip: CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL; with CTRL high "
                    "v(Q) > v(QB) and DRV goes to ON_RAIL")
@@ -688,7 +652,7 @@ def main(argv=None):
             bench_static(args, out)
         elif args.bench == "powerup":
             bench_powerup(args, out)
-        elif args.bench == "powerdown":
+        elif args.bench in ("powerdown", "reset_first"):
             bench_powerdown(args, out)
         elif args.bench == "flip":
             bench_flip(args, out)
@@ -696,7 +660,7 @@ def main(argv=None):
             bench_noise(args, out)
     except (MeasureError, ValueError, OSError) as e:
         print("mantx.post %s: error: %s" % (args.bench, e), file=sys.stderr)
-        if args.bench in ("function", "powerup", "powerdown", "flip") and not any(l.startswith("ok =") for l in out.lines):
+        if args.bench in ("function", "powerup", "powerdown", "reset_first", "flip") and not any(l.startswith("ok =") for l in out.lines):
             print("ok = 0")
         return 1
     return 0

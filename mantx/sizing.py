@@ -271,11 +271,11 @@ class XlatPair:
 
 
 def read_xlat(path, cell="mantx_xlat"):
-    """Translator `in a ab vdd vl vss`: MN1/MN2 into cross-coupled MP1/MP2; core-good MD1 against keeper
-    MK, whose node d drives the inverter MEp/MEn."""
+    """Translator `in a ab vdd vl vss hold`: MN1/MN2 into cross-coupled MP1/MP2; core-good MD1 against
+    keeper MK, whose node d drives the inverter MEp/MEn."""
     ports, fets = read_cell(path, cell)
-    _expect(len(ports) == 6, path, f".subckt {cell} has {len(ports)} ports, expected in a ab vdd vl vss")
-    inp, _, _, vdd, vl, vss = ports
+    _expect(len(ports) == 7, path, f".subckt {cell} has {len(ports)} ports, expected in a ab vdd vl vss hold")
+    inp, _, _, vdd, vl, vss, _ = ports
     mn1, mn2, mp1, mp2, md1, mk, mep = _need(
         fets, ["xmn1", "xmn2", "xmp1", "xmp2", "xmd1", "xmk", "xmep"], path)
     for f in (mn1, mn2, md1):
@@ -657,6 +657,9 @@ class Bench:
                 out(f"# {name}: worst at {label}")
         for name, v, _ in figures:
             out(f"{name} = {v:.4g}")
+        least = min(figures, key=lambda f: f[1])
+        out(f"# least margin: {least[0]}")
+        out(f"least_margin = {least[1]:.4g}")
 
 
 USAGE = """\

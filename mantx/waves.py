@@ -394,3 +394,18 @@ def quiet(t, hs_on, ls_on, out, cond, t0, t1, vl, vddh):
                   if any(a < t1 and b > t0 for a, b in on)]
     held, vmin, vmax = hold(t, out, t0, t1, "h", vl, vddh)
     return Quiet(float(max(np.max(hw), np.max(lw))), conducting, held, vmin, vmax)
+
+
+def reopen_time(t, rail, flag, ref, t_from, fall=0.9):
+    """Time at which flag first rises through half of ref after rail has fallen below fall times its value
+    at t_from: where a sense opens as its supply falls. None if flag does not rise after that fall."""
+    k = int(np.searchsorted(t, t_from))
+    if k >= len(t):
+        raise MeasureError("%.6g s is outside the run" % t_from)
+    low = np.nonzero(rail[k:] < fall * rail[k])[0]
+    if len(low) == 0:
+        raise MeasureError("the rail never falls below %.0f%% of its value at %.6g s" % (fall * 100, t_from))
+    k += int(low[0])
+    tc, _ = crossings(t[k:], flag[k:] - ref[k:] / 2, 0.0, "rise")
+    return float(tc[0]) if len(tc) else None
+

@@ -8,11 +8,15 @@ module mantx_seq (
     input  logic       tx,
     input  logic [2:0] dead,
     output logic       hs_on,
-    output logic       ls_on
+    output logic       ls_on,
+    output logic       ready
 );
 
   // longest dead time, in cycles less one: the wait after reset release
   localparam logic [2:0] DeadLongest = 3'd7;
+
+  // hs_on holds 8 cycles after each release: the cycle it rises, six counts and the cycle ready rises
+  localparam logic [2:0] FirstHigh = 3'd6;
 
   logic [1:0] rst_sync;
   logic [1:0] pulse_sync;
@@ -48,17 +52,33 @@ module mantx_seq (
 
   // four exclusive states: high (hs_on), low (ls_on), dead (waiting) and, in reset, off (dead with the
   // longest count). The controls are the state flip-flops themselves, with no gate after them.
+  // Until ready, the first side after the wait is hs_on, whatever tx and pulse say: power-up leaves the
+  // output below VL, and an ls_on first would take MN's gate-source voltage past 3.6 V.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       hs_on   <= 1'b0;
       ls_on   <= 1'b0;
       waiting <= 1'b1;
       count   <= DeadLongest;
+      ready   <= 1'b0;
     end else if (!running) begin
       hs_on   <= 1'b0;
       ls_on   <= 1'b0;
       waiting <= 1'b1;
       count   <= DeadLongest;
+      ready   <= 1'b0;
+    end else if (waiting) begin
+      if (count == 3'd0) begin
+        waiting <= 1'b0;
+        hs_on   <= !ready || !want_low;
+        ls_on   <= ready && want_low;
+        if (!ready) count <= FirstHigh;
+      end else begin
+        count <= count - 3'd1;
+      end
+    end else if (!ready) begin
+      if (count == 3'd0) ready <= 1'b1;
+      else count <= count - 3'd1;
     end else if (hs_on && want_low) begin
       hs_on   <= 1'b0;
       waiting <= 1'b1;
@@ -67,14 +87,6 @@ module mantx_seq (
       ls_on   <= 1'b0;
       waiting <= 1'b1;
       count   <= dead_cycles;
-    end else if (waiting) begin
-      if (count == 3'd0) begin
-        waiting <= 1'b0;
-        hs_on   <= !want_low;
-        ls_on   <= want_low;
-      end else begin
-        count <= count - 3'd1;
-      end
     end
 
 endmodule

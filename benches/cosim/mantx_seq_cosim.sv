@@ -15,7 +15,8 @@ module mantx_seq_cosim (
       .tx   (in[3]),
       .dead (in[2:0]),
       .hs_on(out[1]),
-      .ls_on(out[0])
+      .ls_on(out[0]),
+      .ready()
   );
 
 endmodule

@@ -8,11 +8,13 @@ module mantx_seq_model (
     input  logic       tx,
     input  logic [2:0] dead,
     output logic       hs_on,
-    output logic       ls_on
+    output logic       ls_on,
+    output logic       ready
 );
 
   localparam int SyncStages = 2;
   localparam int LongestDead = 8;
+  localparam int FirstHigh = 8;
 
   typedef enum {Off, High, Low} side_t;
 
@@ -22,16 +24,20 @@ module mantx_seq_model (
   int                  dead_in_force;
   int                  edges_off;
   int                  wait_edges;
+  int                  edges_high;
+  bit                  first_done;
   bit [SyncStages-1:0] tx_seen;
   bit [SyncStages-1:0] pulse_seen;
 
   assign hs_on = on == High;
   assign ls_on = on == Low;
+  assign ready = first_done;
 
   // rule 5: reset holds both controls low at once
   always @(negedge rst_n) begin
     on = Off;
     edges_since_release = 0;
+    first_done = 0;
   end
 
   // Act in the edge's active region on the inputs as they stood before it; the bench moves no input on
@@ -54,6 +60,12 @@ module mantx_seq_model (
         end
       end
 
+      // rule 7: after each release hs_on comes first and holds FirstHigh edges; ready on the last
+      else if (on == High && !first_done) begin
+        edges_high++;
+        if (edges_high == FirstHigh - 1) first_done = 1;
+      end
+
       // rule 1: the conducting side turns off on this edge, the other side (dead + 1) edges later
       else if (on != Off && on != want) begin
         on = Off;
@@ -61,7 +73,10 @@ module mantx_seq_model (
         wait_edges = dead_in_force;
       end else if (on == Off) begin
         edges_off++;
-        if (edges_off >= wait_edges) on = want;
+        if (edges_off >= wait_edges) begin
+          on = first_done ? want : High;
+          edges_high = 0;
+        end
       end
     end
 

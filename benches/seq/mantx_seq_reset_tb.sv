@@ -13,6 +13,7 @@ module mantx_seq_reset_tb;
   logic [2:0] dead = 3'bxxx;
   logic       hs_on;
   logic       ls_on;
+  logic       ready;
 
   mantx_seq dut (.*);
 
@@ -26,15 +27,17 @@ module mantx_seq_reset_tb;
 
   // count the unknown output bits of one check
   function automatic void check();
-    int bad = (hs_on !== 1'b0 && hs_on !== 1'b1) + (ls_on !== 1'b0 && ls_on !== 1'b1);
+    int bad = (hs_on !== 1'b0 && hs_on !== 1'b1) + (ls_on !== 1'b0 && ls_on !== 1'b1) +
+              (ready !== 1'b0 && ready !== 1'b1);
     checks++;
     unknowns += bad;
     if (bad > 0 && unknowns <= 20)
-      $display("seq_reset: FAIL at %0.3f ns (%s): hs_on %b ls_on %b", $realtime, phase, hs_on, ls_on);
+      $display("seq_reset: FAIL at %0.3f ns (%s): hs_on %b ls_on %b ready %b", $realtime, phase, hs_on,
+               ls_on, ready);
   endfunction
 
   // check every event once its time step has settled
-  always @(clk or rst_n or pulse or tx or dead or hs_on or ls_on) begin
+  always @(clk or rst_n or pulse or tx or dead or hs_on or ls_on or ready) begin
     #0.001;
     if (checking) check();
   end

@@ -17,13 +17,16 @@ module mantx_seq_tb;
   logic [2:0] dead = 3'd0;
   logic       hs_on;
   logic       ls_on;
+  logic       ready;
 
   mantx_seq dut (.*);
 
   logic       model_hs;
   logic       model_ls;
+  logic       model_ready;
 
-  mantx_seq_model model (.clk, .rst_n, .pulse, .tx, .dead, .hs_on(model_hs), .ls_on(model_ls));
+  mantx_seq_model model (.clk, .rst_n, .pulse, .tx, .dead, .hs_on(model_hs), .ls_on(model_ls),
+                         .ready(model_ready));
 
   int    checks;
   int    failures;
@@ -36,7 +39,7 @@ module mantx_seq_tb;
   // clock, rising edges at 5 ns + k * 10 ns
   always #(Period / 2) clk = ~clk;
 
-  typedef enum {BothHigh, ShortPulse, HoldOff, Gap, Model, Coverage} kind_t;
+  typedef enum {BothHigh, ShortPulse, HoldOff, Gap, First, Model, Coverage} kind_t;
 
   int failed[Coverage+1];
 
@@ -53,12 +56,16 @@ module mantx_seq_tb;
 
   // follow the release of reset and the dead time in force (rules 4 and 6)
   realtime hold_until = Never;
+  bit      first_owed;
+  bit      first_high;
   int      edges_released;
   int      dead_in_force = LongestDead;
 
   always @(negedge rst_n) begin
     hold_until = Never;
     edges_released = 0;
+    first_owed = 1'b1;
+    first_high = 1'b0;
   end
 
   always @(posedge clk)
@@ -68,7 +75,11 @@ module mantx_seq_tb;
       if (edges_released == 2) hold_until = $realtime + LongestDead * Period;
     end
 
-  // judge each edge of a control: width of the pulse it ends, gap from the other's fall, hold-off
+  // judge each edge of a control: width of the pulse it ends, gap from the other's fall, hold-off, and
+  // after each release hs_on first for 8 cycles (design review W1)
+  bit      after_first;
+  int      firsts_seen;
+  int      firsts_then_low;
   realtime rise_time[2];
   realtime fall_time[2] = '{-1.0, -1.0};
   realtime gap_owed[2];
@@ -92,14 +103,29 @@ module mantx_seq_tb;
                         gap_owed[other]));
         gaps_seen[other][int'(gap_owed[other] / Period)]++;
       end
+      if (first_owed) begin
+        check(First, side == 0, "ls_on rose first after a reset release");
+        first_high = side == 0;
+        first_owed = 1'b0;
+      end else if (side == 1 && after_first) firsts_then_low++;
+      after_first = 1'b0;
       rise_time[side] = $realtime;
     end
 
     if (checking && was[side] === 1'b1 && now === 1'b0) begin
       if (rst_n === 1'b0) pulses_cut++;
-      else
+      else begin
         check(ShortPulse, $realtime - rise_time[side] >= Period - 0.001,
               $sformatf("%s pulse of %0.1f ns, under one cycle", name, $realtime - rise_time[side]));
+        if (side == 0 && first_high) begin
+          check(First, $realtime - rise_time[side] >= 8 * Period - 0.001,
+                $sformatf("first hs_on after a release lasted %0.1f ns, under 8 cycles",
+                          $realtime - rise_time[side]));
+          firsts_seen++;
+          after_first = 1'b1;
+        end
+      end
+      if (side == 0) first_high = 1'b0;
       fall_time[side] = $realtime;
       gap_owed[side] = (rst_n === 1'b0 ? LongestDead : dead_in_force) * Period;
     end
@@ -115,14 +141,16 @@ module mantx_seq_tb;
     if (checking) check(BothHigh, !(hs_on === 1'b1 && ls_on === 1'b1), "hs_on and ls_on both high");
 
   // judge every event once its time step has settled: 1 ps on, where no stimulus falls
-  always @(clk or rst_n or pulse or tx or dead or hs_on or ls_on) begin
+  always @(clk or rst_n or pulse or tx or dead or hs_on or ls_on or ready) begin
     #0.001;
     if (checking) begin
       check(BothHigh, !(hs_on === 1'b1 && ls_on === 1'b1), "hs_on and ls_on both high");
       check(HoldOff, $realtime >= hold_until || (hs_on === 1'b0 && ls_on === 1'b0),
             "a control high before 8 cycles after the synchronised release");
-      check(Model, hs_on === model_hs && ls_on === model_ls,
-            $sformatf("hs_on %b ls_on %b, model %b %b", hs_on, ls_on, model_hs, model_ls));
+      check(First, ls_on !== 1'b1 || ready === 1'b1, "ls_on high before ready");
+      check(Model, hs_on === model_hs && ls_on === model_ls && ready === model_ready,
+            $sformatf("hs_on %b ls_on %b ready %b, model %b %b %b", hs_on, ls_on, ready, model_hs,
+                      model_ls, model_ready));
     end
   end
 
@@ -275,6 +303,19 @@ module mantx_seq_tb;
     end
     progress();
 
+    // release reset into a transmit pulse: hs_on must still come first
+    group = "release with tx and pulse high";
+    for (int d = 0; d < 8; d++) begin
+      tx = 1'b1;
+      pulse = 1'b1;
+      restart(d[2:0]);
+      settle();
+      settle();
+      pulse = 1'b0;
+      settle();
+    end
+    progress();
+
     group = "mode changes in mid-pulse";
     for (int d = 0; d < 8; d++) begin
       restart(d[2:0]);
@@ -312,6 +353,9 @@ module mantx_seq_tb;
       check(Coverage, gaps_seen[0][cycles] > 0 && gaps_seen[1][cycles] > 0,
             $sformatf("no gap of %0d cycles checked in both directions", cycles));
     check(Coverage, pulses_cut > 0, "no control pulse cut by reset");
+    check(Coverage, firsts_then_low > 0, "no first hs_on after a release was followed by ls_on");
+    $display("seq_bench: first hs_on pulses after a release: %0d, %0d of them followed by ls_on",
+             firsts_seen, firsts_then_low);
     $display("seq_bench: gaps checked, hs to ls, by cycles owed: %0d %0d %0d %0d %0d %0d %0d %0d",
              gaps_seen[0][1], gaps_seen[0][2], gaps_seen[0][3], gaps_seen[0][4],
              gaps_seen[0][5], gaps_seen[0][6], gaps_seen[0][7], gaps_seen[0][8]);
@@ -320,8 +364,9 @@ module mantx_seq_tb;
              gaps_seen[1][5], gaps_seen[1][6], gaps_seen[1][7], gaps_seen[1][8]);
     $display("seq_bench: control pulses cut by reset: %0d", pulses_cut);
 
-    $display("seq_bench: failures by check: both high %0d, short pulse %0d, hold-off %0d, gap %0d, model %0d, coverage %0d",
-             failed[BothHigh], failed[ShortPulse], failed[HoldOff], failed[Gap], failed[Model], failed[Coverage]);
+    $display("seq_bench: failures by check: both high %0d, short pulse %0d, hold-off %0d, gap %0d, first %0d, model %0d, coverage %0d",
+             failed[BothHigh], failed[ShortPulse], failed[HoldOff], failed[Gap], failed[First], failed[Model],
+             failed[Coverage]);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -1,6 +1,6 @@
 * Test case for mantx/sizing.py: a translator with the devices the sizing reads (MN1/MN2 into the
 * cross-coupled MP1/MP2; core-good MD1 against keeper MK, inverter MEp/MEn); output gates left out.
-.subckt mantx_xlat in a ab vdd vl vss
+.subckt mantx_xlat in a ab vdd vl vss hold
 XMI1n inb in  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMI1p inb in  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMN1 x in  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
