@@ -6,14 +6,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures noise-probes seq flow model cosim runts datasheet
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet
 
 # run the whole driver at the typical corner
-tt: noise-probes cosim
+tt: probes cosim
 	for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
 # run the tests: pytest, the layout and the noise probes from source, then signoff run on the core and on the driver
-test: pytest noise-probes cosim signoff
+test: pytest probes cosim signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -58,10 +58,11 @@ figures:
 	for c in tt ss ss_cold ff; do for b in sizing outdev; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
-# write the noise bench's probes from the netlist it simulates: the cells, with the core extracted
-noise-probes: layout
+# write the benches' probes from the netlist they simulate, the cells with the drawn blocks extracted:
+# the noise bench's AC probes (build/noise_probes.inc) and the nets that stress reads (build/driver_saves.inc)
+probes: layout
 	signoff extract $(CORE_CONFIG)
-	$(PYTHON) -m mantx.noiseprobes --extracted build/extracted/mantx_hs_core.spice
+	$(PYTHON) -m mantx.probes --extracted build/extracted/mantx_hs_core.spice
 
 # run the sequencer's self-checking bench and reset test in Icarus
 seq:

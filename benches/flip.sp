@@ -2,7 +2,7 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+* supplies and CMUT load
 .include benches/rails.inc
 
 * controls: 1.8 V, 200 ps edges, through 200 ohm, 10 ns apart, two cycles

@@ -2,7 +2,7 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+* supplies and CMUT load
 .include benches/rails.inc
 
 * clock, 100 MHz: rising 50% points at 5 ns + k * 10 ns
@@ -26,7 +26,7 @@ Asense [clk rst_n pulse tx 0 0 0] [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/mantx_seq.vvp"] delay=0.1n
 Aseq [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_dead0] [d_hs_on d_ls_on] sequencer
 
-* controls (specification, "Controls"): 1.8 V (the core), 200 ps edges, through 200 ohm
+* controls: 1.8 V (the core), 200 ps edges, through 200 ohm
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 Adrive [d_hs_on d_ls_on] [hs_s ls_s] drive
 Rhs hs_s hs_on 200

@@ -2,7 +2,7 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load"): sources, their series
+* supplies and CMUT load: sources, their series
 * resistors and the CMUT's Rm are noiseless (noisy=0 in rails.inc)
 .include benches/rails.inc
 
@@ -28,6 +28,6 @@ noise v(out) vls lin 1 1.8meg 1.8meg 1
 setplot noise1
 write noise.raw all
 .endc
-* probes for the specification's treatment of a negative or nan device (generated; its .control runs next)
+* probes for a device whose noise comes out negative or nan (generated; its .control runs next)
 .include build/noise_probes.inc
 .end

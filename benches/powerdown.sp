@@ -24,7 +24,7 @@ Vvdd  vdd_s  0 pwl(0 0 10u {vdd} {tcdown} {vdd} {tcdown+10u} 0)
 Rvdd  vdd_s  vdd 1
 
 * controls through 200 ohm: hs_on rises at 35 us and follows the core down; run b's transmit pulses
-* have the specification's 10 ns non-overlap and 257.6 ns of ls_on
+* have 10 ns of non-overlap and 257.6 ns of ls_on
 Vhs0 hs_a 0    pwl(35u 0 35.0002u {vdd} {tcdown} {vdd} {tcdown+10u} 0)
 Vhs1 hs_b hs_a pwl({tdark} 0 {tdark+0.2n} {-vdd} {tdark+277.6n} {-vdd} {tdark+277.8n} 0)
 Vhs2 hs_s hs_b pwl({tpulse} 0 {tpulse+0.2n} {-vdd} {tpulse+277.6n} {-vdd} {tpulse+277.8n} 0)

@@ -2,7 +2,7 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* ramps (specification, "Start-up"): each supply rises linearly over 10 us; each floating rail ramps
+* ramps: each supply rises linearly over 10 us; each floating rail ramps
 * with its own reference rail (its 3.3 V rises in proportion, never ahead of the reference).
 * Order A: core 0-10 us, then VL with VFL 10-20 us, then VDDH with VFH 22-32 us.
 * Order B: VDDH and VL with their floating rails 0-10 us, core 10-20 us.

@@ -2,10 +2,10 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+* supplies and CMUT load
 .include benches/rails.inc
 
-* controls (specification, "Controls"): 1.8 V (the core), 200 ps edges, through 200 ohm, 10 ns
+* controls: 1.8 V (the core), 200 ps edges, through 200 ohm, 10 ns
 * non-overlap. hs_on rises at 20 ns (output to VDDH); from 200 ns, five transmit pulses at 1.8 MHz
 * (period 555.6 ns): hs_on low for 277.6 ns, ls_on high for 257.6 ns inside it.
 Vhs0 hs_a 0    pulse(0 {vdd} 20n 0.2n 0.2n 10u 20u)

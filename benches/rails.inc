@@ -1,4 +1,4 @@
-* rails.inc: the specification's bench supplies and CMUT load, shared by the decks that hold the rails
+* rails.inc: bench supplies and CMUT load, shared by the decks that hold the rails
 * steady (every deck but powerup.sp). Node names are the ones mantx/post.py reads.
 * Supplies ("Supplies in benches"): VDDH, VL and the core through 1 ohm each (board and bond); each
 * floating rail from a source referred to its own reference rail, through 10 ohm. The series resistors

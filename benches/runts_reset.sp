@@ -2,20 +2,20 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+* supplies and CMUT load
 .include benches/rails.inc
 
 * clock, 100 MHz: rising 50% points at 5 ns + k * 10 ns
 Vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
 
 * The sequencer launches each control 0.265 ns after a clock edge and drops both 0.265 ns after rst_n
-* falls, so a reset asserted 2 ns after a control's rise cuts a 2 ns pulse (U4). pulse is low at the
-* release where ls_on was cut and high where hs_on was cut, so the other side turns on next, 8 cycles
-* after the synchronised release.
+* falls, so a reset asserted 2 ns after a control's rise cuts a 2 ns pulse (U4). After every release
+* hs_on comes first, 8 cycles after the synchronised release, and holds 8 cycles (design review W1):
+* where ls_on was cut the other side turns on next, where hs_on was cut the same side turns on again.
 *   ls_r1: ls_on rises 335.265 ns, rst_n low 337..338 ns; hs_on rises 435.265 ns
-*   hs_r1: hs_on rises 895.265 ns, rst_n low 897..898 ns; ls_on rises 995.265 ns
+*   hs_r1: hs_on rises 895.265 ns, rst_n low 897..898 ns; hs_on rises again 995.265 ns
 *   ls_r2: ls_on rises 1535.265 ns, rst_n low 1537..1539 ns; hs_on rises 1635.265 ns
-*   hs_r2: hs_on rises 2095.265 ns, rst_n low 2097..2099 ns; ls_on rises 2195.265 ns
+*   hs_r2: hs_on rises 2095.265 ns, rst_n low 2097..2099 ns; hs_on rises again 2195.265 ns
 Vrst rst_n 0 pwl(0 0 11.9n 0 12.1n {vdd} 336.9n {vdd} 337.1n 0 337.9n 0 338.1n {vdd}
 + 896.9n {vdd} 897.1n 0 897.9n 0 898.1n {vdd} 1536.9n {vdd} 1537.1n 0 1538.9n 0 1539.1n {vdd}
 + 2096.9n {vdd} 2097.1n 0 2098.9n 0 2099.1n {vdd})
@@ -57,7 +57,7 @@ let both_on = p_on * n_on
 let ctrl_mark = v(vdd_s)[0] / 2
 let latch_off = -0.9 * (v(vfl)[0] - v(vl)[0])
 
-* each cut: the pulse left at the pin; its latch's peak toward on and its state 1 ns before the other
+* each cut: the pulse left at the pin; its latch's peak toward on and its state 1 ns before the next
 * control rises; the other latch's state then; the cut side's gate drive, conduction time and output;
 * the time from the cut to the latch's last entry into the 90% off band
 meas tran ls_r1_cut_s trig v(ls_on) val=$&ctrl_mark rise=1 targ v(ls_on) val=$&ctrl_mark fall=1
@@ -87,14 +87,14 @@ meas tran ls_r2_gate_on_s integ n_on from=1535n to=1634n
 meas tran ls_r2_out_min_v min v(out) from=1535n to=1634n
 meas tran ls_r2_fall_s when v(ls_on)=$&ctrl_mark fall=4
 meas tran ls_r2_off_s when ls_latch=$&latch_off cross=last from=1535n to=1634n
-meas tran hs_r2_cut_s trig v(hs_on) val=$&ctrl_mark rise=6 targ v(hs_on) val=$&ctrl_mark fall=6
+meas tran hs_r2_cut_s trig v(hs_on) val=$&ctrl_mark rise=7 targ v(hs_on) val=$&ctrl_mark fall=7
 meas tran hs_r2_latch_peak_v max hs_latch from=2095n to=2194n
 meas tran hs_r2_latch_end_v find hs_latch at=2194n
 meas tran hs_r2_other_end_v find ls_latch at=2194n
 meas tran hs_r2_gate_peak_v max p_drive from=2095n to=2194n
 meas tran hs_r2_gate_on_s integ p_on from=2095n to=2194n
 meas tran hs_r2_out_max_v max v(out) from=2095n to=2194n
-meas tran hs_r2_fall_s when v(hs_on)=$&ctrl_mark fall=6
+meas tran hs_r2_fall_s when v(hs_on)=$&ctrl_mark fall=7
 meas tran hs_r2_off_s when hs_latch=$&latch_off cross=last from=2095n to=2194n
 
 * both output devices over the whole run: closest approach to conducting together, and time together

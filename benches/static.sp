@@ -2,12 +2,12 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_driver.spice
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+* supplies and CMUT load
 .include benches/rails.inc
 
-* controls (specification, "Controls"): hs_on rises at 20 ns (output held high until 4 us); hs_on
+* controls: hs_on rises at 20 ns (output held high until 4 us); hs_on
 * falls at 4 us and ls_on rises 10 ns later (output held low to the end). The state is set by the
-* inputs, never by an operating point. Windows (specification, "Static current": at least 1 us,
+* inputs, never by an operating point. Windows (at least 1 us,
 * starting at least 2 us after the last edge): high 2.5 to 3.9 us, low 6.5 to 7.9 us.
 Vhs  hs_s 0 pwl(0 0 20n 0 20.2n {vdd} 4u {vdd} 4.0002u 0)
 Rhs  hs_s hs_on 200

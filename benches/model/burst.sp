@@ -1,6 +1,6 @@
 * model burst: 64 transmit pulses at 1.8 MHz, then receive; the fitted model alone
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+* supplies and CMUT load
 .include benches/rails.inc
 
 * controls as in the pulse bench: hs_on rises at 20 ns; from 200 ns, 64 transmit pulses at 1.8 MHz;

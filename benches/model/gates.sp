@@ -1,7 +1,7 @@
 * model gates: control to output gate, each side, on and off edges, output held at mid-swing
 .include cells/mantx_driver.spice
 
-* supplies and CMUT load (specification, "Supplies in benches" and "Load")
+* supplies and CMUT load
 .include benches/rails.inc
 
 * Hold the output at mid-swing through 1 ohm, so that each gate moves as it does before the output

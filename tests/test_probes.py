@@ -1,8 +1,8 @@
-"""mantx.noiseprobes: an extracted netlist takes the place of its cell's schematic."""
+"""mantx.probes: an extracted netlist takes the place of its cell's schematic."""
 
 import pytest
 
-from mantx import noiseprobes
+from mantx import probes
 from mantx.raw import MeasureError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3"
@@ -26,27 +26,35 @@ def root(tmp_path):
 
 
 def test_schematic_alone(root):
-    devs = noiseprobes.transistors(str(root))
+    devs = probes.transistors(str(root))
     assert [d.name for d in devs] == ["xdut.xcore.xm1"]
 
 
 def test_extraction_replaces_the_schematic(root):
     path = root / "build" / "mantx_core.spice"
     path.write_text(EXTRACTED)
-    devs = noiseprobes.transistors(str(root), [str(path)])
+    devs = probes.transistors(str(root), [str(path)])
     assert sorted(d.name for d in devs) == ["xdut.xcore.x0", "xdut.xcore.x1", "xdut.xcore.x2"]
     assert "xdut.xcore.n1" in {d.d for d in devs} | {d.s for d in devs}
-    text = noiseprobes.render(devs, [str(path)])
+    text = probes.render(devs, [str(path)])
     assert text.count("\nIprb") == 3 and "GENERATED" in text.splitlines()[0]
 
 
 def test_missing_extraction_fails(root):
     with pytest.raises(MeasureError):
-        noiseprobes.transistors(str(root), [str(root / "build" / "none.spice")])
+        probes.transistors(str(root), [str(root / "build" / "none.spice")])
 
 
 def test_extraction_without_subcircuit_fails(root):
     path = root / "build" / "garbled.spice"
     path.write_text("* nothing here\nX0 a b c d e\n")
     with pytest.raises(MeasureError):
-        noiseprobes.transistors(str(root), [str(path)])
+        probes.transistors(str(root), [str(path)])
+
+
+def test_saves_name_every_net_once(root):
+    devs = probes.transistors(str(root))
+    text = probes.render_saves(devs)
+    assert "GENERATED" in text.splitlines()[0]
+    saved = [w for line in text.splitlines() if line.startswith(".save") for w in line.split()[1:]]
+    assert sorted(saved) == ["v(hs_on)", "v(out)"]
