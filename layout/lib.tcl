@@ -141,3 +141,263 @@ proc seq {a b {step 1}} { set r {}; for {set i $a} {$i <= $b} {incr i $step} { l
 # finger width and diffusion span of a device
 proc fw {name} { global size; lassign $size($name) w nf; return [expr {double($w)/$nf}] }
 proc span {nf l} { return [expr {$nf*($l+0.29) + 0.29}] }
+
+# one latch row and its pre-driver stages: sources to the ring at yr; drains to the tracks in d (the latch's
+# first, then one a stage), gates to the tracks in g (qb, q, then each stage's input); spines lists each
+# stage's output spine, xq the q and qb spines
+proc latch_row {left right stages yr d g xq spines} {
+    global dev size
+    strips_to_ring $left {0 1} $yr
+    strips_to_ring $right {1 2} $yr
+    strip $left 2 [lindex $d 0]
+    strip $right 0 [lindex $d 0]
+    tie $left 0 0
+    tie $right 1 2
+    stub $left 1 [lindex $g 0]
+    stub $right 0 [lindex $g 1]
+    set k 0
+    foreach stage $stages {
+        incr k
+        lassign $size($stage) w nf l
+        strips_to_ring $stage [seq 0 $nf 2] $yr
+        foreach j [seq 1 $nf 2] { strip $stage $j [lindex $d $k] }
+        foreach j [seq 0 [expr {$nf-1}]] { stub $stage $j [lindex $g $k] }
+    }
+    track [lindex $d 0] -$xq [lindex $dev($left,c) 2]
+    track [lindex $d 0] $xq [lindex $dev($right,c) 0]
+    set k 0
+    foreach stage $stages {
+        incr k
+        track [lindex $d $k] [lindex $dev($stage,c) 1] [lindex $spines [expr {$k-1}]]
+    }
+    track [lindex $g 0] [lindex $dev($left,g) 1] $xq
+    set k 0
+    foreach stage $stages {
+        incr k
+        set from [expr {$k == 1 ? -$xq : [lindex $spines [expr {$k-2}]]}]
+        track [lindex $g $k] $from [lindex $dev($stage,g) end]
+    }
+}
+
+# the floating shifter core: pull-downs M1/M2 in a VSS ring, protection PMOS M3/M4 in wells of their own
+# tied to q / qb, and the deep n-well at rail high holding the latch (M5 to M8) and the pre-driver stages
+# (MDkn in the p-well at rail low, MDkp in the n-well at high) into out. Sizes come from size(); skew MIMs
+# from mim(cq) and mim(cqb).
+proc shifter_core {high low out stages} {
+    global top size mim dev tap pitch ndiff_ptap well_tap ptap_ntap
+    set n [llength $stages]
+
+    # pull-downs M1/M2: one row in the VSS ring, a dummy at each end, sources shared on the axis
+    lassign $size(M1) w nf l
+    set nA [expr {2*$nf + 2}]
+    set fwA [expr {double($w)/$nf}]
+    set ringA0 0.0
+    set trackA [expr {$ringA0 + $tap + 0.45}]
+    set yA0 [expr {$trackA + 0.75}]
+    device M12 sky130_fd_pr__nfet_g5v0d10v5 $fwA $nA $l s 0.0 $yA0
+    set yA1 $dev(M12,y1)
+    set ringA1 [expr {$yA1 + $ndiff_ptap + $tap}]
+    set xA [expr {-$dev(M12,x0) + $ndiff_ptap + $tap}]
+    ring -$xA $ringA0 $xA $ringA1 mvpsd mvpsc
+    butt M12 w mvndiff mvpsd
+    butt M12 e mvndiff mvpsd
+
+    # sources to the ring, drains up to nl1 / nr1, gates down to a / ab
+    strips_to_ring M12 [concat 0 [seq 1 $nA 2] $nA] [expr {$ringA1 - $tap/2}]
+    set ynl [expr {$ringA1 + 0.5}]
+    foreach k [seq 2 $nf 2] { strip M12 $k $ynl; strip M12 [expr {$nA-$k}] $ynl }
+    tie M12 0 0
+    tie M12 [expr {$nA-1}] $nA
+    foreach k [seq 1 $nf] { stub M12 $k $trackA; stub M12 [expr {$nA-1-$k}] $trackA }
+    track $trackA [expr {-$xA-1.0}] [lindex $dev(M12,g) $nf]
+    track $trackA [expr {$xA+1.0}] [lindex $dev(M12,g) [expr {$nf+1}]]
+    label_at a m2 [expr {-$xA-0.8}] $trackA
+    label_at ab m2 [expr {$xA+0.8}] $trackA
+    mcon [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
+    label_at vss m1 [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
+
+    # protection PMOS M3/M4: each in an n-well of its own tied to its source (q / qb), dummy outside.
+    # The wells stay 2 um apart (nwell.8) and 4.5 um from the deep n-well (nwell.7).
+    lassign $size(M3) w nf l
+    set fwB [expr {double($w)/$nf}]
+    set nB [expr {$nf + 1}]
+    set wB [expr {$nB*($l+0.29) + 0.29}]
+    set xb 2.2         ;# inner diffusion edge of M3 and M4 from the axis
+    set ringB0 [expr {$ynl + 0.5}]
+    set yB0 [expr {$ringB0 + $tap + $ndiff_ptap}]
+    set yB1 [expr {$yB0 + $fwB}]
+    device M3 sky130_fd_pr__pfet_g5v0d10v5 $fwB $nB $l n [expr {-$xb - $wB/2}] $yB1
+    device M4 sky130_fd_pr__pfet_g5v0d10v5 $fwB $nB $l n [expr {$xb + $wB/2}] $yB1
+    set ringB1 [expr {$dev(M3,pad) + 0.115 + 0.3 + $tap}]
+    set xB0 [expr {$xb + $wB + $ndiff_ptap + $tap}]
+    set xB1 [expr {$xb - $ndiff_ptap - $tap}]
+    ring -$xB0 $ringB0 -$xB1 $ringB1 mvnsd mvnsc
+    ring $xB1 $ringB0 $xB0 $ringB1 mvnsd mvnsc
+    rect nwell [expr {-$xB0-$well_tap}] [expr {$ringB0-$well_tap}] [expr {-$xB1+$well_tap}] [expr {$ringB1+$well_tap}]
+    rect nwell [expr {$xB1-$well_tap}] [expr {$ringB0-$well_tap}] [expr {$xB0+$well_tap}] [expr {$ringB1+$well_tap}]
+
+    # sources to the well ring, drains down to nl1 / nr1, gates up to rail low
+    set ybr [expr {$ringB0 + $tap/2}]
+    strips_to_ring M3 [concat 0 [seq 1 $nB 2]] $ybr
+    strips_to_ring M4 [concat $nB [seq 0 [expr {$nB-1}] 2]] $ybr
+    foreach k [seq 2 $nB 2] { strip M3 $k $ynl; strip M4 [expr {$nB-$k}] $ynl }
+    track $ynl [lindex $dev(M3,c) 2] [lindex $dev(M12,c) 2]
+    track $ynl [lindex $dev(M4,c) [expr {$nB-2}]] [lindex $dev(M12,c) [expr {$nA-2}]]
+    tie M3 0 0
+    tie M4 [expr {$nB-1}] $nB
+    set ylow [expr {$ringB1 + 0.5}]
+    foreach k [seq 1 $nf] { stub M3 $k $ylow; stub M4 [expr {$nB-1-$k}] $ylow }
+    track $ylow [lindex $dev(M3,g) 1] [lindex $dev(M4,g) end-1]
+    label_at $low m2 -0.8 $ylow
+    label_at nl1 m2 [lindex $dev(M12,c) 2] $ynl 0
+    label_at nr1 m2 [lindex $dev(M12,c) [expr {$nA-2}]] $ynl 0
+
+    # q / qb leave the well rings at their inner top corners
+    set xq [expr {$xB1 + $tap/2}]
+    set ybt [expr {$ringB1 - $tap/2}]
+    foreach x [list -$xq $xq] { mcon $x $ybt; via1 $x $ybt; via2 $x $ybt }
+
+    # skew MIMs beside the q / qb spines, Cq mirrored so that both bottom-plate straps face outward.
+    # A MIM keeps 1.34 um from metal3 of another net (capm.11), so each sits that far from its spine.
+    foreach name {cq cqb} {
+        lassign $mim($name) mw ml
+        load ${top}_$name -force
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [list w $mw l $ml]]
+        save ${top}_$name
+    }
+    load $top
+    set mim0 [expr {$ylow + 0.6}]
+    foreach name {cq cqb} {
+        lassign $mim($name) mw ml
+        set mhalf($name) [expr {$mw/2.0 + 0.93}]
+        set xmim($name) [expr {$xq + 1.45 + $mhalf($name)}]
+        set mtop($name) [expr {$mim0 + $ml + 0.4}]
+        set ymim($name) [expr {($mim0 + $mtop($name))/2.0}]
+    }
+    set mim1 [expr {max($mtop(cq), $mtop(cqb))}]
+    box values 0 0 0 0
+    getcell ${top}_cq h child 0 0 parent [um -$xmim(cq)] [um $ymim(cq)]
+    getcell ${top}_cqb child 0 0 parent [um $xmim(cqb)] [um $ymim(cqb)]
+
+    # deep n-well at rail high: the isolated p-well at rail low (row C) under the n-well at high (row D),
+    # with one drain and one gate track a stage beside the latch's
+    set dnw0 [expr {max($ringB1 + $well_tap + 4.5, $mim1 + 0.8)}]
+    set ringC0 [expr {$dnw0 + 1.16}]
+    set nt [expr {$n + 1}]
+    foreach k [seq 1 $nt] { set tC($k) [expr {$ringC0 + $tap + 0.45 + ($k-1)*$pitch}] }
+
+    set wn [list [fw M7]]
+    set wp [list [fw M5]]
+    foreach stage $stages { lappend wn [fw ${stage}n]; lappend wp [fw ${stage}p] }
+    set yC1 [expr {$tC($nt) + 0.5 + [tcl::mathfunc::max {*}$wn]}]
+    foreach k [seq 1 $nt] { set pC($k) [expr {$yC1 + 0.75 + ($k-1)*$pitch}] }
+    set ringC1 [expr {$pC($nt) + 0.45 + $tap}]
+    set yM0 [expr {$ringC1 + $ptap_ntap}]
+    set yM1 [expr {$yM0 + $tap}]
+    foreach k [lreverse [seq 1 $nt]] { set pD($k) [expr {$yM1 + 0.45 + ($nt-$k)*$pitch}] }
+    set yD0 [expr {$pD(1) + 0.75}]
+    set yD1 [expr {$yD0 + [tcl::mathfunc::max {*}$wp]}]
+    foreach k [seq 1 $nt] { set sD($k) [expr {$yD1 + 0.5 + ($k-1)*$pitch}] }
+    set yT1 [expr {$sD($nt) + 0.45 + $tap}]
+
+    # latch: M7/M8 and M5/M6 mirrored about the axis, drains inward, a rail-tied dummy outside each
+    set xc 0.8         ;# inner diffusion edge of the latch devices from the axis
+    lassign $size(M7) w7 n7 l7
+    lassign $size(M5) w5 n5 l5
+    set s7 [span [expr {$n7+1}] $l7]
+    set s5 [span [expr {$n5+1}] $l5]
+    device M7 sky130_fd_pr__nfet_g5v0d10v5 [fw M7] [expr {$n7+1}] $l7 n [expr {-$xc-$s7/2}] $yC1
+    device M8 sky130_fd_pr__nfet_g5v0d10v5 [fw M7] [expr {$n7+1}] $l7 n [expr {$xc+$s7/2}] $yC1
+    device M5 sky130_fd_pr__pfet_g5v0d10v5 [fw M5] [expr {$n5+1}] $l5 s [expr {-$xc-$s5/2}] $yD0
+    device M6 sky130_fd_pr__pfet_g5v0d10v5 [fw M5] [expr {$n5+1}] $l5 s [expr {$xc+$s5/2}] $yD0
+
+    # pre-driver: a column a stage to the right, each stage's output spine beside it
+    set edge [expr {$xc + max($s7, $s5)}]
+    set spines {}
+    set k 0
+    foreach stage $stages {
+        incr k
+        foreach name [list ${stage}n ${stage}p] { lassign $size($name) w nf l; set sp($name) [span $nf $l] }
+        set ws [expr {max($sp(${stage}n), $sp(${stage}p))}]
+        set xs($stage) [expr {$edge + 1.6 + $ws/2}]
+        set edge [expr {$edge + 1.6 + $ws}]
+        lappend spines [expr {$k < $n ? $edge + 0.8 : $xs($stage) + $ws/2 + 0.8}]
+    }
+    set last [lindex $stages end]
+    set xlast [expr {$xs($last) + $ws/2}]
+    set xout [lindex $spines end]
+    foreach type {nfet pfet} y [list $yC1 $yD0] side {n s} {
+        foreach stage $stages {
+            set name $stage[string index $type 0]
+            lassign $size($name) w nf l
+            device $name sky130_fd_pr__${type}_g5v0d10v5 [fw $name] $nf $l $side $xs($stage) $y
+        }
+    }
+
+    # p-well ring (low), n-tap ring and middle bar (high), wells
+    set xC0 [expr {$dev(M7,x0) - $ndiff_ptap - $tap}]
+    set xC1 [expr {$xlast + $ndiff_ptap + $tap}]
+    ring $xC0 $ringC0 $xC1 $ringC1 mvpsd mvpsc
+    set xdl [expr {$xC0 - 1.16}]
+    set xdr [expr {$xC1 + 1.16}]
+    set dnw1 [expr {$yT1 + 0.2}]
+    ring [expr {$xdl-0.07}] [expr {$dnw0-0.07}] [expr {$xdr+0.07}] $yT1 mvnsd mvnsc
+    ring [expr {$xdl-0.07}] [expr {$dnw0-0.07}] [expr {$xdr+0.07}] $yM1 mvnsd mvnsc
+    rect dnwell $xdl $dnw0 $xdr $dnw1
+    rect nwell [expr {$xdl-0.4}] [expr {$dnw0-0.4}] [expr {$xdr+0.4}] [expr {$dnw1+0.4}]
+    box values [um [expr {$xdl+1.03}]] [um [expr {$dnw0+1.03}]] [um [expr {$xdr-1.03}]] [um [expr {$ringC1+0.13}]]
+    erase nwell
+
+    # row C to the ring at low, row D to the ring at high, mirrored in y
+    set yCr [expr {$ringC0 + $tap/2}]
+    set yDr [expr {$yT1 - $tap/2}]
+    set tCs {}; set pCs {}; set pDs {}; set sDs {}
+    foreach k [seq 1 $nt] { lappend tCs $tC($k); lappend pCs $pC($k); lappend pDs $pD($k); lappend sDs $sD($k) }
+    set nstages {}; set pstages {}
+    foreach stage $stages { lappend nstages ${stage}n; lappend pstages ${stage}p }
+    latch_row M7 M8 $nstages $yCr $tCs $pCs $xq $spines
+    latch_row M5 M6 $pstages $yDr $sDs $pDs $xq $spines
+
+    # spines: q and qb from the M3/M4 well rings to the latch, each stage's output within the pre-driver
+    spine -$xq $ybt $sD(1)
+    spine $xq $ybt $sD(1)
+    foreach y [list $tC(1) $pC(2) $pD(2) $sD(1)] { via2 -$xq $y }
+    foreach y [list $tC(1) $pC(1) $pD(1) $sD(1)] { via2 $xq $y }
+    foreach x $spines k [seq 2 $nt] {
+        spine $x $tC($k) $sD($k)
+        set ys [list $tC($k) $sD($k)]
+        if {$k < $nt} { set ys [list $tC($k) $pC([expr {$k+1}]) $pD([expr {$k+1}]) $sD($k)] }
+        foreach y $ys { via2 $x $y }
+    }
+
+    # rail low from the M3/M4 gate track to the p-well ring
+    spine 0 $ylow $yCr
+    via2 0 $ylow
+    mcon 0 $yCr; via1 0 $yCr; via2 0 $yCr
+
+    # MIM plates: tops to q / qb on metal4, Cq bottom up to the ring at high, Cqb bottom down to low
+    foreach {name sgn} {cq -1 cqb 1} {
+        set xm [expr {$sgn*$xq}]
+        via3 $xm $ymim($name)
+        rect m4 $xm [expr {$ymim($name)-0.5}] [expr {$sgn*($xmim($name)-$mhalf($name)+1.0)}] [expr {$ymim($name)+0.5}]
+    }
+    set xtab [expr {max(-$xmim(cq), $xdl + 0.6)}]
+    set ydr [expr {$dnw0 + 0.135}]
+    rect m3 [expr {$xtab-0.3}] [expr {$mtop(cq)-0.5}] [expr {$xtab+0.3}] $ydr
+    mcon $xtab $ydr; via1 $xtab $ydr; via2 $xtab $ydr
+    set xtab [expr {$xmim(cqb) - $mhalf(cqb) + 1.0}]
+    rect m3 [expr {$xtab-0.3}] $ylow [expr {$xtab+0.3}] [expr {$mim0+0.5}]
+    via2 $xtab $ylow
+
+    # ports, and probes for the benches
+    mcon [expr {$xdl+0.135}] $yDr
+    label_at $high m1 [expr {$xdl+0.135}] $yDr
+    label_at $out m3 $xout [expr {($tC($nt)+$sD($nt))/2}]
+    label_at q m3 -$xq [expr {($ybt+$mim0)/2}] 0
+    label_at qb m3 $xq [expr {($ybt+$mim0)/2}] 0
+    foreach x [lrange $spines 0 end-1] k [seq 2 $n] {
+        label_at n[expr {$k-1}] m3 $x [expr {($tC($k)+$sD($k))/2}] 0
+    }
+}
