@@ -1,9 +1,9 @@
 # mantx make targets
 CONFIG := signoff/mantx.toml
-CORE_CONFIG := signoff/mantx_hs_core.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
 
 .PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet
@@ -43,7 +43,7 @@ layout-picture: layout
 
 # run signoff on each configuration; only SIGNOFF PASS is signed off, and SIGNOFF FAIL exits 1
 signoff: pending
-	status=0; for c in $(CORE_CONFIG) $(CONFIG); do signoff run $$c || status=1; done; exit $$status
+	status=0; for c in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$c || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
@@ -61,8 +61,8 @@ figures:
 # write the benches' probes from the netlist they simulate, the cells with the drawn blocks extracted:
 # the noise bench's AC probes (build/noise_probes.inc) and the nets that stress reads (build/driver_saves.inc)
 probes: layout
-	signoff extract $(CORE_CONFIG)
-	$(PYTHON) -m mantx.probes --extracted build/extracted/mantx_hs_core.spice
+	for c in $(BLOCK_CONFIGS); do signoff extract $$c || exit 1; done
+	$(PYTHON) -m mantx.probes $(foreach b,$(LAYOUTS),--extracted build/extracted/$(b).spice)
 
 # run the sequencer's self-checking bench and reset test in Icarus
 seq:

@@ -1,5 +1,6 @@
 * flip: translators, shifters and pre-drivers with their real loads; latch-flip and gate dead time rows
 .include cells/mantx_hs_core.spice
+.include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
 
 * supplies and CMUT load
@@ -20,6 +21,6 @@ set num_threads=1
 * 0.1 ns at most: gate and latch edges take a few tenths of a nanosecond
 tran 10p 1440n 0 0.1n
 set filetype=binary
-write flip.raw
+write flip.raw hs_on ls_on vddh vfh vfl vl xdut.gp xdut.gn xdut.xhs.q xdut.xhs.qb xdut.xls.q xdut.xls.qb xdut.ah xdut.abh xdut.al xdut.abl
 .endc
 .end

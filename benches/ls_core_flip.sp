@@ -10,7 +10,7 @@ Vls ls_s 0 pwl(0 0 20n 0 20.2n {vdd} 297.8n {vdd} 298n 0)
 Rls ls_s ls_on 200
 
 * translator as in the driver, with the driver's estimated wire loads to the core
-Xxlat ls_on a ab vdd vl 0 mantx_xlat
+Xxlat ls_on a ab vdd vl 0 0 mantx_xlat
 Cw_a  a  0 20f
 Cw_ab ab 0 20f
 

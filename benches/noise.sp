@@ -1,5 +1,6 @@
 * noise: whole driver holding VDDH (receive), .noise of the output at 1.8 MHz; the noise row
 .include cells/mantx_hs_core.spice
+.include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
 
 * supplies and CMUT load: sources, their series

@@ -2,6 +2,7 @@
 * and on-resistance at the corner (design review R1: sized by saturation current, at least 14 mA at
 * VGS 3.135 V at ss and ss_cold; on-resistance at most 200 ohm for the receive noise). Printed only.
 .include cells/mantx_hs_core.spice
+.include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
 
 * MP: gate one floating swing below VDDH (VGS = -vfloat), drain at mid-swing (saturation) or 0.1 V

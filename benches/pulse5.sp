@@ -1,5 +1,6 @@
 * pulse5: whole driver pulsing at 5 MHz into the CMUT; edge stretch rows
 .include cells/mantx_hs_core.spice
+.include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
 
 * supplies and CMUT load
@@ -21,6 +22,6 @@ set num_threads=1
 * 0.1 ns at most (design review L2): a coarser step can skip a gate edge's peak
 tran 20p 1450n 0 0.1n
 set filetype=binary
-write pulse5.raw
+write pulse5.raw hs_on ls_on out
 .endc
 .end

@@ -1,5 +1,6 @@
 * runts: 1 ns and 3 ns control pulses into each translator, the other control low (design review R9)
 .include cells/mantx_hs_core.spice
+.include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
 
 * supplies and CMUT load
@@ -28,7 +29,7 @@ tran 10p 4100n 0 0.1n
 
 * latch states (positive: that side on) and gate drives (positive: past the 0.5 V conduction mark)
 let hs_latch = v(xdut.xhs.qb) - v(xdut.xhs.q)
-let ls_latch = v(xdut.qbl) - v(xdut.ql)
+let ls_latch = v(xdut.xls.qb) - v(xdut.xls.q)
 let p_drive = v(vddh) - v(xdut.gp) - 0.5
 let n_drive = v(xdut.gn) - v(vl) - 0.5
 let both_drive = (p_drive + n_drive - abs(p_drive - n_drive)) / 2
@@ -96,6 +97,6 @@ print hs1_latch_peak_v hs1_latch_end_v hs1_other_end_v hs1_gate_peak_v hs1_gate_
 print hs3_latch_peak_v hs3_latch_end_v hs3_other_end_v hs3_gate_peak_v hs3_gate_on_ns hs3_out_max_v hs3_settle_ns
 print both_drive_v overlap_ns
 set filetype=binary
-write runts.raw hs_on ls_on out vddh vl vfh vfl xdut.gp xdut.gn xdut.xhs.q xdut.xhs.qb xdut.ql xdut.qbl
+write runts.raw hs_on ls_on out vddh vl vfh vfl xdut.gp xdut.gn xdut.xhs.q xdut.xhs.qb xdut.xls.q xdut.xls.qb
 .endc
 .end

@@ -1,5 +1,6 @@
 * runts_reset: controls cut by a 1 ns and a 2 ns reset just after they rose, through the sequencer (design review U4)
 .include cells/mantx_hs_core.spice
+.include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
 
 * supplies and CMUT load
@@ -45,7 +46,7 @@ tran 10p 2700n 0 0.1n
 
 * latch states (positive: that side on) and gate drives (positive: past the 0.5 V conduction mark)
 let hs_latch = v(xdut.xhs.qb) - v(xdut.xhs.q)
-let ls_latch = v(xdut.qbl) - v(xdut.ql)
+let ls_latch = v(xdut.xls.qb) - v(xdut.xls.q)
 let p_drive = v(vddh) - v(xdut.gp) - 0.5
 let n_drive = v(xdut.gn) - v(vl) - 0.5
 let both_drive = (p_drive + n_drive - abs(p_drive - n_drive)) / 2
@@ -122,6 +123,6 @@ print ls_r2_cut_ns ls_r2_latch_peak_v ls_r2_latch_end_v ls_r2_other_end_v ls_r2_
 print hs_r2_cut_ns hs_r2_latch_peak_v hs_r2_latch_end_v hs_r2_other_end_v hs_r2_gate_peak_v hs_r2_gate_on_ns hs_r2_out_max_v hs_r2_settle_ns
 print both_drive_v overlap_ns
 set filetype=binary
-write runts_reset.raw hs_on ls_on out vddh vl vfh vfl rst_n xdut.gp xdut.gn xdut.xhs.q xdut.xhs.qb xdut.ql xdut.qbl
+write runts_reset.raw hs_on ls_on out vddh vl vfh vfl rst_n xdut.gp xdut.gn xdut.xhs.q xdut.xhs.qb xdut.xls.q xdut.xls.qb
 .endc
 .end

@@ -1,5 +1,6 @@
 * static: whole driver held high, then held low, in one transient; the ten static current rows
 .include cells/mantx_hs_core.spice
+.include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
 
 * supplies and CMUT load
@@ -21,6 +22,6 @@ set num_threads=1
 * 0.1 ns at most (design review L2), as in the other transient benches
 tran 20p 8u 0 0.1n
 set filetype=binary
-write static.raw
+write static.raw hs_on ls_on out i(vvddh) i(vvl) i(vvfh) i(vvfl) i(vvdd)
 .endc
 .end

@@ -5,8 +5,7 @@
 Xxlath hs_on ah abh vdd vl vss vss mantx_xlat
 Xxlatl ls_on al abl vdd vl vss hold mantx_xlat
 Xhs    ah abh gp vddh vfh vss mantx_hs_core
-Xls    al abl ql qbl vfl vl vss mantx_ls_shift
-Xlsdrv ql gn vfl vl mantx_ls_drv
+Xls    al abl gn vfl vl vss mantx_ls_core
 
 * output stage; the VL switch keeps MN's source apart from VL until VDDH is up, and holds the low side
 * off meanwhile
@@ -25,5 +24,4 @@ Cw_al  al  vss 20f
 Cw_abl abl vss 20f
 Cw_gp  gp  vfh 30f
 Cw_gn  gn  vl  30f
-Cw_ql  ql  vl  5f
 .ends mantx_driver
