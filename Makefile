@@ -4,13 +4,16 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function pulse pulse5 static noise flip powerup powerdown outdev sizing
+BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first outdev sizing
 
 .PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet
 
-# run the whole driver at the typical corner
+# run the whole driver at the typical corner, each bench once with no mismatch samples, and print each
+# figure against its limit
 tt: probes cosim
-	for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/tt
+	@echo "== rows at tt (build/tt/spec/table.md) =="
+	@cat build/tt/spec/table.md
 
 # run the tests: pytest, the layout and the noise probes from source, then signoff run on the core and on the driver
 test: pytest probes cosim signoff
