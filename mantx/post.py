@@ -14,7 +14,7 @@ from . import supply, waves
 from .netlist import read_netlist
 from .raw import MeasureError, find_plot, read_raw, transient
 
-BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "flip", "noise")
+BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "flip", "noise", "out_stage")
 RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
@@ -69,6 +69,15 @@ Times take SPICE suffixes (f p n u m) or exponents: 100n, 1.5u, 2e-6. A window i
             [--translator CTRL:A:AB (repeatable)]   prints CTRL_a_fall_ns and CTRL_ab_fall_ns
             [--gates]              both output devices conducting after a flip is an incorrect flip
             prints ok, flip_slowest_ns (and gate_dead_ns with --gates)
+  out_stage --half-period T --edges N --gate-transitions NP:NN [--start T] [--edge-limit T]
+                                   output stage driven through its pre-drivers: each pre-driver input
+                                   (qh between VFH and VDDH, ql between VL and VFL; low turns its side
+                                   on) starts an output edge; N on-edges of each side after start.
+                                   ok needs each output edge to reach its rail within 10% of the swing
+                                   within T, no overlap, the gate transitions as given, and every
+                                   10-90% edge within the limit (default 20n)
+            prints ok, delay_rise_ns, delay_fall_ns, rise_ns, fall_ns, out_peak_ma, overlap_ns,
+            gate_dead_ns
   noise     [--freq F] [--exclude DEVICE (repeatable)] (raw default noise.raw; see mantx.noise)
             prints out_nv and each device's contribution
 
@@ -633,6 +642,74 @@ def bench_noise(args, out):
         out.say(line)
 
 
+def bench_out_stage(args, out):
+    vl, vddh = env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    if args.half_period is None or args.edges is None or not args.gate_transitions:
+        raise MeasureError("out_stage needs --half-period, --edges and --gate-transitions")
+    half = number(args.half_period)
+    limit = number(args.edge_limit) if args.edge_limit else 20e-9
+    start = number(args.start) if args.start else 0.0
+    plot = transient(_raw_path(args, "out_stage"))
+    t, vout = plot.real("time"), plot.real("out")
+    ok = True
+
+    # turn each pre-driver input into a 0..1 "on" control, against its own on-chip rails
+    rail_h, rail_fh = plot.real("vddh"), plot.real("vfh")
+    rail_fl, rail_l = plot.real("vfl"), plot.real("vl")
+    if np.any(rail_h - rail_fh <= 0) or np.any(rail_fl - rail_l <= 0):
+        raise MeasureError("a floating rail is not above its reference")
+    hs = (rail_h - plot.real("qh")) / (rail_h - rail_fh)
+    ls = (rail_fl - plot.real("ql")) / (rail_fl - rail_l)
+
+    # delays and edges of every output edge after start
+    edges = waves.output_edges(t, hs, ls, vout, 1.0, vl, vddh, start, args.edges)
+    dr, df, er, ef = waves.worst_edges(edges)
+    out.note("%d output edges after %.4g ns" % (len(edges), start * 1e9))
+    out.fig("delay_rise_ns", dr.delay * 1e9)
+    out.fig("delay_fall_ns", df.delay * 1e9)
+    out.fig("rise_ns", er.edge * 1e9)
+    out.fig("fall_ns", ef.edge * 1e9)
+    for e in (er, ef):
+        if e.edge > limit:
+            ok = False
+            out.note("output %s at %.4f ns takes %.4f ns from 10%% to 90%%, over %.4g ns"
+                     % (e.sense, e.t50 * 1e9, e.edge * 1e9, limit * 1e9))
+
+    # each on-edge of either side brings the output to its rail within the half-period
+    for ctrl, level in ((hs, "h"), (ls, "l")):
+        for tc in waves.crossings(t, ctrl, 0.5, "rise")[0]:
+            if tc + half > t[-1]:
+                raise MeasureError("the run ends before the half-period after the edge at %.4f ns" % (tc * 1e9))
+            if waves.reach_time(t, vout, tc, level, vl, vddh, half) is None:
+                ok = False
+                out.note("output does not reach %s within %.4g ns of the edge at %.4f ns"
+                         % ("VDDH" if level == "h" else "VL", half * 1e9, tc * 1e9))
+
+    # peak output current
+    i_out = plot.real("i(vout)")
+    k = int(np.argmax(np.abs(i_out)))
+    out.fig("out_peak_ma", abs(i_out[k]) * 1e3)
+    out.note("peak output current at %.4f ns" % (t[k] * 1e9))
+
+    # neither overlap nor a missed gate transition
+    exp_p, exp_n = pair(args.gate_transitions[0])
+    cond = _conduction(plot, args, (None, None))
+    out.fig("overlap_ns", cond.overlap * 1e9)
+    out.note("gate transitions: PMOS %d (commanded %d), NMOS %d (commanded %d)"
+             % (cond.p_transitions, exp_p, cond.n_transitions, exp_n))
+    if (cond.p_transitions, cond.n_transitions) != (exp_p, exp_n):
+        ok = False
+        out.note("gate transitions differ from the commanded schedule")
+    if cond.overlap > 0:
+        ok = False
+    if cond.gate_dead is not None:
+        out.fig("gate_dead_ns", cond.gate_dead * 1e9)
+    else:
+        ok = False
+        out.note("gate dead time undecided (no device turned on after the other had conducted)")
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
 def parser():
     p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__, epilog=USAGE,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -670,6 +747,7 @@ def parser():
     p.add_argument("--gates", action="store_true",
                    help="flip: judge the output gates (--gp, --gn); both conducting is an incorrect flip; "
                    "prints gate_dead_ns")
+    p.add_argument("--edge-limit", help="out_stage: longest 10-90%% output edge (default 20n)")
     p.add_argument("--freq", help="noise: frequency (default 1.8meg)")
     p.add_argument("--exclude", action="append", help="noise: device left out")
     return p
@@ -694,9 +772,11 @@ def main(argv=None):
             bench_flip(args, out)
         elif args.bench == "noise":
             bench_noise(args, out)
+        elif args.bench == "out_stage":
+            bench_out_stage(args, out)
     except (MeasureError, ValueError, OSError) as e:
         print("mantx.post %s: error: %s" % (args.bench, e), file=sys.stderr)
-        if args.bench in ("function", "powerup", "powerdown", "flip") and not any(l.startswith("ok =") for l in out.lines):
+        if args.bench in ("function", "powerup", "powerdown", "flip", "out_stage") and not any(l.startswith("ok =") for l in out.lines):
             print("ok = 0")
         return 1
     return 0
