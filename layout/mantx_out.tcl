@@ -11,16 +11,18 @@ array set size {
 # it is open, and the output never rises more than a junction above VDDH, so the p-well to deep n-well
 # junction stays reversed in every supply state; VFL would be lower than vls whenever VFL is missing.
 
-# Wire drops at 25 mA peak (28 mA at ff), from the port to the farthest finger, with m1 and m2 at
-# 0.125 ohm/sq, via1 at 4.5 ohm and the strips 0.23 um wide:
-#   out   m2 plate 6.6 um wide, half its 7.9 um length: 2 mV; on to MP's far finger, 11 via1 a drain
-#         strip at 5 mA, 2 mV, and 8.5 um of strip beyond the plate, 7 mV; on to MN's, 7 via1 at
-#         8.3 mA, 5 mV, and 5.5 um of strip, 7 mV: at most 14 mV
-#   vddh  m2 strap, 6.5 x 10 um, fed from the west: 2 mV; vias 2 mV; MP source strips 7 mV: 11 mV
-#   vls   m2 strap, 4.5 x 8.4 um, fed from the east: 3 mV; vias 5 mV; MN source strips 7 mV: 15 mV
-# Mean current 0.13 mA against 0.65 mA/um on m1 and m2: a strip carries at most a third of it
-# (0.2 mA/um), the straps and the plate under 0.03 mA/um.
-set strap_p 6.5     ;# MP's drain and source straps, each from its end of the fingers
+# Wire drops at 25 mA peak (28 mA at ff), from the port to the farthest finger. Sheet resistance
+# 0.125 ohm/sq on m1 and m2, 0.047 on m3; via1 4.5 ohm and via2 3.4 ohm a cut. Every contact strip is
+# m1 and m2 0.45 um wide in parallel (0.14 ohm/um), so a strip drops at most 2 mV beyond its strap.
+#   out   m3 plate 6.8 um wide, half its 8.2 um length: 1 mV; 11 via2 a MP drain strip at 5 mA: 2 mV;
+#         7 via2 a MN drain strip at 8.3 mA: 4 mV; at most 7 mV
+#   vddh  m3 strap 7 x 10.3 um fed from the west: 1 mV; via2 2 mV; strips 2 mV: 5 mV
+#   vls   m3 strap 4.5 x 9.2 um fed from the east: 1 mV; via2 4 mV; strips 2 mV: 7 mV
+# The diffusion contacts under the strips (185 ohm a cut on n+, 585 on p+, as the kit's extraction
+# counts them) add about 55 mV on MN's and 65 mV on MP's at 25 mA whatever the wiring; they scale
+# with the device width, not with the fingers. Mean current 0.13 mA against 0.65 mA/um (m1, m2) and
+# 1.5 mA/um (m3): a strip carries at most a third of it, 0.05 mA/um.
+set strap_p 7.0     ;# MP's drain and source straps, each from its end of the fingers
 set strap_n 4.5     ;# MN's
 set via_pitch 0.6
 
@@ -31,19 +33,33 @@ source [file join [file dirname [info script]] lib.tcl]
 snap internal
 load $top -force
 
-# contact strips ks of a device get a column of via1 from y0 to y1
-proc strip_vias {name ks y0 y1} {
+# double every contact strip of a device: m1 widened and m2 over it, joined by via1 along its length
+proc finger_metal {name} {
     global dev via_pitch
-    foreach k $ks {
-        set x [lindex $dev($name,c) $k]
-        for {set y [expr {$y0 + 0.16}]} {$y <= $y1 - 0.16 + 1e-6} {set y [expr {$y + $via_pitch}]} { via1 $x $y }
+    foreach x $dev($name,c) {
+        rect m1 [expr {$x-0.225}] $dev($name,y0) [expr {$x+0.225}] $dev($name,y1)
+        rect m2 [expr {$x-0.225}] $dev($name,y0) [expr {$x+0.225}] $dev($name,y1)
+        for {set y [expr {$dev($name,y0) + 0.16}]} {$y <= $dev($name,y1) - 0.16 + 1e-6} {set y [expr {$y + $via_pitch}]} {
+            via1 $x $y
+        }
     }
 }
 
-# stack a tap ring's li up to m2 along one side, at x, from y0 to y1
-proc ring_vias {x y0 y1} {
+# contact strips ks of a device get a column of via2 up to a m3 strap from y0 to y1
+proc strip_via2 {name ks y0 y1} {
+    global dev via_pitch
+    foreach k $ks {
+        set x [lindex $dev($name,c) $k]
+        for {set y [expr {$y0 + 0.25}]} {$y <= $y1 - 0.25 + 1e-6} {set y [expr {$y + $via_pitch}]} { via2 $x $y }
+    }
+}
+
+# stack a tap ring's li up to m3 along one side, at x, from y0 to y1
+proc ring_stack {x y0 y1} {
     global via_pitch
-    for {set y [expr {$y0 + 0.16}]} {$y <= $y1 - 0.16 + 1e-6} {set y [expr {$y + $via_pitch}]} { mcon $x $y; via1 $x $y }
+    for {set y [expr {$y0 + 0.25}]} {$y <= $y1 - 0.25 + 1e-6} {set y [expr {$y + $via_pitch}]} {
+        mcon $x $y; via1 $x $y; via2 $x $y
+    }
 }
 
 lassign $size(MP) wP nP lP
@@ -89,8 +105,16 @@ identify MP
 set yP1 $dev(MP,y1)
 set ringP1 [expr {$dev(MP,pad) + 0.115 + 0.3 + $tap}]
 ring -$xR $ringP0 $xR $ringP1 mvnsd mvnsc
+
+# Paint MP's butted taps inside its own cell: drawn in the parent, the p+ implant of the cell spreads
+# 0.125 um over them and they read back from the GDS as p-taps in the n-well.
+select clear
+select cell MP
+edit
 butt_to_ring MP w mvpdiff mvnsd [expr {-$xR + $tap}]
 if {$nP % 2 == 0} { butt_to_ring MP e mvpdiff mvnsd [expr {$xR - $tap}] }
+select clear
+load $top
 
 # one n-well over MP and the deep n-well's edge, open over MN's p-well
 rect nwell [expr {-$xR - $well_tap}] [expr {$dnw0 - 0.4}] [expr {$xR + $well_tap}] [expr {$ringP1 + $well_tap}]
@@ -105,43 +129,40 @@ foreach k [seq 0 [expr {$nN-1}]] { stub MN $k $ygn }
 track $ygp -$xport [lindex $dev(MP,g) end]
 track $ygn -$xport [lindex $dev(MN,g) end]
 
-# drains split: every other strip to one m2 plate that spans both devices (out)
+# every strip doubled on m1 and m2 over its whole length; m3 straps take the drains and sources
+finger_metal MP
+finger_metal MN
 set dP [seq 1 $nP 2]
 set dN [seq 1 $nN 2]
 set sP [seq 0 $nP 2]
 set sN [seq 0 $nN 2]
-strip_vias MP $dP $yP0 [expr {$yP0 + $strap_p}]
-strip_vias MN $dN [expr {$yN1 - $strap_n}] $yN1
+
+# drains split: every other strip up to one m3 plate over both devices (out)
+strip_via2 MP $dP $yP0 [expr {$yP0 + $strap_p}]
+strip_via2 MN $dN [expr {$yN1 - $strap_n}] $yN1
 set xd {}
 foreach k $dP { lappend xd [lindex $dev(MP,c) $k] }
 foreach k $dN { lappend xd [lindex $dev(MN,c) $k] }
-set xo0 [expr {[tcl::mathfunc::min {*}$xd] - 0.16}]
-set xo1 [expr {[tcl::mathfunc::max {*}$xd] + 0.16}]
-rect m2 $xo0 [expr {$yN1 - $strap_n}] $xo1 [expr {$yP0 + $strap_p}]
+set xo0 [expr {[tcl::mathfunc::min {*}$xd] - 0.25}]
+set xo1 [expr {[tcl::mathfunc::max {*}$xd] + 0.25}]
+rect m3 $xo0 [expr {$yN1 - $strap_n}] $xo1 [expr {$yP0 + $strap_p}]
 
-# sources to m2 straps at the far ends of the fingers, which also take the body rings
-strip_vias MP $sP [expr {$yP1 - $strap_p}] $yP1
-strip_vias MN $sN $yN0 [expr {$yN0 + $strap_n}]
+# sources to m3 straps at the far ends of the fingers, which also take the body rings
+strip_via2 MP $sP [expr {$yP1 - $strap_p}] $yP1
+strip_via2 MN $sN $yN0 [expr {$yN0 + $strap_n}]
 set xrP [expr {$xR - $tap/2}]
 set xrN [expr {$xN - $tap/2}]
-foreach x [list -$xrP $xrP] { ring_vias $x [expr {$yP1 - $strap_p}] $yP1 }
-foreach x [list -$xrN $xrN] { ring_vias $x $yN0 [expr {$yN0 + $strap_n}] }
-rect m2 -$xport [expr {$yP1 - $strap_p}] [expr {$xrP + 0.16}] $yP1
-rect m2 [expr {-$xrN - 0.16}] $yN0 $xport [expr {$yN0 + $strap_n}]
+foreach x [list -$xrP $xrP] { ring_stack $x [expr {$yP1 - $strap_p}] $yP1 }
+foreach x [list -$xrN $xrN] { ring_stack $x $yN0 [expr {$yN0 + $strap_n}] }
+rect m3 -$xport [expr {$yP1 - $strap_p}] [expr {$xrP + 0.25}] $yP1
+rect m3 [expr {-$xrN - 0.25}] $yN0 $xport [expr {$yN0 + $strap_n}]
 
 # ports: vls leaves east, toward the VL switch's MSW beside MN
 label_at gp m2 [expr {-$xport + 0.2}] $ygp
 label_at gn m2 [expr {-$xport + 0.2}] $ygn
-label_at vddh m2 [expr {-$xport + 0.2}] [expr {$yP1 - $strap_p/2}]
-label_at vl m2 [expr {$xport - 0.2}] [expr {$yN0 + $strap_n/2}]
-label_at out m2 0.0 [expr {($yN1 + $yP0)/2}]
-
-# Flatten MP before writing: as a subcell its p+ implant spreads 0.125 um over the butted n-tap, which
-# then reads back from the GDS as a p-tap in the n-well; flat, the implant stops at the tap.
-select clear
-select cell MP
-flatten -doinplace
-select clear
+label_at vddh m3 [expr {-$xport + 0.3}] [expr {$yP1 - $strap_p/2}]
+label_at vl m3 [expr {$xport - 0.3}] [expr {$yN0 + $strap_n/2}]
+label_at out m3 0.0 [expr {($yN1 + $yP0)/2}]
 
 # write the cell and its GDS into the current folder
 save $top
