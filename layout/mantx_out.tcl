@@ -7,9 +7,10 @@ array set size {
     MN {60  6  0.5}
 }
 
-# MN's deep n-well is tied to VDDH. vls sits at VL with the switch closed and follows the output while
-# it is open, and the output never rises more than a junction above VDDH, so the p-well to deep n-well
-# junction stays reversed in every supply state; VFL would be lower than vls whenever VFL is missing.
+# MN's deep n-well is tied to VDDH, a port of this block. mantx_vlsw closes only once VFH is above VL,
+# so with the switch closed vls (VL) is always well below VDDH. Only while the switch is open and vls
+# floats can VDDH lie below it (VDDH missing, vls charged by the open switch's leakage), and the p-well
+# to deep n-well junction then passes no more than that leakage.
 
 # Wire drops at 25 mA peak (28 mA at ff), from the port to the farthest finger. Sheet resistance
 # 0.125 ohm/sq on m1 and m2, 0.047 on m3; via1 4.5 ohm and via2 3.4 ohm a cut. Every contact strip is
