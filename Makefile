@@ -4,6 +4,8 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+comma := ,
+space := $(subst ,, )
 BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first outdev sizing
 
 .PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet
@@ -40,9 +42,10 @@ layout:
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$b.tcl < /dev/null) || exit 1; \
 	  test -s build/layout/$$b.gds || { echo "no layout written: $$b" >&2; exit 1; }; done
 
-# draw the picture of the core for the docs (generated; committed as doc/img/mantx_hs_core.png)
+# draw the drawn blocks side by side for the docs (generated; committed as doc/img/mantx_blocks.png)
 layout-picture: layout
-	klayout -zz -rd gds=build/layout/mantx_hs_core.gds -rd png=doc/img/mantx_hs_core.png -r layout/picture.py
+	klayout -zz -rd gds=$(subst $(space),$(comma),$(foreach b,$(LAYOUTS),build/layout/$(b).gds)) \
+	  -rd png=doc/img/mantx_blocks.png -r layout/picture.py
 
 # run signoff on each configuration; only SIGNOFF PASS is signed off, and SIGNOFF FAIL exits 1
 signoff: pending

@@ -2,8 +2,9 @@ mantx design review table
 =========================
 
 This is the project's one review table. It holds every finding of the design review
-(R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan) and the
-three cases filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
+(R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
+on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode) and the three cases
+filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
 or a check's reach is at stake; *low* for how the files read.
@@ -193,3 +194,83 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
        the output is high impedance as specified; the sequencer makes no shorter pulse. The
        datasheet says what a reset during a pulse does.
      - ``make runts`` (``doc/design-notes.md``, entry 22).
+   * - W1
+     - The first ``ls_on`` after power-up overstresses MN: power-up leaves the output below VL, and a
+       reset released with ``tx`` = 1 and ``pulse`` = 1 let ``ls_on`` come first, taking MN's
+       gate-source voltage past 3.6 V while its source is the output.
+     - high
+     - ``mantx_seq`` gives ``hs_on`` first after every reset release, for 8 cycles, whatever ``pulse``
+       and ``tx`` say, and raises ``ready`` when that phase ends; its reference model and bench assert
+       the rule (``doc/sequencer.md``, rule 7). The datasheet gives the same rule for direct drive.
+     - ``reset_first`` rows at every corner and at ``ff``, 0 C, VL 3.135 V, floating 3.465 V
+       (``benches/reset_first.sp``, through d_cosim); ``seq_bench`` (its check "first"). With the
+       sequencer before the repair, ``reset_first`` failed at ``ff`` and at that crossing (MN 3.617 V),
+       and the bench counted 1,369 "first" failures (``doc/design-notes.md``, entry 25).
+   * - W2
+     - The documents understated the worst stress, quoting the locked corners' 3.554 V where the
+       crossings reached 3.573 V.
+     - low
+     - The datasheet and README quote the largest |VGS| and |VDS| over the corners and every crossing
+       run, and name the case.
+     - ``doc/datasheet.md`` ("Absolute maximum ratings") against ``doc/crossings.md`` and the runs it
+       names.
+   * - W3
+     - ``core_flip`` left out the Miller load of the real output: MP's drain sat at VDDH.
+     - low
+     - MP's drain is on an output node with the CMUT and an output NMOS to VL, both switched as the
+       driver switches them; ``ls_core_flip`` loads the low-side core the same way.
+     - ``core_flip`` (``signoff/mantx_hs_core.toml``) and ``ls_core_flip``
+       (``signoff/mantx_ls_core.toml``), 40 samples at each corner.
+   * - W4
+     - The locked ``core_flip`` row ran at ``tt`` alone.
+     - medium
+     - The lock names the four corners; the project's copy follows it and ``core_flip_corners`` is
+       retired.
+     - ``signoff run signoff/mantx_hs_core.toml``; ``signoff lock``.
+   * - W5
+     - The VL switch's reopening target assumed the wrong junction (VL plus a junction drop).
+     - low
+     - Target corrected to "reopen before VDDH falls below VL - 0.3 V"; ``powerdown`` prints the VDDH
+       at which the switch's open flag rises and judges the margin.
+     - ``vlsw_reopen`` row on ``powerdown.reopen_margin_v`` at every corner; ``vlsw_cycle`` of
+       ``signoff/mantx_vlsw.toml``.
+   * - W6
+     - The latch-flip conditions were checked nowhere in CI and written nowhere in the project.
+     - low
+     - A row on the least sizing margin at every corner; the two conditions, with their citation, in
+       the datasheet's "Design" section.
+     - ``sizing_margin`` row (at least 1.5) on ``sizing.least_margin``.
+   * - X1
+     - ``ls_on`` can turn MN on while VDDH is missing: the output sits near 0 V and ``gn`` goes to VFL,
+       6 V or more above MN's source.
+     - high
+     - The low-side translator's outputs are held low while ``mantx_vlsw`` is open, through a hold
+       input (a third input of each output NOR gate) that the switch drives and the high-side
+       instance ties to VSS. ``powerup`` order A pulses ``ls_on`` while VDDH is missing and
+       ``powerdown`` run b pulses it while VDDH is down; both judge stress.
+     - ``startup`` and ``powerdown`` rows at every corner. On the circuit before the repair the same
+       decks gave 6.427 V (``powerup``) and 6.173 V (``powerdown``) on MN at ``tt``
+       (``doc/design-notes.md``, entry 26).
+   * - X2
+     - The array's shared VL feed takes MSW's gate-source voltage past 3.6 V with four channels.
+     - medium
+     - Not built yet: belongs to the array mode, which is not built.
+     - none yet (``array`` at every corner and at ``ff``, 0 C, when built).
+   * - X3
+     - Bursts with ``half`` up to ``dead`` + 1 lose their pulses.
+     - medium
+     - Not built yet: belongs to the beamformer ``mantx_beam``, which is not built.
+     - none yet (``beam`` bench, when built).
+   * - X4
+     - A burst fired soon after reset is not steered.
+     - medium
+     - Partly built: ``mantx_seq`` now gives ``ready``; ``mantx_beam``, which must wait for it, is not
+       built.
+     - ``seq_bench`` checks ``ready`` against the reference model; ``beam`` bench and ``array``
+       ``skew_ns`` when built.
+   * - X5
+     - Two array rows fail as first defined (a band row at the band's floor; the quiet output judged
+       against the supply).
+     - medium
+     - Not built yet: belongs to the array mode, which is not built.
+     - none yet (``array`` rows, when built).

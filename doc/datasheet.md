@@ -7,11 +7,11 @@ PMOS. Each edge follows its control within 4 ns, and no rail draws static curren
 level shifter (a cross-coupled latch in a 3.3 V floating domain) drives each side of the push-pull
 stage and draws current only while its latch flips.
 
-The IP has two parts:
+The IP has three parts:
 
 | part | what it is | source |
 |---|---|---|
-| `mantx_driver` | the analog driver: two translators, two floating level shifters with pre-drivers, the output stage and the VL switch, on g5v0d10v5 devices | `cells/*.spice`; the high-side core drawn in `layout/mantx_hs_core.tcl` |
+| `mantx_driver` | the analog driver: two translators, two floating level shifters with pre-drivers, the output stage and the VL switch, on g5v0d10v5 devices | `cells/*.spice`; every block drawn in `layout/*.tcl` |
 | `mantx_seq` | the non-overlap and mode sequencer, sky130hd logic at 100 MHz | `rtl/mantx_seq.sv` |
 | `mantx_driver.va` | an event-free Verilog-A model of the driver, for system simulation | `model/mantx_driver.va` |
 
@@ -19,20 +19,22 @@ The IP has two parts:
 
 ### Driver (`mantx_driver`)
 
-| pin | direction | domain | function |
-|---|---|---|---|
-| `hs_on` | input | core, 1.8 V | high turns the output PMOS on (output to VDDH) |
-| `ls_on` | input | core, 1.8 V | high turns the output NMOS on (output to VL) |
-| `out` | output | VL to VDDH | to the CMUT element |
-| `vddh` | supply | 8.5 to 9.5 V | high rail, the receive bias |
-| `vfh` | supply | VDDH - 3.3 V | low rail of the high floating domain |
-| `vfl` | supply | VL + 3.3 V | high rail of the low floating domain |
-| `vl` | supply | 3.3 V | pulse level |
-| `vdd` | supply | 1.8 V | core |
-| `vss` | ground | 0 V | substrate |
+| pin | direction | domain | min | max | function |
+|---|---|---|---|---|---|
+| `hs_on` | input | core | 0 V | VDD | high turns the output PMOS on (output to VDDH) |
+| `ls_on` | input | core | 0 V | VDD | high turns the output NMOS on (output to VL) |
+| `out` | output | VL to VDDH | VL - 0.45 V | VDDH | to the CMUT element; below VL only after power-up, before the first `hs_on` |
+| `vddh` | supply | high rail | 8.5 V | 9.5 V | the receive bias |
+| `vfh` | supply | high floating | VDDH - 3.465 V | VDDH - 3.135 V | low rail of the high floating domain |
+| `vfl` | supply | low floating | VL + 3.135 V | VL + 3.465 V | high rail of the low floating domain |
+| `vl` | supply | pulse level | 3.135 V | 3.465 V | the output's low level |
+| `vdd` | supply | core | 1.71 V | 1.89 V | core |
+| `vss` | ground | substrate | 0 V | 0 V | substrate |
 
 Never drive `hs_on` and `ls_on` high together: the driver does not arbitrate. Use `mantx_seq`, which
-makes the two controls with a dead time between them.
+makes the two controls with a dead time between them. If you drive the controls directly, raise
+`hs_on` first after every power-up and hold it until the output has reached VDDH (`mantx_seq` holds
+it 80 ns) before any `ls_on` (see "Supplies and start-up").
 
 ### Sequencer (`mantx_seq`)
 
@@ -44,6 +46,7 @@ makes the two controls with a dead time between them.
 | `tx` | input | mode: 1 transmit, 0 receive |
 | `dead[2:0]` | input | dead time, (dead + 1) clock cycles; read only in reset |
 | `hs_on`, `ls_on` | output | the driver's controls, straight from flip-flops |
+| `ready` | output | high once the first `hs_on` after a reset release has ended; the channel then follows `pulse` |
 
 ## Normal operation
 
@@ -61,7 +64,8 @@ device turning off and the other turning on (the `gate_dead` rows below). Set `d
 `rst_n` is low; a change during operation is ignored.
 
 After reset is released, both controls stay low for 8 cycles from the synchronised release, whatever
-`dead` says, and then the output goes to VDDH (receive) or follows `pulse` (transmit).
+`dead` says. Then `hs_on` rises and holds for 8 cycles, whatever `pulse` and `tx` say, and `ready`
+rises; from then on the output stays at VDDH (receive) or follows `pulse` (transmit).
 
 A reset during a transmit pulse cuts the control at once. The output then stays where the pulse left
 it, held by the CMUT's capacitance, until the 8-cycle wait ends: a 2 ns control cut by reset moves the
@@ -70,17 +74,26 @@ together in that case.
 
 ## Supplies and start-up
 
-Bring the supplies up in either order that the specification allows: core first, then VL with its
-floating rail, then VDDH with its floating rail; or VDDH and VL with their floating rails first and the
-core last. Hold `rst_n` low until the core is up. Without the core, the translators hold both
-pull-downs off and each floating latch wakes off; the VL switch keeps the output NMOS's source apart
-from VL until VDDH is up. Each floating rail must follow its reference rail and never rise above it.
+Bring the supplies up in either order: core first, then VL with its floating rail, then VDDH with its
+floating rail; or VDDH and VL with their floating rails first and the core last. Hold `rst_n` low
+until every supply is in range. Without the core, the translators hold both pull-downs off and each
+floating latch wakes off. Without VDDH, the VL switch keeps the output NMOS's source apart from VL and
+holds the low-side translator's outputs low, so `ls_on` cannot turn the output NMOS on whatever it
+says. Each floating rail must follow its reference rail and never rise above it.
+
+Power-up leaves the output 0.2 to 0.45 V below VL, charged only through the output NMOS's p-well
+diode. An `ls_on` at that point would see the output as the output NMOS's source and take its
+gate-source voltage past 3.6 V, so the first control after power-up must be `hs_on`, which lifts the
+output to VDDH. `mantx_seq` does this after every reset release; if you drive the controls directly,
+do the same.
+
+A shorted element is outside the operating conditions: with the output held at 0 V, an `ls_on` takes
+the output NMOS's gate-source voltage to the whole floating swing plus VL (6.9 V was seen), and an
+`hs_on` shorts VDDH to ground through the output PMOS.
 
 If you switch VDDH off with VL up (between bursts, or at power-down), the VL switch opens again as VDDH
-falls, at 3.1 to 4.0 V over the corners, so no junction joins VL to VDDH. The supply current stays
-below 1.7 mA at every corner (`powerdown` row). The plan asked for the switch to open before VDDH falls
-below VL plus a junction drop; it opens 0.1 to 0.6 V later than that, where no junction conducts
-yet. That target is listed as not met in `signoff/pending`.
+falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH starts to conduct
+(`vlsw_reopen` row), and holds the low side off until VDDH is back.
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.
@@ -190,6 +203,32 @@ CMUT rings for a few hundred nanoseconds.
 
 The high-side core as drawn, 1027 um2: the pull-downs in the substrate inside a VSS ring, the
 protection PMOS each in an n-well of its own, and the floating domain in one deep n-well at VDDH.
+
+## Design
+
+### Latch flip
+
+Each floating level shifter flips when its pull-down path, the ground-referenced NMOS M1 in series with
+the protection PMOS M3, pulls the latch node below the point where the cross-coupled latch PMOS M5
+gives way. The node must fall at least one PMOS threshold below the floating domain's top rail while M5
+is still fully on. Setting the current of M3 (saturated, gate at the domain's bottom rail) or of M1
+(saturated, gate at the translator's output) equal to that of M5 (in triode, at a drain-source voltage
+of one threshold of M6) gives the two least aspect ratios, equations (1) and (2) of "A Two-Level, High
+Voltage Driver Circuit with Nanosecond Delay for Ultrasonic Transducers" (section II-B):
+
+    (W/L)3 / (W/L)5  >=  2 Kp5 (Vswing - Vth5) Vth6 / [ Kp3 (Vswing - Vth6 - Vth3)^2 ]    (1)
+    (W/L)1 / (W/L)5  >=  2 Kp5 (Vswing - Vth5) Vth6 / [ Kp1 (Vin - Vth1)^2 ]               (2)
+
+Vswing is the floating swing (VDDH - VFH or VFL - VL, 3.135 to 3.465 V), Vin the translator's output
+(VL), Kp each device's process transconductance and Vth each threshold as a magnitude. The translator's
+latch meets the same form of (2), with its NMOS gated at the core supply against PMOS at VL.
+
+The `sizing` bench recomputes both ratios at each corner from ngspice runs of the kit's models: it
+extracts Vth and Kp of each drawn device at the body bias it has at the flip point (M3 and M4 sit in
+n-wells tied to their own sources, so they have none), and prints each ratio as drawn over its least
+value. Since the rails vary independently, each ratio is also taken at its own worst crossing of the
+rail ranges (the shifters at VL 3.135 V against a 3.465 V swing, the translator at core 1.71 V against
+VL 3.465 V). The least of all these margins is the `sizing_margin` row, which must be at least 1.5.
 
 ## The model
 

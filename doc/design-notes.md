@@ -285,3 +285,58 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
 - Seen: the first `make runts` kept only the `ff` runs. Cause: each `signoff sim` empties its output
   folder, so the second corner erased the first. Fix: each run writes to its own folder (`--out
   build/runts/BENCH.CORNER`).
+
+## 25. The first control after power-up could be ls_on (design review W1)
+- Seen: `reset_first` (power-up in order B, then the sequencer's reset released with `tx` and `pulse`
+  high) on the sequencer before the repair: `ls_on` rose first, 8 cycles after the synchronised
+  release, with the output 0.21 V (`ff`) to 0.34 V (`ff`, 0 C, VL 3.135 V, floating 3.465 V) below
+  VL. MN's gate-source voltage reached 3.617 V at that crossing, and the row failed at `ff` and at the
+  crossing (`signoff sim` of the new deck against the old `rtl/mantx_seq.sv`, 2026-12-22).
+- Cause: power-up charges the output only through MN's p-well diode, so MN's source is the output,
+  below vls, until something lifts it; the sequencer let whichever side `pulse` asked for come first.
+- Fix: after every reset release `mantx_seq` gives `hs_on` first, for 8 cycles, and raises `ready`
+  when that phase ends (`doc/sequencer.md`, rule 7). The reference model and the bench assert it; the
+  bench counted 1,369 "first" failures against the old design.
+
+## 26. ls_on turned MN on while VDDH was missing (design review X1)
+- Seen: with `powerup`'s order A pulsing `ls_on` at 20.5 us (VL and the core up, VDDH still 0 V),
+  MN's gate-source voltage reached 6.427 V at `tt`; with `powerdown`'s run b pulsing it at 51 us
+  (VDDH down), 6.173 V, and MN switched twice more than expected (`signoff sim` at `tt` of the new
+  decks on the circuit before the repair).
+- Cause: nothing held the low side off without VDDH. With the VL switch open, MN's source follows the
+  output, which sits near 0 V, while `gn` goes to VFL.
+- Fix: `mantx_vlsw` gives `hold`, high while the switch is open, and the low-side translator's NOR
+  gates take it as a third input, so both low-side pull-downs stay off; the high-side instance ties it
+  to VSS. The same decks then give 3.497 V (the latch PMOS, as before) at `tt`.
+
+## 27. The hold input kicked below VSS at ff
+- Seen: the first cut put each hold-gated PMOS at its NOR gate's output. At `ff` a fast fall of `ab`
+  coupled through its gate overlap and took `hold` 0.11 V below VSS; the hold inverter's NMOS then
+  saw 3.577 V of gate-source voltage (`reset_first` at `ff`).
+- Cause: a 6 um PMOS with its drain on a node that swings 3.5 V in 0.3 ns, against a 1 um pull-down
+  on `hold`.
+- Fix: the hold-gated PMOS sit in the middle of each NOR stack, where the drain moves little, and the
+  pull-down on `hold` is 2 um; the worst device at `ff` is then the translator's latch PMOS again
+  (3.550 V).
+
+## 28. The third NOR input cost 0.14 ns of delay
+- Seen: at `ss` the delays went from 3.48 / 3.85 ns to 3.62 / 4.00 ns (rising / falling) with the hold
+  input in both translators (`pulse` at `ss`).
+- Cause: `a` now rises through three series PMOS.
+- Fix: none beyond widening the two static-gated PMOS to 6 um; the 12 ns row keeps more than 8 ns of
+  margin and the 8 ns stretch row 4 ns.
+
+## 29. Drawing the output stage: a butted tap read back as a p-tap, and the first wire widths
+- Seen: Magic's DRC reported 645 diff/tap.20 and 4 diff/tap.11 errors at MP's ends.
+- Cause: the kit's PMOS generator draws its p+ implant 0.125 um past the diffusion, over the n-tap
+  butted against it in the parent cell; the tap then carried both implants and read back from the GDS
+  as a p-tap in the n-well.
+- Fix: the butted taps are painted inside MP's own cell, where the implant stops at the tap.
+- Seen: with 0.23 um metal-1 strips under metal-2 straps, Magic's resistance extraction put 75 to
+  84 mV on the device terminals at 25 mA (the plan allows 50 mV on each wire). Fix: 0.45 um strips on
+  both metal 1 and metal 2 under metal-3 straps bring the wires' own drop to at most 7 mV by hand
+  (sheet and via resistances in `layout/mantx_out.tcl`). Magic's figure barely moved, so what remains
+  is in the diffusion contacts, which only a wider device would change; it is not in the
+  capacitance-only netlist that signoff simulates. Magic's resistance extraction also shows MP's two
+  end source strips joined through about 190 ohm, which the drawn contacts do not explain; this is
+  not resolved.

@@ -3,7 +3,7 @@
 `rtl/mantx_seq.sv` makes the driver's two controls from a transmit pulse and a mode pin. It is
 synthesisable SystemVerilog for the sky130hd cells of the core domain, about 40 cells.
 
-Ports: `clk rst_n pulse tx dead[2:0] hs_on ls_on`. Clock 100 MHz (10 ns a cycle).
+Ports: `clk rst_n pulse tx dead[2:0] hs_on ls_on ready`. Clock 100 MHz (10 ns a cycle).
 
 | tx | pulse | hs_on | ls_on | out |
 |---|---|---|---|---|
@@ -26,11 +26,18 @@ Rules:
    clears the synchronisers, and lets `hs_on` rise at the next edge, 2 ns later: at `tt` MP's gate turns
    on about 4.7 ns after `ls_on` fell while MN's off edge may take 8 ns, so both output devices would
    conduct. The off state ("no side conducting") must not be taken as needing no wait.
+7. **After every reset release `hs_on` comes first**, for 8 cycles, whatever `pulse` and `tx` say, and
+   `ready` rises on the last of them; only then may `ls_on` follow (design review W1). Power-up leaves
+   the output 0.2 to 0.45 V below VL, charged only through MN's p-well diode, so MN's source is the
+   output; an `ls_on` first then takes MN's gate-source voltage past 3.6 V (3.617 V at `ff`, 0 C, VL
+   3.135 V, floating 3.465 V). `ready` is low in reset and tells a beamformer when the channel follows
+   `pulse`.
 
 ## How it is built
 
-Six flip-flops hold the state: `hs_on` and `ls_on` themselves, `waiting` (the dead state) and a
-3-bit `count`. In reset the state is "waiting with the longest count", so the off state and the dead
+Seven flip-flops hold the state: `hs_on` and `ls_on` themselves, `waiting` (the dead state), a
+3-bit `count` and `ready`. While `ready` is low, the wait ends in `hs_on` whatever `pulse` and `tx`
+say, and `count` then times its 8 cycles. In reset the state is "waiting with the longest count", so the off state and the dead
 state are one. A two-stage synchroniser releases reset. Assertion acts at once on the state and the
 synchronisers: both controls low, `waiting` set, the longest count. The dead-time pins are copied
 into `dead_cycles`, which has no reset, on each clock edge while the synchronised reset holds.
@@ -39,7 +46,7 @@ into `dead_cycles`, which has no reset, on each clock edge while the synchronise
 |---|---|
 | 0 | 1 cycle (10 ns), the shortest |
 | n | n + 1 cycles |
-| after reset, any setting | 8 cycles from the synchronised release |
+| after reset, any setting | 8 cycles from the synchronised release, then `hs_on` for 8 cycles |
 
 ## Verification
 
@@ -50,12 +57,15 @@ and `reset_unknowns` (the `seq` bench of `signoff/mantx.toml`, rows `seq_bench` 
   behavioural model written from the rules above, at every event: the controls are never both high;
   no control pulse is shorter than one cycle, except one cut short by reset assertion (design review
   U4); both controls stay low until 8 cycles after the synchronised release; the gap from one control
-  falling to the other rising is at least the dead time in force; the outputs match the model. Its
-  cases are pulse trains and runts at every `dead` setting, resets of 1 ns and 2 ns asserted at each
-  0.5 ns phase of the clock in each state, mode changes in mid-pulse, and 20,000 random steps from a
-  fixed seed. It fails unless gaps of 1 to 8 cycles were seen both ways and a pulse was cut by reset.
+  falling to the other rising is at least the dead time in force; after each release the first
+  control to rise is `hs_on`, it holds at least 8 cycles unless reset cuts it, and `ls_on` is never
+  high before `ready`; the outputs and `ready` match the model. Its cases are pulse trains and runts
+  at every `dead` setting, resets of 1 ns and 2 ns asserted at each 0.5 ns phase of the clock in each
+  state, releases with `tx` and `pulse` already high, mode changes in mid-pulse, and 20,000 random
+  steps from a fixed seed. It fails unless gaps of 1 to 8 cycles were seen both ways, a pulse was cut
+  by reset, and a first `hs_on` after a release was followed by `ls_on`.
 - `benches/seq/mantx_seq_reset_tb.sv` starts with every flip-flop and input unknown and counts the
-  unknown output bits under reset and after release.
+  unknown output bits (`hs_on`, `ls_on`, `ready`) under reset and after release.
 - Fault D (`tests/faults/seq_reset_skips_dead_time.patch`) resets the dead counter to zero, the usual
   habit for counters; the bench then counts tens of thousands of failures.
 
