@@ -19,8 +19,9 @@ XM6 qb q  vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
 XM7 q  qb vl vl sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XM8 qb q  vl vl sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* power-up skew, q to VFL and qb to VL, so that the latch wakes off (q high). 3x3 um MIM (~20 fF):
-* 5x5 um loaded q with 50 fF and took 2 ns of the off edge at ss_cold
+* power-up skew, q to VFL and qb to VL, so that the latch wakes off (q high). Cq 3x3 um MIM (~20 fF):
+* 5x5 um loaded q with 50 fF and took 2 ns of the off edge at ss_cold. Cqb 5x5 um (~50 fF) outweighs the
+* extracted q-qb coupling, which kicked qb 0.12 V below VL and took M5 to 3.582 V at ff, 0 C with 3x3 um
 XCq  q  vfl  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCqb qb vl   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCqb qb vl   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends mantx_ls_shift

@@ -16,7 +16,7 @@ array set size {
     MD3p {20   5 0.5}
 }
 # skew MIMs, w and l (um): Cq on q, Cqb on qb
-array set mim {cq {3 3} cqb {3 3}}
+array set mim {cq {3 3} cqb {5 5}}
 
 set top mantx_ls_core
 

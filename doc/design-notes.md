@@ -340,3 +340,13 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   capacitance-only netlist that signoff simulates. Magic's resistance extraction also shows MP's two
   end source strips joined through about 190 ohm, which the drawn contacts do not explain; this is
   not resolved.
+
+## 30. The drawn low-side latch left 18 mV of gate-source margin
+- Seen: with the low-side core extracted, `reset_first` at `ff`, 0 C, VL 3.135 V, floating 3.465 V
+  reached 3.582 V on the latch PMOS M5 (3.579 V in `powerdown` at `ff`): qb dipped 0.12 V below VL as
+  `ls_on` rose.
+- Cause: the same as entry 19 on the high side. The extracted q-qb coupling (2.65 fF) kicks qb, held
+  only by the weak reset M8 and a 3x3 um skew MIM, down as q falls.
+- Fix: Cqb 5x5 um on the low side too, in the schematic and the layout script; the same runs then
+  give 3.565 V and 3.554 V. The gap between the gates at `ss_cold` is 6.70 ns (`function`, `flip`
+  without samples).
