@@ -11,7 +11,7 @@ import sys
 CONFIG = "benches/crossings.toml"
 OUT = "build/crossings"
 DOC = "doc/crossings.md"
-BENCHES = ("flip", "pulse", "function", "sizing", "powerup", "powerdown")
+BENCHES = ("flip", "pulse", "function", "sizing", "powerup", "powerdown", "reset_first")
 
 # name, corner, settings, what the crossing stresses
 CROSSINGS = (
@@ -102,10 +102,9 @@ def write_doc(results, benches):
              "ranges that the architecture lists, outside CI, through `%s` (the driver's" % CONFIG,
              "configuration with two corners that set the kit's MIM and resistor corners against the",
              "devices'). A bench with mismatch rows ran its samples; a figure over several runs shows",
-             "its least and largest value. The high-side core is simulated from its extracted layout and",
-             "every other block from its schematic; signoff labels such runs \"schematic\" in its `row`",
-             "lines, which are quoted as it printed them. The estimated wire loads of",
-             "cells/mantx_driver.spice are fixed capacitors and were not varied.",
+             "its least and largest value. Every block of the driver is simulated from its extracted",
+             "layout; signoff's `row` lines are quoted as it printed them. The estimated wire loads of",
+             "the nets between blocks (cells/mantx_driver.spice) are fixed capacitors and were not varied.",
              "Benches run: %s." % ", ".join(benches), ""]
     failures = [(name, r) for name, _, _, _, rs in results for r in rs
                 if r["failed"] or any(" missed" in row or "not met" in row for row in r["rows"])]
