@@ -14,7 +14,8 @@ from . import supply, waves
 from .netlist import read_netlist
 from .raw import MeasureError, find_plot, read_raw, transient
 
-BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "reset_first", "flip", "noise")
+BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "reset_first", "flip", "noise", "xlat",
+           "vlsw")
 RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
@@ -595,6 +596,177 @@ def bench_noise(args, out):
         out.say(line)
 
 
+def _half_crossings(t, v, vl, direction):
+    """Times at which v crosses half of the on-chip VL (point by point) in one direction."""
+    return waves.crossings(t, v - 0.5 * vl, 0.0, direction)[0]
+
+
+def _judge_stress(args, plot, out):
+    """Stress of every transistor of the run; False if any |VGS| or |VDS| is over its limit."""
+    res = _stress(args, _netlist(args, out), plot, out)
+    if res.vgs_max > VGS_LIMIT or res.vds_max > VDS_LIMIT:
+        out.note("stress over %.1f V VGS or %.1f V VDS" % (VGS_LIMIT, VDS_LIMIT))
+        return False
+    return True
+
+
+def bench_xlat(args, out):
+    """The translator alone: each edge of its control in an active window flips a and ab within --within, and
+    a = ab = 0 throughout each held window (core absent, hold high); no device over the stress limits."""
+    vdd = env_float("SIGNOFF_VDD")
+    if not args.active or not args.held or args.within is None or args.min_devices is None:
+        raise MeasureError("xlat needs --active, --held, --within and --min-devices")
+    within = number(args.within)
+    plot = transient(_raw_path(args, "xlat"))
+    t = plot.real("time")
+    ctrl, a, ab, vl = (plot.real(n) for n in ("in", "a", "ab", "vl"))
+    ok = True
+
+    # time each edge of the control in the active windows: the output it raises and the one it releases
+    tc, sense = waves.crossings(t, ctrl, vdd / 2)
+    worst = {}
+    edges = 0
+    for w in args.active:
+        t0, t1 = window(w)
+        for k, (te, s) in enumerate(zip(tc, sense)):
+            if not t0 <= te < t1:
+                continue
+            edges += 1
+            t_next = min(tc[k + 1] if k + 1 < len(tc) else t[-1], t1)
+            up, down = (a, ab) if s > 0 else (ab, a)
+            names = ("a_rise", "ab_fall") if s > 0 else ("ab_rise", "a_fall")
+            for v, name, direction in ((up, names[0], "rise"), (down, names[1], "fall")):
+                found = _half_crossings(t, v, vl, direction)
+                found = found[(found > te) & (found <= t_next)]
+                if len(found) == 0 or found[0] - te > within:
+                    ok = False
+                    out.note("%s: not within %.4g ns of the %s edge at %.4f ns"
+                             % (name, within * 1e9, "rising" if s > 0 else "falling", te * 1e9))
+                    continue
+                delay = found[0] - te
+                out.note("%s edge at %.4f ns: %s %.4f ns" % ("rising" if s > 0 else "falling", te * 1e9, name,
+                                                             delay * 1e9))
+                worst[name] = max(worst.get(name, 0.0), delay)
+
+            # check both outputs have settled at their levels before the next edge
+            t_end = t_next - 1e-9
+            hi, lo = float(np.interp(t_end, t, up)), float(np.interp(t_end, t, down))
+            rail = float(np.interp(t_end, t, vl))
+            if hi < 0.9 * rail or lo > 0.1 * rail:
+                ok = False
+                out.note("outputs not at their levels before %.4f ns: %.4f V and %.4f V" % (t_next * 1e9, hi, lo))
+    if edges == 0:
+        raise MeasureError("no control edge in the active windows")
+    for name in ("a_rise", "ab_rise", "a_fall", "ab_fall"):
+        if name not in worst:
+            raise MeasureError("no edge timed %s" % name)
+        out.fig(name + "_ns", worst[name] * 1e9)
+
+    # check both outputs stay low in the held windows
+    held = 0.0
+    for w in args.held:
+        t0, t1 = window(w)
+        for name, v in (("a", a), ("ab", ab)):
+            tw, vw = waves.clip(t, v, t0, t1)
+            _, rw = waves.clip(t, vl, t0, t1)
+            k = int(np.argmax(vw - 0.1 * rw))
+            held = max(held, float(np.max(vw)))
+            if vw[k] > 0.1 * rw[k]:
+                ok = False
+                out.note("%s reaches %.4f V at %.4f ns in the held window %s" % (name, vw[k], tw[k] * 1e9, w))
+    out.fig("held_max_v", held)
+
+    if not _judge_stress(args, plot, out):
+        ok = False
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
+def bench_vlsw(args, out):
+    """The VL switch alone: vls within 50 mV of VL in each closed window; the open flag rises before VDDH
+    falls below VL - 0.3 V; the flag rises with the switch's gate and falls once vls sits at VL; VL's
+    current within its limit; no stress."""
+    if None in (args.rail_limit_ma, args.lag, args.close_within, args.min_devices, args.reopen, args.switch_gate) \
+            or not args.closed or not args.falls:
+        raise MeasureError("vlsw needs --closed, --falls, --reopen, --switch-gate, --lag, --close-within, "
+                           "--rail-limit-ma and --min-devices")
+    lag, limit = number(args.lag), number(args.rail_limit_ma)
+    plot = transient(_raw_path(args, "vlsw"))
+    t = plot.real("time")
+    vl, vddh, vls = plot.real("vl"), plot.real("vddh"), plot.real("vls")
+    flag, gate = plot.real(args.reopen), plot.real(args.switch_gate)
+    ok = True
+
+    # check vls sits at VL while the switch is closed
+    gap = 0.0
+    for w in args.closed:
+        t0, t1 = window(w)
+        tw, dw = waves.clip(t, np.abs(vls - vl), t0, t1)
+        k = int(np.argmax(dw))
+        gap = max(gap, float(dw[k]))
+        out.note("closed window %s: vls within %.4f mV of VL" % (w, dw[k] * 1e3))
+        if dw[k] > 0.05:
+            ok = False
+            out.note("vls is %.4f mV from VL at %.4f us" % (dw[k] * 1e3, tw[k] * 1e6))
+    out.fig("vls_gap_mv", gap * 1e3)
+
+    # VDDH at which the open flag rises as VDDH falls, against VL - 0.3 V (design review W5)
+    reopen = margin = None
+    for f in args.falls:
+        tr = waves.reopen_time(t, vddh, flag, vl, number(f))
+        if tr is None:
+            raise MeasureError("%s never rises as VDDH falls from %s" % (args.reopen, f))
+        v, v_vl = float(np.interp(tr, t, vddh)), float(np.interp(tr, t, vl))
+        out.note("%s rises at %.4f us, VDDH %.4f V, VL %.4f V" % (args.reopen, tr * 1e6, v, v_vl))
+        reopen = v if reopen is None else min(reopen, v)
+        margin = v - (v_vl - 0.3) if margin is None else min(margin, v - (v_vl - 0.3))
+    out.fig("reopen_vddh_v", reopen)
+    out.fig("reopen_margin_v", margin)
+    if margin < 0:
+        ok = False
+
+    # check the flag follows the switch: it rises within --lag of the gate as the switch opens, and falls
+    # only once vls sits at VL, within --close-within of the gate, as the switch closes
+    t_from = number(args.judge_from) if args.judge_from is not None else number(args.falls[0])
+    k = int(np.searchsorted(t, t_from))
+    close_within = number(args.close_within)
+    open_lag, close_lag = 0.0, 0.0
+    for direction in ("rise", "fall"):
+        tf = _half_crossings(t[k:], flag[k:], vl[k:], direction)
+        tg = _half_crossings(t[k:], gate[k:], vl[k:], direction)
+        if len(tf) != len(tg) or len(tf) == 0:
+            ok = False
+            out.note("%s %ss %d times, the switch's gate %d times" % (args.reopen, direction, len(tf), len(tg)))
+            continue
+        for a, b in zip(tf, tg):
+            out.note("%s %ss at %.4f us, the switch's gate at %.4f us" % (args.reopen, direction, a * 1e6, b * 1e6))
+            if direction == "rise":
+                open_lag = max(open_lag, abs(a - b))
+                continue
+            close_lag = max(close_lag, a - b)
+            d = abs(float(np.interp(a, t, vls)) - float(np.interp(a, t, vl)))
+            if a < b or a - b > close_within or d > 0.05:
+                ok = False
+                out.note("%s falls %.4f ns after the switch's gate, with vls %.4f mV from VL"
+                         % (args.reopen, (a - b) * 1e9, d * 1e3))
+    out.fig("hold_open_lag_ns", open_lag * 1e9)
+    out.fig("hold_close_lag_ns", close_lag * 1e9)
+    if open_lag > lag:
+        ok = False
+
+    # peak current from VL
+    i = plot.real("i(vvl)")
+    kk = int(np.argmax(np.abs(i)))
+    peak = float(abs(i[kk])) * 1e3
+    out.note("VL source current peaks at %.4f mA at %.4f us" % (peak, t[kk] * 1e6))
+    out.fig("vl_peak_ma", peak)
+    if peak > limit:
+        ok = False
+
+    if not _judge_stress(args, plot, out):
+        ok = False
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
 def parser():
     p = argparse.ArgumentParser(prog="python3 -m mantx.post", description=__doc__ + " Reads $SIGNOFF_DIR; a figure "
                                 "that cannot be measured exits 1.")
@@ -634,6 +806,14 @@ def parser():
     p.add_argument("--gates", action="store_true",
                    help="flip: judge the output gates (--gp, --gn); both conducting is an incorrect flip; "
                    "prints gate_dead_ns")
+    p.add_argument("--active", action="append", help="xlat: window T0:T1 in which each control edge is timed")
+    p.add_argument("--held", action="append", help="xlat: window T0:T1 in which a and ab stay low")
+    p.add_argument("--closed", action="append", help="vlsw: window T0:T1 in which vls stays within 50 mV of VL")
+    p.add_argument("--falls", action="append", help="vlsw: time from which VDDH falls")
+    p.add_argument("--switch-gate", help="vlsw: the switch's gate, high while it is open")
+    p.add_argument("--lag", help="vlsw: largest time between the switch's gate and the open flag rising through half VL")
+    p.add_argument("--close-within", help="vlsw: longest time from the switch's gate to the open flag falling")
+    p.add_argument("--judge-from", help="vlsw: time from which the flag is compared with the gate")
     p.add_argument("--freq", help="noise: frequency (default 1.8meg)")
     p.add_argument("--exclude", action="append", help="noise: device left out")
     return p
@@ -658,9 +838,13 @@ def main(argv=None):
             bench_flip(args, out)
         elif args.bench == "noise":
             bench_noise(args, out)
+        elif args.bench == "xlat":
+            bench_xlat(args, out)
+        elif args.bench == "vlsw":
+            bench_vlsw(args, out)
     except (MeasureError, ValueError, OSError) as e:
         print("mantx.post %s: error: %s" % (args.bench, e), file=sys.stderr)
-        if args.bench in ("function", "powerup", "powerdown", "reset_first", "flip") and not any(l.startswith("ok =") for l in out.lines):
+        if args.bench in ("function", "powerup", "powerdown", "reset_first", "flip", "xlat", "vlsw") and not any(l.startswith("ok =") for l in out.lines):
             print("ok = 0")
         return 1
     return 0

@@ -1,0 +1,39 @@
+* vlsw_cycle: VL switch alone, VDDH up, down and up again with VL and the core up
+.include cells/mantx_out.spice
+.include cells/mantx_xlat.spice
+
+* supplies through 1 ohm: the core and VL rise first (order A), then VDDH rises 20-30 us, falls 40-50 us
+* and rises again 55-65 us. VFH is VDDH less the floating swing, in proportion to VDDH, through 10 ohm
+Vvdd  vdd_s  0 pwl(10n 0 10u {vdd})
+Rvdd  vdd_s  vdd 1
+Vvl   vl_s   0 pwl(10u 0 20u {vl})
+Rvl   vl_s   vl 1
+Vvddh vddh_s 0 pwl(20u 0 30u {vddh} 40u {vddh} 50u 0 55u 0 65u {vddh})
+Rvddh vddh_s vddh 1
+Vvfh  vddh_s vfh_s pwl(20u 0 30u {vfloat} 40u {vfloat} 50u 0 55u 0 65u {vfloat})
+Rvfh  vfh_s  vfh 10
+
+Xdut vls vfh vl 0 hold mantx_vlsw
+
+* load on vls: the output stage as reset leaves it, MP off (gate at VDDH) and MN's gate at VL, so
+* that vls carries MN's p-well and, through MN, the CMUT; MP's drain junction to VDDH is the path that
+* the switch must open before VDDH falls below VL
+Xout vddh vl out vddh vls mantx_out
+C0  out 0 12p
+Rm  out cm1 29.5k
+Lm  cm1 cm2 2.606m
+Cm  cm2 0 3p
+
+* load on hold: the low-side translator, its control low, into 20 fF of wire on each output
+Xxlat 0 al abl vdd vl 0 hold mantx_xlat
+Cw_al  al  0 20f
+Cw_abl abl 0 20f
+
+.control
+set num_threads=1
+set filetype=binary
+* start from all rails at 0 V; nothing switches in under tens of nanoseconds, so 0.5 ns steps suffice
+tran 0.5n 75u 0 0.5n uic
+write vlsw_cycle.raw
+.endc
+.end
