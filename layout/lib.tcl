@@ -141,3 +141,130 @@ proc seq {a b {step 1}} { set r {}; for {set i $a} {$i <= $b} {incr i $step} { l
 # finger width and diffusion span of a device
 proc fw {name} { global size; lassign $size($name) w nf; return [expr {double($w)/$nf}] }
 proc span {nf l} { return [expr {$nf*($l+0.29) + 0.29}] }
+
+# ------------------------------------------------------------------------------------------------
+# Rows wired by net: each device's contacts and gates run to metal2 tracks of their nets, one track a
+# net in each channel, and metal3 spines join a net's tracks across channels
+
+# give each net of a channel its track, one pitch apart from y0 upward (dir 1) or downward (-1)
+proc channel {chan y0 dir nets} {
+    global trk pitch
+    set y $y0
+    foreach n $nets {
+        set trk($chan,$n) $y
+        set y [expr {$y + $dir*$pitch}]
+    }
+    return [expr {$y - $dir*$pitch}]
+}
+
+# place a device with the nets of its contacts (nf + 1) and gates (nf); returns its far diffusion edge
+proc part {name type fw nf l side xleft yedge cnets gnets} {
+    global dev
+    device $name sky130_fd_pr__${type}_g5v0d10v5 $fw $nf $l $side [expr {$xleft + [span $nf $l]/2.0}] $yedge
+    set dev($name,cn) $cnets
+    set dev($name,gn) $gnets
+    return $dev($name,x1)
+}
+
+# place devices left to right, gap apart; each item is NAME FW NF L CNETS GNETS; returns the far edge
+proc row {type side xleft yedge gap items} {
+    set x $xleft
+    foreach item $items {
+        lassign $item name fw nf l cnets gnets
+        set x [expr {[part $name $type $fw $nf $l $side $x $yedge $cnets $gnets] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# wire devices: contacts on the rail net land on the ring at yr, the others run to their tracks in
+# channel cc; gates run to their tracks in channel gc
+proc hook {names rail yr cc gc} {
+    global dev trk reach
+    foreach name $names {
+        set k 0
+        foreach n $dev($name,cn) {
+            if {$n eq $rail} {
+                strips_to_ring $name $k $yr
+            } else {
+                strip $name $k $trk($cc,$n)
+                lappend reach($cc,$n) [lindex $dev($name,c) $k]
+            }
+            incr k
+        }
+        set k 0
+        foreach n $dev($name,gn) {
+            stub $name $k $trk($gc,$n)
+            lappend reach($gc,$n) [lindex $dev($name,g) $k]
+            incr k
+        }
+    }
+}
+
+# draw the tracks that devices reach, each out to the spine of its net, and the spines with their
+# vias; spx(net) is a spine's x, spy(net) any more heights that it must reach
+proc lay {} {
+    global trk reach spx spy
+    foreach key [array names reach] {
+        lassign [split $key ,] chan n
+        set xs $reach($key)
+        if {[info exists spx($n)]} {
+            lappend xs $spx($n)
+            lappend spy($n) $trk($key)
+            via2 $spx($n) $trk($key)
+        } else {
+            foreach other [array names reach *,$n] {
+                if {$other ne $key} { error "net $n is in two channels and has no spine" }
+            }
+        }
+        track $trk($key) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    foreach n [array names spx] {
+        if {![info exists spy($n)]} { error "spine $n reaches nothing" }
+        spine $spx($n) [tcl::mathfunc::min {*}$spy($n)] [tcl::mathfunc::max {*}$spy($n)]
+    }
+}
+
+# stack from a tap ring's local interconnect up to metal3 at x y
+proc anchor {x y} { mcon $x $y; via1 $x $y; via2 $x $y }
+
+# generate a MIM cell of w x l um
+proc mimcell {cell w l} {
+    load $cell -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $w l $l]]
+    save $cell
+}
+
+# place a generated MIM with its bottom plate's metal3 lower-left corner at x y; keeps its centre, the
+# metal3 half sizes and the top plate's metal4 span in mimc()
+proc mimat {name cell w l x y} {
+    global mimc
+    set hx [expr {$w/2.0 + 0.93}]
+    set hy [expr {$l/2.0 + 0.2}]
+    set cx [expr {$x + $hx}]
+    set cy [expr {$y + $hy}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $cx] [um $cy]
+    set mimc($name) [list $cx $cy $hx $hy [expr {$cx - $w/2.0 - 0.535}] [expr {$cx + $w/2.0 - 0.925}] \
+        [expr {$cy - $l/2.0 + 0.195}] [expr {$cy + $l/2.0 - 0.195}]]
+}
+
+# join a MIM's top plate to the spine of its net by metal4 at height y
+proc mimtop {name net y} {
+    global mimc spx spy
+    lassign $mimc($name) cx cy hx hy tx0 tx1 ty0 ty1
+    if {$y < $ty0 + 0.5 || $y > $ty1 - 0.5} { error "strap of $name at $y misses its top plate" }
+    via3 $spx($net) $y
+    lappend spy($net) $y
+    rect m4 $spx($net) [expr {$y-0.5}] [expr {$tx0+1.0}] [expr {$y+0.5}]
+}
+
+# join a MIM's bottom plate to a tap ring at height yr by metal3 at its centre line
+proc mimbottom {name yr} {
+    global mimc
+    lassign $mimc($name) cx cy hx hy
+    set x [expr {$cx - $hx + 1.0}]
+    rect m3 [expr {$x-0.3}] $yr [expr {$x+0.3}] $cy
+    anchor $x $yr
+}

@@ -1,0 +1,126 @@
+# mantx_xlat: drawn 1.8-to-3.3 V translator
+
+set top mantx_xlat
+
+source [file join [file dirname [info script]] lib.tcl]
+
+snap internal
+load $top -force
+
+# devices: name, finger width, fingers, length, contact nets, gate nets (cells/mantx_xlat.spice).
+# Pairs that share drain and source share diffusion: MA holds MAn1 and MAn2, MB holds MBn1 and MBn2,
+# MP holds MP1 and MP2, MAp holds MAp0 (outer fingers) and MAp1 (inner), MBp likewise.
+set nmos {
+    {MD1  2    1 0.5 {vss d}           {vdd}}
+    {MI1n 2    1 0.5 {vss inb}         {in}}
+    {MN1  4    2 0.5 {vss x vss}       {in in}}
+    {MN2  4    2 0.5 {vss y vss}       {inb inb}}
+    {MEn  0.42 1 0.5 {vss e}           {d}}
+    {MA   2    2 0.5 {vss a vss}       {x d}}
+    {MAn3 1    1 0.5 {vss a}           {hold}}
+    {MRa  2    2 0.5 {vss a vss}       {inb inb}}
+    {MB   2    2 0.5 {vss ab vss}      {y d}}
+    {MBn3 1    1 0.5 {vss ab}          {hold}}
+    {MRb  2    2 0.5 {vss ab vss}      {in in}}
+}
+set pcore {
+    {MI1p 2    2 0.5 {vdd inb vdd}     {in in}}
+}
+set pmos {
+    {MEp  0.42 1 0.5 {vl e}            {d}}
+    {MK   0.42 1 4   {d vl}            {e}}
+    {MP   1    2 0.5 {x vl y}          {y x}}
+    {MAp2 2    2 0.5 {vl a0 vl}        {x x}}
+    {MAp  3    4 0.5 {a0 a1 a a1 a0}   {hold d d hold}}
+    {MBp2 2    2 0.5 {vl b0 vl}        {y y}}
+    {MBp  3    4 0.5 {b0 b1 ab b1 b0}  {hold d d hold}}
+}
+
+# channels, bottom to top: NMOS gates inside the VSS ring, NMOS drains, PMOS drains, PMOS gates inside
+# the n-well rings
+set gap 1.0
+set yng [expr {$tap + 0.45}]
+set yng1 [channel ng $yng 1 {vdd in inb d x y hold}]
+set yn0 [expr {$yng1 + 0.75}]
+set yn1 [expr {$yn0 + 4}]
+set ringn1 [expr {$yn1 + $ndiff_ptap + $tap}]
+set yns1 [channel ns [expr {$ringn1 + 0.5}] 1 {d inb x y e a ab}]
+set yps1 [channel ps [expr {$yns1 + $pitch}] 1 {e d x y a0 a1 a b0 b1 ab inb}]
+set ringp0 [expr {$yps1 + 0.5}]
+set yp0 [expr {$ringp0 + $tap + $ndiff_ptap}]
+set yp1 [expr {$yp0 + 3}]
+set ypg1 [channel pg [expr {$yp1 + 0.75}] 1 {in d e y x hold}]
+set ringp1 [expr {$ypg1 + 0.45 + $tap}]
+
+# NMOS row, butted to the ring's west side. The PMOS rows keep 0.4 um from their rings: a butted n-tap
+# lies under the PMOS's p implant in the written GDS and reads back as a p-tap in the n-well
+set x0 [expr {$tap + $ndiff_ptap}]
+set xn1 [row nfet s $x0 $yn0 $gap $nmos]
+
+# PMOS rows: MI1p in an n-well of its own at VDD, the rest in the n-well at VL, 2 um apart
+set xd1 [expr {[row pfet n $x0 $yp1 $gap $pcore] + $ndiff_ptap + $tap}]
+set xl0 [expr {$xd1 + 2*$well_tap + 2.0}]
+set xp1 [row pfet n [expr {$xl0 + $tap + $ndiff_ptap}] $yp1 $gap $pmos]
+
+# spines east of the rows, MIMs east of the spines
+set xs0 [expr {max($xn1, $xp1) + 1.2}]
+set k 0
+foreach n {in inb hold a ab d e x y} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
+set xm0 [expr {$spx(y) + 0.25 + 1.6}]
+set xm1 [expr {$xm0 + 5 + 1.86 + 2.0}]
+set xe [expr {$xm1 + 8 + 1.86 + 1.0}]
+set spx(vdd) [expr {$tap/2}]
+
+# rings: VSS around the NMOS and the lower MIMs, VDD around MI1p, VL around the PMOS and the upper MIMs
+ring 0 0 $xe $ringn1 mvpsd mvpsc
+ring 0 $ringp0 $xd1 $ringp1 mvnsd mvnsc
+ring $xl0 $ringp0 $xe $ringp1 mvnsd mvnsc
+rect nwell -$well_tap [expr {$ringp0-$well_tap}] [expr {$xd1+$well_tap}] [expr {$ringp1+$well_tap}]
+rect nwell [expr {$xl0-$well_tap}] [expr {$ringp0-$well_tap}] [expr {$xe+$well_tap}] [expr {$ringp1+$well_tap}]
+butt MD1 w mvndiff mvpsd
+
+# wire every device to its ring and tracks
+set yrn [expr {$ringn1 - $tap/2}]
+set yrp [expr {$ringp0 + $tap/2}]
+hook [lmap d $nmos {lindex $d 0}] vss $yrn ns ng
+hook MI1p vdd $yrp ps pg
+hook [lmap d $pmos {lindex $d 0}] vl $yrp ps pg
+
+# MIMs: the skew pair (5x5) in the west column, the ballast pair (8x8) in the east column; bottom plates
+# on VSS below, on VL above
+mimcell ${top}_c5 5 5
+mimcell ${top}_c8 8 8
+load $top
+mimat ce ${top}_c5 5 5 $xm0 1.0
+mimat cy ${top}_c8 8 8 $xm1 1.0
+mimat cd ${top}_c5 5 5 $xm0 [expr {$ringp1 - 1.0 - 5.4}]
+mimat cx ${top}_c8 8 8 $xm1 [expr {$ringp1 - 1.0 - 8.4}]
+mimtop ce e [lindex $mimc(ce) 1]
+mimtop cy y [expr {[lindex $mimc(cy) 7] - 1.0}]
+mimtop cd d [lindex $mimc(cd) 1]
+mimtop cx x [expr {[lindex $mimc(cx) 6] + 1.0}]
+mimbottom ce [expr {$tap/2}]
+mimbottom cy [expr {$tap/2}]
+mimbottom cd [expr {$ringp1 - $tap/2}]
+mimbottom cx [expr {$ringp1 - $tap/2}]
+
+# vdd: MD1's gate up to the VDD ring
+anchor $spx(vdd) $yrp
+lappend spy(vdd) $yrp
+lay
+
+# ports on metal, probes for the benches
+foreach n {in hold a ab x y d} {
+    set ym [expr {([tcl::mathfunc::min {*}$spy($n)] + [tcl::mathfunc::max {*}$spy($n)])/2}]
+    label_at $n m3 $spx($n) $ym [expr {$n in {in hold a ab}}]
+}
+mcon [expr {$tap/2}] [expr {$tap/2}]
+label_at vss m1 [expr {$tap/2}] [expr {$tap/2}]
+mcon [expr {$tap/2}] [expr {$ringp1 - $tap/2}]
+label_at vdd m1 [expr {$tap/2}] [expr {$ringp1 - $tap/2}]
+mcon [expr {$xe - $tap/2}] [expr {$ringp1 - $tap/2}]
+label_at vl m1 [expr {$xe - $tap/2}] [expr {$ringp1 - $tap/2}]
+
+# write the cell and its GDS into the current folder
+save $top
+gds write $top.gds
