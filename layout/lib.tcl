@@ -268,3 +268,14 @@ proc mimbottom {name yr} {
     rect m3 [expr {$x-0.3}] $yr [expr {$x+0.3}] $cy
     anchor $x $yr
 }
+
+# rail track in place name of channel chan from x0 to x1, dropped at x1 by metal1 to a tap ring at yr:
+# shields the tracks on either side of it
+proc shield {chan name x0 x1 yr} {
+    global trk
+    set y $trk($chan,$name)
+    track $y $x0 $x1
+    via1 $x1 $y
+    rect m1 [expr {$x1-0.115}] $y [expr {$x1+0.115}] $yr
+    mcon $x1 $yr
+}

@@ -9,7 +9,7 @@ load $top -force
 
 # devices: name, finger width, fingers, length, contact nets, gate nets (cells/mantx_xlat.spice).
 # Pairs that share drain and source share diffusion: MA holds MAn1 and MAn2, MB holds MBn1 and MBn2,
-# MP holds MP1 and MP2, MAp holds MAp0 (outer fingers) and MAp1 (inner), MBp likewise.
+# MAp holds MAp0 (outer fingers) and MAp1 (inner), MBp likewise.
 set nmos {
     {MD1  2    1 0.5 {vss d}           {vdd}}
     {MI1n 2    1 0.5 {vss inb}         {in}}
@@ -29,7 +29,8 @@ set pcore {
 set pmos {
     {MEp  0.42 1 0.5 {vl e}            {d}}
     {MK   0.42 1 4   {d vl}            {e}}
-    {MP   1    2 0.5 {x vl y}          {y x}}
+    {MP1  1    1 0.5 {vl x}            {y}}
+    {MP2  1    1 0.5 {vl y}            {x}}
     {MAp2 2    2 0.5 {vl a0 vl}        {x x}}
     {MAp  3    4 0.5 {a0 a1 a a1 a0}   {hold d d hold}}
     {MBp2 2    2 0.5 {vl b0 vl}        {y y}}
@@ -37,19 +38,22 @@ set pmos {
 }
 
 # channels, bottom to top: NMOS gates inside the VSS ring, NMOS drains, PMOS drains, PMOS gates inside
-# the n-well rings
+# the n-well rings. Rail tracks (s1, s2 ...) shield x, y and the weakly held pair d, e from each other and
+# from the switching nets, and empty places (-) space their spines: with x beside y, y's fall coupled x
+# below VSS as in fell (MAp2's |VGS| 3.615 V at ff); with d beside them, d fell to -0.15 V and with e
+# beside hold, e rose 87 mV above VL (MEp 3.612 and 3.599 V)
 set gap 1.0
 set yng [expr {$tap + 0.45}]
-set yng1 [channel ng $yng 1 {vdd in inb d x y hold}]
+set yng1 [channel ng $yng 1 {in inb hold s1 d s2 x s3 y s4 vdd}]
 set yn0 [expr {$yng1 + 0.75}]
 set yn1 [expr {$yn0 + 4}]
 set ringn1 [expr {$yn1 + $ndiff_ptap + $tap}]
-set yns1 [channel ns [expr {$ringn1 + 0.5}] 1 {d inb x y e a ab}]
-set yps1 [channel ps [expr {$yns1 + $pitch}] 1 {e d x y a0 a1 a b0 b1 ab inb}]
+set yns1 [channel ns [expr {$ringn1 + 0.5}] 1 {inb a ab s1 e d s2 x s3 y}]
+set yps1 [channel ps [expr {$yns1 + $pitch}] 1 {inb a0 a1 a b0 b1 ab s1 e d s2 x s3 y}]
 set ringp0 [expr {$yps1 + 0.5}]
 set yp0 [expr {$ringp0 + $tap + $ndiff_ptap}]
 set yp1 [expr {$yp0 + 3}]
-set ypg1 [channel pg [expr {$yp1 + 0.75}] 1 {in d e y x hold}]
+set ypg1 [channel pg [expr {$yp1 + 0.75}] 1 {in hold s1 e d s2 x s3 y}]
 set ringp1 [expr {$ypg1 + 0.45 + $tap}]
 
 # NMOS row, butted to the ring's west side. The PMOS rows keep 0.4 um from their rings: a butted n-tap
@@ -65,7 +69,8 @@ set xp1 [row pfet n [expr {$xl0 + $tap + $ndiff_ptap}] $yp1 $gap $pmos]
 # spines east of the rows, MIMs east of the spines
 set xs0 [expr {max($xn1, $xp1) + 1.2}]
 set k 0
-foreach n {in inb hold a ab d e x y} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
+foreach n {in inb a ab hold - e d - x - y} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
+unset spx(-)
 set xm0 [expr {$spx(y) + 0.25 + 1.6}]
 set xm1 [expr {$xm0 + 5 + 1.86 + 2.0}]
 set xe [expr {$xm1 + 8 + 1.86 + 1.0}]
@@ -108,6 +113,18 @@ mimbottom cx [expr {$ringp1 - $tap/2}]
 anchor $spx(vdd) $yrp
 lappend spy(vdd) $yrp
 lay
+
+# shields, each dropped to its ring beyond the spines
+foreach {chan yr names} [list ng [expr {$tap/2}] {s1 s2 s3 s4} ns $yrn {s1 s2 s3} ps $yrp {s1 s2 s3} \
+                              pg [expr {$ringp1 - $tap/2}] {s1 s2 s3}] {
+    set xs {}
+    foreach key [array names reach $chan,*] { set xs [concat $xs $reach($key)] }
+    set k 0
+    foreach name $names {
+        shield $chan $name [tcl::mathfunc::min {*}$xs] [expr {$xe - 1.5 - 0.7*$k}] $yr
+        incr k
+    }
+}
 
 # ports on metal, probes for the benches
 foreach n {in hold a ab x y d} {

@@ -1,0 +1,169 @@
+# mantx_vlsw: drawn VL switch
+
+set top mantx_vlsw
+
+source [file join [file dirname [info script]] lib.tcl]
+
+snap internal
+load $top -force
+
+# MSW: 120 fingers of 15 um (cells/mantx_vlsw.spice), sources at both ends
+array set msw {fw 15 nf 120 l 0.5}
+
+# devices: name, finger width, fingers, length, contact nets, gate nets (cells/mantx_vlsw.spice)
+set nmos {
+    {MDR  0.42 1 8   {vss r}         {hup}}
+    {MDH  0.42 1 8   {vss hup}       {r}}
+    {MS2  0.42 1 4   {vss swg}       {hup}}
+    {MIn  1    1 0.5 {vss rb}        {r}}
+    {MAn  1    1 0.5 {vss swgb}      {swg}}
+    {MBn  0.42 1 0.5 {vss swg}       {swgb}}
+    {MHn  2    1 0.5 {vss hold}      {swgb}}
+    {MNC  1    1 0.5 {m hup}         {vl}}
+}
+set pfh {
+    {MPS  2    2 0.5 {vfh m vfh}     {vl vl}}
+}
+set pmos {
+    {MPR  2    2 0.5 {vl r vl}       {vfh vfh}}
+    {MIp  1    1 0.5 {vl rb}         {r}}
+    {MPU  2.5  8 0.5 {vl swg vl swg vl swg vl swg vl} {rb rb rb rb rb rb rb rb}}
+    {MAp  0.42 1 0.5 {vl swgb}       {swg}}
+    {MBp  0.42 1 8   {vl swg}        {swgb}}
+    {MHp  2    1 0.5 {vl hold}       {swgb}}
+}
+
+# vls bus along the south side, metal1 to metal4
+set ybus 4.0
+set ybc [expr {$ybus/2}]
+
+# MSW in its VL ring above the bus: gate pads north to the swg track, drains south to the bus, sources
+# up to the VL bar over the fingers
+set ringw0 [expr {$ybus + 0.5}]
+set yw0 [expr {$ringw0 + $tap + $ndiff_ptap}]
+set yw1 [expr {$yw0 + $msw(fw)}]
+set yswg [expr {$yw1 + 0.75}]
+set ringw1 [expr {$yswg + 0.45 + $tap}]
+set x0 [expr {$tap + $ndiff_ptap}]
+device MSW sky130_fd_pr__pfet_g5v0d10v5 $msw(fw) $msw(nf) $msw(l) n [expr {$x0 + [span $msw(nf) $msw(l)]/2.0}] $yw1
+set xw1 [expr {$dev(MSW,x1) + $ndiff_ptap + $tap}]
+ring 0 $ringw0 $xw1 $ringw1 mvnsd mvnsc
+rect nwell -$well_tap [expr {$ringw0-$well_tap}] [expr {$xw1+$well_tap}] [expr {$ringw1+$well_tap}]
+
+# channels of the small devices, bottom to top, from 1.5 um above MSW's n-well
+set ringn0 [expr {$ringw1 + $well_tap + 1.5}]
+set yng1 [channel ng [expr {$ringn0 + $tap + 0.45}] 1 {hup r swg swgb vl}]
+set yn0 [expr {$yng1 + 0.75}]
+set yn1 [expr {$yn0 + 2}]
+set ringn1 [expr {$yn1 + $ndiff_ptap + $tap}]
+set yns1 [channel ns [expr {$ringn1 + 0.5}] 1 {r hup swg rb swgb hold m}]
+set yps1 [channel ps [expr {$yns1 + $pitch}] 1 {m r rb swg swgb hold}]
+set ringp0 [expr {$yps1 + 0.5}]
+set yp0 [expr {$ringp0 + $tap + $ndiff_ptap}]
+set yp1 [expr {$yp0 + 2.5}]
+set ypg1 [channel pg [expr {$yp1 + 0.75}] 1 {vl vfh r rb swg swgb}]
+set ringp1 [expr {$ypg1 + 0.45 + $tap}]
+
+# NMOS row butted to its ring's west side (PMOS keep 0.4 um from theirs, as in mantx_xlat.tcl); MPS in an n-well of its own at VFH, the VL PMOS 2 um from it
+set gap 1.0
+set xn1 [row nfet s $x0 $yn0 $gap $nmos]
+set xf1 [expr {[row pfet n $x0 $yp1 $gap $pfh] + $ndiff_ptap + $tap}]
+set xl0 [expr {$xf1 + 2*$well_tap + 2.0}]
+set xp1 [row pfet n [expr {$xl0 + $tap + $ndiff_ptap}] $yp1 $gap $pmos]
+
+# spines east of the rows, MIMs east of the spines
+set xs0 [expr {max($xn1, $xp1) + 1.2}]
+set k 0
+foreach n {hold m hup rb vl r swg swgb} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
+set spx(vfh) [expr {$tap/2}]
+set xm0 [expr {$spx(swgb) + 0.25 + 1.6}]
+set xm1 [expr {$xm0 + 5 + 1.86 + 2.0}]
+set xe [expr {max($xm1 + 8 + 1.86 + 1.0, $xw1)}]
+
+# rings: VSS around the NMOS and the lower MIMs, VFH around MPS, VL around the PMOS and the upper MIM
+ring 0 $ringn0 $xe $ringn1 mvpsd mvpsc
+ring 0 $ringp0 $xf1 $ringp1 mvnsd mvnsc
+ring $xl0 $ringp0 $xe $ringp1 mvnsd mvnsc
+rect nwell -$well_tap [expr {$ringp0-$well_tap}] [expr {$xf1+$well_tap}] [expr {$ringp1+$well_tap}]
+rect nwell [expr {$xl0-$well_tap}] [expr {$ringp0-$well_tap}] [expr {$xe+$well_tap}] [expr {$ringp1+$well_tap}]
+butt MDR w mvndiff mvpsd
+
+# wire the small devices to their rings and tracks
+set yrn [expr {$ringn1 - $tap/2}]
+set yrp [expr {$ringp0 + $tap/2}]
+hook [lmap d $nmos {lindex $d 0}] vss $yrn ns ng
+hook MPS vfh $yrp ps pg
+hook [lmap d $pmos {lindex $d 0}] vl $yrp ps pg
+
+# MSW gates to the swg track, joined to the swg spine
+foreach k [seq 0 [expr {$msw(nf)-1}]] { stub MSW $k $yswg }
+track $yswg [lindex $dev(MSW,g) 0] [lindex $dev(MSW,g) end]
+via2 $spx(swg) $yswg
+lappend spy(swg) $yswg
+
+# vls bus: drains down to metal1, one via1 each to metal2, via2 and via3 rows up to metals 3 and 4
+set xb1 [expr {$xw1 - $tap}]
+foreach layer {m1 m2 m3 m4} { rect $layer $tap 0.3 $xb1 [expr {$ybus - 0.3}] }
+foreach k [seq 1 $msw(nf) 2] { strip MSW $k $ybc }
+for {set x [expr {$tap + 0.5}]} {$x < $xb1 - 0.5} {set x [expr {$x + 1.0}]} {
+    foreach y {1.0 3.0} { via2 $x $y; via3 $x $y }
+}
+
+# VL bar over the fingers: via1 rows on every source, via2 rows over the drains between them up to
+# metal3; the ring's sides join it
+set ymid [expr {($yw0 + $yw1)/2}]
+set yv0 [expr {$ymid - 3.0}]
+set yv1 [expr {$ymid + 3.0}]
+rect m2 0 $yv0 $xw1 $yv1
+rect m3 -0.05 $yv0 [expr {$xw1 + 0.05}] $yv1
+foreach k [seq 0 $msw(nf) 2] {
+    set x [lindex $dev(MSW,c) $k]
+    for {set y [expr {$yv0 + 0.3}]} {$y < $yv1 - 0.2} {set y [expr {$y + 0.6}]} { via1 $x $y }
+}
+foreach k [seq 1 $msw(nf) 2] {
+    set x [lindex $dev(MSW,c) $k]
+    for {set y [expr {$yv0 + 0.4}]} {$y < $yv1 - 0.3} {set y [expr {$y + 0.8}]} { via2 $x $y }
+}
+foreach x [list [expr {$tap/2}] [expr {$xw1 - $tap/2}]] {
+    for {set y [expr {$yv0 + 0.4}]} {$y < $yv1 - 0.3} {set y [expr {$y + 0.8}]} { anchor $x $y }
+}
+lappend spy(vl) $ymid
+
+# MIMs: Csb (5x5) and Cr (8x8) with bottom plates on VSS, Cs (5x5) with its bottom plate on VL
+mimcell ${top}_c5 5 5
+mimcell ${top}_c8 8 8
+load $top
+mimat csb ${top}_c5 5 5 $xm0 [expr {$ringn0 + 1.0}]
+mimat cr ${top}_c8 8 8 $xm1 [expr {$ringn0 + 1.0}]
+mimat cs ${top}_c5 5 5 $xm0 [expr {$ringp1 - 1.0 - 5.4}]
+mimtop csb swgb [lindex $mimc(csb) 1]
+mimtop cr r [expr {[lindex $mimc(cr) 7] - 1.0}]
+mimtop cs swg [lindex $mimc(cs) 1]
+mimbottom csb [expr {$ringn0 + $tap/2}]
+mimbottom cr [expr {$ringn0 + $tap/2}]
+mimbottom cs [expr {$ringp1 - $tap/2}]
+
+# VL ring and VFH ring to their spines
+anchor $spx(vl) [expr {$ringp1 - $tap/2}]
+lappend spy(vl) [expr {$ringp1 - $tap/2}]
+anchor $spx(vfh) [expr {$ringp1 - $tap/2}]
+lappend spy(vfh) [expr {$ringp1 - $tap/2}]
+lay
+
+# ports on metal, probes for the benches
+label_at vls m3 [expr {$tap + 1.0}] $ybc
+label_at vl m3 1.0 $ymid
+set ym [expr {([tcl::mathfunc::min {*}$spy(hold)] + [tcl::mathfunc::max {*}$spy(hold)])/2}]
+label_at hold m3 $spx(hold) $ym
+foreach n {swg swgb r hup} {
+    set ym [expr {([tcl::mathfunc::min {*}$spy($n)] + [tcl::mathfunc::max {*}$spy($n)])/2}]
+    label_at $n m3 $spx($n) $ym 0
+}
+mcon [expr {$tap/2}] [expr {$ringn0 + $tap/2}]
+label_at vss m1 [expr {$tap/2}] [expr {$ringn0 + $tap/2}]
+mcon [expr {$tap/2}] $yrp
+label_at vfh m1 [expr {$tap/2}] $yrp
+
+# write the cell and its GDS into the current folder
+save $top
+gds write $top.gds
