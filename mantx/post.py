@@ -602,8 +602,17 @@ def _half_crossings(t, v, vl, direction):
 
 
 def _judge_stress(args, plot, out):
-    """Stress of every transistor of the run; False if any |VGS| or |VDS| is over its limit."""
+    """Stress of every transistor of the run, the bench's loads included; prints the block's own (xdut) worst
+    too. False if any |VGS| or |VDS| is over its limit."""
     res = _stress(args, _netlist(args, out), plot, out)
+    own = [d for d in res.devices if d.name.startswith("xdut.")]
+    if not own:
+        raise MeasureError("no transistor of the block (xdut) in the netlist")
+    g, d = max(own, key=lambda x: x.vgs_max), max(own, key=lambda x: x.vds_max)
+    out.note("block's own worst vgs: %s %.4f V at %.4f ns, vds: %s %.4f V at %.4f ns"
+             % (g.name, g.vgs_max, g.t_vgs * 1e9, d.name, d.vds_max, d.t_vds * 1e9))
+    out.fig("block_vgs_max_v", g.vgs_max)
+    out.fig("block_vds_max_v", d.vds_max)
     if res.vgs_max > VGS_LIMIT or res.vds_max > VDS_LIMIT:
         out.note("stress over %.1f V VGS or %.1f V VDS" % (VGS_LIMIT, VDS_LIMIT))
         return False
