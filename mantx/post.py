@@ -647,12 +647,15 @@ def bench_xlat(args, out):
             for v, name, direction in ((up, names[0], "rise"), (down, names[1], "fall")):
                 found = _half_crossings(t, v, vl, direction)
                 found = found[(found > te) & (found <= t_next)]
-                if len(found) == 0 or found[0] - te > within:
+                if len(found) == 0:
                     ok = False
-                    out.note("%s: not within %.4g ns of the %s edge at %.4f ns"
-                             % (name, within * 1e9, "rising" if s > 0 else "falling", te * 1e9))
+                    out.note("%s: missing after the %s edge at %.4f ns" % (name, "rising" if s > 0 else "falling",
+                                                                           te * 1e9))
                     continue
                 delay = found[0] - te
+                if delay > within:
+                    ok = False
+                    out.note("%s: %.4f ns, over %.4g ns" % (name, delay * 1e9, within * 1e9))
                 out.note("%s edge at %.4f ns: %s %.4f ns" % ("rising" if s > 0 else "falling", te * 1e9, name,
                                                              delay * 1e9))
                 worst[name] = max(worst.get(name, 0.0), delay)
