@@ -236,28 +236,38 @@ proc mimcell {cell w l} {
     save $cell
 }
 
-# place a generated MIM with its bottom plate's metal3 lower-left corner at x y; keeps its centre, the
-# metal3 half sizes and the top plate's metal4 span in mimc()
-proc mimat {name cell w l x y} {
+# place a generated MIM with its bottom plate's metal3 lower-left corner at x y, mirrored (flip h) so that
+# its top plate faces east and the bottom plate's metal4 tab west; keeps its centre, the metal3 half
+# sizes and the top plate's metal4 span in mimc()
+proc mimat {name cell w l x y {flip ""}} {
     global mimc
     set hx [expr {$w/2.0 + 0.93}]
     set hy [expr {$l/2.0 + 0.2}]
     set cx [expr {$x + $hx}]
     set cy [expr {$y + $hy}]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $cx] [um $cy]
-    set mimc($name) [list $cx $cy $hx $hy [expr {$cx - $w/2.0 - 0.535}] [expr {$cx + $w/2.0 - 0.925}] \
-        [expr {$cy - $l/2.0 + 0.195}] [expr {$cy + $l/2.0 - 0.195}]]
+    if {$flip eq "h"} {
+        getcell $cell h child 0 0 parent [um $cx] [um $cy]
+        set tx0 [expr {$cx - $w/2.0 + 0.925}]
+        set tx1 [expr {$cx + $w/2.0 + 0.535}]
+    } else {
+        getcell $cell child 0 0 parent [um $cx] [um $cy]
+        set tx0 [expr {$cx - $w/2.0 - 0.535}]
+        set tx1 [expr {$cx + $w/2.0 - 0.925}]
+    }
+    set mimc($name) [list $cx $cy $hx $hy $tx0 $tx1 [expr {$cy - $l/2.0 + 0.195}] [expr {$cy + $l/2.0 - 0.195}]]
 }
 
-# join a MIM's top plate to the spine of its net by metal4 at height y
+# join a MIM's top plate to the spine of its net by metal4 at height y, from the plate's side that faces
+# the spine (the side away from the bottom plate's tab)
 proc mimtop {name net y} {
     global mimc spx spy
     lassign $mimc($name) cx cy hx hy tx0 tx1 ty0 ty1
     if {$y < $ty0 + 0.5 || $y > $ty1 - 0.5} { error "strap of $name at $y misses its top plate" }
     via3 $spx($net) $y
     lappend spy($net) $y
-    rect m4 $spx($net) [expr {$y-0.5}] [expr {$tx0+1.0}] [expr {$y+0.5}]
+    set xt [expr {$spx($net) > $cx ? $tx1 - 1.0 : $tx0 + 1.0}]
+    rect m4 $spx($net) [expr {$y-0.5}] $xt [expr {$y+0.5}]
 }
 
 # join a MIM's bottom plate to a tap ring at height yr by metal3 at its centre line

@@ -66,17 +66,16 @@ set xd1 [expr {[row pfet n $x0 $yp1 $gap $pcore] + $ndiff_ptap + $tap}]
 set xl0 [expr {$xd1 + 2*$well_tap + 2.0}]
 set xp1 [row pfet n [expr {$xl0 + $tap + $ndiff_ptap}] $yp1 $gap $pmos]
 
-# spines east of the rows, MIMs east of the spines
+# spines east of the rows, each shield's drop to its ring east of the spines
 set xs0 [expr {max($xn1, $xp1) + 1.2}]
 set k 0
 foreach n {in inb a ab hold - e d - x - y} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
 unset spx(-)
-set xm0 [expr {$spx(y) + 0.25 + 1.6}]
-set xm1 [expr {$xm0 + 5 + 1.86 + 2.0}]
-set xe [expr {$xm1 + 8 + 1.86 + 1.0}]
 set spx(vdd) [expr {$tap/2}]
+set xdrop [expr {$spx(y) + 1.0}]
+set xe [expr {$xdrop + 3*0.7 + 0.8}]
 
-# rings: VSS around the NMOS and the lower MIMs, VDD around MI1p, VL around the PMOS and the upper MIMs
+# rings: VSS around the NMOS, VDD around MI1p, VL around the other PMOS
 ring 0 0 $xe $ringn1 mvpsd mvpsc
 ring 0 $ringp0 $xd1 $ringp1 mvnsd mvnsc
 ring $xl0 $ringp0 $xe $ringp1 mvnsd mvnsc
@@ -91,15 +90,18 @@ hook [lmap d $nmos {lindex $d 0}] vss $yrn ns ng
 hook MI1p vdd $yrp ps pg
 hook [lmap d $pmos {lindex $d 0}] vl $yrp ps pg
 
-# MIMs: the skew pair (5x5) in the west column, the ballast pair (8x8) in the east column; bottom plates
-# on VSS below, on VL above
+# MIMs over the rows, mirrored so that their top plates face the spines, 1.6 um from any other metal3:
+# the ballast MIM west, the skew MIM east of it, its strap clear above (VSS pair) or below (VL pair);
+# bottom plates down to the VSS ring, up to the VL ring
 mimcell ${top}_c5 5 5
 mimcell ${top}_c8 8 8
 load $top
-mimat ce ${top}_c5 5 5 $xm0 1.0
-mimat cy ${top}_c8 8 8 $xm1 1.0
-mimat cd ${top}_c5 5 5 $xm0 [expr {$ringp1 - 1.0 - 5.4}]
-mimat cx ${top}_c8 8 8 $xm1 [expr {$ringp1 - 1.0 - 8.4}]
+set xmv [expr {$spx(vdd) + 0.25 + 1.6}]
+mimat cy ${top}_c8 8 8 $xmv 1.0 h
+mimat ce ${top}_c5 5 5 [expr {$xmv + 8 + 1.86 + 2.0}] 1.0 h
+mimat cx ${top}_c8 8 8 $xl0 [expr {$ringp1 - 1.0 - 8.4}] h
+mimat cd ${top}_c5 5 5 [expr {$xl0 + 8 + 1.86 + 2.0}] [expr {$ringp1 - 1.0 - 5.4}] h
+if {$xl0 + 2*1.86 + 13 + 2.0 > $xs0 - 0.25 - 1.6} { error "MIMs reach the spines" }
 mimtop ce e [lindex $mimc(ce) 1]
 mimtop cy y [expr {[lindex $mimc(cy) 7] - 1.0}]
 mimtop cd d [lindex $mimc(cd) 1]
@@ -114,14 +116,14 @@ anchor $spx(vdd) $yrp
 lappend spy(vdd) $yrp
 lay
 
-# shields, each dropped to its ring beyond the spines
+# shields, each dropped to its ring east of the spines
 foreach {chan yr names} [list ng [expr {$tap/2}] {s1 s2 s3 s4} ns $yrn {s1 s2 s3} ps $yrp {s1 s2 s3} \
                               pg [expr {$ringp1 - $tap/2}] {s1 s2 s3}] {
     set xs {}
     foreach key [array names reach $chan,*] { set xs [concat $xs $reach($key)] }
     set k 0
     foreach name $names {
-        shield $chan $name [tcl::mathfunc::min {*}$xs] [expr {$xe - 1.5 - 0.7*$k}] $yr
+        shield $chan $name [tcl::mathfunc::min {*}$xs] [expr {$xdrop + 0.7*$k}] $yr
         incr k
     }
 }
