@@ -50,42 +50,45 @@ set xw1 [expr {$dev(MSW,x1) + $ndiff_ptap + $tap}]
 ring 0 $ringw0 $xw1 $ringw1 mvnsd mvnsc
 rect nwell -$well_tap [expr {$ringw0-$well_tap}] [expr {$xw1+$well_tap}] [expr {$ringw1+$well_tap}]
 
-# channels of the small devices, bottom to top, from 1.5 um above MSW's n-well
-set ringn0 [expr {$ringw1 + $well_tap + 1.5}]
-set yng1 [channel ng [expr {$ringn0 + $tap + 0.45}] 1 {hup r swg swgb vl}]
-set yn0 [expr {$yng1 + 0.75}]
+# small devices above MSW's n-well, side by side about the spines: the NMOS west in their VSS ring (gate
+# channel inside, drain channel above), the PMOS east (drain channel below their rings, gate channel
+# inside). Facing channels share heights, so each place holds a west net whose spine is west of the east
+# net's spine, or the same net: spines, west to east, hup vl r swg swgb rb m hold, then vfh at MPS's ring.
+set y0 [expr {$ringw1 + $well_tap + 1.5}]
+set ylow [expr {$y0 + $tap + 0.45}]
+channel ng $ylow 1 {hup vl r swg swgb}
+set yps1 [channel ps $ylow 1 {r swg swgb rb m hold}]
+set yn0 [expr {$ylow + 4*$pitch + 0.75}]
 set yn1 [expr {$yn0 + 2}]
 set ringn1 [expr {$yn1 + $ndiff_ptap + $tap}]
-set yns1 [channel ns [expr {$ringn1 + 0.5}] 1 {r hup swg rb swgb hold m}]
-set yps1 [channel ps [expr {$yns1 + $pitch}] 1 {m r rb swg swgb hold}]
 set ringp0 [expr {$yps1 + 0.5}]
 set yp0 [expr {$ringp0 + $tap + $ndiff_ptap}]
 set yp1 [expr {$yp0 + 2.5}]
-set ypg1 [channel pg [expr {$yp1 + 0.75}] 1 {vl vfh r rb swg swgb}]
+set yhigh [expr {$yp1 + 0.75}]
+channel ns $yhigh 1 {hup r swg swgb rb m hold}
+set ypg1 [channel pg $yhigh 1 {vl r swg swgb rb vfh}]
 set ringp1 [expr {$ypg1 + 0.45 + $tap}]
 
-# NMOS row butted to its ring's west side (PMOS keep 0.4 um from theirs, as in mantx_xlat.tcl); MPS in an n-well of its own at VFH, the VL PMOS 2 um from it
+# NMOS row butted to its ring's west side (PMOS keep 0.4 um from theirs, as in mantx_xlat.tcl); MPS in
+# an n-well of its own at VFH, the VL PMOS 2 um from it
 set gap 1.0
-set xn1 [row nfet s $x0 $yn0 $gap $nmos]
-set xf1 [expr {[row pfet n $x0 $yp1 $gap $pfh] + $ndiff_ptap + $tap}]
-set xl0 [expr {$xf1 + 2*$well_tap + 2.0}]
-set xp1 [row pfet n [expr {$xl0 + $tap + $ndiff_ptap}] $yp1 $gap $pmos]
-
-# spines east of the rows, MIMs east of the spines
-set xs0 [expr {max($xn1, $xp1) + 1.2}]
+set xn1 [expr {[row nfet s $x0 $yn0 $gap $nmos] + $ndiff_ptap + $tap}]
+set xs0 [expr {$xn1 + 1.2}]
 set k 0
-foreach n {hold m hup rb vl r swg swgb} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
-set spx(vfh) [expr {$tap/2}]
-set xm0 [expr {$spx(swgb) + 0.25 + 1.6}]
-set xm1 [expr {$xm0 + 5 + 1.86 + 2.0}]
-set xe [expr {max($xm1 + 8 + 1.86 + 1.0, $xw1)}]
+foreach n {hup vl r swg swgb rb m hold} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
+set xf0 [expr {$spx(hold) + 1.2}]
+set spx(vfh) [expr {$xf0 + $tap/2}]
+set xf1 [expr {[row pfet n [expr {$xf0 + $tap + $ndiff_ptap}] $yp1 $gap $pfh] + $ndiff_ptap + $tap}]
+set xl0 [expr {$xf1 + 2*$well_tap + 2.0}]
+set xl1 [expr {[row pfet n [expr {$xl0 + $tap + $ndiff_ptap}] $yp1 $gap $pmos] + $ndiff_ptap + $tap}]
+if {$xl1 > $xw1} { error "the small devices are wider than MSW" }
 
-# rings: VSS around the NMOS and the lower MIMs, VFH around MPS, VL around the PMOS and the upper MIM
-ring 0 $ringn0 $xe $ringn1 mvpsd mvpsc
-ring 0 $ringp0 $xf1 $ringp1 mvnsd mvnsc
-ring $xl0 $ringp0 $xe $ringp1 mvnsd mvnsc
-rect nwell -$well_tap [expr {$ringp0-$well_tap}] [expr {$xf1+$well_tap}] [expr {$ringp1+$well_tap}]
-rect nwell [expr {$xl0-$well_tap}] [expr {$ringp0-$well_tap}] [expr {$xe+$well_tap}] [expr {$ringp1+$well_tap}]
+# rings and wells
+ring 0 $y0 $xn1 $ringn1 mvpsd mvpsc
+ring $xf0 $ringp0 $xf1 $ringp1 mvnsd mvnsc
+ring $xl0 $ringp0 $xl1 $ringp1 mvnsd mvnsc
+rect nwell [expr {$xf0-$well_tap}] [expr {$ringp0-$well_tap}] [expr {$xf1+$well_tap}] [expr {$ringp1+$well_tap}]
+rect nwell [expr {$xl0-$well_tap}] [expr {$ringp0-$well_tap}] [expr {$xl1+$well_tap}] [expr {$ringp1+$well_tap}]
 butt MDR w mvndiff mvpsd
 
 # wire the small devices to their rings and tracks
@@ -94,6 +97,12 @@ set yrp [expr {$ringp0 + $tap/2}]
 hook [lmap d $nmos {lindex $d 0}] vss $yrn ns ng
 hook MPS vfh $yrp ps pg
 hook [lmap d $pmos {lindex $d 0}] vl $yrp ps pg
+
+# VL ring: MPS's gate track runs on to its west side
+set xva [expr {$xl0 + $tap/2}]
+lappend reach(pg,vl) $xva
+mcon $xva $trk(pg,vl)
+via1 $xva $trk(pg,vl)
 
 # MSW gates to the swg track, joined to the swg spine
 foreach k [seq 0 [expr {$msw(nf)-1}]] { stub MSW $k $yswg }
@@ -129,23 +138,24 @@ foreach x [list [expr {$tap/2}] [expr {$xw1 - $tap/2}]] {
 }
 lappend spy(vl) $ymid
 
-# MIMs: Csb (5x5) and Cr (8x8) with bottom plates on VSS, Cs (5x5) with its bottom plate on VL
+# MIMs over the rows, 1.6 um from any other metal3: Cr (8x8) and Csb (5x5) over the NMOS, mirrored so
+# that their top plates face the spines, bottom plates down to the VSS ring; Cs (5x5) over the VL PMOS,
+# bottom plate up to the VL ring
 mimcell ${top}_c5 5 5
 mimcell ${top}_c8 8 8
 load $top
-mimat csb ${top}_c5 5 5 $xm0 [expr {$ringn0 + 1.0}]
-mimat cr ${top}_c8 8 8 $xm1 [expr {$ringn0 + 1.0}]
-mimat cs ${top}_c5 5 5 $xm0 [expr {$ringp1 - 1.0 - 5.4}]
+mimat cr ${top}_c8 8 8 1.0 [expr {$y0 + 1.0}] h
+mimat csb ${top}_c5 5 5 [expr {1.0 + 8 + 1.86 + 2.0}] [expr {$y0 + 1.0}] h
+mimat cs ${top}_c5 5 5 [expr {$xl0 + 1.0}] [expr {$ringp1 - 1.0 - 5.4}]
+if {1.0 + 2*1.86 + 13 + 2.0 > $xs0 - 0.25 - 1.6} { error "MIMs reach the spines" }
 mimtop csb swgb [lindex $mimc(csb) 1]
 mimtop cr r [expr {[lindex $mimc(cr) 7] - 1.0}]
 mimtop cs swg [lindex $mimc(cs) 1]
-mimbottom csb [expr {$ringn0 + $tap/2}]
-mimbottom cr [expr {$ringn0 + $tap/2}]
+mimbottom csb [expr {$y0 + $tap/2}]
+mimbottom cr [expr {$y0 + $tap/2}]
 mimbottom cs [expr {$ringp1 - $tap/2}]
 
-# VL ring and VFH ring to their spines
-anchor $spx(vl) [expr {$ringp1 - $tap/2}]
-lappend spy(vl) [expr {$ringp1 - $tap/2}]
+# VFH ring to its spine
 anchor $spx(vfh) [expr {$ringp1 - $tap/2}]
 lappend spy(vfh) [expr {$ringp1 - $tap/2}]
 lay
@@ -159,10 +169,10 @@ foreach n {swg swgb r hup} {
     set ym [expr {([tcl::mathfunc::min {*}$spy($n)] + [tcl::mathfunc::max {*}$spy($n)])/2}]
     label_at $n m3 $spx($n) $ym 0
 }
-mcon [expr {$tap/2}] [expr {$ringn0 + $tap/2}]
-label_at vss m1 [expr {$tap/2}] [expr {$ringn0 + $tap/2}]
-mcon [expr {$tap/2}] $yrp
-label_at vfh m1 [expr {$tap/2}] $yrp
+mcon [expr {$tap/2}] [expr {$y0 + $tap/2}]
+label_at vss m1 [expr {$tap/2}] [expr {$y0 + $tap/2}]
+mcon [expr {$xf0 + $tap/2}] $yrp
+label_at vfh m1 [expr {$xf0 + $tap/2}] $yrp
 
 # write the cell and its GDS into the current folder
 save $top
