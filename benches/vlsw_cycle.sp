@@ -29,10 +29,21 @@ Xxlat 0 al abl vdd vl 0 hold mantx_xlat
 Cw_al  al  0 20f
 Cw_abl abl 0 20f
 
+* step grids: ngspice lands a step on every corner of these pulse trains, so no step exceeds 0.1 ns where
+* the switch closes (28 to 30.5 us, 63 to 65.5 us at every corner) or opens (45.6 to 46.6 us): hold's
+* edges release or hold the translator, whose output edges draw VL's peak current. Each grid sits half a
+* step off the ramps' corners
+Vgrid1 grid1 0 pulse(0 1 27.90005u 0.1n 0.1n 0.1n 0.4n 7000)
+Rgrid1 grid1 0 1k
+Vgrid2 grid2 0 pulse(0 1 45.60005u 0.1n 0.1n 0.1n 0.4n 2500)
+Rgrid2 grid2 0 1k
+Vgrid3 grid3 0 pulse(0 1 62.90005u 0.1n 0.1n 0.1n 0.4n 7000)
+Rgrid3 grid3 0 1k
+
 .control
 set num_threads=1
 set filetype=binary
-* start from all rails at 0 V; nothing switches in under tens of nanoseconds, so 0.5 ns steps suffice
+* start from all rails at 0 V; away from the grids nothing switches in under tens of nanoseconds
 tran 0.5n 75u 0 0.5n uic
 write vlsw_cycle.raw
 .endc
