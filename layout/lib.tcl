@@ -146,7 +146,8 @@ proc span {nf l} { return [expr {$nf*($l+0.29) + 0.29}] }
 # Rows wired by net: each device's contacts and gates run to metal2 tracks of their nets, one track a
 # net in each channel, and metal3 spines join a net's tracks across channels
 
-# give each net of a channel its track, one pitch apart from y0 upward (dir 1) or downward (-1)
+# give each net of a channel its track, one pitch apart from y0 upward (dir 1) or downward (-1); a place
+# named - stays empty, and a shield's place holds its name until shield draws it
 proc channel {chan y0 dir nets} {
     global trk pitch
     set y $y0
