@@ -16,8 +16,9 @@ Vin in_s 0 pwl(3.5u 0 3.5002u {vdd} 3.8u {vdd} 3.8002u 0 4.1u 0 4.1002u {vdd} 4.
 + 4.8u 0 4.8002u {vdd} 5u {vdd} 5.0002u 0 5.5u 0 5.5002u {vdd} 5.8u {vdd} 5.8002u 0)
 Rin in_s in 200
 
-* hold: high from 4.6 to 5.3 us. It comes from mantx_vlsw's 2 um inverter, about 2 kohm at VL
-Vhold hold_s 0 pwl(4.6u 0 4.601u {vl} 5.3u {vl} 5.301u 0)
+* hold: high from 4.6 to 5.3 us, from mantx_vlsw's 2 um inverter (about 2 kohm at VL) with its edges as
+* the vlsw_cycle bench sees them: 0.6 ns rising, 6 ns falling
+Vhold hold_s 0 pwl(4.6u 0 4.6006u {vl} 5.3u {vl} 5.306u 0)
 Rhold hold_s hold 2k
 
 Xdut in a ab vdd vl 0 hold mantx_xlat
