@@ -252,7 +252,7 @@ def model_card(corner, lags, devices, cout):
 def pulse_run(corner, tag, on_model, start, edges):
     """The pulse bench's deck on the model or on the transistors; its delays and edges, worst of each."""
     raw = "%s_pulse.raw" % tag
-    replace = [(r"write\s+pulse\.raw", "write " + raw)]
+    replace = [(r"write\s+pulse\.raw\s.*", "write %s hs_on ls_on out" % raw)]
     if on_model:
         replace += [(r"Xdut\s.*\bmantx_driver", "Ndut hs_on ls_on out vddh vl 0 mantx_model\n.include mantx_model.inc"),
                     (r"\.control", ".control\npre_osdi mantx_driver.osdi")]
