@@ -234,8 +234,49 @@ def read_shifter(prefix, path, cell):
     """A floating shifter `a ab q qb TOP BOT vss` with XM1..XM8 connected as in the architecture."""
     ports, fets = read_cell(path, cell)
     _expect(len(ports) == 7, path, f".subckt {cell} has {len(ports)} ports, expected a ab q qb top bot vss")
+    return _shifter(prefix, path, cell, ports, _need(fets, [f"xm{i}" for i in range(1, 9)], path))
+
+
+def _merged(fets, role, pol, gate, channel, path, cell):
+    """One device of a role in an extraction: every transistor of polarity pol, gate `gate` and channel
+    nets `channel` (either way round), its fingers merged into one of the summed width and junctions.
+    Shorted dummies never match. Its drain is channel[0], its source channel[1]."""
+    found = [f for f in fets.values() if f.pol == pol and f.g == gate and {f.d, f.s} == set(channel)]
+    if not found:
+        raise SizingError(f"{path}: no {pol}fet in {cell} with gate {gate} between {channel[0]} and {channel[1]} "
+                          f"({role.upper()})")
+    lengths = {f.p("l") for f in found}
+    bodies = {f.b for f in found}
+    if len(lengths) != 1 or len(bodies) != 1:
+        raise SizingError(f"{path}: {role.upper()}'s fingers in {cell} differ in length or body")
+    total = {k: sum(f.p(k) * dict(f.params).get("m", 1.0) for f in found) for k in ("w", "ad", "as", "pd", "ps")}
+    total["l"] = lengths.pop()
+    return Fet(role, found[0].model, channel[0], gate, channel[1], bodies.pop(), tuple(sorted(total.items())))
+
+
+def read_drawn_shifter(prefix, path, cell):
+    """The shifter of a drawn core `a ab DRV TOP BOT vss` from its extraction: XM1..XM8 found by their
+    connections (latch nodes q and qb by name), whatever the extractor named them."""
+    ports, fets = read_cell(path, cell)
+    _expect(len(ports) == 6, path, f".subckt {cell} has {len(ports)} ports, expected a ab drv top bot vss")
+    a, ab, _, top, bot, vss = ports
+    q, qb = "q", "qb"
+    pull = {}
+    for side, gate in (("l", a), ("r", ab)):
+        ends = {n for f in fets.values() if f.pol == "n" and f.g == gate for n in (f.d, f.s)} - {vss}
+        _expect(len(ends) == 1, path, f"{cell}: the pull-down gated by {gate} has no single drain ({sorted(ends)})")
+        pull[side] = ends.pop()
+    roles = [("xm1", "n", a, (pull["l"], vss)), ("xm2", "n", ab, (pull["r"], vss)),
+             ("xm3", "p", bot, (pull["l"], q)), ("xm4", "p", bot, (pull["r"], qb)),
+             ("xm5", "p", qb, (q, top)), ("xm6", "p", q, (qb, top)),
+             ("xm7", "n", qb, (q, bot)), ("xm8", "n", q, (qb, bot))]
+    m = [_merged(fets, role, pol, gate, channel, path, cell) for role, pol, gate, channel in roles]
+    return _shifter(prefix, path, cell, [a, ab, q, qb, top, bot, vss], m)
+
+
+def _shifter(prefix, path, cell, ports, devices):
     a, ab, _, _, top, bot, vss = ports
-    m = dict(zip(range(1, 9), _need(fets, [f"xm{i}" for i in range(1, 9)], path)))
+    m = dict(zip(range(1, 9), devices))
     for i in (1, 2, 7, 8):
         _expect(m[i].pol == "n", path, f"XM{i} must be an nfet")
     for i in (3, 4, 5, 6):
@@ -275,9 +316,27 @@ def read_xlat(path, cell="mantx_xlat"):
     keeper MK, whose node d drives the inverter MEp/MEn."""
     ports, fets = read_cell(path, cell)
     _expect(len(ports) == 7, path, f".subckt {cell} has {len(ports)} ports, expected in a ab vdd vl vss hold")
+    return _xlat(path, cell, ports, _need(fets, ["xmn1", "xmn2", "xmp1", "xmp2", "xmd1", "xmk", "xmep"], path))
+
+
+def read_drawn_xlat(path, cell="mantx_xlat"):
+    """The translator from its extraction: its devices found by their connections (nets x, y, d and e
+    by name), whatever the extractor named them."""
+    ports, fets = read_cell(path, cell)
+    _expect(len(ports) == 7, path, f".subckt {cell} has {len(ports)} ports, expected in a ab vdd vl vss hold")
     inp, _, _, vdd, vl, vss, _ = ports
-    mn1, mn2, mp1, mp2, md1, mk, mep = _need(
-        fets, ["xmn1", "xmn2", "xmp1", "xmp2", "xmd1", "xmk", "xmep"], path)
+    inb = {n for f in fets.values() if f.pol == "n" and {f.d, f.s} == {"y", vss} for n in (f.g,)}
+    _expect(len(inb) == 1, path, f"{cell}: no single gate drives the pull-down of y ({sorted(inb)})")
+    roles = [("xmn1", "n", inp, ("x", vss)), ("xmn2", "n", inb.pop(), ("y", vss)),
+             ("xmp1", "p", "y", ("x", vl)), ("xmp2", "p", "x", ("y", vl)),
+             ("xmd1", "n", vdd, ("d", vss)), ("xmk", "p", "e", ("d", vl)), ("xmep", "p", "d", ("e", vl))]
+    devices = [_merged(fets, role, pol, gate, channel, path, cell) for role, pol, gate, channel in roles]
+    return _xlat(path, cell, ports, devices)
+
+
+def _xlat(path, cell, ports, devices):
+    inp, _, _, vdd, vl, vss, _ = ports
+    mn1, mn2, mp1, mp2, md1, mk, mep = devices
     for f in (mn1, mn2, md1):
         _expect(f.pol == "n" and f.s == vss and f.b == vss, path, f"{f.name.upper()} must be an nfet, source and body {vss}")
     for f in (mp1, mp2, mk, mep):
@@ -449,11 +508,16 @@ class Bench:
     """Reads the three cells, extracts the devices at one corner (two ngspice runs) and evaluates the
     margins at the corner's own rails and over the corners of the specification's rail ranges."""
 
-    def __init__(self, hs_path, ls_path, xlat_path, header, workdir, rails):
-        self.header, self.workdir, self.rails = header, workdir, rails
-        self.shifters = [read_shifter("hs", hs_path, "mantx_hs_shift"),
-                         read_shifter("ls", ls_path, "mantx_ls_shift")]
-        self.xpairs, self.keeper = read_xlat(xlat_path)
+    def __init__(self, hs_path, ls_path, xlat_path, header, workdir, rails, drawn=False):
+        self.header, self.workdir, self.rails, self.drawn = header, workdir, rails, drawn
+        if drawn:
+            self.shifters = [read_drawn_shifter("hs", hs_path, "mantx_hs_core"),
+                             read_drawn_shifter("ls", ls_path, "mantx_ls_core")]
+            self.xpairs, self.keeper = read_drawn_xlat(xlat_path)
+        else:
+            self.shifters = [read_shifter("hs", hs_path, "mantx_hs_shift"),
+                             read_shifter("ls", ls_path, "mantx_ls_shift")]
+            self.xpairs, self.keeper = read_xlat(xlat_path)
         self.vth, self.vbs, self.sweeps, self.tri_vds, self.vt = {}, {}, {}, {}, {}
 
     @staticmethod
@@ -619,7 +683,8 @@ class Bench:
         devrows, rows, figures = self.evaluate()
         r = self.rails
         out(f"# mantx sizing at corner {r['corner']} ({r['temp']} C): VDDH {r['vddh']:g} V, VL {r['vl']:g} V, "
-            f"floating swing {r['swing']:g} V, core {r['vdd']:g} V (drawn sizes from the schematic netlist)")
+            f"floating swing {r['swing']:g} V, core {r['vdd']:g} V (drawn sizes from the "
+            f"{'extracted' if self.drawn else 'schematic'} netlist)")
         out("# Vth: linear extrapolation at max gm, |VDS| 50 mV. Kp (drawn W/L): least-squares fit with that Vth, "
             "square law (saturated, VDS = VGS) or triode (latch PMOS at VSD = the other PMOS's Vth)")
         out("# cross margins: the least over the corners of the specification's ranges (VL and swing "
@@ -676,7 +741,8 @@ mantx_hs_shift, mantx_ls_shift and mantx_xlat in `cell`. It reads SIGNOFF_HEADER
 this corner, with .temp), SIGNOFF_DIR (work folder), SIGNOFF_CORNER, SIGNOFF_VDD (core), SIGNOFF_VDDH,
 SIGNOFF_VL, SIGNOFF_VFLOAT (the floating swing) and SIGNOFF_TEMP, and the drawn sizes from the three
 subcircuits in SIGNOFF_NETLIST (the listed cells as signoff simulates them), or, with --cells DIR,
-from DIR/mantx_hs_shift.spice, DIR/mantx_ls_shift.spice and DIR/mantx_xlat.spice. Its stdout holds
+from DIR/mantx_hs_shift.spice, DIR/mantx_ls_shift.spice and DIR/mantx_xlat.spice, or, with --drawn,
+from the extractions of mantx_hs_core, mantx_ls_core and mantx_xlat in SIGNOFF_NETLIST. Its stdout holds
 `name = number` figures and `# ` lines. It exits 1, with the reason on stderr, when a cell can't be
 read, a simulation fails or a parameter can't be extracted.
 
@@ -697,6 +763,9 @@ def main(argv=None):
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", metavar="DIR",
                     help="read the cells from DIR/<cell>.spice instead of $SIGNOFF_NETLIST")
+    ap.add_argument("--drawn", action="store_true",
+                    help="read the shifters and the translator from the extractions of the drawn blocks "
+                    "(mantx_hs_core, mantx_ls_core, mantx_xlat), their devices found by their connections")
     ap.add_argument("--cell-file", metavar="CELL=FILE", action="append", default=[],
                     help="read CELL from FILE (a drawn block's schematic, whose sizes LVS holds the layout to)")
     args = ap.parse_args(argv)
@@ -727,8 +796,10 @@ def main(argv=None):
         if files:
             base = cell
             cell = lambda name: files.get(name) or base(name)
+        if args.drawn and files:
+            raise SizingError("--drawn reads every cell from the netlist; --cell-file does not go with it")
         bench = Bench(cell("mantx_hs_shift"), cell("mantx_ls_shift"), cell("mantx_xlat"),
-                      os.path.abspath(header), os.path.abspath(workdir), rails)
+                      os.path.abspath(header), os.path.abspath(workdir), rails, drawn=args.drawn)
         bench.extract()
         lines = []
         bench.report(lines.append)   # every figure is checked before any line is printed

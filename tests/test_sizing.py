@@ -285,3 +285,57 @@ def test_garbled_cell_file_fails(tt_header, tmp_path, monkeypatch, capsys, item)
     monkeypatch.setenv("SIGNOFF_NETLIST", case("mantx_hs_shift.spice"))
     assert sizing.main(["--cell-file", item]) == 1
     assert "--cell-file takes CELL=FILE" in capsys.readouterr().err
+
+
+# an extraction of a drawn core: M1 and M3 in two fingers each, extractor names, a shorted dummy, the
+# pre-driver's first stage on q
+def _drawn_core(m5_gate="qb"):
+    p = "sky130_fd_pr__pfet_g5v0d10v5"
+    n = "sky130_fd_pr__nfet_g5v0d10v5"
+    j = "ad=1 as=1 pd=5 ps=5"
+    return f""".subckt mantx_ls_core a ab gn vfl vl vss
+X0 xshift_nl1 a vss vss {n} w=4 l=0.5 {j}
+X1 vss a xshift_nl1 vss {n} w=4 l=0.5 {j}
+X2 xshift_nr1 ab vss vss {n} w=8 l=0.5 {j}
+X3 q vl xshift_nl1 q {p} w=8 l=0.5 {j}
+X4 xshift_nl1 vl q q {p} w=8 l=0.5 {j}
+X5 xshift_nr1 vl qb qb {p} w=16 l=0.5 {j}
+X6 q {m5_gate} vfl vfl {p} w=3 l=0.5 {j}
+X7 vfl q qb vfl {p} w=3 l=0.5 {j}
+X8 vl qb q vl {n} w=0.42 l=1 {j}
+X9 qb q vl vl {n} w=0.42 l=1 {j}
+X10 vss vss vss vss {n} w=4 l=0.5 {j}
+X11 xdrv_n1 q vfl vfl {p} w=6 l=0.5 {j}
+X12 q vfl sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends
+"""
+
+
+def test_drawn_shifter_found_by_connections(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(_drawn_core())
+    sh = sizing.read_drawn_shifter("ls", str(path), "mantx_ls_core")
+    left, right = sh.sides
+    assert (left.pd.p("w"), left.pr.p("w"), left.hold.p("w")) == (8, 16, 3)
+    assert (right.pd.p("w"), right.pr.p("w")) == (8, 16)
+    assert left.pd.p("ad") == 2 and left.pr.s == "q" and left.hold.d == "q"
+    assert not left.pr_body_top
+    assert (sh.top, sh.bot, sh.vss) == ("vfl", "vl", "vss")
+
+
+def test_drawn_shifter_with_a_miswired_latch_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(_drawn_core(m5_gate="vl"))
+    with pytest.raises(sizing.SizingError):
+        sizing.read_drawn_shifter("ls", str(path), "mantx_ls_core")
+
+
+def test_drawn_translator_matches_its_schematic(tmp_path):
+    lines = open(case("mantx_xlat.spice")).read().splitlines()
+    renamed = ["X%d %s" % (k, ln.split(None, 1)[1]) if ln.startswith("XM") else ln for k, ln in enumerate(lines)]
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(renamed) + "\n")
+    pairs, keeper = sizing.read_drawn_xlat(str(path))
+    want_pairs, want_keeper = sizing.read_xlat(case("mantx_xlat.spice"))
+    for got, want in zip(list(pairs) + [keeper], list(want_pairs) + [want_keeper]):
+        assert (got.pd.wl, got.hold.wl, got.on.wl) == (want.pd.wl, want.hold.wl, want.on.wl)
