@@ -56,11 +56,11 @@ pending:
 	@cat signoff/pending
 
 # run each block's shortest bench at the specification's crossings, outside CI (writes doc/crossings.md)
-crossings: layout cosim
+crossings: probes cosim
 	$(PYTHON) -m mantx.crossings
 
 # print the sizing bench and the output devices' Idsat and Ron at the four corners
-figures:
+figures: layout
 	for c in tt ss ss_cold ff; do for b in sizing outdev; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 

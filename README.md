@@ -6,39 +6,49 @@ in receive, within 12 ns of its control, with no static current from any rail. A
 shifter (a cross-coupled latch in a 3.3 V floating domain, flipped by ground-referenced pull-downs
 through protection PMOS) drives each side of the push-pull stage, and draws current only while it flips.
 
+Two rules of use come first. After every power-up the first control must be `hs_on`, held until the
+output has reached VDDH: power-up leaves the output below VL, and an `ls_on` first would take the output
+NMOS past its 3.6 V gate-source limit. The sequencer `mantx_seq` does this after every reset release.
+And a shorted element is outside the operating conditions: an `ls_on` into it takes the output NMOS's
+gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet.md`) gives both.
+
 ```
  core 1.8 V           VL domain (0..VL)       floating domains                       output
                                    ┌──────── VDDH .. VFH = VDDH-3.3 ────────┐
-                                   │ mantx_hs_core (drawn)                  │
+                                   │ mantx_hs_core                          │
  hs_on ─► mantx_xlat ─ a,ab ─► mantx_hs_shift ─ q ─► mantx_hs_drv ─ gp ────┐
                                    └────────────────────────────────────────┘ │
+                                   ┌ mantx_ls_core ─────────────────────────┐ │
  ls_on ─► mantx_xlat ─ a,ab ─► mantx_ls_shift ─ q ─► mantx_ls_drv ─ gn ─────┤ mantx_out ─ out ─► CMUT (BVD)
-                                   └──────── VFL = VL+3.3 .. VL ────────────┘          │ vls
-                                       mantx_vlsw (VL to MN's source: closed while VDDH is up, open without it)
+            ▲ hold                 └──────── VFL = VL+3.3 .. VL ────────────┘          │ vls
+            └───────────────── mantx_vlsw (VL to MN's source: closed while VDDH is up; open, and
+                               holding the low side off, without it)
 ```
 
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the
-device.
+device, and each is drawn by one short Magic Tcl script in `layout/` from the kit's device generators,
+with wires at explicit coordinates (routines that the scripts share are in `layout/lib.tcl`). Each
+drawn block is signed off alone by its own configuration, with one row of its own on that block;
+`make layout` draws them all from source.
 
-| block | what it does |
-|---|---|
-| `mantx_xlat` | 1.8-to-3.3 V translator: DCVS latch, core-good gate, and release devices that pull the idle output down from the core side as the control changes |
-| `mantx_hs_shift`, `mantx_ls_shift` | the dynamic floating level shifters (M1 to M8) |
-| `mantx_hs_drv`, `mantx_ls_drv` | tapered pre-drivers into the output gates |
-| `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current |
-| `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls |
-| `mantx_hs_core` | the high-side shifter and its pre-driver: the drawn block (`layout/mantx_hs_core.tcl`) |
-| `mantx_driver` | the top level, with on-chip MIM decoupling and estimated wire loads |
-| `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) |
-| `mantx_driver.va` (`model/`) | the event-free Verilog-A model of the driver, fitted at each corner by the `model` bench |
+| block | what it does | area | configuration (its row) |
+|---|---|---|---|
+| `mantx_xlat` | 1.8-to-3.3 V translator: DCVS latch, core-good gate, release devices that pull the idle output down from the core side, and a hold input that keeps both outputs low; drawn once, used twice | 1826 um2 | `signoff/mantx_xlat.toml` (`xlat_edges`) |
+| `mantx_hs_core` | the high-side dynamic floating level shifter (`mantx_hs_shift`, M1 to M8) and its tapered pre-driver (`mantx_hs_drv`) into the output PMOS's gate | 1027 um2 | `signoff/mantx_hs_core.toml` (`core_flip`, locked) |
+| `mantx_ls_core` | the same between VFL and VL (`mantx_ls_shift`, `mantx_ls_drv`) into the output NMOS's gate | 1156 um2 | `signoff/mantx_ls_core.toml` (`ls_core_flip`) |
+| `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current; MN in its own p-well at vls inside a deep n-well at VDDH | 382 um2 | `signoff/mantx_out.toml` (`out_stage`) |
+| `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls, and holds the low-side translator off while open | 3511 um2 | `signoff/mantx_vlsw.toml` (`vlsw_cycle`) |
+| `mantx_driver` | the top level: the blocks, on-chip MIM decoupling (about 20 pF a floating domain, schematic) and estimated loads of the nets between blocks | | `signoff/mantx.toml` (the specification's rows) |
+| `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) | | `signoff/mantx.toml` (`seq`, `flow`) |
+| `mantx_driver.va` (`model/`) | the event-free Verilog-A model of the driver, fitted at each corner by the `model` bench | | `signoff/mantx.toml` (`model_delay`) |
 
-![The drawn high-side core](doc/img/mantx_hs_core.png)
+The areas are each block's `area_um2` as its configuration prints it. The drawn blocks come to about
+7,900 um2; the decoupling MIMs of the top level (about 20,000 um2 as the schematic has them) are not
+drawn.
 
-The high-side core is drawn by one Magic Tcl script from the kit's device generators: pull-downs in
-the substrate inside a VSS ring, the protection PMOS each in an n-well of its own outside the deep
-n-well, and the floating domain in one deep n-well at VDDH with its p-well at VFH. It is 1027 um2.
+![The drawn blocks](doc/img/mantx_blocks.png)
 
 ## Results
 
@@ -99,17 +109,19 @@ The project needs `signoff`, the project's sign-off command, on PATH, with ngspi
 KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict: only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that fails stands in `signoff/pending`.
 
-- The main job, the whole driver on transistors at typical, printing its figures: `make tt`
-- The tests (what CI runs through `bash .ci/run`): `make test`. It runs pytest, draws the core
-  (`make layout`), extracts it and writes the noise bench's probes, compiles the sequencer for d_cosim
-  (`make cosim`), prints the pending list, then runs `signoff run` on `signoff/mantx_hs_core.toml` and
-  on `signoff/mantx.toml`. The second run also fits the model, runs the sequencer's benches in Icarus
-  and takes the sequencer through the kit's stock OpenROAD flow.
+- The main job, the whole driver on its extracted blocks at typical: `make tt`. It draws and extracts
+  every block, runs each bench of `signoff/mantx.toml` once at `tt` with no mismatch samples (a few
+  minutes) and ends with the table of each row's figure against its limit.
+- The tests (what CI runs through `bash .ci/run`): `make test`. It runs pytest, draws every block
+  (`make layout`), extracts each and writes the benches' probes (`make probes`), compiles the sequencer
+  for d_cosim (`make cosim`), prints the pending list, then runs `signoff run` on each block's
+  configuration and last on `signoff/mantx.toml`. The driver's run also fits the model, runs the
+  sequencer's benches in Icarus and takes the sequencer through the kit's stock OpenROAD flow.
 
-Other targets: `make crossings` runs each block's shortest bench at the crossings of the supply ranges
+Other targets: `make crossings` runs the driver's shortest benches at the crossings of the supply ranges
 and writes `doc/crossings.md` (outside CI); `make figures` prints the latch-flip sizing margins and the
 output devices' saturation current and on-resistance at the four corners; `make layout-picture` draws
-`doc/img/mantx_hs_core.png` from the built layout; `make seq`, `make flow` and `make model` run the
+`doc/img/mantx_blocks.png` from the built layouts; `make seq`, `make flow` and `make model` run the
 sequencer's benches, its flow and the model bench at the four corners alone; `make runts` runs design
 review R9's runts at `ss_cold` and `ff` (outside CI); `make datasheet` draws the datasheet's curves and
 writes its characteristics table from the last `make signoff` run.

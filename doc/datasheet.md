@@ -199,10 +199,13 @@ The model running a 64-pulse burst at 1.8 MHz and the receive hold after it (`mo
 The output settles within 1 mV of VDDH 294 ns after the last `hs_on` rise; the motional branch of the
 CMUT rings for a few hundred nanoseconds.
 
-![The drawn high-side core](img/mantx_hs_core.png)
+![The drawn blocks](img/mantx_blocks.png)
 
-The high-side core as drawn, 1027 um2: the pull-downs in the substrate inside a VSS ring, the
-protection PMOS each in an n-well of its own, and the floating domain in one deep n-well at VDDH.
+The blocks as drawn (`make layout-picture`), each from its own Magic Tcl script: the two cores with
+their pull-downs in the substrate inside a VSS ring, the protection PMOS each in an n-well of its own
+and the floating domain in one deep n-well; the output stage with MN in its own p-well inside a deep
+n-well at VDDH; the VL switch with its 1800 um PMOS along the edge that meets MN's source; the
+translator, drawn once and used twice.
 
 ## Design
 

@@ -350,3 +350,13 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
 - Fix: Cqb 5x5 um on the low side too, in the schematic and the layout script; the same runs then
   give 3.565 V and 3.554 V. The gap between the gates at `ss_cold` is 6.70 ns (`function`, `flip`
   without samples).
+
+## 31. Two handovers 40 ps short at ss_cold
+- Seen: in the first sign-off run on every extracted block, `function` failed at `ss_cold` only: two
+  of its ten handovers gave 9.965 and 9.957 ns between the controls, against 10 ns within 20 ps. Both
+  edges were already early at the sequencer's bridges, before the 200 ohm.
+- Cause: the bench's adc bridge senses the clock at the first time step past the clock's 50% point.
+  The steps fall on a regular grid except where the solver cuts them, and there two clock edges were
+  sensed 35 to 42 ps early; the sequencer's controls followed.
+- Fix: a step grid whose corners sit on the clock's 50% points (`benches/function.sp`), so every clock
+  edge is sensed within a picosecond of the same point. The least gap is then 9.992 ns at `ss_cold`.
