@@ -241,6 +241,17 @@ def bench_function(args, out):
     out.fig("ok", 1 if ok else 0, "%d")
 
 
+def _edge_figures(out, edges, start):
+    """Print the worst delay and edge each way of the output edges after start; returns the four."""
+    dr, df, er, ef = waves.worst_edges(edges)
+    out.note("%d output edges after %.4g ns" % (len(edges), start * 1e9))
+    out.fig("delay_rise_ns", dr.delay * 1e9)
+    out.fig("delay_fall_ns", df.delay * 1e9)
+    out.fig("rise_ns", er.edge * 1e9)
+    out.fig("fall_ns", ef.edge * 1e9)
+    return dr, df, er, ef
+
+
 def bench_pulse(args, out, bench):
     vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
     plot = transient(_raw_path(args, bench))
@@ -248,12 +259,7 @@ def bench_pulse(args, out, bench):
     start = number(args.start) if args.start else 0.0
     edges = waves.output_edges(t, plot.real("hs_on"), plot.real("ls_on"), plot.real("out"), vdd, vl, vddh,
                                start, args.edges)
-    dr, df, er, ef = waves.worst_edges(edges)
-    out.note("%d output edges after %.4g ns" % (len(edges), start * 1e9))
-    out.fig("delay_rise_ns", dr.delay * 1e9)
-    out.fig("delay_fall_ns", df.delay * 1e9)
-    out.fig("rise_ns", er.edge * 1e9)
-    out.fig("fall_ns", ef.edge * 1e9)
+    dr, df, er, ef = _edge_figures(out, edges, start)
     out.note("worst rise delay at %.4f ns, fall delay at %.4f ns, rise at %.4f ns, fall at %.4f ns"
              % (dr.t50 * 1e9, df.t50 * 1e9, er.t50 * 1e9, ef.t50 * 1e9))
     if bench == "pulse":
@@ -617,12 +623,7 @@ def bench_out_stage(args, out):
 
     # delays and edges of every output edge after start
     edges = waves.output_edges(t, hs, ls, vout, 1.0, vl, vddh, start, args.edges)
-    dr, df, er, ef = waves.worst_edges(edges)
-    out.note("%d output edges after %.4g ns" % (len(edges), start * 1e9))
-    out.fig("delay_rise_ns", dr.delay * 1e9)
-    out.fig("delay_fall_ns", df.delay * 1e9)
-    out.fig("rise_ns", er.edge * 1e9)
-    out.fig("fall_ns", ef.edge * 1e9)
+    dr, df, er, ef = _edge_figures(out, edges, start)
     for e in (er, ef):
         if e.edge > limit:
             ok = False
