@@ -360,3 +360,18 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   sensed 35 to 42 ps early; the sequencer's controls followed.
 - Fix: a step grid whose corners sit on the clock's 50% points (`benches/function.sp`), so every clock
   edge is sensed within a picosecond of the same point. The least gap is then 9.992 ns at `ss_cold`.
+
+## 32. The circuit faults on drawn blocks, each run once
+- Fault A (`tests/faults/ls_latch_sizes_swapped.patch`) now makes its slip in `cells/mantx_ls_shift.spice`
+  and in `layout/mantx_ls_core.tcl`, and signoff rebuilds the layouts before simulating. LVS matches
+  the slipped views, and `function_tt` fails (the first sign-off run on every extracted block,
+  2026-12-22). On the block alone, `ls_core_flip` fails in all 40 samples at `tt`.
+- Fault B (`tests/faults/mp_multiplier_dropped.patch`) draws the output PMOS with one 15 um finger in
+  both views. `delay_rise` fails at every corner (14.11 to 18.35 ns, the same run). One `signoff sim`
+  of `model` and `pulse` at `tt` on a patched copy moved the model's fit of the output PMOS from
+  20.0 mA to 2.0 mA of saturation current and from 45.4 to 453.6 ohm; the model then followed the
+  transistors' 14.98 ns rising delay within 2.10 %.
+- Fault C (`tests/faults/m3_well_joins_vddh.patch`) moved into `layout/lib.tcl`, where the routine
+  that draws both cores now lives; LVS of `mantx_hs_core` fails on it (`signoff run
+  signoff/mantx_hs_core.toml --only faults`). Its first form no longer applied once the high-side
+  script called the shared routine.
