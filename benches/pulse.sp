@@ -22,6 +22,6 @@ set num_threads=1
 * 0.1 ns at most (design review L2): a coarser step can skip a gate edge's peak
 tran 20p 3000n 0 0.1n
 set filetype=binary
-write pulse.raw hs_on ls_on out vddh_s vl_s vfh_s vfl_s vdd_s i(vvddh) i(vvl) i(vvfh) i(vvfl) i(vvdd)
+write pulse.raw hs_on ls_on out vddh vl xdut.gp xdut.gn vddh_s vl_s vfh_s vfl_s vdd_s i(vvddh) i(vvl) i(vvfh) i(vvfl) i(vvdd)
 .endc
 .end

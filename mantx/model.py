@@ -20,7 +20,7 @@ NGSPICE_TIMEOUT_S = 1200
 USAGE = """\
 Run by signoff once per corner from the project's root, as the command bench `model` whose `cell` lists the
 driver's blocks. It reads SIGNOFF_HEADER (the kit at this corner, with .param and .temp), SIGNOFF_NETLIST
-(the listed blocks as signoff simulates them, the high-side core extracted), SIGNOFF_DIR (work folder),
+(the listed blocks as signoff simulates them, drawn blocks extracted), SIGNOFF_DIR (work folder),
 SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_VDDH, SIGNOFF_VL and SIGNOFF_VFLOAT, and in this order:
 
   1. runs benches/model/gates.sp and benches/model/devices.sp on the blocks, and fits each side's lags

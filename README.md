@@ -45,63 +45,70 @@ drawn block is signed off alone by its own configuration, with one row of its ow
 | `mantx_driver.va` (`model/`) | the event-free Verilog-A model of the driver, fitted at each corner by the `model` bench | | `signoff/mantx.toml` (`model_delay`) |
 
 The areas are each block's `area_um2` as its configuration prints it. The drawn blocks come to about
-7,900 um2; the decoupling MIMs of the top level (about 20,000 um2 as the schematic has them) are not
+9,700 um2 with the translator counted twice; the decoupling MIMs of the top level (about 20,000 um2 as the schematic has them) are not
 drawn.
 
 ![The drawn blocks](doc/img/mantx_blocks.png)
 
 ## Results
 
-Every figure below comes from the two sign-off runs of this revision, `signoff run
-signoff/mantx_hs_core.toml` and `signoff run signoff/mantx.toml`, both SIGNOFF PASS, 2026-12-22
-(`make signoff`). In the driver's run the high-side core is simulated from its **extracted** layout
-and every other block from its **schematic** (transistors with junction areas and estimated wire
-loads); signoff labels such mixed runs "schematic". The `function` bench is driven by the sequencer
-through d_cosim; the other benches drive the controls directly. "Worst" is over the corners that the
-row names (tt, ss, ss_cold, ff unless said). The datasheet (`doc/datasheet.md`) gives min, typical and
-max of each row from the same run.
+Every figure below comes from the sign-off runs of this revision, `make signoff` on 2026-12-22: each
+block's own configuration and `signoff/mantx.toml`, all SIGNOFF PASS. In the driver's run **every
+block is simulated from its extracted layout** (the two translators, both cores, the output stage and
+the VL switch); only the loads of the nets between blocks are estimates and the decoupling MIMs are
+schematic devices (signoff calls such netlists "configured"). The `function` and `reset_first` benches
+are driven by the sequencer through d_cosim; the other benches drive the controls directly. "Worst" is
+over the corners that the row names (tt, ss, ss_cold, ff unless said). The datasheet
+(`doc/datasheet.md`) gives min, typical and max of each row from the same run.
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| function, typical alone and every corner | 1 | 1 | met |
-| largest VGS, any transistor, any instant | 3.6 V | 3.554 V (ff) | met |
-| largest VDS | 10 V | 9.515 V (ff) | met |
-| output devices conducting together | 0 ns | 0 ns | met |
-| start-up, both supply orders | 1 | 1 | met |
-| delay, rising output | 12 ns | 3.48 ns (ss) | met, high-side core extracted |
-| delay, falling output | 12 ns | 3.85 ns (ss) | met, high-side core extracted |
-| output rise 10-90% | 20 ns | 3.23 ns (ss) | met, high-side core extracted |
-| output fall 90-10% | 20 ns | 3.62 ns (ss) | met, high-side core extracted |
-| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.032 uA (VDDH, output high) | met |
-| power at 1.8 MHz (tt) | 3.0 mW | 1.51 mW | met |
-| receive noise at 1.8 MHz, estimated from .noise | 2.5 nV/rtHz | 0.97 nV/rtHz (ss) | met |
-| latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met |
-| model delay against extracted transistors, worse edge | 15 % | 3.72 % (ff) | met, **model** against transistors |
-| sequencer: failed checks of its self-checking bench | 0 | 0 of 1,031,190 | met |
+| function, typical alone and every corner | 1 | 1 | met, extracted |
+| largest VGS, any transistor, any instant | 3.6 V | 3.557 V (ff) | met, extracted |
+| largest VDS | 10 V | 9.514 V (ff) | met, extracted |
+| output devices conducting together | 0 ns | 0 ns | met, extracted |
+| start-up, both supply orders | 1 | 1 | met, extracted |
+| delay, rising output | 12 ns | 3.91 ns (ss) | met, extracted |
+| delay, falling output | 12 ns | 4.46 ns (ss) | met, extracted |
+| output rise 10-90% | 20 ns | 3.25 ns (ss) | met, extracted |
+| output fall 90-10% | 20 ns | 3.64 ns (ss) | met, extracted |
+| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.032 uA (VDDH, output high) | met, extracted |
+| power at 1.8 MHz (tt) | 3.0 mW | 1.52 mW | met, extracted |
+| receive noise at 1.8 MHz, estimated from .noise | 2.5 nV/rtHz | 0.97 nV/rtHz (ss) | met, extracted |
+| latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met, extracted |
+| model delay against extracted transistors, worse edge | 15 % | 2.91 % (ff) | met, **model** against transistors |
+| sequencer: failed checks of its self-checking bench | 0 | 0 of 1,365,745 | met |
 | sequencer: unknown output bits in the reset test | 0 | 0 | met |
-| sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 5.908 / 7.159 ns | met |
-| sequencer routed, hold slack at slow / fast | at least 0 | 0.629 / 0.156 ns | met |
+| sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 5.623 / 7.071 ns | met |
+| sequencer routed, hold slack at slow / fast | at least 0 | 0.610 / 0.149 ns | met |
 | sequencer: routing violations | 0 | 0 | met |
-| stretch: delay at slow | 8 ns | 3.85 ns (ss) | met (gates nothing) |
-| stretch: edges at 5 MHz | 15 ns | 3.62 ns (ss) | met (gates nothing) |
+| stretch: delay at slow | 8 ns | 4.46 ns (ss) | met (gates nothing) |
+| stretch: edges at 5 MHz | 15 ns | 3.64 ns (ss) | met (gates nothing) |
 
-The project's own rows (not locked):
+The project's own rows (not locked), in the same run:
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.97 ns (ss_cold) | met |
-| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.82 ns | met |
-| `powerdown`: supplies removed and VDDH cycled, rail current, overlap, stress | 1 | 1 (rail peak 1.694 mA at ff) | met |
-| `core_flip` and `core_flip_corners`: the drawn core alone, extracted, 40 samples at each corner | 1 | 1 in every sample | met |
+| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.08 ns (ss_cold) | met, extracted |
+| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 5.96 ns | met, extracted |
+| `powerdown`: supplies removed and VDDH cycled, `ls_on` pulsed while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.66 mA at ff) | met, extracted |
+| `vlsw_reopen`: the VL switch opens before VDDH falls below VL - 0.3 V | at least 0 V | 0.300 V (ss_cold, VDDH 3.13 V) | met, extracted |
+| `reset_first`: reset released into a transmit pulse from the power-up state; stress and overlap | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V | met, extracted |
+| `sizing_margin`: least latch-flip margin, equations (1) and (2) | at least 1.5 | 1.996 (ss_cold) | met, drawn sizes |
 
-The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and its LVS matches. At the
-crossings of the supply ranges (`make crossings`, `doc/crossings.md`, the same netlists, with the
-`function` bench of that time, before the sequencer drove it) every bench ran and every row held; the least margins there are 27 mV of gate-source voltage (3.573 V, the low-side latch PMOS at
-power-up with VL 3.135 V against a 3.465 V floating swing) and a gate dead time of 6.79 ns. Each design
-failure met on the way is in `doc/design-notes.md`. Faults A to D (a latch sizing slip, the output
-PMOS's multiplier dropped, a well drawn into the deep n-well, the sequencer's dead counter reset to
-zero) are each caught. What is not met stands in `signoff/pending`, which CI prints: one target of the
-plan with no row (`vlsw_reopen`).
+Each drawn block's own row, in its own configuration at every corner on its extraction, all met:
+`core_flip` and `ls_core_flip` (40 mismatch samples at each corner; slowest flip 3.39 ns),
+`out_stage`, `xlat_edges` and `vlsw_cycle`. Every block passes the kit's KLayout DRC deck and Magic's
+full rules, and its LVS matches.
+
+At the crossings of the supply ranges (`make crossings`, `doc/crossings.md`, on the same netlists)
+every bench ran and every row held. Over the corners and the crossings the largest |VGS| is 3.562 V
+(the low-side latch PMOS in `reset_first` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating swing),
+the largest |VDS| 9.521 V, and the least gate dead time 5.96 ns (`ss_cold`, mismatch). Each design
+failure met on the way is in `doc/design-notes.md`. Faults A to D (a latch sizing slip and the output
+PMOS's fingers dropped, each in the schematic and the layout script alike; a well drawn into the deep
+n-well; the sequencer's dead counter reset to zero) are each caught. `signoff/pending`, which CI
+prints, lists nothing open.
 
 ## Commands
 

@@ -375,3 +375,15 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   that draws both cores now lives; LVS of `mantx_hs_core` fails on it (`signoff run
   signoff/mantx_hs_core.toml --only faults`). Its first form no longer applied once the high-side
   script called the shared routine.
+
+## 33. The drawn translator took 0.9 ns of the gap between the gates (not mended)
+- Seen: with every block extracted, the least gap between the output gates at `ss_cold` fell from
+  6.82 ns (only the high-side core extracted) to 6.08 ns in `function` and 5.96 ns over `flip`'s 40
+  samples (the sign-off run of 2026-12-22). The translators' release of `a` as the control falls
+  went from 1.07 ns to 1.92 ns (`flip` at `ss_cold`).
+- Cause: the drawn translator's wiring, 299 fF in all with the rail shields between x, y and the
+  core-good pair, loads `inb` and `a`, so the release device MRa turns on later and pulls a heavier
+  node.
+- No fix was made this session: the row (at least 5 ns) holds at every corner, crossing and sample.
+  Widening MRa/MRb or the core inverter that drives them would win it back at the cost of the on edge
+  (entry on U1 in the cell's comments).
