@@ -386,4 +386,4 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   node.
 - No fix was made this session: the row (at least 5 ns) holds at every corner, crossing and sample.
   Widening MRa/MRb or the core inverter that drives them would win it back at the cost of the on edge
-  (entry on U1 in the cell's comments).
+  (see the comment on MRa in `cells/mantx_xlat.spice`).
