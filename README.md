@@ -117,8 +117,8 @@ KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is 
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that fails stands in `signoff/pending`.
 
 - The main job, the whole driver on its extracted blocks at typical: `make tt`. It draws and extracts
-  every block, runs each bench of `signoff/mantx.toml` once at `tt` with no mismatch samples (a few
-  minutes) and ends with the table of each row's figure against its limit.
+  every block, runs each bench of `signoff/mantx.toml` once at `tt` with no mismatch samples (about 8
+  minutes on 8 cores) and ends with the table of each row's figure against its limit.
 - The tests (what CI runs through `bash .ci/run`): `make test`. It runs pytest, draws every block
   (`make layout`), extracts each and writes the benches' probes (`make probes`), compiles the sequencer
   for d_cosim (`make cosim`), prints the pending list, then runs `signoff run` on each block's
