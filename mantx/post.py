@@ -424,6 +424,17 @@ def bench_powerup(args, out):
     _ramp_figures(out, ok, overlap, vgs, vds, peak)
 
 
+def _reopen(t, vddh, flag, vl, t_from, name, out):
+    """(VDDH, margin over VL - 0.3 V) where the VL switch's open flag rises as VDDH falls after t_from
+    (design review W5); None if it never rises."""
+    tr = waves.reopen_time(t, vddh, flag, vl, t_from)
+    if tr is None:
+        return None
+    v, v_vl = float(np.interp(tr, t, vddh)), float(np.interp(tr, t, vl))
+    out.note("%s rises at %.4f us, VDDH %.4f V, VL %.4f V" % (name, tr * 1e6, v, v_vl))
+    return v, v - (v_vl - 0.3)
+
+
 def bench_powerdown(args, out):
     vl, vddh = env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
     if None in (args.rail_limit_ma, args.within, args.settle, args.min_devices):
@@ -463,15 +474,14 @@ def bench_powerdown(args, out):
 
         # VDDH at which the VL switch's open flag rises, against VL - 0.3 V (design review W5)
         if args.reopen:
-            tr = waves.reopen_time(t, plot.real("vddh"), plot.real(args.reopen), plot.real("vl"), cmds[0][0])
-            if tr is None:
+            found = _reopen(t, plot.real("vddh"), plot.real(args.reopen), plot.real("vl"), cmds[0][0],
+                            args.reopen, out)
+            if found is None:
                 ok = False
                 out.note("%s: %s never rises as VDDH falls" % (tag, args.reopen))
                 continue
-            v, v_vl = float(np.interp(tr, t, plot.real("vddh"))), float(np.interp(tr, t, plot.real("vl")))
-            out.note("%s: %s rises at %.4f us, VDDH %.4f V, VL %.4f V" % (tag, args.reopen, tr * 1e6, v, v_vl))
-            reopen = v if reopen is None else min(reopen, v)
-            margin = v - (v_vl - 0.3) if margin is None else min(margin, v - (v_vl - 0.3))
+            reopen = found[0] if reopen is None else min(reopen, found[0])
+            margin = found[1] if margin is None else min(margin, found[1])
     _ramp_figures(out, ok, overlap, vgs, vds, peak)
     if args.reopen:
         if reopen is None:
@@ -793,13 +803,11 @@ def bench_vlsw(args, out):
     # VDDH at which the open flag rises as VDDH falls, against VL - 0.3 V (design review W5)
     reopen = margin = None
     for f in args.falls:
-        tr = waves.reopen_time(t, vddh, flag, vl, number(f))
-        if tr is None:
+        found = _reopen(t, vddh, flag, vl, number(f), args.reopen, out)
+        if found is None:
             raise MeasureError("%s never rises as VDDH falls from %s" % (args.reopen, f))
-        v, v_vl = float(np.interp(tr, t, vddh)), float(np.interp(tr, t, vl))
-        out.note("%s rises at %.4f us, VDDH %.4f V, VL %.4f V" % (args.reopen, tr * 1e6, v, v_vl))
-        reopen = v if reopen is None else min(reopen, v)
-        margin = v - (v_vl - 0.3) if margin is None else min(margin, v - (v_vl - 0.3))
+        reopen = found[0] if reopen is None else min(reopen, found[0])
+        margin = found[1] if margin is None else min(margin, found[1])
     out.fig("reopen_vddh_v", reopen)
     out.fig("reopen_margin_v", margin)
     if margin < 0:
