@@ -387,3 +387,19 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
 - No fix was made this session: the row (at least 5 ns) holds at every corner, crossing and sample.
   Widening MRa/MRb or the core inverter that drives them would win it back at the cost of the on edge
   (see the comment on MRa in `cells/mantx_xlat.spice`).
+
+## 34. Drawing the translator and the VL switch: butted taps, wire coupling, a notch and a step
+- Seen: Magic's DRC flagged diff/tap.11 and diff/tap.20 where n-taps were butted against the
+  translator's PMOS. Cause: as in entry 29, the PMOS's p+ implant covers the butted tap in the written
+  GDS. Fix: the PMOS rows keep 0.4 um from their rings; the NMOS rows stay butted.
+- Seen: the first drawn translator took gates over 3.6 V at `ff` in `xlat_edges`: x and y ran side by
+  side (11.5 fF), so y's fall kicked the undriven x below VSS (MAp2 3.615 V); after a reorder, d sat
+  beside x and y and was kicked to -0.15 V (MEp 3.612 V), and e beside hold rose 87 mV above VL (MEp
+  3.599 V). Fix: rail shield tracks (VSS or VL) between x, y and the weakly held d/e pair in every
+  channel, and spaced spines; the block's worst is 3.578 V, which the schematic also reaches in
+  `vlsw_cycle`, so the remaining 22 mV come from the circuit, not the drawing.
+- Seen: metal-3 notches (met3.3c, met3.3d) where the VL ring's via stacks stood 0.05 um out of the
+  VL bar of the switch. Fix: the bar was widened over them.
+- Seen: in `vlsw_cycle`, halving the 0.5 ns step moved VL's peak current by 4% (0.272 to 0.283 mA at
+  `tt`); the peak is the translator's sub-nanosecond edge when hold moves. Fix: 0.1 ns step grids
+  over the switch's closing and opening; halving the base step then moved no figure.
