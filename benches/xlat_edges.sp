@@ -23,10 +23,11 @@ Rhold hold_s hold 2k
 
 Xdut in a ab vdd vl 0 hold mantx_xlat
 
-* next stage: the low-side shifter (pull-downs, protection PMOS, latch), 20 fF of wire on each input
+* next stage: the low-side shifter (pull-downs, protection PMOS, latch) on a, ab and hold, 20 fF of
+* wire on each input
 Cw_a  a  0 20f
 Cw_ab ab 0 20f
-Xshift a ab q qb vfl vl 0 mantx_ls_shift
+Xshift a ab q qb vfl vl 0 hold mantx_ls_shift
 
 .control
 set num_threads=1

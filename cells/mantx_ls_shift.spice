@@ -1,10 +1,15 @@
 * mantx_ls_shift: low-side dynamic floating level shifter
-.subckt mantx_ls_shift a ab q qb vfl vl vss
+.subckt mantx_ls_shift a ab q qb vfl vl vss hold
 * junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
 
 * pull-downs, body VSS: equation (2) margin 5.4 at ss_cold, least VL against widest swing; drains reach VFL, 6.9 V at ff
 XM1 nl1 a  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 XM2 nr1 ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+
+* hold pull-down beside M2: while VDDH is missing, hold commands the latch off through M4 as ab does,
+* whatever state it was in (design review F1). Half M2's width: equation (2) still leaves it a margin
+* of 2.7 at ss_cold, and it draws nothing once M8 has taken qb to VL and M4 is off
+XMH nr1 hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * protection PMOS, gate VL, each in an n-well of its own tied to its source (no body effect)
 XM3 nl1 vl q  q  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33

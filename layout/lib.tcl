@@ -182,8 +182,9 @@ proc latch_row {left right stages yr d g xq spines} {
 # the floating shifter core: pull-downs M1/M2 in a VSS ring, protection PMOS M3/M4 in wells of their own
 # tied to q / qb, and the deep n-well at rail high holding the latch (M5 to M8) and the pre-driver stages
 # (MDkn in the p-well at rail low, MDkp in the n-well at high) into out. Sizes come from size(); skew MIMs
-# from mim(cq) and mim(cqb).
-proc shifter_core {high low out stages} {
+# from mim(cq) and mim(cqb). With a hold port, the pull-down MH (one finger of M1's width, gate hold,
+# size(MH)) takes the east dummy's place on nr1, its gate on a track of its own below a / ab.
+proc shifter_core {high low out stages {hold ""}} {
     global top size mim dev tap pitch ndiff_ptap well_tap ptap_ntap
     set n [llength $stages]
 
@@ -191,6 +192,10 @@ proc shifter_core {high low out stages} {
     lassign $size(M1) w nf l
     set nA [expr {2*$nf + 2}]
     set fwA [expr {double($w)/$nf}]
+    if {$hold ne ""} {
+        lassign $size(MH) wh nh lh
+        if {$wh != $fwA || $nh != 1 || $lh != $l} { error "MH must be one finger of M1's width and length" }
+    }
     set ringA0 0.0
     set trackA [expr {$ringA0 + $tap + 0.45}]
     set yA0 [expr {$trackA + 0.75}]
@@ -200,14 +205,16 @@ proc shifter_core {high low out stages} {
     set xA [expr {-$dev(M12,x0) + $ndiff_ptap + $tap}]
     ring -$xA $ringA0 $xA $ringA1 mvpsd mvpsc
     butt M12 w mvndiff mvpsd
-    butt M12 e mvndiff mvpsd
+    if {$hold eq ""} { butt M12 e mvndiff mvpsd }
 
     # sources to the ring, drains up to nl1 / nr1, gates down to a / ab
-    strips_to_ring M12 [concat 0 [seq 1 $nA 2] $nA] [expr {$ringA1 - $tap/2}]
+    set sources [concat 0 [seq 1 $nA 2]]
+    if {$hold eq ""} { lappend sources $nA }
+    strips_to_ring M12 $sources [expr {$ringA1 - $tap/2}]
     set ynl [expr {$ringA1 + 0.5}]
     foreach k [seq 2 $nf 2] { strip M12 $k $ynl; strip M12 [expr {$nA-$k}] $ynl }
     tie M12 0 0
-    tie M12 [expr {$nA-1}] $nA
+    if {$hold eq ""} { tie M12 [expr {$nA-1}] $nA }
     foreach k [seq 1 $nf] { stub M12 $k $trackA; stub M12 [expr {$nA-1-$k}] $trackA }
     track $trackA [expr {-$xA-1.0}] [lindex $dev(M12,g) $nf]
     track $trackA [expr {$xA+1.0}] [lindex $dev(M12,g) [expr {$nf+1}]]
@@ -215,6 +222,16 @@ proc shifter_core {high low out stages} {
     label_at ab m2 [expr {$xA+0.8}] $trackA
     mcon [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
     label_at vss m1 [expr {-$xA+$tap/2}] [expr {$ringA0+$tap/2}]
+
+    # MH: drain up to nr1 beside M2's, gate down past the ab track to its own over the ring
+    if {$hold ne ""} {
+        set trackH [expr {$trackA - $pitch}]
+        strip M12 $nA $ynl
+        track $ynl [lindex $dev(M12,c) [expr {$nA-2}]] [lindex $dev(M12,c) $nA]
+        stub M12 [expr {$nA-1}] $trackH
+        track $trackH [expr {$xA+1.0}] [lindex $dev(M12,g) [expr {$nA-1}]]
+        label_at $hold m2 [expr {$xA+0.8}] $trackH
+    }
 
     # protection PMOS M3/M4: each in an n-well of its own tied to its source (q / qb), dummy outside.
     # The wells stay 2 um apart (nwell.8) and 4.5 um from the deep n-well (nwell.7).

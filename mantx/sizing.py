@@ -228,13 +228,27 @@ class Shifter:
     bot: str
     vss: str
     sides: tuple
+    hold_pd: Fet = None     # the off side's hold pull-down MH, beside M2, where the cell has a hold port
 
 
 def read_shifter(prefix, path, cell):
-    """A floating shifter `a ab q qb TOP BOT vss` with XM1..XM8 connected as in the architecture."""
+    """A floating shifter `a ab q qb TOP BOT vss [hold]` with XM1..XM8 connected as in the architecture,
+    and XMH beside XM2 where it has a hold port."""
     ports, fets = read_cell(path, cell)
-    _expect(len(ports) == 7, path, f".subckt {cell} has {len(ports)} ports, expected a ab q qb top bot vss")
-    return _shifter(prefix, path, cell, ports, _need(fets, [f"xm{i}" for i in range(1, 9)], path))
+    _expect(len(ports) in (7, 8), path,
+            f".subckt {cell} has {len(ports)} ports, expected a ab q qb top bot vss [hold]")
+    sh = _shifter(prefix, path, cell, ports[:7], _need(fets, [f"xm{i}" for i in range(1, 9)], path))
+    if len(ports) == 8:
+        sh.hold_pd = _hold_pd(_need(fets, ["xmh"], path)[0], sh, ports[7], path)
+    return sh
+
+
+def _hold_pd(f, sh, hold, path):
+    """Check that MH pulls M2's drain to vss from the hold port, as M2 does from ab."""
+    m2 = sh.sides[1].pd
+    _expect(f.pol == "n" and f.g == hold and f.d == m2.d and f.s == sh.vss and f.b == sh.vss, path,
+            f"{f.name.upper()} must have gate {hold}, drain at {m2.name.upper()}'s drain, source and body {sh.vss}")
+    return f
 
 
 def _merged(fets, role, pol, gate, channel, path, cell):
@@ -255,11 +269,12 @@ def _merged(fets, role, pol, gate, channel, path, cell):
 
 
 def read_drawn_shifter(prefix, path, cell):
-    """The shifter of a drawn core `a ab DRV TOP BOT vss` from its extraction: XM1..XM8 found by their
-    connections (latch nodes q and qb by name), whatever the extractor named them."""
+    """The shifter of a drawn core `a ab DRV TOP BOT vss [hold]` from its extraction: XM1..XM8, and MH
+    where there is a hold port, found by their connections (latch nodes q and qb by name), whatever the
+    extractor named them."""
     ports, fets = read_cell(path, cell)
-    _expect(len(ports) == 6, path, f".subckt {cell} has {len(ports)} ports, expected a ab drv top bot vss")
-    a, ab, _, top, bot, vss = ports
+    _expect(len(ports) in (6, 7), path, f".subckt {cell} has {len(ports)} ports, expected a ab drv top bot vss [hold]")
+    a, ab, _, top, bot, vss = ports[:6]
     q, qb = "q", "qb"
     pull = {}
     for side, gate in (("l", a), ("r", ab)):
@@ -271,7 +286,10 @@ def read_drawn_shifter(prefix, path, cell):
              ("xm5", "p", qb, (q, top)), ("xm6", "p", q, (qb, top)),
              ("xm7", "n", qb, (q, bot)), ("xm8", "n", q, (qb, bot))]
     m = [_merged(fets, role, pol, gate, channel, path, cell) for role, pol, gate, channel in roles]
-    return _shifter(prefix, path, cell, [a, ab, q, qb, top, bot, vss], m)
+    sh = _shifter(prefix, path, cell, [a, ab, q, qb, top, bot, vss], m)
+    if len(ports) == 7:
+        sh.hold_pd = _hold_pd(_merged(fets, "xmh", "n", ports[6], (pull["r"], vss), path, cell), sh, ports[6], path)
+    return sh
 
 
 def _shifter(prefix, path, cell, ports, devices):
@@ -552,6 +570,8 @@ class Bench:
             for sd in sh.sides:
                 for f in (sd.pd, sd.hold, sd.rst) + (() if sd.pr_body_top else (sd.pr,)):
                     devices[self.key(sh.prefix, f)] = f
+            if sh.hold_pd is not None:
+                devices[self.key(sh.prefix, sh.hold_pd)] = sh.hold_pd
         for p in self.xpairs + (self.keeper,):
             for f in (p.pd, p.hold, p.on):
                 devices[self.key("xlat", f)] = f
@@ -615,6 +635,10 @@ class Bench:
             for sd in sh.sides:
                 device(self.key(p, sd.rst), sd.rst, how="Kp fitted at each trip point, below")
             per_fig = {"eq1": [], "eq2": [], "reset": []}
+            if sh.hold_pd is not None:
+                device(self.key(p, sh.hold_pd), sh.hold_pd, "sat", *VL_RANGE,
+                       f"saturated, VGS {VL_RANGE[0]}..{VL_RANGE[1]} V")
+                per_fig["hold"] = []
             for j, (label, rs) in enumerate(self.shifter_points(sh)):
                 sides = []
                 for sd in sh.sides:
@@ -640,9 +664,16 @@ class Bench:
                         reset = (vt - rs["bot"], g6, kp6, e6, g8, kp8, e8, mr)
                     sides.append({"side": sd, "eq1": (d1, l1, margin(d1, l1)), "eq2": (d2, l2, margin(d2, l2)),
                                   "reset": reset})
+                # the hold pull-down: equation (2) as for M2, hold at VL in place of ab
+                if sh.hold_pd is not None:
+                    sd = sh.sides[1]
+                    kh, k6, k5 = (self.key(p, f) for f in (sh.hold_pd, sd.hold, sd.on))
+                    lh = eq2_least(kps[k6], self.vth[k6], self.vth[k5], kps[kh], self.vth[kh], rs["swing"], rs["vin"])
+                    dh = sh.hold_pd.wl / sd.hold.wl
+                    sides[1]["hold"] = (dh, lh, margin(dh, lh))
                 rows.append((p, label, rs, sides))
                 for fig in per_fig:
-                    worst = min(s[fig][-1] for s in sides)
+                    worst = min(s[fig][-1] for s in sides if fig in s)
                     per_fig[fig].append((worst, label))
             for fig, vals in per_fig.items():
                 figures.append((f"{p}_{fig}_margin", vals[0][0], "corner rails"))
@@ -703,6 +734,10 @@ class Bench:
                     out(f"#   {sd.label:5s} eq (1) {sd.pr.name.upper()}/{sd.hold.name.upper()} drawn {d1:.3f} least "
                         f"{l1:.3f} margin {m1:.3f}; eq (2) {sd.pd.name.upper()}/{sd.hold.name.upper()} drawn "
                         f"{d2:.3f} least {l2:.3f} margin {m2:.3f}")
+                    if "hold" in s:
+                        dh, lh, mh = s["hold"]
+                        out(f"#   {sd.label:5s} hold pull-down, eq (2) MH/{sd.hold.name.upper()} drawn {dh:.3f} "
+                            f"least {lh:.3f} margin {mh:.3f}")
                     if kp6 is None:
                         out(f"#   {sd.label:5s} reset: trip voltage {vt:.3f} V above the bottom rail leaves "
                             f"{sd.on.name.upper()} off (VSG {g6:.3f} V): margin 0")
