@@ -1,5 +1,5 @@
 * mantx_vlsw: VL switch for the output NMOS's source and p-well
-.subckt mantx_vlsw vls vfh vl vss hold
+.subckt mantx_vlsw vls vfh vl vss hold ah
 
 * set sense: on once VFH exceeds VL + |Vtp|; MNC clamps hup to VL - Vtn for the NMOS gates below
 * MPS 4 um must beat MDH (gate at VL) at ss_cold, where VFH tops out only 2.23 V above VL
@@ -38,11 +38,26 @@ XMAp swgb swg vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 
 XMBn swg swgb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMBp swg swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* hold: high while the switch is open, so that the low-side translator keeps both pull-downs off
-* without VDDH (design review X1); a clean copy of swg, whose fall through MS2 takes microseconds.
-* MHn 2 um holds it at VSS against the translator's edges coupled through its gate overlap
-XMHn hold swgb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* hold: high while the switch is open, so that the low side is held off without VDDH (design review X1,
+* F1), and kept high after the switch closes until the high side's translator output ah rises: the first
+* low-side turn-on after VDDH returns then finds the output at VDDH, not below VL (F1). A static latch,
+* hold = NOT((ah OR hb) AND swgb) with hb = NOT hold: no device fights another and none draws current.
+* The set follows swgb, a clean copy of swg, whose fall through MS2 takes microseconds.
+* MHn and MHk, 4 um each in series, hold it at VSS as the old 2 um inverter did against the edges
+* that the translator's and the low-side core's hold gates couple into it. Put the swgb-gated NMOS at
+* VSS: at hold, swgb's fast fall as the switch opens kicked the node between them 0.23 V below VSS
+* (MHk 3.70 V at ff)
+XMHn hx   swgb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMHk hold hb   hx  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMHa hold ah   hx  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMHp hold swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* ah's fast edge goes on the PMOS at VL: at hold, its rise kicked the node between them 0.4 V above VL
+* through MPa's overlap (MPk 3.70 V at tt)
+XMPa hp   ah   vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMPk hold hb   hp  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* feedback inverter, minimum devices
+XMKn hb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMKp hb hold vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * power-up skew, 5x5 um MIMs: swg wakes high with VL (switch open)
 XCs  swg  vl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5

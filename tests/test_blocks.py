@@ -28,7 +28,7 @@ xdut vls vl hold toyv
 
 XLAT = ["--active", "3u:4u", "--held", "1.1u:2u", "--held", "4.21u:4.8u", "--within", "3n", "--min-devices", "2"]
 VLSW = ["--closed", "35u:40u", "--closed", "70u:75u", "--falls", "40u", "--reopen", "hold", "--switch-gate",
-        "xdut.swg", "--judge-from", "20u", "--lag", "20n", "--close-within", "1u", "--rail-limit-ma", "5",
+        "xdut.swg", "--release", "ah", "--judge-from", "20u", "--lag", "20n", "--close-within", "1u", "--rail-limit-ma", "5",
         "--min-devices", "2"]
 
 
@@ -60,22 +60,29 @@ def _xlat_plot(late=0.0, held_leak=0.0, drop=None):
             False)
 
 
-def _vlsw_plot(open_late=0.0, gap=0.0, spike=0.0, drop=None):
+def _vlsw_plot(open_late=0.0, gap=0.0, spike=0.0, drop=None, unheld=False, late=False):
     """VL up 10-20 us, VDDH up 20-30, down 40-50 and up 55-65 us; MSW's gate falls over 0.5 us from 28 us
-    and 63 us, rises at 46 us (VDDH 3.6 V); hold follows it, 0.2 us later as it falls."""
+    and 63 us, rises at 46 us (VDDH 3.6 V); ah is high 33-34 us and 52-72 us. hold rises with the gate,
+    falls 2 ns after ah's rise at 33 us, and 0.2 us after the gate as the switch closes with ah high.
+    unheld: hold falls with the gate at 28 us, ah still low; late: hold falls 3 us after ah's rise."""
     t = np.unique(np.concatenate((np.linspace(0, 75 * US, 7500),
-                                  np.array([46 * US + k * 0.5 * NS for k in range(400)]))))
+                                  np.array([b * US + k * 0.5 * NS for b in (33, 46) for k in range(400)]))))
     vl = _pwl([(0, 0), (10 * US, 0), (20 * US, 3.3), (75 * US, 3.3)], t)
     vddh = _pwl([(0, 0), (20 * US, 0), (30 * US, 9), (40 * US, 9), (50 * US, 0), (55 * US, 0), (65 * US, 9),
                  (75 * US, 9)], t)
     shut = _pwl([(0, 1), (28 * US, 1), (28.5 * US, 0), (46 * US, 0), (46 * US + 1 * NS, 1), (63 * US, 1),
                  (63.5 * US, 0), (75 * US, 0)], t)
-    held = _pwl([(0, 1), (28.2 * US, 1), (28.7 * US, 0), (46 * US + 2 * NS + open_late, 0),
-                 (46 * US + 3 * NS + open_late, 1), (63.2 * US, 1), (63.7 * US, 0), (75 * US, 0)], t)
+    ah = _pwl([(0, 0), (33 * US, 0), (33 * US + 0.3 * NS, 1), (34 * US, 1), (34 * US + 0.3 * NS, 0),
+               (52 * US, 0), (52 * US + 0.3 * NS, 1), (72 * US, 1), (72 * US + 0.3 * NS, 0), (75 * US, 0)], t)
+    first = [(28.2 * US, 1), (28.7 * US, 0)] if unheld else [(33 * US + 2 * NS, 1), (33 * US + 3 * NS, 0)]
+    if late:
+        first = [(36 * US, 1), (36 * US + 1 * NS, 0)]
+    held = _pwl([(0, 1)] + first + [(46 * US + 2 * NS + open_late, 0),
+                (46 * US + 3 * NS + open_late, 1), (63.2 * US, 1), (63.7 * US, 0), (75 * US, 0)], t)
     vls = np.where(shut < 0.5, vl, 0.3) + gap * ((t > 37 * US) & (t < 38 * US))
     i_vl = -1e-4 * np.ones_like(t) - spike * ((t > 30 * US) & (t < 30.01 * US))
     vecs = {"time": t, "v(vl)": vl, "v(vddh)": vddh, "v(vls)": vls, "v(hold)": held * vl, "v(xdut.swg)": shut * vl,
-            "i(vvl)": i_vl}
+            "v(ah)": ah * vl, "i(vvl)": i_vl}
     if drop:
         del vecs[drop]
     kinds = {"time": "time", "i(vvl)": "current"}
@@ -128,8 +135,10 @@ def test_vlsw_good(tmp_path):
     assert f["vl_peak_ma"] == pytest.approx(0.1, abs=1e-6)
 
 
-@pytest.mark.parametrize("kw", [{"open_late": 100 * NS}, {"gap": 0.06}, {"spike": 6e-3}])
-def test_vlsw_fails_a_late_flag_a_gap_or_a_current_spike(tmp_path, kw):
+@pytest.mark.parametrize("kw", [{"open_late": 100 * NS}, {"gap": 0.06}, {"spike": 6e-3}, {"unheld": True},
+                                {"late": True}])
+def test_vlsw_fails_a_late_flag_a_gap_a_current_spike_or_a_wrong_release(tmp_path, kw):
+    # unheld: hold falls as the switch closes with ah low; late: hold falls 3 us after ah's rise
     r = _run(tmp_path, "vlsw", VLSW_DECK, _vlsw_plot(**kw), VLSW)
     assert r.returncode == 0, r.stderr
     assert figures(r.stdout)["ok"] == 0
@@ -140,3 +149,5 @@ def test_vlsw_cannot_run_without_its_inputs(tmp_path):
     assert r.returncode == 1 and "ok = 0" in r.stdout
     r = _run(tmp_path, "vlsw", VLSW_DECK, _vlsw_plot(), VLSW[:-2])
     assert r.returncode == 1 and "needs --closed" in r.stderr
+    r = _run(tmp_path, "vlsw", VLSW_DECK, _vlsw_plot(drop="v(ah)"), VLSW)
+    assert r.returncode == 1 and "ok = 0" in r.stdout
