@@ -3,14 +3,14 @@
 
 * translators, shifters and pre-drivers
 Xxlath hs_on ah abh vdd vl vss vss mantx_xlat
-Xxlatl ls_on al abl vdd vl vss hold mantx_xlat
+Xxlatl ls_on al abl vdd vl vss holdl mantx_xlat
 Xhs    ah abh gp vddh vfh vss mantx_hs_core
-Xls    al abl gn vfl vl vss mantx_ls_core
+Xls    al abl gn vfl vl vss holdl mantx_ls_core
 
 * output stage; the VL switch keeps MN's source apart from VL until VDDH is up, and holds the low side
-* off meanwhile
-Xsw    vls vfh vl vss hold mantx_vlsw
-Xout   gp gn out vddh vls mantx_out
+* off meanwhile and until the high side's translator output ah has risen
+Xsw    vlsw vfh vl vss hold ahs mantx_vlsw
+Xout   gp gn outs vddh vls mantx_out
 
 * decoupling: 11 x (30 x 30 um) MIM, about 20 pF per floating domain: keeps each 10 ohm-fed rail
 * within ~100 mV for the ~1.8 pC of one latch flip and one gate swing
@@ -24,4 +24,20 @@ Cw_al  al  vss 20f
 Cw_abl abl vss 20f
 Cw_gp  gp  vfh 30f
 Cw_gn  gn  vl  30f
+
+* estimated routes between the blocks' pins (design review F4), metal 2 at 0.125 ohm/sq and about
+* 0.1 fF/um, metals 3 and 4 in parallel at 0.024 ohm/sq
+* vls, MN's 25 to 28 mA: the VL switch's pin at the west end of its 97 um bus to the output stage's east
+* edge, about 100 um of metals 3 and 4, 6 um wide
+Rw_vls vlsw vls 0.4
+Cw_vls vls  vss 60f
+* hold, from the VL switch to the low-side translator and core: about 150 um of metal 2
+Rw_hold hold holdl 60
+Cw_hold holdl vss 15f
+* ah on to the VL switch: about 150 um of metal 2
+Rw_ahs ah ahs 60
+Cw_ahs ahs vss 15f
+* out, from the output stage's drains to the pin: about 50 um of metals 3 and 4, 6 um wide
+Rw_out outs out 0.2
+Cw_out out  vss 30f
 .ends mantx_driver

@@ -57,4 +57,5 @@ def test_saves_name_every_net_once(root):
     text = probes.render_saves(devs)
     assert "GENERATED" in text.splitlines()[0]
     saved = [w for line in text.splitlines() if line.startswith(".save") for w in line.split()[1:]]
-    assert sorted(saved) == ["v(hs_on)", "v(out)"]
+    ports = ["hs_on", "ls_on", "out", "vddh", "vfh", "vfl", "vl", "vdd"]
+    assert sorted(saved) == sorted("v(%s)" % n for n in ports)
