@@ -20,6 +20,7 @@ RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh",
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
 VGS_LIMIT, VDS_LIMIT = 3.6, 10.0
+LOW_SWING_V = 2.0   # a shifter under this swing cannot flip: Vth3 + Vth6 is 1.6 to 1.9 V over the corners
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -340,12 +341,22 @@ def _commands(text):
     return sorted(cmds)
 
 
+def _held_gates(plot, args):
+    """Each output gate's drive less the conduction mark (on where positive), held at its last state while
+    its floating swing is under LOW_SWING_V."""
+    vddh, vl, m = plot.real("vddh"), plot.real("vl"), waves.CONDUCT_MARGIN_V
+    p = waves.held_state(vddh - plot.real(args.gp) - m, vddh - plot.real("vfh") < LOW_SWING_V)
+    n = waves.held_state(plot.real(args.gn) - vl - m, plot.real("vfl") - vl < LOW_SWING_V)
+    return p, n
+
+
 def _ramp_judge(args, nl, tag, plot, t_from, expect, judged, limit, out):
     """Stress, overlap, gate counts and rail peak of one ramp plot; returns (ok, StressResult, overlap, peak).
 
     The overlap is taken over the whole run; the commanded gate transitions are counted from t_from (before
     it, while a floating domain is below the devices' thresholds, a gate may pass the 0.5 V conduction mark
-    and back: reported, and judged only through the overlap). Rail currents count where judged(t) holds.
+    and back: reported, and judged only through the overlap); each gate is held at its last state while
+    its floating swing is under 2 V, for the same reason. Rail currents count where judged(t) holds.
     """
     t = plot.real("time")
     ok = True
@@ -356,14 +367,20 @@ def _ramp_judge(args, nl, tag, plot, t_from, expect, judged, limit, out):
         ok = False
         out.note("%s: stress over %.1f V VGS or %.1f V VDS" % (tag, VGS_LIMIT, VDS_LIMIT))
 
-    # count the gate transitions from t_from
+    # count the gate transitions from t_from, each gate held at its last state while its floating swing is
+    # under LOW_SWING_V: there the shifter cannot be commanded, and its pre-driver's output is whatever
+    # the devices' leakage and the wake-up skew make it
     cond = _conduction(plot, args, (None, None))
     k = int(np.searchsorted(t, t_from))
-    after = waves.conduction(t[k:], plot.real("vddh")[k:], plot.real(args.gp)[k:], plot.real(args.gn)[k:],
-                             plot.real("vl")[k:], expect[0], expect[1])
-    out.note("%s: gate transitions before %.4f us: PMOS %d, NMOS %d; after: PMOS %d, NMOS %d"
-             % (tag, t_from * 1e6, cond.p_transitions - after.p_transitions,
-                cond.n_transitions - after.n_transitions, after.p_transitions, after.n_transitions))
+    p, n = _held_gates(plot, args)
+    m, zero = waves.CONDUCT_MARGIN_V, np.zeros(len(t))
+    after = waves.conduction(t[k:], p[k:] + m, zero[k:], n[k:] + m, zero[k:], expect[0], expect[1])
+    total = waves.conduction(t, p + m, zero, n + m, zero)
+    out.note("%s: gate transitions, each gate held while its swing is under %.1f V, before %.4f us: PMOS %d, "
+             "NMOS %d; after: PMOS %d, NMOS %d; as the gates move, whole run: PMOS %d, NMOS %d"
+             % (tag, LOW_SWING_V, t_from * 1e6, total.p_transitions - after.p_transitions,
+                total.n_transitions - after.n_transitions, after.p_transitions, after.n_transitions,
+                cond.p_transitions, cond.n_transitions))
     if cond.overlap > 0:
         ok = False
         out.note("%s: output devices conduct together for %.4f ns" % (tag, cond.overlap * 1e9))
@@ -435,6 +452,46 @@ def _reopen(t, vddh, flag, vl, t_from, name, out):
     return v, v - (v_vl - 0.3)
 
 
+VDDH_OFF_RAILS = (("vl", "vvl"), ("vfl", "vvfl"), ("core", "vvdd"))
+VDDH_OFF_SETTLE_S = 5e-6
+
+
+def _vddh_off(args, tag, plot, vdd, out):
+    """Mean current of VL, VFL and the core, in uA, in each --vddh-off window of this plot: {figure: value}.
+
+    A window must lie where the VL switch's open flag (--reopen) is high, start at least 5 us after it
+    rose, and pass the static windows' rule (1 us long, 2 us after the last control edge). The output's
+    state is the control that is high in it.
+    """
+    found = {}
+    t = plot.real("time")
+    for item in args.vddh_off or []:
+        name, sep, w = item.partition(":")
+        if not sep:
+            raise MeasureError("--vddh-off is FILE:T0:T1, not %r" % item)
+        if not tag.startswith(name + " "):
+            continue
+        t0, t1 = window(w)
+        controls = [("hs_on", plot.real("hs_on")), ("ls_on", plot.real("ls_on"))]
+        supply.check_static_window(t, controls, vdd, t0, t1)
+        flag, vl = plot.real(args.reopen), plot.real("vl")
+        _, fw = waves.clip(t, flag - vl / 2, t0, t1)
+        if np.any(fw <= 0):
+            raise MeasureError("%s: %s is not high throughout the window %s" % (tag, args.reopen, w))
+        up, _ = waves.crossings(t, flag - vl / 2, 0.0, "rise")
+        up = up[up < t0]
+        if len(up) == 0 or t0 - up[-1] < VDDH_OFF_SETTLE_S * (1 - 1e-9):
+            raise MeasureError("%s: the window %s starts less than 5 us after %s rose" % (tag, w, args.reopen))
+        state = "high" if np.interp(t0, t, controls[0][1]) > vdd / 2 else "low"
+        for rail, src in VDDH_OFF_RAILS:
+            ua = supply.static_current_ua(t, plot.real("i(%s)" % src), t0, t1)
+            out.note("%s: VDDH off, output commanded %s, %s draws %.6g uA over %s (%s rose at %.4f us)"
+                     % (tag, state, rail, ua, w, args.reopen, up[-1] * 1e6))
+            key = "vddh_off_%s_%s_ua" % (rail, state)
+            found[key] = max(found.get(key, 0.0), ua)
+    return found
+
+
 def bench_powerdown(args, out):
     vl, vddh = env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
     if None in (args.rail_limit_ma, args.within, args.settle, args.min_devices):
@@ -446,16 +503,30 @@ def bench_powerdown(args, out):
     nl = _netlist(args, out)
     ok, overlap, vgs, vds, peak = True, 0.0, 0.0, 0.0, 0.0
     reopen = margin = None
+    off = {}
     for (tag, plot), cmds, expect in zip(plots, schedules, expects):
         t = plot.real("time")
         if cmds[-1][0] + settle > t[-1]:
             raise MeasureError("%s: the run ends before the last control edge at %.4f us has settled"
                                % (tag, cmds[-1][0] * 1e6))
 
-        # judge the rails everywhere but the settling time after each control edge
-        def judged(x, cmds=cmds):
+        # judge the rails everywhere but the settling time after each commanded edge: each control edge,
+        # and each output device turning on while its control is high (VDDH returning with hs_on high
+        # turns MP on at a moment that the ramp sets, and the output's step charges the load)
+        edges = [tc for tc, _ in cmds]
+        p, n = _held_gates(plot, args)
+        m, zero = waves.CONDUCT_MARGIN_V, np.zeros(len(t))
+        cond = waves.conduction(t, p + m, zero, n + m, zero)
+        for intervals, ctrl in ((cond.p_on, "hs_on"), (cond.n_on, "ls_on")):
+            for start, _ in intervals:
+                if start > t[0] and np.interp(start, t, plot.real(ctrl)) > env_float("SIGNOFF_VDD") / 2:
+                    edges.append(start)
+        out.note("%s: rails not judged for %.4g ns after %s us" % (tag, settle * 1e9,
+                                                                  ", ".join("%.4f" % (e * 1e6) for e in sorted(edges))))
+
+        def judged(x, edges=edges):
             quiet = np.ones(len(x), dtype=bool)
-            for tc, _ in cmds:
+            for tc in edges:
                 quiet &= ~((x >= tc) & (x < tc + settle))
             return quiet
 
@@ -471,6 +542,11 @@ def bench_powerdown(args, out):
                          % (tag, "VDDH" if level == "h" else "VL", within * 1e9, tc * 1e6))
         out.note("%s: %d control edges checked, rails judged outside %.4g us after each" %
                  (tag, len(cmds), settle * 1e6))
+
+        # rail currents with VDDH off
+        if args.vddh_off:
+            for key, ua in _vddh_off(args, tag, plot, env_float("SIGNOFF_VDD"), out).items():
+                off[key] = max(off.get(key, 0.0), ua)
 
         # VDDH at which the VL switch's open flag rises, against VL - 0.3 V (design review W5)
         if args.reopen:
@@ -488,6 +564,14 @@ def bench_powerdown(args, out):
             raise MeasureError("%s never rises as VDDH falls" % args.reopen)
         out.fig("reopen_vddh_v", reopen)
         out.fig("reopen_margin_v", margin)
+    if args.vddh_off:
+        states = {k.rsplit("_", 2)[1] for k in off}
+        if states != {"high", "low"}:
+            raise MeasureError("--vddh-off windows cover the output %s only; both states are needed"
+                               % (", ".join(sorted(states)) or "in no state"))
+        for key in sorted(off):
+            out.fig(key, off[key], "%.6g")
+        out.fig("vddh_off_ua", max(off.values()), "%.6g")
 
 
 def _flip_check(t, ctrl, q, qb, drv, on_rail, off_rail, vdd, half, expect_edges, label, out):
@@ -774,11 +858,11 @@ def bench_xlat(args, out):
 
 def bench_vlsw(args, out):
     """The VL switch alone: vls within 50 mV of VL in each closed window; the open flag rises before VDDH
-    falls below VL - 0.3 V; the flag rises with the switch's gate and falls once vls sits at VL; VL's
-    current within its limit; no stress."""
-    if None in (args.rail_limit_ma, args.lag, args.close_within, args.min_devices, args.reopen, args.switch_gate) \
-            or not args.closed or not args.falls:
-        raise MeasureError("vlsw needs --closed, --falls, --reopen, --switch-gate, --lag, --close-within, "
+    falls below VL - 0.3 V; the flag rises with the switch's gate, and falls once vls sits at VL and the
+    release input has risen; VL's current within its limit; no stress."""
+    if None in (args.rail_limit_ma, args.lag, args.close_within, args.min_devices, args.reopen, args.switch_gate,
+                args.release) or not args.closed or not args.falls:
+        raise MeasureError("vlsw needs --closed, --falls, --reopen, --switch-gate, --release, --lag, --close-within, "
                            "--rail-limit-ma and --min-devices")
     lag, limit = number(args.lag), number(args.rail_limit_ma)
     plot = transient(_raw_path(args, "vlsw"))
@@ -813,30 +897,55 @@ def bench_vlsw(args, out):
     if margin < 0:
         ok = False
 
-    # check the flag follows the switch: it rises within --lag of the gate as the switch opens, and falls
-    # only once vls sits at VL, within --close-within of the gate, as the switch closes
+    # check the flag follows the switch: it rises within --lag of the gate as the switch opens; it falls
+    # once the switch has closed (vls at VL) and the release input has risen, within --close-within of the
+    # later of the two, and not before
     t_from = number(args.judge_from) if args.judge_from is not None else number(args.falls[0])
     k = int(np.searchsorted(t, t_from))
     close_within = number(args.close_within)
+    release = plot.real(args.release)
+    tr_up = _half_crossings(t[k:], release[k:], vl[k:], "rise")
     open_lag, close_lag = 0.0, 0.0
-    for direction in ("rise", "fall"):
-        tf = _half_crossings(t[k:], flag[k:], vl[k:], direction)
-        tg = _half_crossings(t[k:], gate[k:], vl[k:], direction)
-        if len(tf) != len(tg) or len(tf) == 0:
+    f_up, f_down = (_half_crossings(t[k:], flag[k:], vl[k:], d) for d in ("rise", "fall"))
+    g_up, g_down = (_half_crossings(t[k:], gate[k:], vl[k:], d) for d in ("rise", "fall"))
+    if len(f_up) != len(g_up) or len(g_up) == 0:
+        ok = False
+        out.note("%s rises %d times, the switch's gate %d times" % (args.reopen, len(f_up), len(g_up)))
+    for a, b in zip(f_up, g_up):
+        out.note("%s rises at %.4f us, the switch's gate at %.4f us" % (args.reopen, a * 1e6, b * 1e6))
+        open_lag = max(open_lag, abs(a - b))
+    releases = []
+    for j, b in enumerate(g_down):
+        b_next = min([g for g in g_up if g > b] + [t[-1]])
+        if float(np.interp(b, t, release)) > float(np.interp(b, t, vl)) / 2:
+            releases.append((b, b, b_next))
+        else:
+            later = tr_up[(tr_up > b) & (tr_up < b_next)]
+            if len(later):
+                releases.append((b, later[0], b_next))
+            else:
+                out.note("the switch's gate falls at %.4f us and %s stays low: %s must stay high"
+                         % (b * 1e6, args.release, args.reopen))
+                if len(f_down[(f_down > b) & (f_down < b_next)]):
+                    ok = False
+                    out.note("%s falls without %s" % (args.reopen, args.release))
+    for b, r, b_next in releases:
+        falls = f_down[(f_down > b - close_within) & (f_down < b_next)]
+        if len(falls) != 1:
             ok = False
-            out.note("%s %ss %d times, the switch's gate %d times" % (args.reopen, direction, len(tf), len(tg)))
+            out.note("%s falls %d times after the switch's gate falls at %.4f us" % (args.reopen, len(falls), b * 1e6))
             continue
-        for a, b in zip(tf, tg):
-            out.note("%s %ss at %.4f us, the switch's gate at %.4f us" % (args.reopen, direction, a * 1e6, b * 1e6))
-            if direction == "rise":
-                open_lag = max(open_lag, abs(a - b))
-                continue
-            close_lag = max(close_lag, a - b)
-            d = abs(float(np.interp(a, t, vls)) - float(np.interp(a, t, vl)))
-            if a < b or a - b > close_within or d > 0.05:
-                ok = False
-                out.note("%s falls %.4f ns after the switch's gate, with vls %.4f mV from VL"
-                         % (args.reopen, (a - b) * 1e9, d * 1e3))
+        a = falls[0]
+        d = abs(float(np.interp(a, t, vls)) - float(np.interp(a, t, vl)))
+        out.note("%s falls at %.4f us: the switch's gate fell at %.4f us, %s is high from %.4f us"
+                 % (args.reopen, a * 1e6, b * 1e6, args.release, r * 1e6))
+        close_lag = max(close_lag, a - r)
+        if a < r or a < b or a - r > close_within or d > 0.05:
+            ok = False
+            out.note("%s falls %.4f ns after its release, with vls %.4f mV from VL" % (args.reopen, (a - r) * 1e9, d * 1e3))
+    if len(f_down) != len(releases):
+        ok = False
+        out.note("%s falls %d times for %d releases" % (args.reopen, len(f_down), len(releases)))
     out.fig("hold_open_lag_ns", open_lag * 1e9)
     out.fig("hold_close_lag_ns", close_lag * 1e9)
     if open_lag > lag:
@@ -887,6 +996,8 @@ def parser():
     p.add_argument("--reopen", help="powerdown: the VL switch's open flag; prints the VDDH at which it rises "
                    "and its margin over VL - 0.3 V")
     p.add_argument("--settle", help="powerdown: time after each control edge in which the rails are not judged")
+    p.add_argument("--vddh-off", action="append", help="powerdown: FILE:T0:T1, a window of that rawfile in which "
+                   "VDDH is off; prints the mean current of VL, VFL and the core, each, in uA (needs --reopen)")
     p.add_argument("--shifter", action="append", help="flip: CTRL:Q:QB:DRV:ON_RAIL:OFF_RAIL; with CTRL high "
                    "v(Q) > v(QB) and DRV goes to ON_RAIL")
     p.add_argument("--half-period", help="flip: time each flip has")
@@ -902,7 +1013,9 @@ def parser():
     p.add_argument("--falls", action="append", help="vlsw: time from which VDDH falls")
     p.add_argument("--switch-gate", help="vlsw: the switch's gate, high while it is open")
     p.add_argument("--lag", help="vlsw: largest time between the switch's gate and the open flag rising through half VL")
-    p.add_argument("--close-within", help="vlsw: longest time from the switch's gate to the open flag falling")
+    p.add_argument("--close-within", help="vlsw: longest time from the later of the switch's gate falling and the "
+                   "release rising to the open flag falling")
+    p.add_argument("--release", help="vlsw: the input whose rise, with the switch closed, lets the open flag fall")
     p.add_argument("--judge-from", help="vlsw: time from which the flag is compared with the gate")
     p.add_argument("--freq", help="noise: frequency (default 1.8meg)")
     p.add_argument("--exclude", action="append", help="noise: device left out")

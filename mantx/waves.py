@@ -179,6 +179,15 @@ def _overlap(t, p, n):
     return float(np.sum(np.diff(grid)[both]))
 
 
+def held_state(x, frozen):
+    """x with each frozen point replaced by the last value before it that is not frozen (the first value
+    where the run starts frozen)."""
+    x = np.asarray(x, dtype=float)
+    last = np.where(np.asarray(frozen, dtype=bool), 0, np.arange(len(x)))
+    np.maximum.accumulate(last, out=last)
+    return x[last]
+
+
 def conduction(t, vddh, gp, gn, vl, expect_p=None, expect_n=None):
     """Conduction of the output pair from its gates and the on-chip rails.
 

@@ -268,7 +268,8 @@ def _powerup_plot(spike=False, overlap=False, hv_peak=9.5, out_reaches=True, tit
     i_small = np.full_like(t, -1e-6)
     i_vl = i_small + (_pwl([(0, 0), (15 * us, 0), (15.01 * us, -50e-3), (15.02 * us, 0), (40 * us, 0)], t) if spike else 0)
     vecs = [("time", "time", t), ("v(hs_on)", "voltage", hs), ("v(out)", "voltage", out), ("v(vddh)", "voltage", vddh),
-            ("v(vl)", "voltage", vl), ("v(vdd)", "voltage", vdd), ("v(xdut.gp)", "voltage", gp),
+            ("v(vl)", "voltage", vl), ("v(vdd)", "voltage", vdd), ("v(vfh)", "voltage", vddh * (1 - 3.3 / 9)),
+            ("v(vfl)", "voltage", 2 * vl), ("v(xdut.gp)", "voltage", gp),
             ("v(xdut.gn)", "voltage", gn), ("v(xdut.xst.hv)", "voltage", hv), ("i(vvddh)", "current", i_small),
             ("i(vvl)", "current", i_vl), ("i(vvdd)", "current", i_small), ("i(vvfh)", "current", i_small),
             ("i(vvfl)", "current", i_small)]
@@ -513,11 +514,11 @@ def test_flip_new_options_fail_on_missing_input(tmp_path):
 
 # ---- power-down, on written rawfiles with the toy stage's netlist ----------------------------------------
 
-def _powerdown_plot(rail_spikes=(), out_falls=True, overlap=False, title="run b"):
-    """Supplies up in order A, hs_on from 35 us, VDDH down 40-50 us and up 55-65 us, one transmit pulse
-    (ls_on 70.01-70.2676 us, hs_on back at 70.2776 us). rail_spikes: (source, t_us, amps) each 10 ns wide."""
+def _powerdown_plot(rail_spikes=(), out_falls=True, overlap=False, title="run b", back=58):
+    """Supplies up in order A, hs_on from 35 us, VDDH down 40-50 us and up 55-65 us, MP's gate off from
+    48 us to back, one transmit pulse (ls_on 70.01-70.2676 us, hs_on back at 70.2776 us). rail_spikes: (source, t_us, amps) each 10 ns wide."""
     us = 1e-6
-    edges = [35, 35.01, 48, 60, 64.5, 64.500001, 65, 65.000001, 70, 70.01, 70.02, 70.03, 70.26, 70.2676, 70.27,
+    edges = [35, 35.01, 48, back, back + 0.01, 64.5, 64.500001, 65, 65.000001, 70, 70.01, 70.02, 70.03, 70.26, 70.2676, 70.27,
              70.2776, 70.28, 70.29]
     spikes = [x for _, t0, _ in rail_spikes for x in (t0, t0 + 0.01, t0 + 0.02)]
     t = np.unique(np.concatenate((np.linspace(0, 71 * us, 1500), np.array(edges + spikes) * us)))
@@ -528,10 +529,10 @@ def _powerdown_plot(rail_spikes=(), out_falls=True, overlap=False, title="run b"
     hs = _pwl([(0, 0), (35 * us, 0), (35.01 * us, 1.8), (70 * us, 1.8), (70.001 * us, 0), (70.2776 * us, 0),
                (70.2786 * us, 1.8), (71 * us, 1.8)], t)
     ls = _pwl([(0, 0), (70.01 * us, 0), (70.011 * us, 1.8), (70.2676 * us, 1.8), (70.2686 * us, 0), (71 * us, 0)], t)
-    p_on = _pwl([(0, 0), (35.01 * us, 0), (35.02 * us, 1), (48 * us, 1), (48.01 * us, 0), (60 * us, 0),
-                 (60.01 * us, 1), (70 * us, 1), (70.01 * us, 0), (70.28 * us, 0), (70.29 * us, 1), (71 * us, 1)], t)
+    p_on = _pwl([(0, 0), (35.01 * us, 0), (35.02 * us, 1), (48 * us, 1), (48.01 * us, 0), (back * us, 0),
+                 ((back + 0.01) * us, 1), (70 * us, 1), (70.01 * us, 0), (70.28 * us, 0), (70.29 * us, 1), (71 * us, 1)], t)
     n_on = _pwl([(0, 0), (70.02 * us, 0), (70.03 * us, 1), (70.26 * us, 1), (70.27 * us, 0), (71 * us, 0)], t)
-    if overlap:   # NMOS on 64.5-65 us, inside the PMOS's 60-70 us: 0.5 us together
+    if overlap:   # NMOS on 64.5-65 us, inside the PMOS's 58-70 us: 0.5 us together
         n_on = n_on + _pwl([(0, 0), (64.5 * us, 0), (64.500001 * us, 1), (65 * us, 1), (65.000001 * us, 0), (71 * us, 0)], t)
     gp = vddh - 3.3 * p_on
     gn = vl + 3.3 * n_on
@@ -544,13 +545,16 @@ def _powerdown_plot(rail_spikes=(), out_falls=True, overlap=False, title="run b"
                                               (71 * us, 0)], t)
     vecs = [("time", "time", t), ("v(hs_on)", "voltage", hs), ("v(ls_on)", "voltage", ls), ("v(out)", "voltage", out),
             ("v(vddh)", "voltage", vddh), ("v(vl)", "voltage", vl), ("v(vdd)", "voltage", vdd),
+            ("v(vfh)", "voltage", vddh * (1 - 3.3 / 9)), ("v(vfl)", "voltage", 2 * vl),
             ("v(xdut.gp)", "voltage", gp), ("v(xdut.gn)", "voltage", gn), ("v(xdut.xst.hv)", "voltage", vddh)]
     vecs += [("i(%s)" % s, "current", currents[s]) for s in ("vvddh", "vvl", "vvdd", "vvfh", "vvfl")]
     return (title, "Transient Analysis", vecs, False)
 
 
+# MP's turn-off at 48 us and turn-on at 58 us (back) fall where the high swing is under 2 V: it is held
+# on, so MP counts on at 35 us, off at 70 us and on again
 POWERDOWN = ["--cmd", "35u:h,70.01u:l,70.2776u:h", "--settle", "200n", "--rail-limit-ma", "5", "--within", "100n",
-             "--gate-transitions", "5:2", "--min-devices", "3"]
+             "--gate-transitions", "3:2", "--min-devices", "3"]
 
 
 def _powerdown(driver_run, tmp_path, plots, args=POWERDOWN):
@@ -592,7 +596,7 @@ def test_powerdown_faults_fail(driver_run, tmp_path):
     r = _powerdown(driver_run, tmp_path, [_powerdown_plot(out_falls=False)])
     assert _ok(r)["ok"] == 0 and "does not reach VL within 100 ns of the edge at 70.0100 us" in r.stdout
     r = _powerdown(driver_run, tmp_path, [_powerdown_plot(), _powerdown_plot(overlap=True, title="run c")],
-                   POWERDOWN[:-4] + ["--gate-transitions", "5:2", "--gate-transitions", "5:4", "--min-devices", "3"])
+                   POWERDOWN[:-4] + ["--gate-transitions", "3:2", "--gate-transitions", "3:4", "--min-devices", "3"])
     f = _ok(r)
     assert f["ok"] == 0 and f["overlap_ns"] == pytest.approx(500.0, rel=1e-3) and "run c" in r.stdout
 
@@ -608,4 +612,71 @@ def test_powerdown_cannot_run_without_its_inputs(driver_run, tmp_path):
     _fails(_powerdown(driver_run, tmp_path, two, ["--cmd", "35u:x"] + POWERDOWN[2:]), "--cmd items are T:h or T:l")
     _fails(_powerdown(driver_run, tmp_path, two, POWERDOWN[:2] + POWERDOWN[4:]), "needs --rail-limit-ma, --within, --settle")
     _fails(_powerdown(driver_run, tmp_path, two, POWERDOWN[:-4] + ["--gate-transitions", "4:2", "--min-devices", "3"]),
-           "PMOS 5 (expected 4)")
+           "PMOS 3 (expected 4)")
+
+
+def test_powerdown_excuses_a_device_turning_on_as_commanded(driver_run, tmp_path):
+    # MP turns on at 62 us with hs_on high and no control edge (VDDH returning): 20 mA 50 ns later is the
+    # load's charge; 500 ns later it is judged
+    # (the swing passes 2 V at 61.06 us with MP off: counted off there and on at 62 us)
+    args = _option(POWERDOWN, "--gate-transitions", "5:2")
+    f = _ok(_powerdown(driver_run, tmp_path, [_powerdown_plot(rail_spikes=(("vvddh", 62.05, -0.02),), back=62)], args))
+    assert f["ok"] == 1 and f["rail_peak_ma"] == pytest.approx(1e-3)
+    f = _ok(_powerdown(driver_run, tmp_path, [_powerdown_plot(rail_spikes=(("vvddh", 62.5, -0.02),), back=62)], args))
+    assert f["ok"] == 0 and f["rail_peak_ma"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_held_state_keeps_the_last_free_value():
+    from mantx import waves
+    x = np.array([1.0, 2.0, -1.0, 5.0, -3.0, 4.0])
+    frozen = np.array([True, False, True, True, False, True])
+    assert list(waves.held_state(x, frozen)) == [1.0, 2.0, 2.0, 2.0, -3.0, -3.0]
+
+
+class _Plot:
+    def __init__(self, vecs):
+        self.vecs = vecs
+
+    def real(self, name):
+        return self.vecs[name]
+
+
+def _off_plot():
+    """VDDH off from 30 us, the VL switch's flag up at 30 us; ls_on high 22-41 us, hs_on high from 41 us.
+    VL's source draws 5 nA while ls_on is high, 3 nA after."""
+    us = 1e-6
+    t = np.linspace(0, 50 * us, 5001)
+    ls = _pwl([(0, 0), (22 * us, 0), (22.001 * us, 1.8), (41 * us, 1.8), (41.001 * us, 0), (50 * us, 0)], t)
+    hs = _pwl([(0, 0), (41.01 * us, 0), (41.011 * us, 1.8), (50 * us, 1.8)], t)
+    flag = _pwl([(0, 0), (30 * us, 0), (30.001 * us, 3.3), (50 * us, 3.3)], t)
+    i_vl = np.where(t < 41 * us, -5e-9, -3e-9)
+    one = np.ones_like(t)
+    return _Plot({"time": t, "hs_on": hs, "ls_on": ls, "xdut.hold": flag, "vl": 3.3 * one, "i(vvl)": i_vl,
+                  "i(vvfl)": -1e-10 * one, "i(vvdd)": -1e-11 * one})
+
+
+def _off(windows):
+    from types import SimpleNamespace
+    from mantx import post
+    args = SimpleNamespace(vddh_off=windows, reopen="xdut.hold")
+    return post._vddh_off(args, "powerdown_c.raw (run)", _off_plot(), 1.8, post.Out())
+
+
+def test_vddh_off_currents_in_either_state():
+    found = _off(["powerdown_c.raw:36u:40u", "powerdown_c.raw:44u:48u", "other.raw:1u:2u"])
+    assert found["vddh_off_vl_low_ua"] == pytest.approx(5e-3)
+    assert found["vddh_off_vl_high_ua"] == pytest.approx(3e-3)
+    assert found["vddh_off_vfl_low_ua"] == pytest.approx(1e-4)
+    assert found["vddh_off_core_high_ua"] == pytest.approx(1e-5)
+
+
+@pytest.mark.parametrize("window, why", [
+    ("powerdown_c.raw:33u:36u", "less than 5 us after"),
+    ("powerdown_c.raw:26u:29u", "not high throughout"),
+    ("powerdown_c.raw:41.5u:44u", "after the last control edge"),
+    ("powerdown_c.raw 36u 40u", "FILE:T0:T1"),
+])
+def test_vddh_off_windows_must_lie_where_vddh_has_long_been_off(window, why):
+    from mantx.raw import MeasureError
+    with pytest.raises(MeasureError, match=why):
+        _off([window])
