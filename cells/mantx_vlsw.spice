@@ -40,24 +40,25 @@ XMBp swg swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd
 
 * hold: high while the switch is open, so that the low side is held off without VDDH (design review X1,
 * F1), and kept high after the switch closes until the high side's translator output ah rises: the first
-* low-side turn-on after VDDH returns then finds the output at VDDH, not below VL (F1). A static latch,
-* hold = NOT((ah OR hb) AND swgb) with hb = NOT hold: no device fights another and none draws current.
-* The set follows swgb, a clean copy of swg, whose fall through MS2 takes microseconds.
+* low-side turn-on after VDDH returns then finds the output at VDDH, not below VL (F1). A latch: swgb low
+* (switch open) sets it through MHp; ah resets it through MHa and MHn once swgb is high (closed); hb =
+* NOT hold keeps it, through the long keeper MPk while set and MHk while clear. The set follows swgb,
+* a clean copy of swg, whose fall through MS2 takes microseconds. MHn at VSS: at hold, swgb's fast fall
+* as the switch opens kicked the node between the NMOS 0.23 V below VSS (MHk 3.70 V at ff).
 * MHn and MHk, 4 um each in series, hold it at VSS as the old 2 um inverter did against the edges
-* that the translator's and the low-side core's hold gates couple into it. Put the swgb-gated NMOS at
-* VSS: at hold, swgb's fast fall as the switch opens kicked the node between them 0.23 V below VSS
-* (MHk 3.70 V at ff)
+* that the translator's and the low-side core's hold gates couple into it
 XMHn hx   swgb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMHk hold hb   hx  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XMHa hold ah   hx  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XMHa hold ah   hx  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMHp hold swgb vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* ah's fast edge goes on the PMOS at VL: at hold, its rise kicked the node between them 0.4 V above VL
-* through MPa's overlap (MPk 3.70 V at tt)
-XMPa hp   ah   vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XMPk hold hb   hp  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* feedback inverter, minimum devices
-XMKn hb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMKp hb hold vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* keeper, long and narrow: MHa and MHn overpower it at the release, and it is off once hb is high. A
+* series pair gated by ah and hb in its place left a node between them floating, kicked by ah at every
+* hs_on (hb 0.19 V above VL, MHk 3.65 V at ff)
+XMPk hold hb   vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* hb = NOT hold: MKp 2 um holds hb at VL against ah's edges and hold's fall at the release, which took
+* a minimum inverter's output 0.17 V below VSS (3.63 V on a PMOS gated by hb, ff)
+XMKn hb hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMKp hb hold vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * power-up skew, 5x5 um MIMs: swg wakes high with VL (switch open)
 XCs  swg  vl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5

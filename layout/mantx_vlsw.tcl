@@ -18,8 +18,9 @@ set nmos {
     {MIn  1    1 0.5 {vss rb}        {r}}
     {MAn  1    1 0.5 {vss swgb}      {swg}}
     {MBn  0.42 1 0.5 {vss swg}       {swgb}}
-    {MHn  2    6 0.5 {vss hx hold hx hold hx vss} {swgb ah hb hb ah swgb}}
-    {MKn  0.42 1 0.5 {vss hb}        {hold}}
+    {MHn  2    4 0.5 {vss hx hold hx vss} {swgb hb hb swgb}}
+    {MHa  2    1 0.5 {hx hold}       {ah}}
+    {MKn  1    1 0.5 {vss hb}        {hold}}
     {MNC  1    1 0.5 {m hup}         {vl}}
 }
 set pfh {
@@ -31,8 +32,9 @@ set pmos {
     {MPU  2.5  8 0.5 {vl swg vl swg vl swg vl swg vl} {rb rb rb rb rb rb rb rb}}
     {MAp  0.42 1 0.5 {vl swgb}       {swg}}
     {MBp  0.42 1 8   {vl swg}        {swgb}}
-    {MHp  2    3 0.5 {hold vl hp hold} {swgb ah hb}}
-    {MKp  0.42 1 0.5 {vl hb}         {hold}}
+    {MHp  2    1 0.5 {vl hold}       {swgb}}
+    {MPk  0.42 1 4   {vl hold}       {hb}}
+    {MKp  2    1 0.5 {vl hb}         {hold}}
 }
 
 # vls bus along the south side, metal1 to metal4
@@ -55,21 +57,22 @@ rect nwell -$well_tap [expr {$ringw0-$well_tap}] [expr {$xw1+$well_tap}] [expr {
 # small devices above MSW's n-well, side by side about the spines: the NMOS west in their VSS ring (gate
 # channel inside, drain channel above), the PMOS east (drain channel below their rings, gate channel
 # inside). Facing channels share heights, so each place holds a west net whose spine is west of the east
-# net's spine, or the same net, or a net of one channel alone (hx, hp): spines, west to east, hup vl r swg
-# swgb rb m hold hb ah, then vfh at MPS's ring.
+# net's spine, or the same net, or a net of one channel alone (hx): spines, west to east, hup vl r swg
+# swgb rb hb m hold ah, then vfh at MPS's ring. An empty place keeps the weakly held hb a track from hold,
+# and ah runs beside hold alone.
 set y0 [expr {$ringw1 + $well_tap + 1.5}]
 set ylow [expr {$y0 + $tap + 0.45}]
-channel ng $ylow 1 {hup vl r swg swgb hold hb ah}
-set yps1 [channel ps $ylow 1 {r swg swgb rb m hold hb hp}]
-set yn0 [expr {$ylow + 7*$pitch + 0.75}]
+channel ng $ylow 1 {hup vl r swg swgb hb - hold ah}
+set yps1 [channel ps $ylow 1 {r swg swgb rb m hb - hold}]
+set yn0 [expr {$ylow + 8*$pitch + 0.75}]
 set yn1 [expr {$yn0 + 2}]
 set ringn1 [expr {$yn1 + $ndiff_ptap + $tap}]
 set ringp0 [expr {$yps1 + 0.5}]
 set yp0 [expr {$ringp0 + $tap + $ndiff_ptap}]
 set yp1 [expr {$yp0 + 2.5}]
 set yhigh [expr {$yp1 + 0.75}]
-channel ns $yhigh 1 {hup r swg swgb rb m hold hb hx}
-set ypg1 [channel pg $yhigh 1 {vl r swg swgb rb vfh hold hb ah}]
+channel ns $yhigh 1 {hup r swg swgb rb m hb - hold hx}
+set ypg1 [channel pg $yhigh 1 {vl r swg swgb rb vfh hb - hold}]
 set ringp1 [expr {$ypg1 + 0.45 + $tap}]
 
 # NMOS row butted to its ring's west side (PMOS keep 0.4 um from theirs, as in mantx_xlat.tcl); MPS in
@@ -78,7 +81,7 @@ set gap 1.0
 set xn1 [expr {[row nfet s $x0 $yn0 $gap $nmos] + $ndiff_ptap + $tap}]
 set xs0 [expr {$xn1 + 1.2}]
 set k 0
-foreach n {hup vl r swg swgb rb m hold hb ah} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
+foreach n {hup vl r swg swgb rb hb m hold ah} { set spx($n) [expr {$xs0 + $k*0.9}]; incr k }
 set xf0 [expr {$spx(ah) + 1.2}]
 set spx(vfh) [expr {$xf0 + $tap/2}]
 set xf1 [expr {[row pfet n [expr {$xf0 + $tap + $ndiff_ptap}] $yp1 $gap $pfh] + $ndiff_ptap + $tap}]

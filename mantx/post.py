@@ -514,9 +514,7 @@ def bench_powerdown(args, out):
         # and each output device turning on while its control is high (VDDH returning with hs_on high
         # turns MP on at a moment that the ramp sets, and the output's step charges the load)
         edges = [tc for tc, _ in cmds]
-        p, n = _held_gates(plot, args)
-        m, zero = waves.CONDUCT_MARGIN_V, np.zeros(len(t))
-        cond = waves.conduction(t, p + m, zero, n + m, zero)
+        cond = _conduction(plot, args, (None, None))
         for intervals, ctrl in ((cond.p_on, "hs_on"), (cond.n_on, "ls_on")):
             for start, _ in intervals:
                 if start > t[0] and np.interp(start, t, plot.real(ctrl)) > env_float("SIGNOFF_VDD") / 2:

@@ -403,3 +403,66 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
 - Seen: in `vlsw_cycle`, halving the 0.5 ns step moved VL's peak current by 4% (0.272 to 0.283 mA at
   `tt`); the peak is the translator's sub-nanosecond edge when hold moves. Fix: 0.1 ns step grids
   over the switch's closing and opening; halving the base step then moved no figure.
+
+## 35. The low side stayed on while VDDH was missing
+- Seen: with the output held at VL and VDDH removed with VL and the core up, the VL switch opens at
+  VDDH 3.5 V (`tt`) and MN's source and the output follow VDDH down to about 0.5 V through MP's drain
+  junction, while the low-side latch keeps `gn` at VFL. The new `powerdown` run c on the circuit
+  before the repair (every block extracted, `signoff sim signoff/mantx.toml powerdown --corner tt`
+  with runs c and d alone, 2026-12-23) gave 6.108 V of gate-source voltage on MN (`xdut.xout.x2`).
+- Cause: `hold` only kept the low-side translator's outputs low. No command reached the latch, but
+  nothing turned it off, so it stayed in whatever state VDDH left it.
+- Fix: MH, a 4 um NMOS gated by `hold` beside M2 on `nr1`, commands the latch off through M4, as `ab`
+  does (`cells/mantx_ls_shift.spice`). It is drawn in the place of the pull-down row's east dummy
+  (`layout/lib.tcl`; the high-side core's drawing is unchanged, its .mag files equal but for their
+  time stamps). It draws nothing once M8 has taken `qb` to VL and M4 is off. The sizing bench gives
+  its equation (2) margin, 3.05 at its worst crossing at `tt`, and `ls_core_flip` now also times the
+  off flip that `hold` commands (1.07 ns at `tt`, extracted).
+- Seen on the way: the first drawing put MH between M2 and the east dummy, which left that dummy with
+  its drain on `nr1`; LVS counted 9 NMOS in the layout against 8 in the schematic. MH now takes the
+  dummy's place, and the row ends in MH's drain, 0.4 um from the ring.
+
+## 36. The first low-side turn-on after VDDH returns
+- Seen (analysis, then run d): after VDDH returns, the output sits where VDDH's fall left it (0.5 V at
+  `tt`) or 0.3 to 0.45 V under VL once the switch has closed. An `ls_on` then takes `gn` to VFL with
+  the output as MN's source: more than 3.6 V of gate-source voltage, as after power-up (design note
+  25; 3.613 V on MN at `ff` in the review with the latch frozen on).
+- Fix: `hold` is now a latch in `mantx_vlsw`: set while the switch is open, and cleared only once the
+  switch has closed and the high side's translator output `ah` has risen (hold = NOT((ah OR hb) AND
+  swgb), hb = NOT hold, static CMOS). The low side therefore stays off after VDDH returns, and after
+  every power-up, until the first `hs_on` has taken the output to VDDH. `powerdown` run d holds
+  `ls_on` high across VDDH's return and checks that nothing happens until `hs_on`; the VL switch's own
+  bench drives `ah` and judges when `hold` may fall.
+
+## 37. The hold latch's stacks kicked their middle nodes
+- Seen, in `vlsw_cycle` and `powerdown` on the extracted switch:
+  - with `ah`'s PMOS at `hold` and the `hb` PMOS at VL, `ah`'s rise at the release kicked the node
+    between them 0.4 V above VL (MPk 3.70 V at `tt`, 0.3 ns edges);
+  - with the two swapped, `ah`'s PMOS turned off at every `hs_on` and left that node floating; its kick
+    lifted `hb` 0.19 V above VL (MHk 3.645 V at `ff`, `powerdown`);
+  - with the `swgb` NMOS at `hold`, `swgb`'s fast fall as the switch opens kicked the NMOS middle node
+    0.23 V below VSS (MHk 3.70 V at `ff`);
+  - `vlsw_cycle` drove `ah` with 0.3 ns edges and left out the low-side core's MH on `hold`: `hold`
+    rose 0.13 V above VL as `ah` rose with the switch open (MKn 3.595 V at `ff`).
+- Cause: each fast input sat on a device whose other end was a weakly held internal node.
+- Fix: the `swgb` NMOS at VSS, where its kick lands on `hold` itself; `ah`'s PMOS at `hold`, with the
+  `hb` PMOS that ties the middle node to VL made 6 um, three times `ah`'s. The bench drives `ah` with
+  0.6 ns edges (the translator's output rises 10-90% in 0.93 ns at `tt`) and loads `hold` with MH.
+
+## 38. The powerdown runs: the output's own step, a lagging gate, time
+- Seen: run c (schematic, `tt`): with `hs_on` high as VDDH returns, the high-side latch flips only once
+  its swing has grown (VDDH near 6 V at `tt`, 5.2 V at `ff`), and the output steps from 0.5 V to VDDH:
+  11.2 mA from VDDH, outside any control edge's settling time. Fix: the post also leaves 200 ns
+  unjudged after each output device turns on while its control is high. That is the load's charge,
+  as on any edge.
+- Seen: run d (extracted, `tt`): with `hs_on` low as VDDH returns, MP's gate lagged VDDH by up to
+  1.25 V for 2.2 us (VDDH 2.1 to 3.4 V), so MP counted seven transitions where five are commanded.
+  Cause: below a swing of Vth3 + Vth6 (1.6 to 1.9 V) no shifter can be flipped, and its pre-driver's
+  output follows leakage and the wake-up skew. Fix: the transitions are counted with each gate held at
+  its last state while its floating swing is under 2 V; the overlap is still judged on the gates as
+  they move. Run a now counts MP's one turn-on and run b three transitions.
+- Seen: the driver's estimated `out` wire put the output devices' drains on a net of their own, so the
+  generated save list lost `out`. Fix: the list now holds the driver's ports as well.
+- Time: runs c and d power up in order B; runs a and b were moved to the same start and shorter
+  plateaus (72 us to 55 us, 71 us to 51 us), so the four runs take 216 us of simulated time against
+  the two runs' 143 us before.
