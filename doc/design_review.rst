@@ -3,7 +3,8 @@ mantx design review table
 
 This is the project's one review table. It holds every finding of the design review
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
-on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode) and the three cases
+on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode, F1 to F5 on the drawn
+blocks) and the three cases
 filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
@@ -274,3 +275,38 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - medium
      - Not built yet: belongs to the array mode, which is not built.
      - none yet (``array`` rows, when built).
+   * - F1
+     - ``hold`` froze the low-side latch instead of turning it off: with the output at VL as VDDH goes,
+       MN's gate-source voltage stays near 6 V while VDDH is off; VDDH returning with ``ls_on`` high
+       turns MN on with the output below VL (3.613 V on MN at ``ff`` in the review).
+     - high
+     - A ``hold``-gated pull-down MH beside M2 commands the latch off (schematic and layout script
+       alike); ``hold`` is now a latch in ``mantx_vlsw``, cleared only once the switch has closed and
+       ``ah`` has risen, so the low side stays off after VDDH returns until the first ``hs_on``.
+     - ``powerdown`` runs c and d at every corner (``powerdown`` row) and at ``ff``, 0 C, VL 3.135 V,
+       floating 3.465 V (``powerdown_crossing``); ``vddh_off_ua``; ``ls_core_flip`` times the
+       ``hold``-commanded flip; ``vlsw_cycle`` judges the release. Before the repair run c gave
+       6.108 V on MN at ``tt`` (``doc/design-notes.md``, entry 35).
+   * - F2
+     - The blocks' rails reach their final stages only through local-interconnect tap rings (185 to
+       340 ohm).
+     - medium
+     - Not built yet: belongs to the channel tile, which is not drawn.
+     - none yet (the tile's resistance extraction, when drawn).
+   * - F3
+     - The decoupling does not fit the area stated.
+     - medium
+     - Not built yet: belongs to the channel tile, which is not drawn.
+     - none yet (the tile's area and the array's ``dip_mv``, when built).
+   * - F4
+     - ``vls``, ``hold`` and ``out`` had no estimated wire load.
+     - low
+     - Estimated R and C of those routes, and of ``ah`` on to the VL switch, in ``mantx_driver``.
+     - Every row of ``signoff/mantx.toml`` runs with them.
+   * - F5
+     - The datasheet had ``ready`` rising after the first ``hs_on`` and the output's minimum at
+       VL - 0.45 V.
+     - low
+     - Corrected: ``ready`` rises in the last cycle of the first ``hs_on``; the output's minimum covers
+       the VDDH-off state (0.3 to 0.6 V above ground).
+     - Reading.

@@ -23,7 +23,7 @@ The IP has three parts:
 |---|---|---|---|---|---|
 | `hs_on` | input | core | 0 V | VDD | high turns the output PMOS on (output to VDDH) |
 | `ls_on` | input | core | 0 V | VDD | high turns the output NMOS on (output to VL) |
-| `out` | output | VL to VDDH | VL - 0.45 V | VDDH | to the CMUT element; below VL only after power-up, before the first `hs_on` |
+| `out` | output | VL to VDDH | 0.3 V | VDDH | to the CMUT element; below VL only after power-up before the first `hs_on` (down to VL - 0.45 V), and while VDDH is off (0.3 to 0.6 V above ground) |
 | `vddh` | supply | high rail | 8.5 V | 9.5 V | the receive bias |
 | `vfh` | supply | high floating | VDDH - 3.465 V | VDDH - 3.135 V | low rail of the high floating domain |
 | `vfl` | supply | low floating | VL + 3.135 V | VL + 3.465 V | high rail of the low floating domain |
@@ -46,7 +46,7 @@ it 80 ns) before any `ls_on` (see "Supplies and start-up").
 | `tx` | input | mode: 1 transmit, 0 receive |
 | `dead[2:0]` | input | dead time, (dead + 1) clock cycles; read only in reset |
 | `hs_on`, `ls_on` | output | the driver's controls, straight from flip-flops |
-| `ready` | output | high once the first `hs_on` after a reset release has ended; the channel then follows `pulse` |
+| `ready` | output | rises in the last of the 8 cycles of the first `hs_on` after a reset release; from the next cycle the channel follows `pulse` |
 
 ## Normal operation
 
@@ -64,8 +64,9 @@ device turning off and the other turning on (the `gate_dead` rows below). Set `d
 `rst_n` is low; a change during operation is ignored.
 
 After reset is released, both controls stay low for 8 cycles from the synchronised release, whatever
-`dead` says. Then `hs_on` rises and holds for 8 cycles, whatever `pulse` and `tx` say, and `ready`
-rises; from then on the output stays at VDDH (receive) or follows `pulse` (transmit).
+`dead` says. Then `hs_on` rises and holds for 8 cycles, whatever `pulse` and `tx` say; `ready` rises
+in the last of them, and from the next cycle the output stays at VDDH (receive) or follows `pulse`
+(transmit).
 
 A reset during a transmit pulse cuts the control at once. The output then stays where the pulse left
 it, held by the CMUT's capacitance, until the 8-cycle wait ends: a 2 ns control cut by reset moves the
@@ -93,7 +94,19 @@ the output NMOS's gate-source voltage to the whole floating swing plus VL (6.9 V
 
 If you switch VDDH off with VL up (between bursts, or at power-down), the VL switch opens again as VDDH
 falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH starts to conduct
-(`vlsw_reopen` row), and holds the low side off until VDDH is back.
+(`vlsw_reopen` row). From then on the low side is turned off, whatever state it was in and whatever
+`ls_on` says: a pull-down gated by the switch's `hold` flag commands the low-side latch off, so the
+output NMOS's gate sits at VL. The output and MN's source follow VDDH down through the output PMOS's
+drain junction to 0.3 to 0.6 V above ground. VL, the low floating rail and the core each draw at most
+2 uA meanwhile (`vddh_off_ua` row; about 0.03 uA at `ff`, `signoff sim` of `powerdown` on 2026-12-23).
+
+When VDDH returns, the switch closes, but the low side stays off until `hs_on` has been high: its first
+turn-on then finds the output at VDDH, not below VL, where it would take MN's gate-source voltage past
+3.6 V. An `ls_on` held high across VDDH's return does nothing until then, and the output stays where
+VDDH's fall left it, below VL. So after VDDH returns, raise `hs_on` first, as after power-up. If
+`hs_on` is already high as VDDH returns, the output follows VDDH once the high side's swing lets its
+latch flip (VDDH near 6 V at `tt`, 5.2 V at `ff`), in one step that charges the load. The same latch
+holds the low side off after every power-up until the first `hs_on`, since the switch wakes open.
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.
