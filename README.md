@@ -37,20 +37,26 @@ drawn block is signed off alone by its own configuration, with one row of its ow
 |---|---|---|---|
 | `mantx_xlat` | 1.8-to-3.3 V translator: DCVS latch, core-good gate, release devices that pull the idle output down from the core side, and a hold input that keeps both outputs low; drawn once, used twice | 1826 um2 | `signoff/mantx_xlat.toml` (`xlat_edges`) |
 | `mantx_hs_core` | the high-side dynamic floating level shifter (`mantx_hs_shift`, M1 to M8) and its tapered pre-driver (`mantx_hs_drv`) into the output PMOS's gate | 1027 um2 | `signoff/mantx_hs_core.toml` (`core_flip`, locked) |
-| `mantx_ls_core` | the same between VFL and VL (`mantx_ls_shift`, `mantx_ls_drv`) into the output NMOS's gate | 1156 um2 | `signoff/mantx_ls_core.toml` (`ls_core_flip`) |
+| `mantx_ls_core` | the same between VFL and VL (`mantx_ls_shift`, `mantx_ls_drv`) into the output NMOS's gate, with a pull-down gated by `hold` that turns the latch off while VDDH is missing | 1156 um2 | `signoff/mantx_ls_core.toml` (`ls_core_flip`) |
 | `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current; MN in its own p-well at vls inside a deep n-well at VDDH | 382 um2 | `signoff/mantx_out.toml` (`out_stage`) |
-| `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls, and holds the low-side translator off while open | 3511 um2 | `signoff/mantx_vlsw.toml` (`vlsw_cycle`) |
+| `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls; its `hold` flag turns the low side off while open and keeps it off after closing until the high side's translator output `ah` rises | 3803 um2 | `signoff/mantx_vlsw.toml` (`vlsw_cycle`) |
 | `mantx_driver` | the top level: the blocks, on-chip MIM decoupling (about 20 pF a floating domain, schematic) and estimated loads of the nets between blocks | | `signoff/mantx.toml` (the specification's rows) |
 | `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) | | `signoff/mantx.toml` (`seq`, `flow`) |
 | `mantx_driver.va` (`model/`) | the event-free Verilog-A model of the driver, fitted at each corner by the `model` bench | | `signoff/mantx.toml` (`model_delay`) |
 
 The areas are each block's `area_um2` as its configuration prints it. The drawn blocks come to about
-9,700 um2 with the translator counted twice; the decoupling MIMs of the top level (about 20,000 um2 as the schematic has them) are not
+10,000 um2 with the translator counted twice; the decoupling MIMs of the top level (about 20,000 um2 as the schematic has them) are not
 drawn.
 
 ![The drawn blocks](doc/img/mantx_blocks.png)
 
 ## Results
+
+This revision turns the low side off while VDDH is missing and keeps it off after VDDH returns until
+the first `hs_on` (design review F1; `doc/design-notes.md`, entries 35 to 38). Its new rows were run
+with `signoff sim` at `tt`, `ff` and the `ff` cold crossing on 2026-12-23 (rows marked so below); the
+other figures are from the previous revision's sign-off run, and CI (`make test`) runs every row of
+every configuration at every corner on this one.
 
 Every figure below comes from the sign-off runs of this revision, `make signoff` on 2026-12-22: each
 block's own configuration and `signoff/mantx.toml`, all SIGNOFF PASS. In the driver's run **every
@@ -92,6 +98,9 @@ The project's own rows (not locked), in the same run:
 | `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.08 ns (ss_cold) | met, extracted |
 | `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 5.96 ns | met, extracted |
 | `powerdown`: supplies removed and VDDH cycled, `ls_on` pulsed while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.66 mA at ff) | met, extracted |
+| `powerdown` runs c and d (this revision): the output at VL as VDDH goes, `ls_on` held across VDDH's return | 1 | 1 at tt and ff (3.557 V, ff) | met, extracted, `signoff sim` 2026-12-23 |
+| `powerdown_crossing`: the same at ff, 0 C, VL 3.135 V, floating 3.465 V | 1 | 1 (3.561 V) | met, extracted, `signoff sim` 2026-12-23 |
+| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.025 uA (VL, ff) | met, extracted, `signoff sim` 2026-12-23 |
 | `vlsw_reopen`: the VL switch opens before VDDH falls below VL - 0.3 V | at least 0 V | 0.300 V (ss_cold, VDDH 3.13 V) | met, extracted |
 | `reset_first`: reset released into a transmit pulse from the power-up state; stress and overlap | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V | met, extracted |
 | `sizing_margin`: least latch-flip margin, equations (1) and (2) | at least 1.5 | 1.996 (ss_cold) | met, drawn sizes |
