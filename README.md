@@ -58,7 +58,7 @@ with `signoff sim` at `tt`, `ff` and the `ff` cold crossing on 2026-12-23 (rows 
 other figures are from the previous revision's sign-off run, and CI (`make test`) runs every row of
 every configuration at every corner on this one.
 
-Every figure below comes from the sign-off runs of this revision, `make signoff` on 2026-12-22: each
+The other figures below come from the sign-off runs of the previous revision, `make signoff` on 2026-12-22: each
 block's own configuration and `signoff/mantx.toml`, all SIGNOFF PASS. In the driver's run **every
 block is simulated from its extracted layout** (the two translators, both cores, the output stage and
 the VL switch); only the loads of the nets between blocks are estimates and the decoupling MIMs are
