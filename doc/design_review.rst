@@ -4,7 +4,7 @@ mantx design review table
 This is the project's one review table. It holds every finding of the design review
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
 on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode, F1 to F5 on the drawn
-blocks) and the three cases
+blocks, Y1 to Y5 on the receive path and T1 to T5 on the channel tile plan, both not built yet) and the three cases
 filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
@@ -310,3 +310,53 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - Corrected: ``ready`` rises in the last cycle of the first ``hs_on``; the output's minimum covers
        the VDDH-off state (0.3 to 0.6 V above ground).
      - Reading.
+   * - Y1
+     - The receive path's n1 restore cannot sit in the high floating domain.
+     - high
+     - Not built yet: belongs to the receive path, which is not built.
+     - none yet (the receive path's runs, when built).
+   * - Y2
+     - The receive path's x node needs restoring to the receiver's bias.
+     - medium
+     - Not built yet: belongs to the receive path, which is not built.
+     - none yet (the receive path's runs, when built).
+   * - Y3
+     - The beamformer may fire while a channel is between transmit and receive.
+     - medium
+     - Not built yet: belongs to the receive path, which is not built.
+     - none yet (the receive path's runs, when built).
+   * - Y4
+     - A receive-path figure of the review (see design-review.md, Y4).
+     - medium
+     - Not built yet: belongs to the receive path, which is not built.
+     - none yet (the receive path's runs, when built).
+   * - Y5
+     - No unswitched keeper value holds the output and meets the static row.
+     - medium
+     - Not built yet: belongs to the receive path, which is not built.
+     - none yet (the receive path's runs, when built).
+   * - T1
+     - The decoupling was sized from gate charge, not from VDDH's own feed.
+     - medium
+     - Not built yet: belongs to the channel tile, which is not built.
+     - none yet (the channel tile's runs, when built).
+   * - T2
+     - The rails' allowance goes straight into the floating swing.
+     - medium
+     - Not built yet: belongs to the channel tile, which is not built.
+     - none yet (the channel tile's runs, when built).
+   * - T3
+     - The kit's two MIMs cannot simply be overlaid; the density is 3.1 fF/um2.
+     - medium
+     - Not built yet: belongs to the channel tile, which is not built.
+     - none yet (the channel tile's runs, when built).
+   * - T4
+     - The tile's sign-off could not run as written.
+     - high
+     - Not built yet: belongs to the channel tile, which is not built.
+     - none yet (the channel tile's runs, when built).
+   * - T5
+     - No pulse rate limit for the output metal.
+     - low
+     - Not built yet: belongs to the channel tile, which is not built.
+     - none yet (the channel tile's runs, when built).

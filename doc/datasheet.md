@@ -98,14 +98,16 @@ falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH st
 `ls_on` says: a pull-down gated by the switch's `hold` flag commands the low-side latch off, so the
 output NMOS's gate sits at VL. The output and MN's source follow VDDH down through the output PMOS's
 drain junction to 0.3 to 0.6 V above ground. VL, the low floating rail and the core each draw at most
-2 uA meanwhile (`vddh_off_ua` row; about 0.03 uA at `ff`, `signoff sim` of `powerdown` on 2026-12-23).
+2 uA meanwhile (`vddh_off_ua` row; 0.025 uA from VL at `ff`, every block extracted, `signoff sim` of
+`powerdown` on 2026-12-23).
 
 When VDDH returns, the switch closes, but the low side stays off until `hs_on` has been high: its first
 turn-on then finds the output at VDDH, not below VL, where it would take MN's gate-source voltage past
 3.6 V. An `ls_on` held high across VDDH's return does nothing until then, and the output stays where
 VDDH's fall left it, below VL. So after VDDH returns, raise `hs_on` first, as after power-up. If
 `hs_on` is already high as VDDH returns, the output follows VDDH once the high side's swing lets its
-latch flip (VDDH near 6 V at `tt`, 5.2 V at `ff`), in one step that charges the load. The same latch
+latch flip (VDDH near 6 V at `tt`, 5.2 V at `ff` in the same extracted runs), in one step that charges
+the load. The same latch
 holds the low side off after every power-up until the first `hs_on`, since the switch wakes open.
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
