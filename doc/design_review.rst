@@ -316,17 +316,17 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - Not built yet: belongs to the receive path, which is not built.
      - none yet (the receive path's runs, when built).
    * - Y2
-     - The receive path's x node needs restoring to the receiver's bias.
-     - medium
+     - Holding x at VSS trades the receiver's recovery against noise.
+     - high
      - Not built yet: belongs to the receive path, which is not built.
      - none yet (the receive path's runs, when built).
    * - Y3
-     - The beamformer may fire while a channel is between transmit and receive.
+     - The receive-to-transmit change swallows the beamformer's delays.
      - medium
      - Not built yet: belongs to the receive path, which is not built.
      - none yet (the receive path's runs, when built).
    * - Y4
-     - A receive-path figure of the review (see design-review.md, Y4).
+     - A 64-pulse receive burst on transistors would overrun CI's time.
      - medium
      - Not built yet: belongs to the receive path, which is not built.
      - none yet (the receive path's runs, when built).
