@@ -8,7 +8,7 @@ comma := ,
 space := $(subst ,, )
 BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first outdev sizing
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet array-model
 
 # run the whole driver at the typical corner, each bench once with no mismatch samples, and print each
 # figure against its limit
@@ -23,10 +23,12 @@ test: pytest probes cosim signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# compile the sequencer for ngspice's d_cosim (Icarus, simulation="ivlng"): one input and one output vector
+# compile the sequencer and the array bench's four beamformer channels for ngspice's d_cosim (Icarus,
+# simulation="ivlng"): one input and one output vector each
 cosim:
 	rm -rf build/cosim && mkdir -p build/cosim
 	iverilog -g2012 -Wall -o build/cosim/mantx_seq.vvp benches/cosim/mantx_seq_cosim.sv rtl/mantx_seq.sv
+	iverilog -g2012 -Wall -o build/cosim/mantx_beam_array.vvp benches/cosim/mantx_beam_array_cosim.sv rtl/mantx_beam.sv rtl/mantx_seq.sv
 
 # run design review R9's and U4's runts once at ss_cold and ff, outside CI; each run's figures stay in
 # build/runts/BENCH.CORNER/ (run.log)
@@ -70,17 +72,25 @@ probes: layout
 	for c in $(BLOCK_CONFIGS); do signoff extract $$c || exit 1; done
 	$(PYTHON) -m mantx.probes $(foreach b,$(LAYOUTS),--extracted build/extracted/$(b).spice)
 
-# run the sequencer's self-checking bench and reset test in Icarus
+# run the sequencer's and the beamformer's self-checking benches and reset tests in Icarus
 seq:
 	$(PYTHON) -m mantx.seq
+	$(PYTHON) -m mantx.seq --design beam
 
-# route the sequencer with the kit's stock OpenROAD flow in build/flow and print its slack
+# route the sequencer and the beamformer (N = 8) with the kit's stock OpenROAD flow, each in
+# build/flow/NAME, and print their slacks and routing violations
 flow:
 	$(PYTHON) -m mantx.flow
+	$(PYTHON) -m mantx.flow --design beam
 
 # fit the Verilog-A model and compare it with the transistors at the four corners (the model bench)
 model: layout
 	for c in tt ss ss_cold ff; do signoff sim $(CONFIG) model --corner $$c || exit 1; done
+
+# run the array bench's stimulus and a 64-pulse record on the model at tt, outside CI (build/array_model/run.log)
+array-model: TRANSISTORS ?= build/signoff/mantx/spec/array/tt
+array-model:
+	$(PYTHON) -m mantx.array_model $(if $(wildcard $(TRANSISTORS)/post.log),--transistors $(TRANSISTORS))
 
 # draw the datasheet's curves and write its characteristics table from the last `make signoff` run
 # (generated: doc/img/pulse_tt.png, corners.png, burst.png and the table in doc/datasheet.md)

@@ -1,11 +1,11 @@
-# mantx_seq: slack after routing at the slow and fast corners
+# mantx flow: slack after routing at the slow and fast corners
 
-# load the routed design, both corners and the extracted wiring
+# load the routed design, both corners, its constraints and the extracted wiring
 read_db $::env(RESULTS_DIR)/6_final.odb
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
-read_sdc $::env(MANTX_ROOT)/flow/mantx_seq.sdc
+read_sdc $::env(MANTX_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS_DIR)/6_final.spef
 

@@ -1,5 +1,6 @@
-"""Sequencer bench and reset test in Icarus."""
+"""Sequencer and beamformer benches and reset tests in Icarus."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -7,12 +8,24 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/mantx_seq.sv"]
-BENCH = ["benches/seq/mantx_seq_model.sv", "benches/seq/mantx_seq_tb.sv"]
-RESET_TEST = ["benches/seq/mantx_seq_reset_tb.sv"]
 
-# a bench run with fewer checks than this did not exercise the sequencer
-LEAST_CHECKS = {"seq_bench": 100000, "seq_reset": 100}
+# Each design's sources, its two runs and the fewest checks that show a run exercised the design. The
+# beamformer's model drives one sequencer model a channel, so it needs that model too.
+DESIGNS = {
+    "seq": {
+        "rtl": ["rtl/mantx_seq.sv"],
+        "bench": ["benches/seq/mantx_seq_model.sv", "benches/seq/mantx_seq_tb.sv"],
+        "reset_test": ["benches/seq/mantx_seq_reset_tb.sv"],
+        "least_checks": {"bench": 100000, "reset": 100},
+    },
+    "beam": {
+        "rtl": ["rtl/mantx_seq.sv", "rtl/mantx_beam.sv"],
+        "bench": ["benches/seq/mantx_seq_model.sv", "benches/beam/mantx_beam_model.sv",
+                  "benches/beam/mantx_beam_tb.sv"],
+        "reset_test": ["benches/beam/mantx_beam_reset_tb.sv"],
+        "least_checks": {"bench": 1000000, "reset": 100},
+    },
+}
 
 FIGURE = re.compile(r"^([a-z_]+)\s*=\s*(.*)$")
 TOOL_ERROR = re.compile(r"^(ERROR|VVP error|.*: error:|internal error)", re.I)
@@ -57,44 +70,57 @@ def simulate(name, sources, work):
     return r.stdout + r.stderr
 
 
-def run():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "seq")
+def echo_progress(out, name):
+    """Pass on the run's own progress lines, those that begin with its name."""
+    for line in out.splitlines():
+        if line.startswith(name + ":"):
+            print("# " + line, flush=True)
+
+
+def run(design="seq"):
+    sources = DESIGNS[design]
+    bench = "%s_bench" % design
+    reset_test = "%s_reset" % design
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / design)
     work.mkdir(parents=True, exist_ok=True)
     figures = {}
 
     # run the self-checking bench
-    print("# seq_bench: compiling and running in %s" % work, flush=True)
-    out = simulate("seq_bench", RTL + BENCH, work)
-    for line in out.splitlines():
-        if line.startswith("seq_bench:"):
-            print("# " + line, flush=True)
+    print("# %s: compiling and running in %s" % (bench, work), flush=True)
+    out = simulate(bench, sources["rtl"] + sources["bench"], work)
+    echo_progress(out, bench)
     counts = read_figures(out, ["checks", "failures"])
-    if counts["checks"] < LEAST_CHECKS["seq_bench"]:
-        raise SeqError("seq_bench made only %d checks" % counts["checks"])
+    if counts["checks"] < sources["least_checks"]["bench"]:
+        raise SeqError("%s made only %d checks" % (bench, counts["checks"]))
     figures["failures"] = counts["failures"]
     figures["checks"] = counts["checks"]
 
     # run the reset test
-    print("# seq_reset: compiling and running", flush=True)
-    out = simulate("seq_reset", RTL + RESET_TEST, work)
-    for line in out.splitlines():
-        if line.startswith("seq_reset:"):
-            print("# " + line, flush=True)
+    print("# %s: compiling and running" % reset_test, flush=True)
+    out = simulate(reset_test, sources["rtl"] + sources["reset_test"], work)
+    echo_progress(out, reset_test)
     counts = read_figures(out, ["reset_unknowns"])
-    checks = re.search(r"^seq_reset: (\d+) checks$", out, re.M)
-    if not checks or int(checks.group(1)) < LEAST_CHECKS["seq_reset"]:
-        raise SeqError("seq_reset made too few checks or did not say how many")
+    checks = re.search(r"^%s: (\d+) checks$" % reset_test, out, re.M)
+    if not checks or int(checks.group(1)) < sources["least_checks"]["reset"]:
+        raise SeqError("%s made too few checks or did not say how many" % reset_test)
     figures["reset_unknowns"] = counts["reset_unknowns"]
 
     for name, value in figures.items():
         print("%s = %d" % (name, value))
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mantx.seq",
+        description="Run a design's self-checking bench and reset test in Icarus and print failures, "
+                    "checks and reset_unknowns.")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="seq",
+                        help="seq: mantx_seq (default); beam: mantx_beam")
+    args = parser.parse_args(argv)
     try:
-        run()
+        run(args.design)
     except (SeqError, OSError, subprocess.TimeoutExpired) as e:
-        print("seq: %s" % e, file=sys.stderr)
+        print("%s: %s" % (args.design, e), file=sys.stderr)
         sys.exit(1)
 
 

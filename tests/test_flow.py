@@ -54,3 +54,50 @@ def test_last_violation_count_taken():
 def test_route_log_without_count_fails():
     with pytest.raises(flow.FlowError, match="no violation count"):
         flow.read_violations("[INFO DRT-0195] Start 1st optimization iteration.\n")
+
+
+def test_every_design_configured():
+    for design, files in flow.DESIGNS.items():
+        assert files["config"].is_file() and files["sdc"].is_file(), design
+        config = files["config"].read_text()
+        assert "DESIGN_NAME     = %s" % files["name"] in config
+        # the flow and the slack session time the same constraints
+        assert "$(MANTX_ROOT)/%s" % files["sdc"].relative_to(flow.ROOT) in config
+
+
+def test_work_folder_per_design():
+    assert flow.work_folder("seq") == flow.ROOT / "build" / "flow" / "mantx_seq"
+    assert flow.work_folder("beam") == flow.ROOT / "build" / "flow" / "mantx_beam"
+
+
+def test_slack_script_reads_the_design_constraints():
+    assert "read_sdc $::env(MANTX_SDC)" in flow.SLACK_SCRIPT.read_text()
+
+
+def test_beam_constraints_as_the_sequencer():
+    seq_sdc = flow.DESIGNS["seq"]["sdc"].read_text()
+    beam_sdc = flow.DESIGNS["beam"]["sdc"].read_text()
+    for line in seq_sdc.splitlines():
+        if line.startswith(("create_clock", "set_clock_uncertainty", "set_timing_derate", "set_load",
+                            "set_output_delay", "set_input_delay", "set_max_delay", "set_false_path")):
+            assert line in beam_sdc, line
+
+
+def test_seq_is_the_default_design(monkeypatch):
+    chosen = []
+    monkeypatch.setattr(flow, "run", lambda design="seq": chosen.append(design))
+    flow.main([])
+    flow.main(["--design", "beam"])
+    assert chosen == ["seq", "beam"]
+
+
+def test_unknown_design_refused():
+    with pytest.raises(SystemExit) as stop:
+        flow.main(["--design", "array"])
+    assert stop.value.code == 2
+
+
+def test_missing_flow_home_fails(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(flow.FlowError, match="FLOW_HOME is not set"):
+        flow.run("beam")

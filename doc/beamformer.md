@@ -1,0 +1,178 @@
+# mantx_beam: the transmit beamformer
+
+`rtl/mantx_beam.sv` drives N mantx channels of an array from one `fire` pin. On each burst, every
+channel waits its own delay and then gives `count` pulses of `half` cycles high and `half` cycles low.
+Each channel's pulse goes through its own `mantx_seq` (`doc/sequencer.md`), so the non-overlap, dead
+time and reset rules hold channel by channel. It is synthesisable SystemVerilog for the sky130hd cells
+of the core domain; the array bench uses N = 4 and the flow N = 8.
+
+## Ports
+
+Clock 100 MHz (10 ns a cycle).
+
+| port | direction | width | function |
+|---|---|---|---|
+| `clk` | in | 1 | 100 MHz clock |
+| `rst_n` | in | 1 | asynchronous reset: every channel's `hs_on` and `ls_on` low, any burst dropped |
+| `tx` | in | 1 | 1 transmit, 0 receive (every channel holds VDDH); passed to the sequencers only between bursts |
+| `fire` | in | 1 | starts a burst on its rising edge; synchronised by two flip-flops |
+| `count` | in | 6 | pulses per burst, 1 to 64; 0 encodes 64 |
+| `half` | in | 6 | half-period in cycles, at least `dead` + 2 |
+| `delay` | in | 6 × N | start delay of each channel, 0 to 63 cycles; channel k in bits 6k+5:6k |
+| `dead` | in | 3 | dead time, passed to every `mantx_seq`, which samples it in reset |
+| `hs_on` | out | N | each channel's high-side control |
+| `ls_on` | out | N | each channel's low-side control |
+| `ready` | out | 1 | every channel's `mantx_seq` is ready and no burst runs: a `fire` is taken |
+
+`ready` is the one port beyond the plan's table (the architecture, "Array mode"): an array controller
+needs it to know when a `fire` will be taken.
+
+## Firing a burst
+
+Set `count`, `half`, `delay` and `tx`, wait for `ready`, and raise `fire`. The first clock edge that
+sees `fire` high is its sampling edge; two edges later the beamformer decides, and if it takes the
+fire it copies `count`, `half`, `delay` and `tx` and drops `ready`. Hold them steady from the rise of
+`fire` until `ready` falls; changes after that reach only the next burst. Lower `fire` at any time
+after the decision; each rising edge gives at most one burst.
+
+Channel k's `pulse` then rises `delay[k]` cycles after the decision edge plus one, and toggles every
+`half` cycles until it has given `count` pulses. Its `mantx_seq` turns that into `ls_on` pulses of
+`half` - (`dead` + 1) cycles, 2 × `half` cycles apart, with `hs_on` between them. At 100 MHz,
+`half` = 28 gives 1.786 MHz (560 ns) and `half` = 10 gives 5 MHz.
+
+### Fixed latency
+
+Each channel's first `ls_on` rises `FireLatency` + `dead` + `delay[k]` cycles after `fire`'s
+sampling edge, with `FireLatency` = 7 (the name in the RTL): two synchroniser edges and the decision,
+the channel's pulse register, and the sequencer's own 4 + `dead` cycles (its two synchroniser stages,
+`hs_on` falling, the dead time). At `dead` = 0 and delay 0 that is 70 ns. Since `fire` is asynchronous,
+its rise comes up to one cycle before the sampling edge; the steering between channels is exact in
+whole cycles.
+
+### The half-period limit
+
+`mantx_seq` gives `ls_on` only `half` - (`dead` + 1) cycles, so a shorter `half` would lose its pulses
+(design review X3). A fire with `half` < `dead` + 2 is ignored.
+
+| dead | least half | highest pulse frequency |
+|---|---|---|
+| 0 | 2 cycles | 25 MHz |
+| 7 | 9 cycles | 5.56 MHz |
+
+The check uses the dead setting in force: the value that every `mantx_seq` took while reset was
+held. The beamformer keeps its own copy, sampled the same way, so moving the `dead` pins in operation
+changes neither the sequencers nor the check.
+
+### Ready and what fire ignores
+
+`ready` is high when every channel's `mantx_seq` has raised its own `ready` and no burst runs. A burst
+runs from the decision edge to the edge that ends the last channel's last low half, 3 + the largest
+delay + 2 × `half` × `count` cycles after the sampling edge.
+
+| at the decision edge | the fire is |
+|---|---|
+| `ready` high, `half` at least `dead` + 2 | taken |
+| a burst runs | ignored, not queued |
+| a sequencer not yet ready: in reset, or within 17 cycles (170 ns) of the reset release | ignored, not queued (design review X4) |
+| `half` below `dead` + 2 | ignored |
+| `fire` held high from earlier | no new rising edge: nothing |
+
+After a reset release every `mantx_seq` gives `hs_on` first for 8 cycles and raises `ready` on the
+17th edge, so the first burst you can fire keeps its delays; a fire taken sooner would lose them in
+the post-reset hold.
+
+### Transmit and receive
+
+`tx` reaches the sequencers through one flip-flop that follows it only while no burst runs. A change
+of `tx` inside a burst takes effect when the burst ends. A burst fired with `tx` low runs its timing
+and gives no `ls_on`: every channel holds VDDH.
+
+## How it is built
+
+The shared part is the `fire` synchroniser and edge detector, the decision, a copy of `half` and `tx`
+for the burst, and the copy of `dead`. Each channel has one 6-bit timer that counts its delay and then
+each half-period, a 7-bit count of the pulse edges left, the `pulse` flip-flop, two state flags and
+its `mantx_seq`. Reset clears every flip-flop but the `dead` copy, which, as in the sequencer, is
+loaded on each edge until the synchronised release.
+
+## Verification
+
+Run `make seq`, or `python3 -m mantx.seq --design beam` alone: it compiles the design, the sequencer and
+two benches from source in Icarus and prints `failures`, `checks` and `reset_unknowns` (the `beam`
+bench of `signoff/mantx.toml`, rows `beam_bench` and `beam_reset`).
+
+`benches/beam/mantx_beam_tb.sv` runs N = 4 against `benches/beam/mantx_beam_model.sv`, a cycle-level
+model that works out each channel's pulse from its distance to its first rise and feeds one
+`mantx_seq_model` a channel. At every event it checks that `hs_on`, `ls_on` and `ready` match the
+model and that no channel has both controls high. On each control edge it checks that `hs_on` comes
+first after every reset, that no pulse is shorter than a cycle unless reset cut it, and that each
+channel's `ls_on` gives exactly `count` pulses, the first at the fixed latency plus its delay, each
+`half` - (`dead` + 1) cycles long and 2 × `half` cycles apart. Each directed fire also states whether
+it must be taken.
+
+| group | cases |
+|---|---|
+| half and dead | `half` 1 to 12 at `dead` 0 and 7, bursts of 1 and 3 pulses |
+| fire after reset | fire on the reset release, and first sampled on each edge up to 20 after it |
+| fire during a burst | a second fire every 5 cycles of a burst, and one held across its end |
+| pins moved in mid-burst | `count`, `half`, `delay` and `tx` changed inside a burst; a burst in receive; `dead` pins moved without a reset |
+| count and delay limits | 64 pulses (`count` 0), delays 0 and 63, `half` 63 |
+| resets in mid-burst | resets of 1, 2 and 40 ns at each 0.5 ns phase across a burst, at `dead` 0 and 7 |
+| random bursts | 300 bursts of random `count`, `half`, delays, `tx` and `dead`, seed 2207 |
+| random steps | 6,000 random moves of every pin, with resets of any length |
+
+The bench fails unless fires were refused for a short `half`, before `ready` and during a burst, a
+burst and a control pulse were cut by reset, a 64-pulse burst ran, and over 10,000 `ls_on` pulses were
+checked against their schedule. `benches/beam/mantx_beam_reset_tb.sv` starts with every flip-flop and
+input unknown and counts the unknown output bits under reset, after release and around a 1 ns reset
+in mid-burst.
+
+| run (`python3 -m mantx.seq --design beam`, 2026-12-23, build/beam) | figure |
+|---|---|
+| bench checks | 3,251,484 |
+| bench failures | 0 |
+| ls_on pulses checked against their schedule | 29,389 |
+| reset test checks | 517 |
+| reset_unknowns | 0 |
+
+Fault E (`tests/faults/beam_delay_off_by_one.patch`) loads each channel's delay timer with one cycle
+too many. Planted in a copy through signoff's fault check on 2026-12-23, it was caught by
+`beam_bench`: the bench counted 228,243 failures.
+
+## Flow
+
+Run `make flow`, or `python3 -m mantx.flow --design beam` alone: it takes N = 8 through the kit's
+stock OpenROAD flow on sky130hd in `build/flow/mantx_beam` (`flow/mantx_beam/`: 100 MHz, slow and fast
+corners with a 5% derate, the same port treatment as the sequencer) and prints the four slacks and the
+routing violations (the `beam_flow` bench). The slack session `flow/slack.tcl` is the sequencer's,
+reading the design's constraints from `MANTX_SDC`.
+
+| run (`python3 -m mantx.flow --design beam`, 2026-12-23, build/flow/mantx_beam) | figure | limit |
+|---|---|---|
+| setup slack, slow corner, 5% derate, routed | 3.392 ns | at least 0 |
+| hold slack, slow corner | 0.605 ns | at least 0 |
+| setup slack, fast corner | 6.271 ns | at least 0 |
+| hold slack, fast corner | 0.148 ns | at least 0 |
+| routing violations | 0 | 0 |
+| cells after synthesis | 1,255 (12,128 um2) | |
+| placed area | 14,135 um2, 56% of a 160 um × 160 um core | |
+
+The worst setup path ends at `ready`, which is a gate after the channels' flip-flops; the worst hold
+path runs between two sequencers' `tx` synchronisers, which synthesis shares between the channels
+since they all take the same `tx`.
+
+## In the array bench
+
+`benches/cosim/mantx_beam_array_cosim.sv` puts `mantx_beam` with N = 4 on one input and one output
+vector for ngspice's d_cosim; `make cosim` compiles it to `build/cosim/mantx_beam_array.vvp`. Its
+burst is fixed: `count` 2, `half` 28, `dead` 0.
+
+| vector | bits, most significant first |
+|---|---|
+| `in[5:0]` | `clk rst_n tx fire steer quiet` |
+| `out[8:0]` | `hs_on[3] hs_on[2] hs_on[1] hs_on[0] ls_on[3] ls_on[2] ls_on[1] ls_on[0] ready` |
+
+With `steer` low every delay is 0; with `steer` high channels 1 to 4 wait 0, 1, 2 and 3 cycles. With
+`quiet` high, channel 4's controls come from a second `mantx_seq` held in receive (`hs_on` high), since
+`mantx_beam` has one `tx` for all channels; move `quiet` only between bursts, where both sources hold
+`hs_on` high.
