@@ -12,9 +12,10 @@ Xls    al abl gn vfl vl vss holdl mantx_ls_core
 Xsw    vlsw vfh vl vss hold ahs mantx_vlsw
 Xout   gp gn outs vddh vls mantx_out
 
-* decoupling: 11 x (30 x 30 um) MIM, about 20 pF per floating domain: keeps each 10 ohm-fed rail
-* within ~100 mV for the ~1.8 pC of one latch flip and one gate swing
-XCdh vddh vfh sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+* decoupling, 30 x 30 um MIMs, about 1.8 pF each: keeps each 10 ohm-fed rail within ~100 mV for the
+* ~1.8 pC of one latch flip and one gate swing. The high domain has 13 (23.4 pF): with four channels'
+* rising edges together on shared feeds its swing dipped 96.7 mV at ff with 11 (array bench)
+XCdh vddh vfh sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
 XCdl vfl  vl  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
 * estimated wire loads, not devices (about 200 um of metal 2 from each translator to its shifter, 100 um on gates)

@@ -10,7 +10,7 @@ array set size {
     M7   {0.42 1 1}
     MD1n {2    1 0.5}
     MD1p {9    2 0.5}
-    MD2n {16   4 0.5}
+    MD2n {4    1 0.5}
     MD2p {24   6 0.5}
 }
 # skew MIMs, w and l (um): Cq on q, Cqb on qb

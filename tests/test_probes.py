@@ -59,3 +59,15 @@ def test_saves_name_every_net_once(root):
     saved = [w for line in text.splitlines() if line.startswith(".save") for w in line.split()[1:]]
     ports = ["hs_on", "ls_on", "out", "vddh", "vfh", "vfl", "vl", "vdd"]
     assert sorted(saved) == sorted("v(%s)" % n for n in ports)
+
+
+def test_array_saves_name_each_channel_and_the_shared_rails(root):
+    (root / "build" / "core.spice").write_text(EXTRACTED)
+    devs = probes.transistors(str(root), [str(root / "build" / "core.spice")])
+    text = probes.render_array_saves(devs, 2)
+    saved = [w for line in text.splitlines() if line.startswith(".save") for w in line.split()[1:]]
+    assert len(saved) == len(set(saved))
+    assert {"v(vddh)", "v(vfh)", "v(vfl)", "v(vl)", "v(vdd)"} <= set(saved)
+    for k in (1, 2):
+        assert {"v(hs_on%d)" % k, "v(ls_on%d)" % k, "v(out%d)" % k, "v(xd%d.xcore.n1)" % k} <= set(saved)
+    assert not any(w.startswith("v(xdut.") for w in saved)
