@@ -4,7 +4,7 @@ mantx design review table
 This is the project's one review table. It holds every finding of the design review
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
 on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode, F1 to F5 on the drawn
-blocks, Y1 to Y5 on the receive path and T1 to T5 on the channel tile plan, both not built yet) and the three cases
+blocks, Y1 to Y5 on the receive path, not built yet, and T1 to T5 on the channel tile plan, T1 partly built) and the three cases
 filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
@@ -253,28 +253,41 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
        decks gave 6.427 V (``powerup``) and 6.173 V (``powerdown``) on MN at ``tt``
        (``doc/design-notes.md``, entry 26).
    * - X2
-     - The array's shared VL feed takes MSW's gate-source voltage past 3.6 V with four channels.
+     - The array's shared VL feed takes MSW's gate-source voltage past 3.6 V with four channels
+       (the review worked out 3.600 to 3.62 V at ``ff``).
      - medium
-     - Not built yet: belongs to the array mode, which is not built.
-     - none yet (``array`` at every corner and at ``ff``, 0 C, when built).
+     - No change to MSW was needed: with four falling edges together on one 1 ohm VL feed, MSW's
+       |VGS| is 3.519 V at ``ff`` and 3.520 V at ``ff``, 0 C (extracted, ``array`` run of
+       2026-12-23, ``signoff sim``); the review's figure started from 3.551 V for one channel, where
+       this run reads 3.52 V with four.
+     - ``array`` (every corner) and ``array_cold`` (``ff``, 0 C) judge stress on every device of
+       every channel; the post prints MSW's |VGS| as ``msw_vgs_v``.
    * - X3
      - Bursts with ``half`` up to ``dead`` + 1 lose their pulses.
      - medium
-     - Not built yet: belongs to the beamformer ``mantx_beam``, which is not built.
-     - none yet (``beam`` bench, when built).
+     - ``mantx_beam`` ignores a ``fire`` with ``half`` below ``dead`` + 2, with ``dead`` as the
+       sequencers sampled it in reset; the datasheet and ``doc/beamformer.md`` state the limit.
+     - ``beam_bench``: the beamformer's bench counts each channel's ``ls_on`` pulses against
+       ``count`` over ``half`` 1 to 12 at ``dead`` 0 and 7, and checks each refused fire (0 failures
+       in 3,251,484 checks).
    * - X4
      - A burst fired soon after reset is not steered.
      - medium
-     - Partly built: ``mantx_seq`` now gives ``ready``; ``mantx_beam``, which must wait for it, is not
-       built.
-     - ``seq_bench`` checks ``ready`` against the reference model; ``beam`` bench and ``array``
-       ``skew_ns`` when built.
+     - ``mantx_seq`` gives ``ready``; ``mantx_beam`` takes a ``fire`` only once every channel is
+       ready and no burst runs, and gives its own ``ready``. The array bench fires its steered burst
+       on the cycle that ``ready`` first allows after reset.
+     - ``beam_bench`` (fire on the reset release refused, first edges at fire + delay + the fixed
+       latency); ``array_skew`` on the steered burst (0.008 ns at ``ff``).
    * - X5
      - Two array rows fail as first defined (a band row at the band's floor; the quiet output judged
        against the supply).
      - medium
-     - Not built yet: belongs to the array mode, which is not built.
-     - none yet (``array`` rows, when built).
+     - Each floating swing's dip is judged from its own value just before the edge, and the quiet
+       output against the on-chip VDDH; its step against the supply is printed apart
+       (``quiet_supply_mv``). Both rows then failed on the circuit as it stood (``doc/design-notes.md``,
+       entries 40 and 41): MP now turns on over about 2 ns and the high domain has 23.4 pF.
+     - ``array_dip`` (at most 100 mV) and ``array_quiet`` (at most 50 mV) at every corner: 93.5 mV
+       and 40.2 mV at ``ff`` before CI.
    * - F1
      - ``hold`` froze the low-side latch instead of turning it off: with the output at VL as VDDH goes,
        MN's gate-source voltage stays near 6 V while VDDH is off; VDDH returning with ``ls_on`` high
@@ -338,8 +351,10 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
    * - T1
      - The decoupling was sized from gate charge, not from VDDH's own feed.
      - medium
-     - Not built yet: belongs to the channel tile, which is not built.
-     - none yet (the channel tile's runs, when built).
+     - Partly built: the high domain's decoupling is sized from the four-channel run at ``ff``,
+       13 MIMs (23.4 pF) where 11 dipped 96.7 mV; the low domain keeps 11 (82.4 mV). The MIMs are still
+       schematic devices: the tile that draws them is not built.
+     - ``array_dip`` at every corner on the drawn blocks; on the tile's extraction when it is built.
    * - T2
      - The rails' allowance goes straight into the floating swing.
      - medium

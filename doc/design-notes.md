@@ -466,3 +466,49 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
 - Time: runs c and d power up in order B; runs a and b were moved to the same start and shorter
   plateaus (72 us to 55 us, 71 us to 51 us), so the four runs take 216 us of simulated time against
   the two runs' 143 us before.
+
+## 39. CI over its time budget: the step grids
+- Seen: the clean-clone CI of entries 35 to 38 took 205.9 core-minutes, over the 200 budget; `powerdown`
+  took 82 of them, 17.7 min a run at `tt`.
+- Cause: every corner of a step grid is a breakpoint, and after each breakpoint ngspice cuts its next
+  step to a tenth of the gap to the next one. A grid with corners every 0.1 ns is therefore stepped at
+  about 0.023 ns: grid 7 (1.3 us over the VL switch's opening) held 57,000 of run a's 75,000 points.
+- Tried: ramps at 1, 2 and 4 ns with grid 7 kept, and 0.5 and 1 ns without it, at `tt`. 2 ns moved
+  vgs_max 2.6% (3.475 V against 3.388 V, a spike on the low-side core in run c). Without grid 7 at 1
+  ns, a step across the hold latch's set read 3.412 V on its keeper, 0.7% over the 0.5 ns figure.
+- Fix: ramps at 1 ns, grid 7 with a corner every 0.5 ns. Against the 0.5 ns runs with the 0.1 ns grid
+  7, no figure moved by more than 0.01% at `tt`, `ff` and both crossings, and a run takes 7.4 min.
+
+## 40. The quiet channel lagged its VDDH in the array
+- Seen: `array` (extracted, `ff`): with four channels on one 1 ohm VDDH feed, the rising edges of the
+  three pulsing channels pulled the on-chip VDDH down about 70 mV in 1 ns. The held channel's output,
+  which MP (about 46 ohm) holds against 12 pF, lagged it by 60.5 mV (54.3 mV at `tt`, 66.5 mV at `ff`,
+  0 C), over the 50 mV row. The plan's 15 mV was the settled difference. A first draft of the bench
+  with 0.2 ohm rail segments between the channels read 72.7 mV at `tt`; the bench now has the shared
+  feeds alone, as the plan states.
+- Cause: the lag is MP's time constant times the rate of the VDDH step, and that rate is set by how
+  fast MP's gate is pulled down: MD2n, 16 um, in about 0.5 ns. No on-chip capacitor to VSS can slow
+  the step: it would take three MIMs in series and nanofarads.
+- Fix: MD2n 4 um, so MP turns on over about 2 ns. Schematic runs of the high-side core at `ff` gave
+  60.1 mV with 16 um, 52.4 mV with 8 um and 40.5 mV with 4 um. Extracted: 40.2 mV at `ff`, 37.3 mV at
+  `tt`; the rising delay at `ss` went from 4.09 ns to 4.47 ns.
+
+## 41. The high floating swing dipped 100 mV in the array
+- Seen: `array` (extracted): with four rising edges together, the high floating swing dipped 101.5 mV
+  at `ff` from its value before the edge with 20 pF a channel, as design review T1 had worked out, and
+  96.7 mV once MP turned on more slowly (entry 40); the low swing dipped 82.4 mV.
+- Cause: the swing follows the on-chip VDDH step through its 10 ohm feed only as fast as its
+  decoupling allows.
+- Fix: the high domain's decoupling is 13 MIMs (23.4 pF) instead of 11: 93.5 mV at `ff` (101.8 mV at
+  `ff`, 0 C, where no row is judged). The low domain keeps 11.
+
+## 42. The array on the model: its first run
+- Seen: `make array-model` stopped on its first run: the bursts' edge counts did not match. Its deck
+  still had the arm times of a two-pulse draft of the array bench, against the one-pulse wrapper.
+- Fix: the model deck takes the array bench's stimulus as it stands, and a test fails when the two
+  decks' stimulus, feeds or rails differ.
+- Run (tt, `build/array_model/`, 4.2 min): on the array bench's stimulus, skew_ns 0.0071 ns on the
+  model against 0.0062 ns on the transistors (before entries 40 and 41). In the 64-pulse record every
+  channel gave 64 pulses, with worst delays 3.153 ns (rise) and 3.398 ns (fall), within 0.0083 ns of
+  its 10 ns step over all 128 edges; the shared on-chip VDDH drooped 25.3 mV and VL lifted 21.3 mV, and
+  each output settled within 1 mV in 294 to 296 ns.
