@@ -478,6 +478,8 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   ns, a step across the hold latch's set read 3.412 V on its keeper, 0.7% over the 0.5 ns figure.
 - Fix: ramps at 1 ns, grid 7 with a corner every 0.5 ns. Against the 0.5 ns runs with the 0.1 ns grid
   7, no figure moved by more than 0.01% at `tt`, `ff` and both crossings, and a run takes 7.4 min.
+  `reset_first` likewise keeps its 0.1 ns grids over the control edges alone, with ramps at 1 ns:
+  every figure within 0.3% at `tt`, `ff` and both crossings, in half the time.
 
 ## 40. The quiet channel lagged its VDDH in the array
 - Seen: `array` (extracted, `ff`): with four channels on one 1 ohm VDDH feed, the rising edges of the
@@ -507,8 +509,10 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   still had the arm times of a two-pulse draft of the array bench, against the one-pulse wrapper.
 - Fix: the model deck takes the array bench's stimulus as it stands, and a test fails when the two
   decks' stimulus, feeds or rails differ.
-- Run (tt, `build/array_model/`, 4.2 min): on the array bench's stimulus, skew_ns 0.0071 ns on the
-  model against 0.0062 ns on the transistors (before entries 40 and 41). In the 64-pulse record every
-  channel gave 64 pulses, with worst delays 3.153 ns (rise) and 3.398 ns (fall), within 0.0083 ns of
-  its 10 ns step over all 128 edges; the shared on-chip VDDH drooped 25.3 mV and VL lifted 21.3 mV, and
-  each output settled within 1 mV in 294 to 296 ns.
+- Run (tt, `build/array_model/`, 4.2 min, on the circuit of entries 40 and 41): on the array bench's
+  stimulus, skew_ns 0.0071 ns on the model against 0.0063 ns on the transistors (`array` at `tt`,
+  2026-12-23). In the 64-pulse record (delays 0 to 3 cycles) every channel gave 64 pulses, with worst
+  delays 3.454 ns (rise) and 3.398 ns (fall), within 0.0087 ns of its 10 ns step over all 128 edges;
+  the shared on-chip VDDH drooped 24.1 mV and VL lifted 21.3 mV (steered edges 10 ns apart do not
+  overlap; the transistors' common edges step VDDH 92 mV at `tt`), and each output settled within
+  1 mV in 294 to 296 ns.
