@@ -25,6 +25,17 @@ gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet
                                holding the low side off, without it)
 ```
 
+In an array, one beamformer starts every channel's burst on a shared `fire`, each after its own delay:
+
+```
+              ┌ mantx_beam ─────────────────────────────┐
+ fire, count, │ channel 1: delay 1 ─► pulse ─► mantx_seq ├─ hs_on1, ls_on1 ─► mantx_driver ─ out1 ─► CMUT 1
+ half, delay, │ channel 2: delay 2 ─► pulse ─► mantx_seq ├─ hs_on2, ls_on2 ─► mantx_driver ─ out2 ─► CMUT 2
+ tx, dead ───►│   ...                                    │   ...
+ ready ◄──────│ channel N: delay N ─► pulse ─► mantx_seq ├─ hs_onN, ls_onN ─► mantx_driver ─ outN ─► CMUT N
+              └──────────────────────────────────────────┘   shared VDDH, VL, VFH, VFL and core feeds
+```
+
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the
@@ -40,84 +51,90 @@ drawn block is signed off alone by its own configuration, with one row of its ow
 | `mantx_ls_core` | the same between VFL and VL (`mantx_ls_shift`, `mantx_ls_drv`) into the output NMOS's gate, with a pull-down gated by `hold` that turns the latch off while VDDH is missing | 1156 um2 | `signoff/mantx_ls_core.toml` (`ls_core_flip`) |
 | `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current; MN in its own p-well at vls inside a deep n-well at VDDH | 382 um2 | `signoff/mantx_out.toml` (`out_stage`) |
 | `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls; its `hold` flag turns the low side off while open and keeps it off after closing until the high side's translator output `ah` rises | 3803 um2 | `signoff/mantx_vlsw.toml` (`vlsw_cycle`) |
-| `mantx_driver` | the top level: the blocks, on-chip MIM decoupling (about 20 pF a floating domain, schematic) and estimated loads of the nets between blocks | | `signoff/mantx.toml` (the specification's rows) |
+| `mantx_driver` | the top level: the blocks, on-chip MIM decoupling (23.4 pF high, 19.8 pF low, schematic) and estimated loads of the nets between blocks | | `signoff/mantx.toml` (the specification's rows) |
 | `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) | | `signoff/mantx.toml` (`seq`, `flow`) |
+| `mantx_beam` (`rtl/`) | the transmit beamformer: N channels (8 by default), each a start delay, `count` pulses of `half` cycles and its own `mantx_seq` (`doc/beamformer.md`) | | `signoff/mantx.toml` (`beam`, `beam_flow`, `array`) |
 | `mantx_driver.va` (`model/`) | the event-free Verilog-A model of the driver, fitted at each corner by the `model` bench | | `signoff/mantx.toml` (`model_delay`) |
 
 The areas are each block's `area_um2` as its configuration prints it. The drawn blocks come to about
-10,000 um2 with the translator counted twice; the decoupling MIMs of the top level (about 20,000 um2 as the schematic has them) are not
-drawn.
+10,000 um2 with the translator counted twice; the decoupling MIMs of the top level (24 of 30 x 30 um,
+21,600 um2, as the schematic has them) are not drawn.
 
 ![The drawn blocks](doc/img/mantx_blocks.png)
 
 ## Results
 
-This revision turns the low side off while VDDH is missing and keeps it off after VDDH returns until
-the first `hs_on` (design review F1; `doc/design-notes.md`, entries 35 to 38). Its new rows were run
-with `signoff sim` at `tt`, `ff` and the `ff` cold crossing on 2026-12-23 (rows marked so below); the
-other figures are from the previous revision's sign-off run, and CI (`make test`) runs every row of
-every configuration at every corner on this one.
+This revision adds the array mode: the beamformer `mantx_beam` and a bench of four drivers on shared
+rails (`doc/design-notes.md`, entries 39 to 42). For it, the output PMOS now turns on over about 2 ns
+and the high floating domain has 23.4 pF of decoupling.
 
-The other figures below come from the sign-off runs of the previous revision, `make signoff` on 2026-12-22: each
-block's own configuration and `signoff/mantx.toml`, all SIGNOFF PASS. In the driver's run **every
-block is simulated from its extracted layout** (the two translators, both cores, the output stage and
-the VL switch); only the loads of the nets between blocks are estimates and the decoupling MIMs are
-schematic devices (signoff calls such netlists "configured"). The `function` and `reset_first` benches
-are driven by the sequencer through d_cosim; the other benches drive the controls directly. "Worst" is
-over the corners that the row names (tt, ss, ss_cold, ff unless said). The datasheet
-(`doc/datasheet.md`) gives min, typical and max of each row from the same run.
+Every figure below comes from one run: a clean clone of this revision, `bash .ci/run` with an empty
+HOME on 2026-12-23, which runs `make test`: pytest, then `signoff run` on each block's own
+configuration and on `signoff/mantx.toml`, all SIGNOFF PASS. In the driver's run **every block is
+simulated from its extracted layout** (the two translators, both cores, the output stage and the VL
+switch); only the loads of the nets between blocks are estimates and the decoupling MIMs are
+schematic devices (signoff calls such netlists "configured"). The `function`, `reset_first` and
+`array` benches are driven through d_cosim by the sequencer or the beamformer; the other benches drive
+the controls directly. "Worst" is over the corners that the row names (tt, ss, ss_cold, ff unless
+said). The datasheet (`doc/datasheet.md`) gives min, typical and max of each row from the same run.
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
 | function, typical alone and every corner | 1 | 1 | met, extracted |
 | largest VGS, any transistor, any instant | 3.6 V | 3.557 V (ff) | met, extracted |
-| largest VDS | 10 V | 9.514 V (ff) | met, extracted |
+| largest VDS | 10 V | 9.513 V (ff) | met, extracted |
 | output devices conducting together | 0 ns | 0 ns | met, extracted |
 | start-up, both supply orders | 1 | 1 | met, extracted |
-| delay, rising output | 12 ns | 3.91 ns (ss) | met, extracted |
-| delay, falling output | 12 ns | 4.46 ns (ss) | met, extracted |
-| output rise 10-90% | 20 ns | 3.25 ns (ss) | met, extracted |
-| output fall 90-10% | 20 ns | 3.64 ns (ss) | met, extracted |
+| delay, rising output | 12 ns | 4.47 ns (ss) | met, extracted |
+| delay, falling output | 12 ns | 4.47 ns (ss) | met, extracted |
+| output rise 10-90% | 20 ns | 3.34 ns (ss) | met, extracted |
+| output fall 90-10% | 20 ns | 3.66 ns (ss) | met, extracted |
 | static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.032 uA (VDDH, output high) | met, extracted |
 | power at 1.8 MHz (tt) | 3.0 mW | 1.52 mW | met, extracted |
 | receive noise at 1.8 MHz, estimated from .noise | 2.5 nV/rtHz | 0.97 nV/rtHz (ss) | met, extracted |
 | latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met, extracted |
-| model delay against extracted transistors, worse edge | 15 % | 2.91 % (ff) | met, **model** against transistors |
+| model delay against extracted transistors, worse edge | 15 % | 3.25 % (ff) | met, **model** against transistors |
 | sequencer: failed checks of its self-checking bench | 0 | 0 of 1,365,745 | met |
 | sequencer: unknown output bits in the reset test | 0 | 0 | met |
 | sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 5.623 / 7.071 ns | met |
 | sequencer routed, hold slack at slow / fast | at least 0 | 0.610 / 0.149 ns | met |
 | sequencer: routing violations | 0 | 0 | met |
-| stretch: delay at slow | 8 ns | 4.46 ns (ss) | met (gates nothing) |
-| stretch: edges at 5 MHz | 15 ns | 3.64 ns (ss) | met (gates nothing) |
+| stretch: delay at slow | 8 ns | 4.47 ns (ss) | met (gates nothing) |
+| stretch: edges at 5 MHz | 15 ns | 3.66 ns (ss) | met (gates nothing) |
 
 The project's own rows (not locked), in the same run:
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.08 ns (ss_cold) | met, extracted |
-| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 5.96 ns | met, extracted |
-| `powerdown`: supplies removed and VDDH cycled, `ls_on` pulsed while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.66 mA at ff) | met, extracted |
-| `powerdown` runs c and d (this revision): the output at VL as VDDH goes, `ls_on` held across VDDH's return | 1 | 1 at tt and ff (3.557 V, ff) | met, extracted, `signoff sim` 2026-12-23 |
-| `powerdown_crossing`: the same at ff, 0 C, VL 3.135 V, floating 3.465 V | 1 | 1 (3.561 V) | met, extracted, `signoff sim` 2026-12-23 |
-| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.025 uA (VL, ff) | met, extracted, `signoff sim` 2026-12-23 |
-| `vlsw_reopen`: the VL switch opens before VDDH falls below VL - 0.3 V | at least 0 V | 0.300 V (ss_cold, VDDH 3.13 V) | met, extracted |
-| `reset_first`: reset released into a transmit pulse from the power-up state; stress and overlap | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V | met, extracted |
+| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.29 ns (ss_cold) | met, extracted |
+| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.14 ns | met, extracted |
+| `powerdown`: supplies removed; VDDH cycled with the output at VDDH or at VL, `ls_on` pulsed or held while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.64 mA, ff, 0 C) | met, extracted |
+| `powerdown_crossing`: the same at ff, 0 C, VL 3.135 V, floating 3.465 V | 1 | 1 (3.561 V) | met, extracted |
+| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.025 uA (VL, ff) | met, extracted |
+| `vlsw_reopen`: the VL switch opens before VDDH falls below VL - 0.3 V | at least 0 V | 0.295 V (ss_cold) | met, extracted |
+| `reset_first`: reset released into a transmit pulse from the power-up state; stress and overlap | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.561 V) | met, extracted |
 | `sizing_margin`: least latch-flip margin, equations (1) and (2) | at least 1.5 | 1.996 (ss_cold) | met, drawn sizes |
+| `beam_bench`, `beam_reset`: the beamformer's failed checks and unknown bits | 0 | 0 of 3,251,484; 0 | met |
+| `beam_flow_*`: the beamformer (N = 8) routed: setup and hold slack at slow / fast, violations | at least 0; 0 | 3.392 / 6.271 ns; 0.605 / 0.148 ns; 0 | met |
+| `array`: four channels on shared rails, each doing its job; stress, overlap, the quiet channel's latches | 1 | 1, also at ff, 0 C (MSW 3.520 V) | met, extracted |
+| `array_skew`: edge spacing less the programmed 10 ns steps | 0.5 ns | 0.0096 ns (ss) | met, extracted |
+| `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 93.5 mV (ff) | met, extracted |
+| `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 40.2 mV (ff); 67.9 mV against the supply | met, extracted |
 
 Each drawn block's own row, in its own configuration at every corner on its extraction, all met:
-`core_flip` and `ls_core_flip` (40 mismatch samples at each corner; slowest flip 3.39 ns),
+`core_flip` and `ls_core_flip` (40 mismatch samples at each corner; slowest flip 3.42 ns),
 `out_stage`, `xlat_edges` and `vlsw_cycle`. Every block passes the kit's KLayout DRC deck and Magic's
 full rules, and its LVS matches.
 
-At the crossings of the supply ranges (`make crossings`, `doc/crossings.md`, on the same netlists)
-every bench ran and every row held. Over the corners and the crossings the largest |VGS| is 3.562 V
-(the low-side latch PMOS in `reset_first` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating swing),
-the largest |VDS| 9.521 V, and the least gate dead time 5.96 ns (`ss_cold`, mismatch). Each design
-failure met on the way is in `doc/design-notes.md`. Faults A to D (a latch sizing slip and the output
+The crossings of the supply ranges (`make crossings`, `doc/crossings.md`, outside CI) were last run on
+the previous revision (2026-12-22), where every bench ran and every row held, and not on this one. In
+this run, over the corners and the rows' own crossings, the largest |VGS| is 3.561 V (the low-side
+latch PMOS in `reset_first` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating swing), the largest
+|VDS| 9.518 V (`array` at `ff`, 0 C), and the least gate dead time 6.14 ns (`ss_cold`, mismatch). Each design
+failure met on the way is in `doc/design-notes.md`. Faults A to E (a latch sizing slip and the output
 PMOS's fingers dropped, each in the schematic and the layout script alike; a well drawn into the deep
-n-well; the sequencer's dead counter reset to zero) are each caught. `signoff/pending`, which CI
-prints, lists nothing open.
+n-well; the sequencer's dead counter reset to zero; the beamformer's delay timer loaded one cycle long)
+are each caught in the same run. `signoff/pending`, which CI prints, lists nothing open.
 
 ## Commands
 
@@ -126,19 +143,21 @@ KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is 
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that fails stands in `signoff/pending`.
 
 - The main job, the whole driver on its extracted blocks at typical: `make tt`. It draws and extracts
-  every block, runs each bench of `signoff/mantx.toml` once at `tt` with no mismatch samples (about 8
-  minutes on 8 cores) and ends with the table of each row's figure against its limit.
+  every block, runs each transistor bench of `signoff/mantx.toml` once at `tt` with no mismatch samples,
+  the array bench among them, and ends with the table of each row's figure against its limit.
 - The tests (what CI runs through `bash .ci/run`): `make test`. It runs pytest, draws every block
   (`make layout`), extracts each and writes the benches' probes (`make probes`), compiles the sequencer
-  for d_cosim (`make cosim`), prints the pending list, then runs `signoff run` on each block's
+  and the array bench's beamformer for d_cosim (`make cosim`), prints the pending list, then runs `signoff run` on each block's
   configuration and last on `signoff/mantx.toml`. The driver's run also fits the model, runs the
-  sequencer's benches in Icarus and takes the sequencer through the kit's stock OpenROAD flow.
+  sequencer's and the beamformer's benches in Icarus and takes both through the kit's stock OpenROAD
+  flow.
 
 Other targets: `make crossings` runs the driver's shortest benches at the crossings of the supply ranges
 and writes `doc/crossings.md` (outside CI); `make figures` prints the latch-flip sizing margins and the
 output devices' saturation current and on-resistance at the four corners; `make layout-picture` draws
 `doc/img/mantx_blocks.png` from the built layouts; `make seq`, `make flow` and `make model` run the
-sequencer's benches, its flow and the model bench at the four corners alone; `make runts` runs design
+sequencer's and the beamformer's benches, their flows and the model bench at the four corners alone;
+`make array-model` runs the array on the Verilog-A model with a 64-pulse burst (outside CI); `make runts` runs design
 review R9's runts at `ss_cold` and `ff` (outside CI); `make datasheet` draws the datasheet's curves and
 writes its characteristics table from the last `make signoff` run.
 
@@ -151,3 +170,4 @@ writes its characteristics table from the last `make signoff` run.
 | `doc/crossings.md` | the crossing runs (generated by `make crossings`) |
 | `doc/datasheet.md` | the datasheet: pins, operation, conditions, characteristics and curves |
 | `doc/sequencer.md` | the sequencer: its rules, how it is built and its benches |
+| `doc/beamformer.md` | the beamformer: its ports, burst timing, how it is built, its benches and flow |

@@ -165,7 +165,7 @@ since they all take the same `tx`.
 
 `benches/cosim/mantx_beam_array_cosim.sv` puts `mantx_beam` with N = 4 on one input and one output
 vector for ngspice's d_cosim; `make cosim` compiles it to `build/cosim/mantx_beam_array.vvp`. Its
-burst is fixed: `count` 2, `half` 28, `dead` 0.
+burst is fixed: `count` 1, `half` 28, `dead` 0.
 
 | vector | bits, most significant first |
 |---|---|

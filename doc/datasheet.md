@@ -3,16 +3,17 @@
 mantx drives one CMUT element of an ultrasound transmit channel on SKY130. Its output switches between
 a high DC bias, VDDH (8.5 to 9.5 V), and a pulse level, VL (3.3 V), into a 15 pF Butterworth-Van Dyke
 load, so you need no external bias tee. In receive it holds the output at VDDH through the output
-PMOS. Each edge follows its control within 4.5 ns, and no rail draws static current: a dynamic floating
+PMOS. Each edge follows its control within 4.6 ns, and no rail draws static current: a dynamic floating
 level shifter (a cross-coupled latch in a 3.3 V floating domain) drives each side of the push-pull
 stage and draws current only while its latch flips.
 
-The IP has three parts:
+The IP has four parts:
 
 | part | what it is | source |
 |---|---|---|
 | `mantx_driver` | the analog driver: two translators, two floating level shifters with pre-drivers, the output stage and the VL switch, on g5v0d10v5 devices | `cells/*.spice`; every block drawn in `layout/*.tcl` |
 | `mantx_seq` | the non-overlap and mode sequencer, sky130hd logic at 100 MHz | `rtl/mantx_seq.sv` |
+| `mantx_beam` | the transmit beamformer of an array: N channels, each a delay and its own `mantx_seq` | `rtl/mantx_beam.sv` |
 | `mantx_driver.va` | an event-free Verilog-A model of the driver, for system simulation | `model/mantx_driver.va` |
 
 ## Pins
@@ -47,6 +48,23 @@ it 80 ns) before any `ls_on` (see "Supplies and start-up").
 | `dead[2:0]` | input | dead time, (dead + 1) clock cycles; read only in reset |
 | `hs_on`, `ls_on` | output | the driver's controls, straight from flip-flops |
 | `ready` | output | rises in the last of the 8 cycles of the first `hs_on` after a reset release; from the next cycle the channel follows `pulse` |
+
+### Beamformer (`mantx_beam`)
+
+Core-domain logic (sky130hd, VDD); every pin swings from 0 V to VDD. N is a parameter, 8 by default.
+
+| pin | direction | width | function |
+|---|---|---|---|
+| `clk` | input | 1 | 100 MHz clock |
+| `rst_n` | input | 1 | asynchronous reset, active low: every channel's controls low at once, any burst dropped |
+| `tx` | input | 1 | 1 transmit, 0 receive (every channel holds VDDH); taken only between bursts |
+| `fire` | input | 1 | starts a burst on its rising edge; synchronised by two flip-flops |
+| `count[5:0]` | input | 6 | pulses a burst, 1 to 64; 0 encodes 64 |
+| `half[5:0]` | input | 6 | half-period in cycles, at least `dead` + 2 |
+| `delay` | input | 6 x N | each channel's start delay, 0 to 63 cycles; channel k in bits 6k+5 to 6k |
+| `dead[2:0]` | input | 3 | dead time of every channel's `mantx_seq`, read only in reset |
+| `hs_on`, `ls_on` | output | N each | each channel's controls, to its `mantx_driver` |
+| `ready` | output | 1 | every channel ready and no burst running: a `fire` is taken |
 
 ## Normal operation
 
@@ -113,15 +131,87 @@ holds the low side off after every power-up until the first `hs_on`, since the s
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.
 
+## Array mode
+
+An array chip places one `mantx_driver` an element and one `mantx_beam` for all of them
+(`doc/beamformer.md`). On `fire`, each channel waits its own `delay`, gives `count` pulses of `half`
+cycles high and `half` cycles low through its own `mantx_seq`, and then holds VDDH (receive). Each
+channel's non-overlap, dead time and reset rules are its sequencer's.
+
+| setting | range | what it sets |
+|---|---|---|
+| `count` | 1 to 64 (0 encodes 64) | pulses a burst |
+| `half` | `dead` + 2 to 63 cycles | half-period: 28 gives 1.786 MHz, 10 gives 5 MHz |
+| `delay[k]` | 0 to 63 cycles | channel k's start, in steps of 10 ns |
+| `dead` | 0 to 7 | each sequencer's dead time, (`dead` + 1) cycles, read in reset |
+
+### Burst timing
+
+Channel k's first `ls_on` rises 7 + `dead` + `delay[k]` cycles after the first clock edge that sees
+`fire` high: 70 ns at `dead` = 0 and no delay. Its output then falls within the driver's delay. The
+burst lasts 3 + the largest delay + 2 x `half` x `count` cycles from that edge, and `ready` returns when
+it ends. A `fire` is ignored, not queued, while a burst runs, until every channel is ready after a reset
+(17 cycles from the release), and when `half` is below `dead` + 2.
+
+Keep `half` at least `dead` + 2. Each sequencer gives `ls_on` only `half` - (`dead` + 1) cycles, so a
+shorter `half` would lose its pulses (design review X3); the beamformer refuses such a fire.
+
+| `dead` | least `half` | highest pulse rate |
+|---|---|---|
+| 0 | 2 cycles | 25 MHz |
+| 7 | 9 cycles | 5.56 MHz |
+
+### Shared rails
+
+Feed the channels' rails from one feed each: VDDH and VL through at most 1 ohm, each floating rail
+through at most 10 ohm, the core through 1 ohm. Each channel carries its own decoupling, 23.4 pF from
+VDDH to VFH and 19.8 pF from VFL to VL. When several channels switch on one edge, their output
+currents step the on-chip VDDH down and VL up: 92 mV and 74 mV with four channels at
+`tt`. The floating swings follow, and each dips from its own value before the edge by at most the
+`array_dip` figure below. A channel held in receive follows its on-chip VDDH within the
+`array_quiet` figure; against the supply it moves with the shared feed (`quiet_supply_mv`).
+
+The array bench (`benches/array.sp`) puts four `mantx_driver`s, each with its CMUT, on such feeds, with
+`mantx_beam` (N = 4) driving them through ngspice's d_cosim and each control through 200 ohm. In one
+run it fires three one-pulse bursts at `half` = 28 and `dead` = 0, each on the first cycle that `ready`
+allows: delays of 0, 1, 2 and 3 cycles first after reset, then the four together, then three with
+channel 4 held in receive. Every block is extracted. Rows of the clean-clone CI run of 2026-12-23 (`bash .ci/run`, every row met; the `ff`, 0 C column is `array_cold`, whose one row is `array`):
+
+| row | limit | tt | ss | ss_cold | ff | ff, 0 C |
+|---|---|---|---|---|---|---|
+| `array`: every channel follows each control within 12 ns with its gate transitions, no stress, no overlap, the quiet channel's latches hold | 1 | 1 | 1 | 1 | 1 | 1 (`array_cold`) |
+| `array_skew`: edge spacing less the programmed steps | at most 0.5 ns | 0.0063 | 0.0096 | 0.0064 | 0.0078 | 0.0055 |
+| `array_dip`: largest floating swing dip at an edge, high / low swing | at most 100 mV | 84.4 / 79.3 | 67.6 / 64.2 | 73.9 / 71.8 | 93.5 / 82.4 | 101.8 / 91.9 (not judged) |
+| `array_quiet`: the held output against the on-chip VDDH | at most 50 mV | 37.2 | 29.2 | 32.6 | 40.2 | 44.9 |
+| `quiet_supply_mv`: the same against the supply (printed, no row) | | 62.4 | 48.4 | 54.5 | 67.9 | 76.6 |
+| largest delay of any channel's edge | at most 12 ns | 3.54 | 4.53 | 4.25 | 3.31 | 2.95 |
+| largest VGS / VDS of any device of any channel | 3.6 / 10 V | 3.386 / 9.016 | 3.212 / 8.513 | 3.215 / 8.517 | 3.557 / 9.513 | 3.558 / 9.518 |
+
+MSW's gate-source voltage (its gate sits at VSS, so it is `vls`) is largest with four falling edges
+together on the shared VL feed: 3.519 V at `ff` and 3.520 V at `ff`, 0 C in the same run, within 3.6 V with MSW as drawn for one channel (design review X2).
+
+### The long record on the model
+
+The transistor bench gives each channel one pulse a burst. The long record runs on the fitted
+Verilog-A model instead (`make array-model`, outside CI): a 64-pulse burst at 1.786 MHz on four
+channels steered 10 ns apart, on one VDDH and one VL feed of 1 ohm each. At `tt` every channel gives
+all 64 pulses, each output edge keeps its programmed 10 ns step to within 0.01 ns across the burst, and
+the worst delays stay at 3.45 ns (rise) and 3.40 ns (fall). Since the steered edges do not overlap,
+the shared VDDH droops at most 24 mV and VL lifts at most 21 mV. After the last pulse each output
+settles within 1 mV of VDDH in about 0.3 us. On the array bench's own stimulus the model's skew is
+0.0071 ns against the transistors' 0.0063 ns at `tt`. These figures come from the model run in
+`build/array_model/` of 2026-12-23 (`doc/design-notes.md`, entry 42).
+
 ## Absolute maximum ratings
 
 mantx was not simulated outside its operating conditions, so no rating beyond them is given. Over the
 operating conditions every transistor stays within the limits that the design holds: |VGS| at most
-3.6 V and |VDS| at most 10 V at every instant. Over the four corners of the sign-off run and every
-crossing run of `doc/crossings.md` (both on every block extracted, 2026-12-22), the largest values
-are 3.562 V of |VGS|, on the low-side latch PMOS M6 in `reset_first` at `ff`, 0 C, VL 3.135 V against
-a 3.465 V floating swing, and 9.521 V of |VDS|, on the high-side pull-down M1 in `reset_first` at
-`ff`, 0 C. At the locked corners alone they are 3.557 V and 9.514 V (`ff`).
+3.6 V and |VDS| at most 10 V at every instant. In the clean-clone CI run of 2026-12-23 (every block
+extracted), over the four corners and the rows' own crossings, the largest values are 3.561 V of
+|VGS|, on the low-side latch PMOS in `reset_first` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating
+swing, and 9.518 V of |VDS|, in `array` at `ff`, 0 C. At the locked corners alone they are 3.557 V and
+9.514 V (`ff`). The wider crossing runs of `doc/crossings.md` are the previous revision's (2026-12-22:
+3.562 V and 9.521 V) and were not run on this one.
 
 ## Operating conditions
 
@@ -140,8 +230,8 @@ high), `ss_cold` (the same at 0 C) and `ff` (85 C, high supplies, resistors and 
 
 ## Electrical characteristics
 
-Every figure below comes from one run, `make signoff` of this revision on 2026-12-22
-(`build/signoff/mantx`, SIGNOFF PASS). The transistor figures come from the whole driver with **every
+Every figure below comes from one run, the clean-clone CI run of this revision on 2026-12-23
+(`bash .ci/run`, which runs `make test`; `build/signoff/mantx`, SIGNOFF PASS). The transistor figures come from the whole driver with **every
 block extracted** from its layout (the translators, both cores, the output stage and the VL switch);
 only the loads of the nets between blocks are estimates, and the decoupling MIMs are schematic
 devices. The `function` and `reset_first` benches are driven by the sequencer through ngspice's
@@ -152,30 +242,30 @@ estimate from .noise, since ngspice has no periodic noise analysis.
 <!-- characteristics: generated by `make datasheet` (mantx/datasheet.py); do not edit by hand -->
 | parameter | condition | min | typ (tt) | max | limit | unit | from |
 |---|---|---|---|---|---|---|---|
-| Delay, control 50% to output 50%, rising output | every corner | 2.727 | 3.028 | 3.913 | at most 12 | ns | transistors, every block extracted |
-| Delay, control 50% to output 50%, falling output | every corner | 3.254 | 3.483 | 4.456 | at most 12 | ns | transistors, every block extracted |
-| Output rise time, 10% to 90% | every corner | 2.598 | 2.664 | 3.247 | at most 20 | ns | transistors, every block extracted |
-| Output fall time, 90% to 10% | every corner | 3.025 | 3.025 | 3.637 | at most 20 | ns | transistors, every block extracted |
-| Output rise time at 5 MHz (stretch row, gates nothing) | every corner | 2.596 | 2.661 | 3.244 | at most 15 | ns | transistors, every block extracted |
-| Output fall time at 5 MHz (stretch row, gates nothing) | every corner | 3.024 | 3.024 | 3.636 | at most 15 | ns | transistors, every block extracted |
-| Gap between the output gates, 10 ns between the controls | every corner | 6.084 | 7.336 | 7.901 | at least 5 | ns | transistors, every block extracted |
-| The same gap, least of 40 mismatch samples | ss_cold | 5.955 |  | 6.215 | at least 5 | ns | transistors, every block extracted |
+| Delay, control 50% to output 50%, rising output | every corner | 3.175 | 3.476 | 4.473 | at most 12 | ns | transistors, every block extracted |
+| Delay, control 50% to output 50%, falling output | every corner | 3.265 | 3.494 | 4.468 | at most 12 | ns | transistors, every block extracted |
+| Output rise time, 10% to 90% | every corner | 2.678 | 2.731 | 3.337 | at most 20 | ns | transistors, every block extracted |
+| Output fall time, 90% to 10% | every corner | 3.045 | 3.045 | 3.659 | at most 20 | ns | transistors, every block extracted |
+| Output rise time at 5 MHz (stretch row, gates nothing) | every corner | 2.676 | 2.729 | 3.334 | at most 15 | ns | transistors, every block extracted |
+| Output fall time at 5 MHz (stretch row, gates nothing) | every corner | 3.044 | 3.044 | 3.659 | at most 15 | ns | transistors, every block extracted |
+| Gap between the output gates, 10 ns between the controls | every corner | 6.289 | 7.516 | 8.062 | at least 5 | ns | transistors, every block extracted |
+| The same gap, least of 40 mismatch samples | ss_cold | 6.144 |  | 6.45 | at least 5 | ns | transistors, every block extracted |
 | Output devices conducting together | every corner | 0 | 0 | 0 | at most 0 | ns | transistors, every block extracted |
-| Largest VGS of any transistor | every corner | 3.212 | 3.385 | 3.557 | at most 3.6 | V | transistors, every block extracted |
-| Largest VDS of any transistor | every corner | 8.515 | 9.017 | 9.514 | at most 10 | V | transistors, every block extracted |
-| Power from VDDH, floating rails and core, 1.8 MHz | tt | 1.522 | 1.522 | 1.522 | at most 3 | mW | transistors, every block extracted |
-| Receive-hold output noise at 1.8 MHz (estimated from .noise) | every corner | 0.7591 | 0.7879 | 0.9712 | at most 2.5 | nV/rtHz | transistors, every block extracted |
+| Largest VGS of any transistor | every corner | 3.21 | 3.384 | 3.557 | at most 3.6 | V | transistors, every block extracted |
+| Largest VDS of any transistor | every corner | 8.513 | 9.015 | 9.513 | at most 10 | V | transistors, every block extracted |
+| Power from VDDH, floating rails and core, 1.8 MHz | tt | 1.524 | 1.524 | 1.524 | at most 3 | mW | transistors, every block extracted |
+| Receive-hold output noise at 1.8 MHz (estimated from .noise) | every corner | 0.761 | 0.79 | 0.9733 | at most 2.5 | nV/rtHz | transistors, every block extracted |
 | Static current, VDDH, output high | ff | 0.03189 |  | 0.03189 | at most 2 | uA | transistors, every block extracted |
 | Static current, VDDH, output low | ff | 0.02604 |  | 0.02604 | at most 2 | uA | transistors, every block extracted |
-| Static current, VL, output high | ff | 0.0005842 |  | 0.0005842 | at most 2 | uA | transistors, every block extracted |
-| Static current, VL, output low | ff | 0.005357 |  | 0.005357 | at most 2 | uA | transistors, every block extracted |
-| Static current, high floating rail, output high | ff | 0.0008161 |  | 0.0008161 | at most 2 | uA | transistors, every block extracted |
-| Static current, high floating rail, output low | ff | 0.0003832 |  | 0.0003832 | at most 2 | uA | transistors, every block extracted |
+| Static current, VL, output high | ff | 0.000235 |  | 0.000235 | at most 2 | uA | transistors, every block extracted |
+| Static current, VL, output low | ff | 0.007472 |  | 0.007472 | at most 2 | uA | transistors, every block extracted |
+| Static current, high floating rail, output high | ff | 0.0008142 |  | 0.0008142 | at most 2 | uA | transistors, every block extracted |
+| Static current, high floating rail, output low | ff | 0.0007576 |  | 0.0007576 | at most 2 | uA | transistors, every block extracted |
 | Static current, low floating rail, output high | ff | 0.004182 |  | 0.004182 | at most 2 | uA | transistors, every block extracted |
-| Static current, low floating rail, output low | ff | 0.004762 |  | 0.004762 | at most 2 | uA | transistors, every block extracted |
-| Static current, core, output high | ff | 0.0001694 |  | 0.0001694 | at most 2 | uA | transistors, every block extracted |
+| Static current, low floating rail, output low | ff | 0.006621 |  | 0.006621 | at most 2 | uA | transistors, every block extracted |
+| Static current, core, output high | ff | 0.0001749 |  | 0.0001749 | at most 2 | uA | transistors, every block extracted |
 | Static current, core, output low | ff | 0.0001748 |  | 0.0001748 | at most 2 | uA | transistors, every block extracted |
-| Model delay error against the transistors, worse edge | every corner | 2.049 | 2.462 | 2.907 | at most 15 | % | model against transistors |
+| Model delay error against the transistors, worse edge | every corner | 2.259 | 2.875 | 3.246 | at most 15 | % | model against transistors |
 <!-- end of characteristics -->
 
 Output devices, fitted by the model bench from ngspice runs of the transistors (run above; the
@@ -201,6 +291,18 @@ Sequencer (the `seq` and `flow` benches of the same run; logic, not corners of t
 | hold slack, slow corner | 0.610 ns | at least 0 |
 | setup slack, fast corner | 7.071 ns | at least 0 |
 | hold slack, fast corner | 0.149 ns | at least 0 |
+| routing violations | 0 | 0 |
+
+Beamformer (the `beam` and `beam_flow` benches of the same run, N = 4 in the bench and 8 in the flow):
+
+| figure | value | limit |
+|---|---|---|
+| failed checks of the self-checking bench, of 3,251,484 | 0 | 0 |
+| unknown output bits in the reset test | 0 | 0 |
+| setup slack, slow corner, 5% derate, routed | 3.392 ns | at least 0 |
+| hold slack, slow corner | 0.605 ns | at least 0 |
+| setup slack, fast corner | 6.271 ns | at least 0 |
+| hold slack, fast corner | 0.148 ns | at least 0 |
 | routing violations | 0 | 0 |
 
 ## Typical curves
@@ -266,10 +368,10 @@ the `.osdi` file in ngspice with `pre_osdi` in the `.control` section.
 
 | corner | model delay, rising / falling | transistors, rising / falling | error, worse edge | settling after the burst |
 |---|---|---|---|---|
-| tt | 3.014 / 3.397 ns | 3.028 / 3.483 ns | 2.46% | 294 ns |
-| ss | 3.910 / 4.357 ns | 3.913 / 4.456 ns | 2.24% | 481 ns |
-| ss_cold | 3.629 / 4.102 ns | 3.627 / 4.187 ns | 2.05% | 294 ns |
-| ff | 2.717 / 3.160 ns | 2.727 / 3.254 ns | 2.91% | 456 ns |
+| tt | 3.448 / 3.394 ns | 3.476 / 3.494 ns | 2.88% | 295 ns |
+| ss | 4.440 / 4.351 ns | 4.473 / 4.468 ns | 2.62% | 482 ns |
+| ss_cold | 4.061 / 4.097 ns | 4.088 / 4.192 ns | 2.26% | 294 ns |
+| ff | 3.150 / 3.159 ns | 3.175 / 3.265 ns | 3.25% | 457 ns |
 
 The model leaves out the VL switch's series drop, so its falling edge is 2 to 4% fast. Settling is
 the time from the last `hs_on` rise until the output stays within 1 mV of its final value; it jumps
@@ -283,5 +385,7 @@ between corners as the ringing's last excursion crosses the band on one half-cyc
 - A runt on a control, or a control cut by reset, moves the output 2 to 4 V without flipping the
   latch (design review C3, `make runts` with the sequencer before the `hs_on`-first rule); the
   sequencer makes no pulse shorter than a cycle except one cut by reset.
-- The decoupling MIMs (about 20 pF a floating domain) are not drawn; the drawn blocks cover about
-  9,700 um2, the translator counted twice.
+- The decoupling MIMs (23.4 pF from VDDH to VFH and 19.8 pF from VFL to VL, 24 MIMs of 30 x 30 um)
+  are not drawn; the drawn blocks cover about 9,700 um2, the translator counted twice.
+- The beamformer allows `half` down to `dead` + 2 (25 MHz at `dead` = 0); the highest pulse rate that
+  the output metal carries is not yet stated (design review T5, with the channel tile).
