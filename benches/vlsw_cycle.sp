@@ -51,8 +51,9 @@ Rgrid3 grid3 0 1k
 .control
 set num_threads=1
 set filetype=binary
-* start from all rails at 0 V; away from the grids nothing switches in under tens of nanoseconds
-tran 0.5n 75u 0 0.5n uic
+* start from all rails at 0 V; away from the grids nothing switches in under tens of nanoseconds, and
+* ramps at 1 ns moved no figure against 0.5 ns at tt, ff and ss_cold
+tran 0.5n 75u 0 1n uic
 write vlsw_cycle.raw
 .endc
 .end

@@ -479,7 +479,14 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
 - Fix: ramps at 1 ns, grid 7 with a corner every 0.5 ns. Against the 0.5 ns runs with the 0.1 ns grid
   7, no figure moved by more than 0.01% at `tt`, `ff` and both crossings, and a run takes 7.4 min.
   `reset_first` likewise keeps its 0.1 ns grids over the control edges alone, with ramps at 1 ns:
-  every figure within 0.3% at `tt`, `ff` and both crossings, in half the time.
+  every figure within 0.3% at `tt`, `ff` and both crossings, in half the time. `powerup` ramps at 1
+  ns: every figure within 0.02% at `tt`, `ff` and `ss_cold`, in 60% of the time.
+- Seen: with the array bench added, the next clean-clone CI took 210.3 core-minutes (powerdown 41 of
+  them, array 38). Tried: `vlsw_cycle` with ramps at 1 ns and its two long grids at 0.5 ns corners:
+  vgs_max at `ff` read 3.606 V against 3.594 V, so its grids keep their 0.1 ns corners. With those
+  grids and ramps at 1 ns instead of 0.5 ns, every figure at `tt`, `ff` and `ss_cold` came out the same
+  to the printed digit but vls_gap_mv at `tt` (0.0016 against 0.0017 mV, against a 50 mV limit), in
+  two thirds of the time; the bench now ramps at 1 ns.
 
 ## 40. The quiet channel lagged its VDDH in the array
 - Seen: `array` (extracted, `ff`): with four channels on one 1 ohm VDDH feed, the rising edges of the
