@@ -487,6 +487,10 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   grids and ramps at 1 ns instead of 0.5 ns, every figure at `tt`, `ff` and `ss_cold` came out the same
   to the printed digit but vls_gap_mv at `tt` (0.0016 against 0.0017 mV, against a 50 mV limit), in
   two thirds of the time; the bench now ramps at 1 ns.
+- Open: the clean-clone CI on these steps (61b8c32) passed with the same figures but took 232.4
+  core-minutes. Every bench ran slower in that run than in the one before (`function` 8.9 against 5.6
+  min, `flip` 29.3 against 22.0), so the machine's speed moved the sum more than the steps did; the
+  sum is still over the 200 budget.
 
 ## 40. The quiet channel lagged its VDDH in the array
 - Seen: `array` (extracted, `ff`): with four channels on one 1 ohm VDDH feed, the rising edges of the
