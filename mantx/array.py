@@ -7,9 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import stress as stress_mod
-from . import waves
-from .netlist import read_netlist
+from . import post, waves
 from .post import VDS_LIMIT, VGS_LIMIT, Out, env_dir, env_float, number, pair
 from .raw import MeasureError, transient
 
@@ -215,11 +213,9 @@ def run(args, out):
         ok = False
 
     # judge stress on every device of every channel
-    nl = read_netlist(sdir, args.root, os.environ.get("PDK_ROOT"))
-    out.note("netlist: " + nl.summary())
-    res = stress_mod.measure(nl, plot, args.min_devices)
-    for line in stress_mod.report(res):
-        out.say(line)
+    args.sdir = sdir
+    nl = post._netlist(args, out)
+    res = post._stress(args, nl, plot, out)
     msw = msw_stress(res, nl, n)
     out.note("MSW |VGS|: " + ", ".join("channel %d %.4f V" % (k, msw[k]) for k in sorted(msw)))
     out.fig("msw_vgs_v", max(msw.values()))
