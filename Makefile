@@ -6,9 +6,9 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 space := $(subst ,, )
-BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first outdev sizing array
+BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first outdev sizing array rxac rxhold rxburst
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet array-model
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet array-model rxburst-64
 
 # run the whole driver at the typical corner, each bench once with no mismatch samples, and print each
 # figure against its limit
@@ -36,6 +36,11 @@ runts: layout cosim
 	rm -rf build/runts
 	for c in ss_cold ff; do for b in runts runts_reset; do \
 	  signoff sim benches/runts.toml $$b --corner $$c --out build/runts/$$b.$$c || exit 1; done; done
+
+# the 64-pulse receive burst at the fast, cold crossing (design review Y4), outside CI
+rxburst-64: probes cosim
+	rm -rf build/rxburst64
+	signoff sim benches/rxburst64.toml rxburst64 --corner ff --at temp=0 --at vl=3.135 --at vfloat=3.465 --out build/rxburst64
 
 # draw every block: Magic in batch writes build/layout/BLOCK.gds from layout/BLOCK.tcl
 layout:
@@ -67,10 +72,12 @@ figures: layout
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
 # write the benches' probes from the netlist they simulate, the cells with the drawn blocks extracted:
-# the noise bench's AC probes (build/noise_probes.inc) and the nets that stress reads (build/driver_saves.inc)
+# the noise bench's AC probes (build/noise_probes.inc), rxac's (build/rx_probes.inc) and the nets that stress
+# reads (build/driver_saves.inc)
 probes: layout
 	for c in $(BLOCK_CONFIGS); do signoff extract $$c || exit 1; done
 	$(PYTHON) -m mantx.probes $(foreach b,$(LAYOUTS),--extracted build/extracted/$(b).spice)
+	$(PYTHON) -m mantx.rx probes $(foreach b,$(LAYOUTS),--extracted build/extracted/$(b).spice)
 
 # run the sequencer's and the beamformer's self-checking benches and reset tests in Icarus
 seq:

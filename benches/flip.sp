@@ -2,9 +2,16 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
+.include cells/mantx_hs_shift.spice
+.include cells/mantx_ls_shift.spice
+.include cells/mantx_keep.spice
+.include cells/mantx_rxsw.spice
 
 * supplies and CMUT load
 .include benches/rails.inc
+.include benches/rx.inc
+Xreceiver rx rx_bias rxsup bench_receiver
+.include benches/rx_idle.inc
 
 * controls: 1.8 V, 200 ps edges, through 200 ohm, 10 ns apart, two cycles
 * Each side turns on and off twice, so that both gaps between the gates (high off to low on, low off to
@@ -14,7 +21,7 @@ Rhs  hs_s hs_on 200
 Vls  ls_s 0 pwl(0 0 307.8n 0 308n {vdd} 585.6n {vdd} 585.8n 0 883.4n 0 883.6n {vdd} 1161.2n {vdd} 1161.4n 0)
 Rls  ls_s ls_on 200
 
-Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+Xdut hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1

@@ -4,6 +4,10 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
+.include cells/mantx_hs_shift.spice
+.include cells/mantx_ls_shift.spice
+.include cells/mantx_keep.spice
+.include cells/mantx_rxsw.spice
 
 * MP: gate one floating swing below VDDH (VGS = -vfloat), drain at mid-swing (saturation) or 0.1 V
 * below VDDH (on-resistance); MN likewise from VL. Separate copies, each with the other device off.

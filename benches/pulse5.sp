@@ -2,9 +2,16 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
+.include cells/mantx_hs_shift.spice
+.include cells/mantx_ls_shift.spice
+.include cells/mantx_keep.spice
+.include cells/mantx_rxsw.spice
 
 * supplies and CMUT load
 .include benches/rails.inc
+.include benches/rx.inc
+Xreceiver rx rx_bias rxsup bench_receiver
+.include benches/rx_idle.inc
 
 * controls: 1.8 V (the core), 200 ps edges, through 200 ohm, 10 ns
 * non-overlap. hs_on rises at 20 ns; from 200 ns, six transmit pulses at 5 MHz (period 200 ns):
@@ -15,7 +22,7 @@ Rhs  hs_s hs_on 200
 Vls  ls_s 0    pulse(0 {vdd} 210n 0.2n 0.2n 80n 200n 6)
 Rls  ls_s ls_on 200
 
-Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+Xdut hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1

@@ -2,9 +2,16 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
+.include cells/mantx_hs_shift.spice
+.include cells/mantx_ls_shift.spice
+.include cells/mantx_keep.spice
+.include cells/mantx_rxsw.spice
 
 * supplies and CMUT load
 .include benches/rails.inc
+.include benches/rx.inc
+Xreceiver rx rx_bias rxsup bench_receiver
+.include benches/rx_idle.inc
 
 * Direct controls, 1.8 V, 200 ps edges, through 200 ohm. Each runt comes 10 ns after the other control
 * fell (one cycle, the shortest dead time), so that device is still turning off; then both controls stay
@@ -20,7 +27,7 @@ Vls ls_s 0 pwl(0 0 310n 0 310.2n {vdd} 311n {vdd} 311.2n 0 1110n 0 1110.2n {vdd}
 + 3500n 0 3500.2n {vdd} 3800n {vdd} 3800.2n 0)
 Rls ls_s ls_on 200
 
-Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+Xdut hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1

@@ -2,9 +2,16 @@
 .include cells/mantx_hs_core.spice
 .include cells/mantx_ls_core.spice
 .include cells/mantx_driver.spice
+.include cells/mantx_hs_shift.spice
+.include cells/mantx_ls_shift.spice
+.include cells/mantx_keep.spice
+.include cells/mantx_rxsw.spice
 
 * supplies and CMUT load
 .include benches/rails.inc
+Vrxsup rxsup 0 {vdd}
+.include benches/rx.inc
+Xreceiver rx rx_bias rxsup bench_receiver
 
 * clock, 100 MHz: rising 50% points at 5 ns + k * 10 ns
 Vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
@@ -29,15 +36,18 @@ Vtx tx 0 {vdd}
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Asense [clk rst_n pulse tx 0 0 0] [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_dead0] sense
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/mantx_seq.vvp"] delay=0.1n
-Aseq [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_dead0] [d_hs_on d_ls_on] sequencer
+Aseq [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_dead0] [d_hs_on d_ls_on d_keep d_restore d_rx_on] sequencer
 
 * controls: 1.8 V, 200 ps edges, through 200 ohm
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-Adrive [d_hs_on d_ls_on] [hs_s ls_s] drive
+Adrive [d_hs_on d_ls_on d_keep d_restore d_rx_on] [hs_s ls_s keep_s restore_s rx_on_s] drive
 Rhs hs_s hs_on 200
 Rls ls_s ls_on 200
+Rkeep keep_s keep 200
+Rrestore restore_s restore 200
+Rrx_on rx_on_s rx_on 200
 
-Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+Xdut hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * mantx_driver: CMUT transmit driver, top level
-.subckt mantx_driver hs_on ls_on out vddh vfh vfl vl vdd vss
+.subckt mantx_driver hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd vss
 
 * translators, shifters and pre-drivers
 Xxlath hs_on ah abh vdd vl vss vss mantx_xlat
@@ -11,6 +11,12 @@ Xls    al abl gn vfl vl vss holdl mantx_ls_core
 * off meanwhile and until the high side's translator output ah has risen
 Xsw    vlsw vfh vl vss hold ahs mantx_vlsw
 Xout   gp gn outs vddh vls mantx_out
+
+* receive path: MP is off in the receive hold, where the keeper holds out at VDDH at high impedance; the
+* receiver takes the echo through the DC block and the series switch. ar and abr, the restore command
+* in VL, also hold out through the keeper cell's hand-over PMOS until the restore of x ends
+Xkeep  keep ar abr out vddh vfh vl vdd vss mantx_keep
+Xrx    out rx rx_bias keep restore rx_on ar abr vfl vl vdd vss mantx_rxsw
 
 * decoupling, 30 x 30 um MIMs, about 1.8 pF each: keeps each 10 ohm-fed rail within ~100 mV for the
 * ~1.8 pC of one latch flip and one gate swing. The high domain has 13 (23.4 pF): with four channels'

@@ -4,7 +4,7 @@ mantx design review table
 This is the project's one review table. It holds every finding of the design review
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
 on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode, F1 to F5 on the drawn
-blocks, Y1 to Y5 on the receive path, not built yet, and T1 to T5 on the channel tile plan, T1 partly built) and the three cases
+blocks, Y1 to Y5 on the receive path, and T1 to T5 on the channel tile plan, T1 partly built) and the three cases
 filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
@@ -326,28 +326,41 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
    * - Y1
      - The receive path's n1 restore cannot sit in the high floating domain.
      - high
-     - Not built yet: belongs to the receive path, which is not built.
-     - none yet (the receive path's runs, when built).
+     - Each DC-block node is restored to the top of its transmit swing while ``hs_on`` holds the
+       output at VDDH: n1 to VFL through a PMOS at VFL gated by a low-side dynamic shifter, n2 to VL,
+       x to ``rx_bias`` (``cells/mantx_rxsw.spice``). The restore starts once ``hs_on`` has held 4
+       cycles, with the output settled at VDDH.
+     - ``mim_max`` in ``rxburst`` at every corner and at the ``ff``, 0 C crossing with VL 3.135 V and
+       floating 3.465 V; stress in ``rxburst`` and ``function``.
    * - Y2
      - Holding x at VSS trades the receiver's recovery against noise.
      - high
-     - Not built yet: belongs to the receive path, which is not built.
-     - none yet (the receive path's runs, when built).
+     - x is restored to the receiver's bias during the restore; the clamp holds x at VSS only while
+       ``keep`` is low. The benches' receiver (``benches/rx.inc``) sits at its working bias, about
+       0.6 V, through about 10 Mohm of kit devices.
+     - ``rx_recovery`` and ``rx_isolation`` (``rxburst``), ``rx_noise`` and ``rx_gain`` (``rxac``),
+       every corner.
    * - Y3
      - The receive-to-transmit change swallows the beamformer's delays.
      - medium
-     - Not built yet: belongs to the receive path, which is not built.
-     - none yet (the receive path's runs, when built).
+     - ``ready`` falls on every synchronised ``tx`` change until the move ends; ``mantx_beam``
+       synchronises ``tx`` itself and refuses a ``fire`` until every channel is ready.
+     - ``beam`` bench (fires on the cycle that ``tx`` rises and the 5 after, each refused);
+       ``array_skew``.
    * - Y4
      - A 64-pulse receive burst on transistors would overrun CI's time.
      - medium
-     - Not built yet: belongs to the receive path, which is not built.
-     - none yet (the receive path's runs, when built).
+     - CI runs four pulses (``rxburst``), with 0.1 ns step grids over the control edges and up to
+       2 ns elsewhere. The 64-pulse burst at the ``ff`` crossing is not run yet: it stays listed in
+       ``signoff/pending``.
+     - CI time; ``signoff/pending``.
    * - Y5
      - No unswitched keeper value holds the output and meets the static row.
      - medium
-     - Not built yet: belongs to the receive path, which is not built.
-     - none yet (the receive path's runs, when built).
+     - The keeper (0.42 x 40 um PMOS) is switched by ``keep`` through a high-side dynamic shifter, off
+       in transmit; ``bias_hold`` is judged from an operating point whose states the inputs force.
+     - ``bias_hold`` (``rxhold``), every corner; ``static`` with the receive hold as a third state
+       (``static_*_receive``).
    * - T1
      - The decoupling was sized from gate charge, not from VDDH's own feed.
      - medium

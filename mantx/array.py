@@ -20,7 +20,7 @@ USAGE = """\
 Run by signoff from the project's root after benches/array.sp, with SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VL and
 SIGNOFF_VDDH set. Each --burst T0:T1:STEP is a window holding one burst and the programmed spacing of the
 channels' starts in it; --quiet CH:T0:T1 is the channel held in receive and the window of the burst
-that the others give meanwhile. Prints ok, skew_ns, dip_mv, quiet_mv, quiet_supply_mv and the stress,
+that the others give meanwhile. Prints ok, skew_ns, dip_mv, quiet_mv, quiet_supply_mv, quiet_rx_mv and the stress,
 overlap and delay figures behind ok.
 """
 
@@ -117,18 +117,24 @@ def dips(plot, starts):
     return worst
 
 
+# the latches of a channel: the output's two shifters, the keeper's, the hand-over's and the n1 restore's
+LATCHES = ("xhs", "xls", "xkeep.xshiftk", "xkeep.xshifth", "xrx.xshr")
+
+
 def quiet_channel(plot, ch, t0, t1):
-    """(largest |out - on-chip VDDH|, largest |out - the supply's VDDH|, latch flips) of the held channel."""
+    """(largest |out - on-chip VDDH|, largest |out - the supply's VDDH|, largest move of rx from its value
+    at t0, latch flips) of the held channel."""
     t = plot.real("time")
     _, out = waves.clip(t, plot.real("out%d" % ch), t0, t1)
     _, own = waves.clip(t, plot.real("vddh"), t0, t1)
     _, supply = waves.clip(t, plot.real("vddh_s"), t0, t1)
+    rx = waves.excursion(t, plot.real("rx%d" % ch), t0, t0, t1)
     flips = 0
-    for side in ("xhs", "xls"):
+    for side in LATCHES:
         _, q = waves.clip(t, plot.real("xd%d.%s.q" % (ch, side)), t0, t1)
         _, qb = waves.clip(t, plot.real("xd%d.%s.qb" % (ch, side)), t0, t1)
         flips += len(waves.crossings(np.arange(len(q)), q - qb, 0.0)[0])
-    return float(np.max(np.abs(out - own))), float(np.max(np.abs(out - supply))), flips
+    return float(np.max(np.abs(out - own))), float(np.max(np.abs(out - supply))), rx, flips
 
 
 def msw_stress(result, netlist, channels):
@@ -189,9 +195,10 @@ def run(args, out):
     # judge the channel held in receive
     if quiet:
         ch, q0, q1 = quiet
-        own, supply, flips = quiet_channel(plot, ch, q0, q1)
+        own, supply, rx, flips = quiet_channel(plot, ch, q0, q1)
         out.fig("quiet_mv", own * 1e3)
         out.fig("quiet_supply_mv", supply * 1e3)
+        out.fig("quiet_rx_mv", rx * 1e3)
         out.fig("quiet_flips", flips, "%d")
         if flips:
             ok = False

@@ -41,11 +41,23 @@ ROWS = (
     ("static_vfl_low", "Static current, low floating rail, output low", "ff", "transistors"),
     ("static_core_high", "Static current, core, output high", "ff", "transistors"),
     ("static_core_low", "Static current, core, output low", "ff", "transistors"),
+    ("static_vddh_receive", "Static current, VDDH, receive hold", "ff", "transistors"),
+    ("static_vl_receive", "Static current, VL, receive hold", "ff", "transistors"),
+    ("static_vfh_receive", "Static current, high floating rail, receive hold", "ff", "transistors"),
+    ("static_vfl_receive", "Static current, low floating rail, receive hold", "ff", "transistors"),
+    ("static_core_receive", "Static current, core, receive hold", "ff", "transistors"),
+    ("bias_hold", "Output against VDDH in the receive hold", "every corner", "transistors"),
+    ("rx_gain", "Receive gain, rx over out, 1.8 MHz", "every corner", "transistors"),
+    ("rx_noise", "Noise at rx referred to the echo, 1.8 MHz (estimated from .noise)", "every corner",
+     "transistors"),
+    ("rx_isolation", "rx during a transmit burst, from its value before", "every corner", "transistors"),
+    ("rx_recovery", "rx 2 us after rx_on against 10 us later", "every corner", "transistors"),
+    ("mim_max", "Largest voltage across any MIM", "every corner", "transistors"),
     ("model_delay", "Model delay error against the transistors, worse edge", "every corner", "model"),
 )
 
 SOURCE = {
-    "transistors": "transistors, every block extracted",
+    "transistors": "transistors, every block extracted but the receive path and keeper (schematics)",
     "model": "model against transistors",
 }
 

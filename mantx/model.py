@@ -193,10 +193,11 @@ def fit_gates(corner, t_start, edges):
 
 
 def fit_devices(corner):
-    """On-resistance, saturation current and threshold of each output device, and the output capacitance."""
+    """On-resistance, saturation current and threshold of each output device, the output capacitance and the
+    keeper's resistance."""
     text = deck(corner, "benches/model/devices.sp", True)
     files = ["model_%s_%s.txt" % (dev, sweep) for dev in ("mp", "mn") for sweep in ("vds", "vgs")]
-    run_ngspice(corner, "model_devices", text, files + ["model_cout.txt"])
+    run_ngspice(corner, "model_devices", text, files + ["model_cout.txt", "model_keep.txt"])
     devices = {}
     for dev in ("mp", "mn"):
         # read the drain current out of the holding source: negative for either device
@@ -214,6 +215,12 @@ def fit_devices(corner):
     cout = -imaginary[0] / (2 * np.pi * frequency[0])
     if not 0 < cout < 100e-12:
         raise MeasureError("output capacitance %.4g F is not a capacitance of the output stage" % cout)
+    volts, amps = read_columns(os.path.join(corner.sdir, "model_keep.txt"), 2)
+    if not (len(volts) == 1 and abs(amps[0]) > 0):
+        raise MeasureError("the keeper run gave no current at its one point")
+    devices["keep"] = {"r": float(volts[0] / abs(amps[0]))}
+    if not 1e4 < devices["keep"]["r"] < 1e9:
+        raise MeasureError("keeper resistance %.4g ohm is not a keeper's" % devices["keep"]["r"])
     return devices, cout
 
 
@@ -243,6 +250,7 @@ def model_card(corner, lags, devices, cout):
         for key in ("isat", "lambda", "ron", "vth"):
             values.append(("%s_%s" % (dev, key), devices[dev][key]))
     values.append(("cout", cout))
+    values.append(("rkeep", devices["keep"]["r"]))
     lines = [".model mantx_model mantx_driver"] + ["+ %s=%.6g" % kv for kv in values]
     return "\n".join(lines) + "\n"
 
@@ -254,7 +262,7 @@ def pulse_run(corner, tag, on_model, start, edges):
     raw = "%s_pulse.raw" % tag
     replace = [(r"write\s+pulse\.raw\s.*", "write %s hs_on ls_on out" % raw)]
     if on_model:
-        replace += [(r"Xdut\s.*\bmantx_driver", "Ndut hs_on ls_on out vddh vl 0 mantx_model\n.include mantx_model.inc"),
+        replace += [(r"Xdut\s.*\bmantx_driver", "Ndut hs_on ls_on keep out vddh vl 0 mantx_model\n.include mantx_model.inc"),
                     (r"\.control", ".control\npre_osdi mantx_driver.osdi")]
     text = deck(corner, "benches/pulse.sp", not on_model, replace)
     run_ngspice(corner, "%s_pulse" % tag, text, [raw])
@@ -322,6 +330,7 @@ def main(argv=None):
             fig("%s_ron_ohm" % dev, devices[dev]["ron"], "%.3f")
             fig("%s_vth_v" % dev, devices[dev]["vth"])
         fig("cout_pf", cout * 1e12)
+        fig("rkeep_mohm", devices["keep"]["r"] * 1e-6)
 
         # compile and run the model, then the transistors, on the pulse deck
         compile_model(corner)

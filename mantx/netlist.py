@@ -11,14 +11,16 @@ and everything after `.end` are skipped; names are lowercased. `.subckt NAME POR
 to `.ends` defines a subcircuit; `.global` nets keep their bare names. A line the reader does not know,
 a nested `.subckt`, or an `.if` is an error, never skipped.
 
-Flattening starts from the top-level X instances and names every net as ngspice does: a net inside
+Flattening starts from the top-level X instances, except those of a subcircuit named `bench_*` (a part
+of the bench, such as the receiver at `rx`, which is not the IP), and names every net as ngspice does: a net inside
 instance `xdut` of a subcircuit whose instance `xhs` holds net `nl2` is `xdut.xhs.nl2`; a port takes the
 name of the net it connects to in the parent; `0` and `gnd` are ground (`0`); top-level nets are bare.
 
 A transistor is an X instance of a kit MOS subcircuit (`sky130_fd_pr__nfet_*` or `sky130_fd_pr__pfet_*`,
 type from the name) or an M element with such a model, with terminals d g s b. Kit capacitors
 (`sky130_fd_pr__cap_*`), resistors (`sky130_fd_pr__res_*`), diodes (`sky130_fd_pr__diode_*`) and C, R, L,
-D elements are counted, not stressed; sources and XSPICE elements are counted as other elements. An
+D elements are counted, not stressed; sources and XSPICE elements are counted as other elements. A kit MIM
+(`sky130_fd_pr__cap_mim_*`) is also listed with its two flat nets, for the voltage across its plates. An
 instance of a subcircuit that is neither defined nor one of those kit devices is an error.
 """
 
@@ -29,6 +31,7 @@ from dataclasses import dataclass, field
 from .raw import MeasureError
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__([np])fet_[a-z0-9_]+$")
+KIT_MIM = re.compile(r"^sky130_fd_pr__cap_mim_[a-z0-9_]+$")
 KIT_COUNTED = (("capacitors", re.compile(r"^sky130_fd_pr__cap_[a-z0-9_]+$")),
                ("resistors", re.compile(r"^sky130_fd_pr__res_[a-z0-9_]+$")),
                ("diodes", re.compile(r"^sky130_fd_pr__diode_[a-z0-9_]+$")))
@@ -94,11 +97,22 @@ class Transistor:
 
 
 @dataclass
+class Mim:
+    """A kit MIM capacitor with its flat instance path and its two plates' flat nets."""
+    name: str
+    model: str
+    a: str
+    b: str
+    where: str
+
+
+@dataclass
 class Netlist:
     transistors: list
     counts: dict
     files: list         # files read, in order
     skipped: list       # kit files not read
+    mims: list = field(default_factory=list)
 
     def summary(self):
         c = self.counts
@@ -333,7 +347,7 @@ def _parse(lines):
     return top, subckts, globals_
 
 
-def _flatten(elements, prefix, netmap, subckts, globals_, out, counts, stack):
+def _flatten(elements, prefix, netmap, subckts, globals_, out, counts, stack, mims):
     def net(n):
         if n in GROUND:
             return "0"
@@ -358,6 +372,11 @@ def _flatten(elements, prefix, netmap, subckts, globals_, out, counts, stack):
             kit = [k for k, rx in KIT_COUNTED if rx.match(el.model)]
             if kit:
                 counts[kit[0]] += 1
+                if KIT_MIM.match(el.model):
+                    if len(el.nodes) != 2:
+                        raise MeasureError("%s: MIM %s has %d terminals, not 2"
+                                           % (el.where, path, len(el.nodes)))
+                    mims.append(Mim(path, el.model, net(el.nodes[0]), net(el.nodes[1]), el.where))
                 continue
             sub = subckts.get(el.model)
             if sub is None:
@@ -368,7 +387,8 @@ def _flatten(elements, prefix, netmap, subckts, globals_, out, counts, stack):
             if sub.name in stack:
                 raise MeasureError("%s: subcircuit %s instantiates itself" % (el.where, sub.name))
             child_map = {p: net(n) for p, n in zip(sub.ports, el.nodes)}
-            _flatten(sub.elements, path + ".", child_map, subckts, globals_, out, counts, stack + [sub.name])
+            _flatten(sub.elements, path + ".", child_map, subckts, globals_, out, counts, stack + [sub.name],
+                     mims)
         elif letter == "m":
             m = KIT_MOS.match(el.model)
             if not m:
@@ -389,9 +409,10 @@ def read_netlist(signoff_dir, root=".", pdk_root=None, deck="run.sp"):
     top, subckts, globals_ = _parse(lines)
     transistors = []
     counts = {"capacitors": 0, "resistors": 0, "inductors": 0, "diodes": 0, "other": 0}
-    top_x = [el for el in top if el.name[0] in "xm"]
-    _flatten(top_x, "", {}, subckts, globals_, transistors, counts, [])
+    top_x = [el for el in top if el.name[0] in "xm" and not (el.name[0] == "x" and el.model.startswith("bench_"))]
+    mims = []
+    _flatten(top_x, "", {}, subckts, globals_, transistors, counts, [], mims)
     names = [t.name for t in transistors]
     if len(set(names)) != len(names):
         raise MeasureError("two transistors share one flat name")
-    return Netlist(transistors, counts, reader.files, reader.skipped)
+    return Netlist(transistors, counts, reader.files, reader.skipped, mims)

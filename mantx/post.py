@@ -15,7 +15,7 @@ from .netlist import read_netlist
 from .raw import MeasureError, find_plot, read_raw, transient
 
 BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "reset_first", "flip", "noise",
-           "out_stage", "xlat", "vlsw")
+           "out_stage", "xlat", "vlsw", "rxburst")
 RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
@@ -289,9 +289,15 @@ def bench_static(args, out):
         raise MeasureError("static needs --high T0:T1 and --low T0:T1")
     plot = transient(_raw_path(args, "static"))
     t = plot.real("time")
-    controls = [("hs_on", plot.real("hs_on")), ("ls_on", plot.real("ls_on"))]
+    names = ("hs_on", "ls_on") + (("keep", "restore", "rx_on") if args.receive else ())
+    controls = [(n, plot.real(n)) for n in names]
     vout = plot.real("out")
-    for state, w, level in (("high", args.high, "h"), ("low", args.low, "l")):
+    states = [("high", args.high, "h"), ("low", args.low, "l")]
+    if args.receive:
+        if len(args.receive) != 1:
+            raise MeasureError("static takes one --receive window")
+        states.append(("receive", args.receive[0], "h"))
+    for state, w, level in states:
         t0, t1 = window(w)
         supply.check_static_window(t, controls, vdd, t0, t1)
         held, vmin, vmax = waves.hold(t, vout, t0, t1, level, vl, vddh)
@@ -300,6 +306,86 @@ def bench_static(args, out):
         for name, src, _, _ in RAILS:
             out.fig("%s_%s_ua" % (name, state), supply.static_current_ua(t, plot.real("i(%s)" % src), t0, t1),
                     "%.6g")
+
+
+
+def _rise_times(t, v, vdd):
+    tc, _ = waves.crossings(t, v, vdd / 2, "rise")
+    return [float(x) for x in tc]
+
+
+def bench_rxburst(args, out):
+    vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    for name in ("pulses", "within", "gate_transitions", "min_devices", "min_mims", "recovery"):
+        if getattr(args, name) is None:
+            raise MeasureError("rxburst needs --%s" % name.replace("_", "-"))
+    plot = transient(_raw_path(args, "rxburst"))
+    t, vout, rx = plot.real("time"), plot.real("out"), plot.real("rx")
+    ctrl = {n: plot.real(n) for n in ("hs_on", "ls_on", "keep", "restore", "rx_on")}
+    within = number(args.within)
+    ok = True
+
+    # each transmit pulse: ls_on takes the output to VL, hs_on back to VDDH
+    lows, highs = _rise_times(t, ctrl["ls_on"], vdd), _rise_times(t, ctrl["hs_on"], vdd)
+    if len(lows) != args.pulses:
+        ok = False
+        out.note("ls_on rose %d times, not %d" % (len(lows), args.pulses))
+    for name, times, level in (("ls_on", lows, "l"), ("hs_on", highs, "h")):
+        for x in times:
+            if waves.reach_time(t, vout, x, level, vl, vddh, within) is None:
+                ok = False
+                out.note("output did not reach %s within %.4g ns of %s rising at %.4f ns"
+                         % ("VDDH" if level == "h" else "VL", within * 1e9, name, x * 1e9))
+
+    # the receive sequence at the driver's pins
+    restores, rx_ons = _rise_times(t, ctrl["restore"], vdd), _rise_times(t, ctrl["rx_on"], vdd)
+    if len(restores) != 1 or len(rx_ons) != 1 or not lows:
+        raise MeasureError("rxburst needs one restore and one rx_on after the pulses; found %d ls_on, %d restore "
+                           "and %d rx_on rises" % (len(lows), len(restores), len(rx_ons)))
+    t_restore, t_rx = restores[0], rx_ons[0]
+    out.note("restore rises at %.4f ns, rx_on at %.4f ns" % (t_restore * 1e9, t_rx * 1e9))
+    grace = 0.5e-9
+    for high, low, what in (("rx_on", "keep", "rx_on without keep"), ("restore", "keep", "restore without keep"),
+                            ("restore", "hs_on", "restore without hs_on")):
+        bad = waves.while_low(t, ctrl[high], ctrl[low], vdd, grace)
+        if bad > 0:
+            ok = False
+            out.note("%s for %.4f ns" % (what, bad * 1e9))
+    for a, b in (("rx_on", "hs_on"), ("rx_on", "ls_on"), ("keep", "ls_on")):
+        both = waves.both_high(t, ctrl[a], ctrl[b], vdd, grace)
+        if both > 0:
+            ok = False
+            out.note("%s with %s for %.4f ns" % (a, b, both * 1e9))
+
+    # rx: still through the burst, then settled 2 us after rx_on
+    t_ref = lows[0] - 20e-9
+    out.fig("rx_isolation_mv", waves.excursion(t, rx, t_ref, t_ref, t_restore) * 1e3)
+    first, span = window(args.recovery)
+    out.fig("rx_recovery_mv", waves.drift(t, rx, t_rx + first, t_rx + first + span) * 1e3)
+    out.note("rx at %.4f V before the burst, %.4f V %.4g us after rx_on"
+             % (np.interp(t_ref, t, rx), np.interp(t_rx + first, t, rx), first * 1e6))
+
+    # output held at VDDH by the keeper in receive
+    held, vmin, vmax = waves.hold(t, vout, t_rx, t[-1], "h", vl, vddh)
+    out.note("receive: output %.4f..%.4f V" % (vmin, vmax))
+    if not held:
+        ok = False
+        out.note("output left VDDH (within 10% of the swing) in receive")
+
+    nl = _netlist(args, out)
+    res = _stress(args, nl, plot, out)
+    if res.vgs_max > VGS_LIMIT or res.vds_max > VDS_LIMIT:
+        ok = False
+    for line in stress_mod.mim_report(stress_mod.mim_measure(nl, plot, args.min_mims)):
+        out.say(line)
+    exp_p, exp_n = pair(args.gate_transitions[0])
+    cond = _conduction(plot, args, (None, None))
+    out.fig("overlap_ns", cond.overlap * 1e9)
+    out.note("gate transitions: PMOS %d (commanded %d), NMOS %d (commanded %d)"
+             % (cond.p_transitions, exp_p, cond.n_transitions, exp_n))
+    if (cond.p_transitions, cond.n_transitions) != (exp_p, exp_n) or cond.overlap > 0:
+        ok = False
+    out.fig("ok", 1 if ok else 0, "%d")
 
 
 def _ramp_plots(args, default):
@@ -974,7 +1060,8 @@ def parser():
     p.add_argument("--pulse", action="append", help="function: T0:PERIOD:COUNT of transmit pulses")
     p.add_argument("--cmd", action="append", help="function: commanded levels T:h|l[,T:h|l...]")
     p.add_argument("--within", help="function, powerup: time for the output to reach a commanded level")
-    p.add_argument("--receive", action="append", help="function: window T0:T1 in which the output holds VDDH")
+    p.add_argument("--receive", action="append", help="function: window T0:T1 in which the output holds VDDH; "
+                   "static: the receive-hold window")
     p.add_argument("--launch", help="function: time from a command to the rise of its control")
     p.add_argument("--control-gap", help="function: time from one control falling to the other rising")
     p.add_argument("--reset", action="append", help="function: window T0:T1 of reset (controls low, devices "
@@ -1015,6 +1102,9 @@ def parser():
                    "release rising to the open flag falling")
     p.add_argument("--release", help="vlsw: the input whose rise, with the switch closed, lets the open flag fall")
     p.add_argument("--judge-from", help="vlsw: time from which the flag is compared with the gate")
+    p.add_argument("--pulses", type=int, help="rxburst: transmit pulses (ls_on rises) in the run")
+    p.add_argument("--min-mims", type=int, help="rxburst: least MIMs whose plates must resolve")
+    p.add_argument("--recovery", help="rxburst: FIRST:SPAN after rx_on; rx at FIRST against FIRST + SPAN")
     p.add_argument("--freq", help="noise: frequency (default 1.8meg)")
     p.add_argument("--exclude", action="append", help="noise: device left out")
     return p
@@ -1039,6 +1129,8 @@ def main(argv=None):
             bench_flip(args, out)
         elif args.bench == "noise":
             bench_noise(args, out)
+        elif args.bench == "rxburst":
+            bench_rxburst(args, out)
         elif args.bench == "out_stage":
             bench_out_stage(args, out)
         elif args.bench == "xlat":

@@ -118,3 +118,42 @@ def report(result):
             "# worst vgs: %s (%sfet) %.4f V at %.4f ns" % (g.name, g.kind, g.vgs_max, g.t_vgs * 1e9),
             "# worst vds: %s (%sfet) %.4f V at %.4f ns" % (d.name, d.kind, d.vds_max, d.t_vds * 1e9),
             "# stress over %d transistors" % len(result.devices)]
+
+
+@dataclass
+class MimStress:
+    name: str
+    v_max: float
+    t: float
+
+
+def mim_measure(netlist, plot, min_mims=1):
+    """The largest |V(a) - V(b)| across each kit MIM of netlist over the run, worst first; fails on a
+    missing net or too few MIMs."""
+    if min_mims < 1:
+        raise MeasureError("--min-mims must be at least 1")
+    if len(netlist.mims) < min_mims:
+        raise MeasureError("only %d MIMs resolved, fewer than the %d expected" % (len(netlist.mims), min_mims))
+    t = plot.real("time")
+    zero = np.zeros_like(t)
+    missing = [("%s=%s" % (m.name, n)) for m in netlist.mims for n in (m.a, m.b) if n != "0" and not plot.has(n)]
+    if missing:
+        raise MeasureError("%d MIM plate nets not in the rawfile: %s"
+                           % (len(missing), ", ".join(missing[:20]) + (" ..." if len(missing) > 20 else "")))
+    found = []
+    for m in netlist.mims:
+        va = zero if m.a == "0" else plot.real(m.a)
+        vb = zero if m.b == "0" else plot.real(m.b)
+        v = np.abs(va - vb)
+        if not np.all(np.isfinite(v)):
+            raise MeasureError("%s: nan or inf across its plates" % m.name)
+        k = int(np.argmax(v))
+        found.append(MimStress(m.name, float(v[k]), float(t[k])))
+    return sorted(found, key=lambda x: -x.v_max)
+
+
+def mim_report(found):
+    """The figure line and the `# worst` line of mim_measure's result."""
+    w = found[0]
+    return ["mim_max_v = %.4f" % w.v_max,
+            "# worst MIM: %s %.4f V at %.4f ns, over %d MIMs" % (w.name, w.v_max, w.t * 1e9, len(found))]

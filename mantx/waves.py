@@ -418,3 +418,39 @@ def reopen_time(t, rail, flag, ref, t_from, fall=0.9):
     tc, _ = crossings(t[k:], flag[k:] - ref[k:] / 2, 0.0, "rise")
     return float(tc[0]) if len(tc) else None
 
+
+
+# ----------------------------------------------------------------------------------------------------
+# (f) the receive path
+
+
+def excursion(t, v, t_ref, t0, t1):
+    """Largest |v - v(t_ref)| over [t0, t1]: how far a node leaves its value at t_ref."""
+    if not t[0] <= t_ref <= t[-1]:
+        raise MeasureError("reference time %.6g s is outside the run" % t_ref)
+    _, vw = clip(t, v, t0, t1)
+    return float(np.max(np.abs(vw - np.interp(t_ref, t, v))))
+
+
+def drift(t, v, t0, t1):
+    """|v(t1) - v(t0)|: how far a settling node still moves between two instants."""
+    for x in (t0, t1):
+        if not t[0] <= x <= t[-1]:
+            raise MeasureError("%.6g s is outside the run (%.6g..%.6g s)" % (x, t[0], t[-1]))
+    return float(abs(np.interp(t1, t, v) - np.interp(t0, t, v)))
+
+
+def while_low(t, v, w, vdd, grace):
+    """Total time in which v is above half of vdd while w is below it, less grace at each such stretch:
+    time that v spends high without w. Equal bridges make a shared edge cross within picoseconds. Each
+    stretch is timed to the middle of the steps where it starts and ends."""
+    x = ((np.asarray(v) > vdd / 2) & (np.asarray(w) <= vdd / 2)).astype(float) - 0.5
+    total = 0.0
+    for a, b in _intervals(t, x)[0]:
+        total += max(0.0, (b - a) - grace)
+    return total
+
+
+def both_high(t, v, w, vdd, grace):
+    """Total time in which v and w are both above half of vdd, less grace at each such stretch."""
+    return while_low(t, v, vdd - np.asarray(w), vdd, grace)

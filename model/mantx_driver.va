@@ -2,9 +2,9 @@
 
 `include "disciplines.vams"
 
-module mantx_driver(hs_on, ls_on, out, vddh, vl, vss);
-    inout hs_on, ls_on, out, vddh, vl, vss;
-    electrical hs_on, ls_on, out, vddh, vl, vss;
+module mantx_driver(hs_on, ls_on, keep, out, vddh, vl, vss);
+    inout hs_on, ls_on, keep, out, vddh, vl, vss;
+    electrical hs_on, ls_on, keep, out, vddh, vl, vss;
 
     // lag states, 0 (device off) to 1 (device on), in volts
     electrical hs_xlat, hs_shift, hs_gate, ls_xlat, ls_shift, ls_gate;
@@ -35,6 +35,7 @@ module mantx_driver(hs_on, ls_on, out, vddh, vl, vss);
 
     // drain junctions and overlap at the output
     parameter real cout = 0.5p from [0:inf);
+    parameter real rkeep = 1.5M from (0:inf);
 
     // Each lag is tau dx/dt = u - x, written as a current balance on its state node. Keep the state
     // nodes at picofarad scale: a unit capacitor would put 1e9 A through a 1 ns lag.
@@ -108,5 +109,8 @@ module mantx_driver(hs_on, ls_on, out, vddh, vl, vss);
         I(vddh, out) <+ mp_i;
         I(out, vl) <+ mn_i;
         I(out, vss) <+ ddt(cout * V(out, vss));
+
+        // receive hold: the keeper, a resistance from VDDH while keep is high
+        I(vddh, out) <+ step(V(keep, vss) - vctrl, wctrl) * V(vddh, out) / rkeep;
     end
 endmodule

@@ -14,6 +14,9 @@ module mantx_beam #(
     input  logic [2:0]     dead,
     output logic [N-1:0]   hs_on,
     output logic [N-1:0]   ls_on,
+    output logic [N-1:0]   keep,
+    output logic [N-1:0]   restore,
+    output logic [N-1:0]   rx_on,
     output logic           ready
 );
 
@@ -36,7 +39,10 @@ module mantx_beam #(
   logic [N-1:0]       channel_ready;
   logic               burst;
   logic [5:0]         half_held;
+  logic [1:0]         tx_sync;
   logic               tx_held;
+  logic [2:0]         tx_passing;
+  logic               tx_settled;
 
   // mirror the sequencers' dead setting: sampled until the synchronised reset release, as mantx_seq does
   always_ff @(posedge clk or negedge rst_n)
@@ -58,9 +64,27 @@ module mantx_beam #(
 
   assign fire_rose = fire_sync[1] & ~fire_last;
 
-  // take a fire only when idle, every channel ready and half at least dead + 2 (design review X3, X4)
+  // Synchronise tx by two flip-flops of its own: ready compares tx_held with it, and a first-stage
+  // sample would carry metastability into the decision.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) tx_sync <= 2'b00;
+    else        tx_sync <= {tx_sync[0], tx};
+
+  // Follow tx_held through the sequencers' two synchroniser stages to the edge they act on, where their
+  // ready falls. A fire decided before then would start its burst just as the channels change mode, and
+  // the mode change would swallow the first pulses of the channels with the shortest delays (design
+  // review Y3).
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) tx_passing <= 3'b000;
+    else        tx_passing <= {tx_passing[1:0], tx_held};
+
+  // ready also waits while tx_held lags tx_sync, so no decision edge moves tx_held
+  assign tx_settled = (tx_held == tx_sync[1]) & (tx_passing == {3{tx_held}});
+
+  // take a fire only when idle, tx settled, every channel ready and half at least dead + 2 (design
+  // review X3, X4, Y3)
   assign burst   = |active;
-  assign ready   = &channel_ready & ~burst;
+  assign ready   = &channel_ready & ~burst & tx_settled;
   assign half_ok = {1'b0, half} >= {4'b0000, dead_cycles} + 7'd2;
   assign start   = fire_rose & ready & half_ok;
 
@@ -71,7 +95,7 @@ module mantx_beam #(
       tx_held   <= 1'b0;
     end else if (!burst) begin
       if (start) half_held <= half;
-      tx_held <= tx;
+      tx_held <= tx_sync[1];
     end
 
   for (genvar k = 0; k < N; k++) begin : channel
@@ -108,14 +132,17 @@ module mantx_beam #(
       end
 
     mantx_seq sequencer (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .pulse(pulse[k]),
-        .tx   (tx_held),
-        .dead (dead),
-        .hs_on(hs_on[k]),
-        .ls_on(ls_on[k]),
-        .ready(channel_ready[k])
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .pulse  (pulse[k]),
+        .tx     (tx_held),
+        .dead   (dead),
+        .hs_on  (hs_on[k]),
+        .ls_on  (ls_on[k]),
+        .ready  (channel_ready[k]),
+        .keep   (keep[k]),
+        .restore(restore[k]),
+        .rx_on  (rx_on[k])
     );
   end
 

@@ -210,7 +210,7 @@ def test_pulse_decks_share_the_pulse_benchs_controls(tmp_path):
     tran = model.deck(corner, "benches/pulse.sp", True, [(r"write\s+pulse\.raw\s.*", "write transistor_pulse.raw")])
     on_model = model.deck(corner, "benches/pulse.sp", False,
                           [(r"write\s+pulse\.raw\s.*", "write model_pulse.raw"),
-                           (r"Xdut\s.*\bmantx_driver", "Ndut hs_on ls_on out vddh vl 0 mantx_model")])
+                           (r"Xdut\s.*\bmantx_driver", "Ndut hs_on ls_on keep out vddh vl 0 mantx_model")])
     source = _lines((ROOT / "benches" / "pulse.sp").read_text())
     controls = [ln for ln in source if ln.startswith(("Vhs", "Vls", "Rhs", "Rls", "tran"))]
     assert len(controls) == 6
@@ -259,8 +259,9 @@ def test_command_without_its_corner_fails():
 
 # the Verilog-A model itself
 
-def _run_model(tmp_path, name, card):
-    """Compile the model and run tests/cases/model/step.sp with a card; the output's 50% rise after hs_on."""
+def _run_model(tmp_path, name, card, case="step.sp", params=""):
+    """Compile the model and run a deck of tests/cases/model/ (step.sp: the output's 50% rise after hs_on)
+    with a card; its step_* figures."""
     for tool in ("openvaf", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail("%s is not on PATH" % tool)
@@ -271,7 +272,8 @@ def _run_model(tmp_path, name, card):
         assert r.returncode == 0, r.stdout + r.stderr
     (tmp_path / "mantx_model.inc").write_text(card)
     deck = tmp_path / (name + ".sp")
-    deck.write_text((CASES / "step.sp").read_text())
+    title, body = (CASES / case).read_text().split("\n", 1)
+    deck.write_text(title + "\n" + params + body)
     r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     out = r.stdout + r.stderr
     assert r.returncode == 0 and "error" not in out.lower(), out[-2000:]
@@ -295,6 +297,18 @@ def test_model_delay_follows_its_dead_time_and_current(tmp_path):
     # half the saturation current slews the 10 pF load in twice the time
     assert weaker["step_edge"] == pytest.approx(2 * base["step_edge"], rel=0.1)
     assert base["step_high"] == pytest.approx(9.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rkeep", ["1meg", "2meg"])
+def test_keeper_holds_the_output_through_its_resistance(tmp_path, rkeep):
+    # thresholds far from the off gates, so that the output devices' own off current is under 1 nA
+    card = (CARD.format(on="1n", isat="25m").replace("mp_vth=1.3", "mp_vth=1.6").replace("mn_vth=1.05", "mn_vth=1.6")
+            .rstrip("\n") + " rkeep=%s\n" % rkeep)
+    on = _run_model(tmp_path, "on", card, "hold.sp", ".param keep=1.8\n")
+    off = _run_model(tmp_path, "off", card, "hold.sp", ".param keep=0\n")
+    r = {"1meg": 1e6, "2meg": 2e6}[rkeep]
+    assert on["step_hold"] == pytest.approx(9.0 * 100e6 / (100e6 + r), abs=1e-3)
+    assert off["step_hold"] < 0.1
 
 
 def test_run_that_stops_short_fails(tmp_path):

@@ -88,6 +88,15 @@ def test_run_folder_before_project_root_and_lib_sections(tmp_path):
     assert len(read_netlist(sdir, root, pdk).transistors) == 1
 
 
+def test_bench_parts_are_not_the_ip(tmp_path):
+    cells = (".subckt c a\nxm1 a a 0 0 %s w=1 l=1\nxcm a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends\n"
+             ".subckt bench_receiver rx\nxmin d rx 0 0 %s w=1 l=1\n.ends\n") % (NMOS, NMOS)
+    sdir, root, pdk = _layout(tmp_path, "xdut n1 c\nxrecv n1 bench_receiver\n", cells)
+    nl = read_netlist(sdir, root, pdk)
+    assert [t.name for t in nl.transistors] == ["xdut.xm1"]
+    assert [(m.name, m.a, m.b) for m in nl.mims] == [("xdut.xcm", "n1", "xdut.b")]
+
+
 def test_global_net_stays_bare(tmp_path):
     cells = ".global vsub\n.subckt c a\nxm1 a a vsub vsub %s w=1 l=1\n.ends\n" % NMOS
     sdir, root, pdk = _layout(tmp_path, "xdut n1 c\n", cells)

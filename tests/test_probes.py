@@ -7,8 +7,10 @@ from mantx.raw import MeasureError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3"
 DRIVER = """* toy driver
-.subckt mantx_driver hs_on ls_on out vddh vfh vfl vl vdd vss
+.subckt mantx_driver hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd vss
 Xcore hs_on out vss mantx_core
+XC1 out n1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 n1 rx sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends mantx_driver
 """
 CORE = ".subckt mantx_core a y vss\nXM1 y a vss vss %s\n.ends mantx_core\n" % NFET
@@ -57,8 +59,16 @@ def test_saves_name_every_net_once(root):
     text = probes.render_saves(devs)
     assert "GENERATED" in text.splitlines()[0]
     saved = [w for line in text.splitlines() if line.startswith(".save") for w in line.split()[1:]]
-    ports = ["hs_on", "ls_on", "out", "vddh", "vfh", "vfl", "vl", "vdd"]
+    ports = ["hs_on", "ls_on", "keep", "restore", "rx_on", "out", "rx", "rx_bias", "vddh", "vfh", "vfl", "vl",
+             "vdd"]
     assert sorted(saved) == sorted("v(%s)" % n for n in ports)
+
+
+def test_saves_hold_the_plates_of_every_mim(root):
+    net = probes.driver(str(root))
+    assert [(m.a, m.b) for m in net.mims] == [("out", "xdut.n1"), ("xdut.n1", "rx")]
+    text = probes.render_saves(net.transistors, mims=net.mims)
+    assert "v(xdut.n1)" in text.split()
 
 
 def test_array_saves_name_each_channel_and_the_shared_rails(root):
@@ -69,5 +79,7 @@ def test_array_saves_name_each_channel_and_the_shared_rails(root):
     assert len(saved) == len(set(saved))
     assert {"v(vddh)", "v(vfh)", "v(vfl)", "v(vl)", "v(vdd)"} <= set(saved)
     for k in (1, 2):
-        assert {"v(hs_on%d)" % k, "v(ls_on%d)" % k, "v(out%d)" % k, "v(xd%d.xcore.n1)" % k} <= set(saved)
+        assert {"v(hs_on%d)" % k, "v(ls_on%d)" % k, "v(out%d)" % k, "v(rx%d)" % k, "v(keep%d)" % k,
+                "v(xd%d.xcore.n1)" % k} <= set(saved)
+    assert "v(rx_bias1)" in saved and "v(rx_bias)" not in saved
     assert not any(w.startswith("v(xdut.") for w in saved)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mantx import stress
-from mantx.netlist import Netlist, Transistor, read_netlist
+from mantx.netlist import Mim, Netlist, Transistor, read_netlist
 from mantx.raw import MeasureError, Plot, transient
 
 T = np.array([0.0, 0.3e-9, 1.0e-9, 1.05e-9, 4.0e-9, 9.0e-9])        # uneven steps, as a simulator's
@@ -82,3 +82,32 @@ def test_real_run_of_the_toy_stage(driver_run):
     assert by["xdut.xst.xmn"].vds_max == pytest.approx(5.7, abs=5e-3)
     assert (res.worst_vgs.name, res.worst_vds.name) == ("xdut.xst.xmn", "xdut.xst.xm1")
     assert res.vds_max == pytest.approx(9.5, abs=1e-3)
+
+
+def _mims(*mims):
+    net = _netlist()
+    net.mims = [Mim(n, "sky130_fd_pr__cap_mim_m3_1", a, b, "test") for n, a, b in mims]
+    return net
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mim_worst_in_either_order(order):
+    mims = [("xc1", "out", "n1"), ("xc2", "n1", "0")][::order]
+    plot = _plot(out=[9, 9, 3.3, 3.3, 9, 9], n1=[6.6, 6.6, 2.5, 2.0, 6.6, 6.6])
+    found = stress.mim_measure(_mims(*mims), plot)
+    assert found[0].name == "xc2" and found[0].v_max == pytest.approx(6.6)
+    # xc1: out - n1 is largest, 2.4 V, while the output is high
+    assert found[1].v_max == pytest.approx(2.4)
+    assert stress.mim_report(found)[0] == "mim_max_v = 6.6000"
+
+
+def test_mim_sign_does_not_hide_a_reversed_voltage():
+    plot = _plot(a=[0, 0, -4.2, 0, 0, 0], b=[0, 0, 0, 0, 0, 0])
+    assert stress.mim_measure(_mims(("xc", "a", "b")), plot)[0].v_max == pytest.approx(4.2)
+
+
+def test_mim_missing_plate_or_none_fails():
+    with pytest.raises(MeasureError):
+        stress.mim_measure(_mims(("xc", "a", "gone")), _plot(a=[0] * 6))
+    with pytest.raises(MeasureError):
+        stress.mim_measure(_mims(), _plot(a=[0] * 6))

@@ -295,3 +295,35 @@ def test_quiet_window_of_a_reset():
     assert q.conducting == [] and not q.held and q.out_min == pytest.approx(VDDH - 0.5 * SW)
     with pytest.raises(MeasureError, match="not inside the run"):
         waves.quiet(t, hs, ls, out, cond, 450e-9, 600e-9, VL, VDDH)
+
+
+# the receive path
+
+def test_excursion_from_the_reference_either_sign():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.6, 0.6, 0.607, 0.588, 0.6])
+    assert waves.excursion(t, v, 0.5, 0.5, 4.0) == pytest.approx(0.012)
+    assert waves.excursion(t, 1.2 - v, 0.5, 0.5, 4.0) == pytest.approx(0.012)
+    assert waves.excursion(t, 2 * v, 0.5, 0.5, 4.0) == pytest.approx(0.024)
+    with pytest.raises(MeasureError):
+        waves.excursion(t, v, 5.0, 0.5, 4.0)
+
+
+def test_drift_between_two_instants():
+    t = np.array([0.0, 2.0, 12.0])
+    v = np.array([0.5, 0.58, 0.6])
+    assert waves.drift(t, v, 2.0, 12.0) == pytest.approx(0.02)
+    assert waves.drift(t, v, 12.0, 2.0) == pytest.approx(0.02)
+    with pytest.raises(MeasureError):
+        waves.drift(t, v, 2.0, 13.0)
+
+
+def test_high_without_the_other_less_grace():
+    t = np.arange(0.0, 10.5, 0.5)
+    v = np.where((t >= 2) & (t <= 6), 1.8, 0.0)
+    w = np.where((t >= 3) & (t <= 8), 1.8, 0.0)
+    # v high from about 1.75 to 6.25, w from 2.75: one stretch of about 1 without w, less 0.25 of grace
+    assert waves.while_low(t, v, w, 1.8, 0.25) == pytest.approx(0.75)
+    assert waves.while_low(t, w, v, 1.8, 0.0) == pytest.approx(2.0)
+    assert waves.both_high(t, v, w, 1.8, 0.0) == pytest.approx(3.5)
+    assert waves.both_high(t, v, 0 * w, 1.8, 0.0) == 0.0

@@ -14,6 +14,9 @@ module mantx_beam_model #(
     input  logic [2:0]     dead,
     output logic [N-1:0]   hs_on,
     output logic [N-1:0]   ls_on,
+    output logic [N-1:0]   keep,
+    output logic [N-1:0]   restore,
+    output logic [N-1:0]   rx_on,
     output logic           ready
 );
 
@@ -36,6 +39,9 @@ module mantx_beam_model #(
   int  half_cycles;
   bit  ready_before;
   int  since;
+  bit  tx_seen[SyncStages];
+  bit  tx_next;
+  int  edges_steady;
 
   // what a taken fire started, for the bench
   int      taken;
@@ -49,7 +55,10 @@ module mantx_beam_model #(
   logic         tx_sent = 1'b0;
   logic [N-1:0] sequencer_ready;
 
-  assign ready = &sequencer_ready && !running;
+  // Ready also waits for tx to settle: the synchronised tx passed on, and then through the sequencers'
+  // SyncStages stages to the edge they act on (design review Y3).
+  assign ready = &sequencer_ready && !running && tx_sent == tx_seen[SyncStages - 1] &&
+                 edges_steady > SyncStages;
 
   // reset: no burst, nothing seen; the sequencer models clear their own state
   always @(negedge rst_n) begin
@@ -57,7 +66,9 @@ module mantx_beam_model #(
     edge_number = 0;
     running = 0;
     ready_before = 0;
+    edges_steady = SyncStages + 1;
     for (int stage = 0; stage <= SyncStages; stage++) fire_seen[stage] = 0;
+    for (int stage = 0; stage < SyncStages; stage++) tx_seen[stage] = 0;
     pulse <= '0;
     tx_sent <= 1'b0;
   end
@@ -98,13 +109,18 @@ module mantx_beam_model #(
         taken_time = $realtime;
         taken_count = pulses;
         taken_half = half_cycles;
-        taken_tx = tx;
+        taken_tx = tx_sent;
       end
       for (int stage = SyncStages; stage > 0; stage--) fire_seen[stage] = fire_seen[stage - 1];
       fire_seen[0] = fire;
 
-      // pass tx to the sequencers on every edge that begins outside a burst
-      if (!was_running) tx_sent <= tx;
+      // pass the synchronised tx on every edge that begins outside a burst
+      tx_next = !was_running ? tx_seen[SyncStages - 1] : tx_sent;
+      if (tx_next != tx_sent) edges_steady = 0;
+      else if (edges_steady <= SyncStages) edges_steady++;
+      tx_sent <= tx_next;
+      for (int stage = SyncStages - 1; stage > 0; stage--) tx_seen[stage] = tx_seen[stage - 1];
+      tx_seen[0] = tx;
 
       // each channel high for the first half of every period of its burst
       for (int k = 0; k < N; k++) begin
@@ -116,14 +132,17 @@ module mantx_beam_model #(
 
   for (genvar k = 0; k < N; k++) begin : channel
     mantx_seq_model sequencer (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .pulse(pulse[k]),
-        .tx   (tx_sent),
-        .dead (dead),
-        .hs_on(hs_on[k]),
-        .ls_on(ls_on[k]),
-        .ready(sequencer_ready[k])
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .pulse  (pulse[k]),
+        .tx     (tx_sent),
+        .dead   (dead),
+        .hs_on  (hs_on[k]),
+        .ls_on  (ls_on[k]),
+        .ready  (sequencer_ready[k]),
+        .keep   (keep[k]),
+        .restore(restore[k]),
+        .rx_on  (rx_on[k])
     );
   end
 

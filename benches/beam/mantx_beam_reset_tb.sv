@@ -17,6 +17,9 @@ module mantx_beam_reset_tb;
   logic [2:0]     dead = 'x;
   logic [N-1:0]   hs_on;
   logic [N-1:0]   ls_on;
+  logic [N-1:0]   keep;
+  logic [N-1:0]   restore;
+  logic [N-1:0]   rx_on;
   logic           ready;
 
   mantx_beam #(.N(N)) dut (.*);
@@ -31,16 +34,17 @@ module mantx_beam_reset_tb;
 
   // count the unknown output bits of one check
   function automatic void check();
-    int bad = $countbits({hs_on, ls_on, ready}, 1'bx, 1'bz);
+    int bad = $countbits({hs_on, ls_on, keep, restore, rx_on, ready}, 1'bx, 1'bz);
     checks++;
     unknowns += bad;
     if (bad > 0 && unknowns <= 20)
-      $display("beam_reset: FAIL at %0.3f ns (%s): hs_on %b ls_on %b ready %b", $realtime, phase, hs_on,
-               ls_on, ready);
+      $display("beam_reset: FAIL at %0.3f ns (%s): hs_on %b ls_on %b keep %b restore %b rx_on %b ready %b",
+               $realtime, phase, hs_on, ls_on, keep, restore, rx_on, ready);
   endfunction
 
   // check every event once its time step has settled
-  always @(clk or rst_n or tx or fire or count or half or delay or dead or hs_on or ls_on or ready) begin
+  always @(clk or rst_n or tx or fire or count or half or delay or dead or hs_on or ls_on or keep or
+           restore or rx_on or ready) begin
     #0.001;
     if (checking) check();
   end
@@ -51,11 +55,11 @@ module mantx_beam_reset_tb;
     if (checking) check();
   end
 
-  // wait for ready, at most 100 cycles; a test that cannot go on prints no figure
+  // wait for ready, at most 200 cycles; a test that cannot go on prints no figure
   task automatic wait_ready();
     for (int edges = 0; ready !== 1'b1; edges++) begin
-      if (edges == 100) begin
-        $display("beam_reset: ready still %b 100 cycles on (%s); stopped", ready, phase);
+      if (edges == 200) begin
+        $display("beam_reset: ready still %b 200 cycles on (%s); stopped", ready, phase);
         $finish;
       end
       @(posedge clk);
@@ -128,6 +132,32 @@ module mantx_beam_reset_tb;
     wait_ready();
     fire_burst();
     repeat (40) @(posedge clk);
+
+    // into receive and a burst there
+    phase = "receive";
+    #2.5 tx = 1'b0;
+    repeat (4) @(posedge clk);
+    wait_ready();
+    fire_burst();
+    repeat (40) @(posedge clk);
+
+    // a reset of 1 ns in mid-restore, with the inputs unknown again
+    phase = "reset in the restore";
+    #2.5 tx = 1'b1;
+    repeat (4) @(posedge clk);
+    wait_ready();
+    #2.5 tx = 1'b0;
+    repeat (60) @(posedge clk);
+    #6.0 rst_n = 1'b0;
+    tx = 1'bx;
+    fire = 1'bx;
+    #1.0 rst_n = 1'b1;
+    phase = "after the reset in the restore";
+    repeat (4) @(posedge clk);
+    #2.5 fire = 1'b0;
+    tx = 1'b0;
+    wait_ready();
+    repeat (10) @(posedge clk);
 
     $display("beam_reset: %0d checks", checks);
     $display("reset_unknowns = %0d", unknowns);

@@ -15,6 +15,12 @@ module mantx_beam_tb;
   localparam int FireLatency = 7;
   localparam int ReadyEdge = 17;
 
+  // edges from the one that first samples a tx change to the one where the sequencers act on it: the
+  // beamformer's two synchroniser stages, tx_held and the sequencers' two stages; and the gap that a
+  // receive-to-transmit change then takes
+  localparam int TxToAct = 5;
+  localparam int GapCycles = 2;
+
   logic           clk = 1'b0;
   logic           rst_n;
   logic           tx = 1'b0;
@@ -25,16 +31,23 @@ module mantx_beam_tb;
   logic [2:0]     dead = 3'd0;
   logic [N-1:0]   hs_on;
   logic [N-1:0]   ls_on;
+  logic [N-1:0]   keep;
+  logic [N-1:0]   restore;
+  logic [N-1:0]   rx_on;
   logic           ready;
 
   mantx_beam #(.N(N)) dut (.*);
 
   logic [N-1:0] model_hs;
   logic [N-1:0] model_ls;
+  logic [N-1:0] model_keep;
+  logic [N-1:0] model_restore;
+  logic [N-1:0] model_rx;
   logic         model_ready;
 
   mantx_beam_model #(.N(N)) model (.clk, .rst_n, .tx, .fire, .count, .half, .delay, .dead,
-                                   .hs_on(model_hs), .ls_on(model_ls), .ready(model_ready));
+                                   .hs_on(model_hs), .ls_on(model_ls), .keep(model_keep),
+                                   .restore(model_restore), .rx_on(model_rx), .ready(model_ready));
 
   int    checks;
   int    failures;
@@ -45,7 +58,7 @@ module mantx_beam_tb;
   // clock, rising edges at 5 ns + k * 10 ns
   always #(Period / 2) clk = ~clk;
 
-  typedef enum {BothHigh, ShortPulse, First, Model, Schedule, Refusal, Coverage} kind_t;
+  typedef enum {BothHigh, ShortPulse, First, Model, Schedule, Refusal, Exclusive, Coverage} kind_t;
 
   int failed[Coverage+1];
 
@@ -86,7 +99,8 @@ module mantx_beam_tb;
 
   // Each taken burst sets what every channel's ls_on must do: its first rise FireLatency + dead +
   // delay cycles after fire's first sampling edge, then count rises 2 * half cycles apart, each held
-  // half - (dead + 1) cycles; none with tx low.
+  // half - (dead + 1) cycles; none in receive, which is the tx passed to the sequencers when the fire
+  // was taken.
   bit      live[N];
   int      owed[N];
   int      seen[N];
@@ -118,11 +132,11 @@ module mantx_beam_tb;
     width = (int'(half) - dead_in_force - 1) * Period;
     for (int k = 0; k < N; k++) begin
       live[k] = 1'b1;
-      owed[k] = tx === 1'b1 ? (count == 6'd0 ? 64 : int'(count)) : 0;
+      owed[k] = model.taken_tx ? (count == 6'd0 ? 64 : int'(count)) : 0;
       seen[k] = 0;
       first_rise[k] = fire_seen_at + (FireLatency + dead_in_force + int'(delay[6*k+:6])) * Period;
     end
-    if (tx === 1'b1 && owed[0] > longest_burst) longest_burst = owed[0];
+    if (owed[0] > longest_burst) longest_burst = owed[0];
   end
 
   // count a burst that reset cuts short, and drop its schedule
@@ -197,23 +211,40 @@ module mantx_beam_tb;
     always @(hs_on[k]) control_edge(k, 0, hs_on[k]);
     always @(ls_on[k]) control_edge(k, 1, ls_on[k]);
 
-    // never both high, even between two updates of one time step
-    always @(hs_on[k] or ls_on[k])
-      if (checking)
+    // these pairs never move on one edge, so judge them between two updates of one time step too
+    always @(hs_on[k] or ls_on[k] or keep[k] or rx_on[k])
+      if (checking) begin
         check(BothHigh, !(hs_on[k] === 1'b1 && ls_on[k] === 1'b1),
               $sformatf("hs_on[%0d] and ls_on[%0d] both high", k, k));
+        check(Exclusive, !(rx_on[k] === 1'b1 && (hs_on[k] === 1'b1 || ls_on[k] === 1'b1)),
+              $sformatf("rx_on[%0d] high with hs_on or ls_on", k));
+        check(Exclusive, !(keep[k] === 1'b1 && ls_on[k] === 1'b1),
+              $sformatf("keep[%0d] high with ls_on", k));
+      end
   end
 
+  // check one channel's controls against each other once a time step has settled
+  function automatic void check_channel(int k);
+    check(BothHigh, !(hs_on[k] === 1'b1 && ls_on[k] === 1'b1),
+          $sformatf("hs_on[%0d] and ls_on[%0d] both high", k, k));
+    check(Exclusive, rx_on[k] !== 1'b1 || (hs_on[k] === 1'b0 && ls_on[k] === 1'b0 && keep[k] === 1'b1),
+          $sformatf("rx_on[%0d] high with hs_on %b, ls_on %b, keep %b", k, hs_on[k], ls_on[k], keep[k]));
+    check(Exclusive, keep[k] !== 1'b1 || ls_on[k] === 1'b0, $sformatf("keep[%0d] high with ls_on", k));
+    check(Exclusive, restore[k] !== 1'b1 || (hs_on[k] === 1'b1 && keep[k] === 1'b1),
+          $sformatf("restore[%0d] high with hs_on %b, keep %b", k, hs_on[k], keep[k]));
+  endfunction
+
   // judge every event once its time step has settled: 1 ps on, where no stimulus falls
-  always @(clk or rst_n or tx or fire or count or half or delay or dead or hs_on or ls_on or ready) begin
+  always @(clk or rst_n or tx or fire or count or half or delay or dead or hs_on or ls_on or keep or
+           restore or rx_on or ready) begin
     #0.001;
     if (checking) begin
-      for (int k = 0; k < N; k++)
-        check(BothHigh, !(hs_on[k] === 1'b1 && ls_on[k] === 1'b1),
-              $sformatf("hs_on[%0d] and ls_on[%0d] both high", k, k));
-      check(Model, hs_on === model_hs && ls_on === model_ls && ready === model_ready,
-            $sformatf("hs_on %b ls_on %b ready %b, model %b %b %b", hs_on, ls_on, ready, model_hs,
-                      model_ls, model_ready));
+      for (int k = 0; k < N; k++) check_channel(k);
+      check(Model, {hs_on, ls_on, keep, restore, rx_on, ready} ===
+                   {model_hs, model_ls, model_keep, model_restore, model_rx, model_ready},
+            $sformatf("hs_on %b ls_on %b keep %b restore %b rx_on %b ready %b, model %b %b %b %b %b %b",
+                      hs_on, ls_on, keep, restore, rx_on, ready, model_hs, model_ls, model_keep,
+                      model_restore, model_rx, model_ready));
     end
   end
 
@@ -255,9 +286,9 @@ module mantx_beam_tb;
   endtask
 
   // reasons for a refused fire
-  typedef enum {Taken, HalfShort, NotReady, InBurst, OnRelease, HeldOver} reason_t;
+  typedef enum {Taken, HalfShort, NotReady, InBurst, OnRelease, HeldOver, TxChange} reason_t;
 
-  int refused[HeldOver+1];
+  int refused[TxChange+1];
 
   function automatic string reason_name(reason_t reason);
     case (reason)
@@ -266,25 +297,31 @@ module mantx_beam_tb;
       InBurst:   return "during a burst";
       OnRelease: return "on the reset release";
       HeldOver:  return "held across a burst's end";
+      TxChange:  return "during a tx change";
       default:   return "none";
     endcase
   endfunction
 
   // Raise fire now (2.5 ns past an edge) and judge its decision two edges after the one that samples it:
-  // taken, ready falls; refused, the model takes nothing and a ready that was high stays high.
+  // taken, ready falls; refused, the model takes nothing and a ready that was high stays high. A fire
+  // refused for a tx change must find ready low just before its decision edge.
   task automatic fire_once(bit taken, reason_t reason);
     int   taken_then = model.taken;
     logic ready_was = ready;
+    logic ready_at_decision;
 
     fire = 1'b1;
-    after(3, 0.5);
+    after(2, 7.0);
+    ready_at_decision = ready;
+    after(1, 0.5);
     check(Refusal, (model.taken - taken_then == 1) == taken,
           $sformatf("fire %s by the model, %s expected (%s)",
                     model.taken - taken_then == 1 ? "taken" : "refused", taken ? "taken" : "refused",
                     reason_name(reason)));
-    check(Refusal, taken ? ready === 1'b0 : (ready_was !== 1'b1 || ready === 1'b1),
-          $sformatf("ready %b after a fire that should be %s (%s)", ready, taken ? "taken" : "refused",
-                    reason_name(reason)));
+    check(Refusal, taken ? ready === 1'b0 :
+                   reason == TxChange ? ready_at_decision === 1'b0 : (ready_was !== 1'b1 || ready === 1'b1),
+          $sformatf("ready %b, %b before the decision, after a fire that should be %s (%s)", ready,
+                    ready_at_decision, taken ? "taken" : "refused", reason_name(reason)));
     if (!taken) refused[reason]++;
     #2.0;
     fire = 1'b0;
@@ -303,6 +340,43 @@ module mantx_beam_tb;
     wait_ready();
     after(4, 2.5);
     close_bursts();
+  endtask
+
+  // set tx; if it changes, wait until every channel has settled in the new mode
+  task automatic set_tx(bit mode);
+    if (tx !== mode) begin
+      tx = mode;
+      after(3, 2.5);
+      wait_ready();
+    end
+  endtask
+
+  // skip n whole cycles from 2.5 ns past an edge
+  task automatic skip(int n);
+    if (n > 0) after(n, 2.5);
+  endtask
+
+  // Fire offset cycles after tx changes (before it, if negative). A fire decided before the change is
+  // passed on is taken in the old mode; from the cycle of the change it is refused until every channel
+  // has settled in the new mode.
+  int y3_taken_at_ready;
+
+  task automatic fire_against_tx(bit rising, int offset);
+    bit taken = offset < 0 || (rising && offset >= TxToAct + GapCycles - 1);
+
+    if (offset >= 0) begin
+      tx = rising;
+      skip(offset);
+      fire_once(taken, TxChange);
+    end else
+      fork
+        fire_once(taken, TxChange);
+        begin
+          skip(-offset);
+          tx = rising;
+        end
+      join
+    if (rising && offset == TxToAct + GapCycles - 1) y3_taken_at_ready++;
   endtask
 
   function automatic void progress();
@@ -448,6 +522,25 @@ module mantx_beam_tb;
     burst(1'b1, Taken);
     progress();
 
+    // Y3: fire on the cycles around a tx change, delays 0 to 3 at dead 0; after each, a burst in the new
+    // mode must keep its schedule
+    group = "fire against a tx change";
+    restart(3'd0);
+    wait_ready();
+    for (int rising = 1; rising >= 0; rising--)
+      for (int offset = -3; offset <= (rising ? TxToAct + GapCycles + 2 : 8); offset++) begin
+        set_tx(!rising);
+        configure(2, 10, 0, 1, 2, 3);
+        fire_against_tx(rising, offset);
+        wait_ready();
+        after(4, 2.5);
+        close_bursts();
+        configure(3, 4, 0, 1, 2, 3);
+        burst(1'b1, Taken);
+      end
+    set_tx(1'b1);
+    progress();
+
     // Reset at each phase of a burst, 1, 2 and 40 ns long. A release on an edge is left out, as its
     // outcome in zero-delay simulation is the simulator's order of events.
     group = "resets in mid-burst";
@@ -477,7 +570,7 @@ module mantx_beam_tb;
         restart(3'(pick(8)));
         wait_ready();
       end
-      tx = pick(8) != 0;
+      set_tx(pick(8) != 0);
       configure(pick(64), dead_in_force + 2 + pick(14), pick(64), pick(64), pick(64), pick(64));
       if (pick(4) == 0) count = 6'(1 + pick(4));
       burst(1'b1, Taken);
@@ -515,12 +608,14 @@ module mantx_beam_tb;
 
     // the cases above reached every refusal, a cut burst and the longest burst
     group = "coverage";
-    $display("beam_bench: fires refused: half below dead + 2 %0d, before ready %0d, during a burst %0d, on the reset release %0d, held across a burst's end %0d",
+    $display("beam_bench: fires refused: half below dead + 2 %0d, before ready %0d, during a burst %0d, on the reset release %0d, held across a burst's end %0d, during a tx change %0d",
              refused[HalfShort], refused[NotReady], refused[InBurst], refused[OnRelease],
-             refused[HeldOver]);
+             refused[HeldOver], refused[TxChange]);
     check(Coverage, refused[HalfShort] > 0, "no fire refused for half below dead + 2");
     check(Coverage, refused[NotReady] > 0, "no fire refused before ready");
     check(Coverage, refused[InBurst] > 0, "no fire refused during a burst");
+    check(Coverage, refused[TxChange] > 0, "no fire refused during a tx change");
+    check(Coverage, y3_taken_at_ready > 0, "no fire taken on the first cycle after a tx change settled");
     check(Coverage, bursts_cut > 0, "no burst cut by reset");
     check(Coverage, pulses_cut > 0, "no control pulse cut by reset");
     check(Coverage, longest_burst == 64, "no burst of 64 pulses");
@@ -529,9 +624,9 @@ module mantx_beam_tb;
              bursts_taken, bursts_cut, pulses_cut);
     $display("beam_bench: ls_on pulses checked against their schedule: %0d", pulses_scheduled);
 
-    $display("beam_bench: failures by check: both high %0d, short pulse %0d, first %0d, model %0d, schedule %0d, refusal %0d, coverage %0d",
+    $display("beam_bench: failures by check: both high %0d, short pulse %0d, first %0d, model %0d, schedule %0d, refusal %0d, exclusive %0d, coverage %0d",
              failed[BothHigh], failed[ShortPulse], failed[First], failed[Model], failed[Schedule],
-             failed[Refusal], failed[Coverage]);
+             failed[Refusal], failed[Exclusive], failed[Coverage]);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -12,6 +12,31 @@ Vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
 Vgclk gclk 0 pulse(0 1 5n 1p 1p 4.998n 10n)
 Rgclk gclk 0 1k
 
+* Step grids: ngspice lands a step on every corner of these pulse trains, so no step exceeds 0.1 ns
+* over 100 ns from 5 ns before each cluster of control edges (the beamformer's, the same at every
+* corner): hs_on after reset; bursts A and B, each edge; channel 4's restore and rx_on; burst C.
+* Elsewhere the step is up to 1 ns. Each grid sits half a step off the clock's corners.
+.param g1=100.05n g2=240.05n g3=520.05n g4=870.05n g5=1150.05n g6=1260.05n g7=2260.05n g8=2570.05n
+.param g9=2850.05n
+Vgrid1 grid1 0 pulse(0 1 {g1} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid1 grid1 0 1k
+Vgrid2 grid2 0 pulse(0 1 {g2} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid2 grid2 0 1k
+Vgrid3 grid3 0 pulse(0 1 {g3} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid3 grid3 0 1k
+Vgrid4 grid4 0 pulse(0 1 {g4} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid4 grid4 0 1k
+Vgrid5 grid5 0 pulse(0 1 {g5} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid5 grid5 0 1k
+Vgrid6 grid6 0 pulse(0 1 {g6} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid6 grid6 0 1k
+Vgrid7 grid7 0 pulse(0 1 {g7} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid7 grid7 0 1k
+Vgrid8 grid8 0 pulse(0 1 {g8} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid8 grid8 0 1k
+Vgrid9 grid9 0 pulse(0 1 {g9} 0.1n 0.1n 0.1n 0.4n 250)
+Rgrid9 grid9 0 1k
+
 * reset released at 12 ns; transmit throughout
 Vrst rst_n 0 pwl(0 0 11.9n 0 12.1n {vdd})
 Vtx  tx    0 {vdd}
@@ -23,7 +48,7 @@ Varm   arm   0 pwl(0 {vdd} {tarm_a1} {vdd} {tarm_a1+0.2n} 0 {tarm_b0} 0 {tarm_b0
 + {tarm_b1} {vdd} {tarm_b1+0.2n} 0 {tarm_c0} 0 {tarm_c0+0.2n} {vdd} {tarm_c1} {vdd} {tarm_c1+0.2n} 0)
 Vsteer steer 0 pwl(0 {vdd} {tsteer} {vdd} {tsteer+0.2n} 0)
 Vquiet quiet 0 pwl(0 0 {tquiet} 0 {tquiet+0.2n} {vdd})
-.param tarm_a1=400n tarm_b0=600n tarm_b1=1000n tarm_c0=1200n tarm_c1=1600n tsteer=600n tquiet=1300n
+.param tarm_a1=400n tarm_b0=600n tarm_b1=1000n tarm_c0=2500n tarm_c1=2800n tsteer=600n tquiet=1200n
 
 * fire = arm and ready, one gate delay after ready
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -34,12 +59,17 @@ Afire [d_arm d_ready] d_fire fire_and
 * beamformer: four channels, count 1, half 28 (1.786 MHz), dead 0 (benches/cosim/mantx_beam_array_cosim.sv)
 .model beamformer d_cosim simulation="ivlng" sim_args=["$ROOT/build/array_model/mantx_beam_array.vvp"] delay=0.1n
 Abeam [d_clk d_rst_n d_tx d_fire d_steer d_quiet]
-+ [d_hs4 d_hs3 d_hs2 d_hs1 d_ls4 d_ls3 d_ls2 d_ls1 d_ready] beamformer
++ [d_hs4 d_hs3 d_hs2 d_hs1 d_ls4 d_ls3 d_ls2 d_ls1 d_keep4 d_keep3 d_keep2 d_keep1
++ d_restore4 d_restore3 d_restore2 d_restore1 d_rx_on4 d_rx_on3 d_rx_on2 d_rx_on1 d_ready] beamformer
 
 * controls: 1.8 V (the core), 200 ps edges, through 200 ohm
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 Adrive [d_hs1 d_ls1 d_hs2 d_ls2 d_hs3 d_ls3 d_hs4 d_ls4 d_ready]
 + [hs_s1 ls_s1 hs_s2 ls_s2 hs_s3 ls_s3 hs_s4 ls_s4 ready] drive
+Arxdrive [d_keep1 d_restore1 d_rx_on1 d_keep2 d_restore2 d_rx_on2 d_keep3 d_restore3 d_rx_on3
++ d_keep4 d_restore4 d_rx_on4]
++ [keep_s1 restore_s1 rx_on_s1 keep_s2 restore_s2 rx_on_s2 keep_s3 restore_s3 rx_on_s3
++ keep_s4 restore_s4 rx_on_s4] drive
 Rhs1 hs_s1 hs_on1 200
 Rls1 ls_s1 ls_on1 200
 Rhs2 hs_s2 hs_on2 200
@@ -48,12 +78,16 @@ Rhs3 hs_s3 hs_on3 200
 Rls3 ls_s3 ls_on3 200
 Rhs4 hs_s4 hs_on4 200
 Rls4 ls_s4 ls_on4 200
+Rkeep1 keep_s1 keep1 200
+Rkeep2 keep_s2 keep2 200
+Rkeep3 keep_s3 keep3 200
+Rkeep4 keep_s4 keep4 200
 
 * channels: the fitted card, written by mantx.model
-N1 hs_on1 ls_on1 out1 vddh vl 0 mantx_model
-N2 hs_on2 ls_on2 out2 vddh vl 0 mantx_model
-N3 hs_on3 ls_on3 out3 vddh vl 0 mantx_model
-N4 hs_on4 ls_on4 out4 vddh vl 0 mantx_model
+N1 hs_on1 ls_on1 keep1 out1 vddh vl 0 mantx_model
+N2 hs_on2 ls_on2 keep2 out2 vddh vl 0 mantx_model
+N3 hs_on3 ls_on3 keep3 out3 vddh vl 0 mantx_model
+N4 hs_on4 ls_on4 keep4 out4 vddh vl 0 mantx_model
 .include mantx_model.inc
 
 * CMUT, Butterworth-Van Dyke ("Load"), one per channel
@@ -73,8 +107,8 @@ set num_threads=1
 pre_osdi mantx_driver.osdi
 save hs_on1 ls_on1 out1 hs_on2 ls_on2 out2 hs_on3 ls_on3 out3 hs_on4 ls_on4 out4
 save vddh vl vddh_s vl_s ready
-* 0.1 ns at most, as in benches/array.sp
-tran 20p 2050n 0 0.1n
+* 0.1 ns at most over the grids, 1 ns elsewhere, as in benches/array.sp
+tran 20p 3000n 0 1n
 set filetype=binary
 write model_array.raw
 .endc

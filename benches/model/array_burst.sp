@@ -30,12 +30,14 @@ Afire [d_arm d_ready] d_fire fire_and
 * (benches/cosim/mantx_beam_burst_cosim.sv)
 .model beamformer d_cosim simulation="ivlng" sim_args=["$ROOT/build/array_model/mantx_beam_burst.vvp"] delay=0.1n
 Abeam [d_clk d_rst_n d_tx d_fire]
-+ [d_hs4 d_hs3 d_hs2 d_hs1 d_ls4 d_ls3 d_ls2 d_ls1 d_ready] beamformer
++ [d_hs4 d_hs3 d_hs2 d_hs1 d_ls4 d_ls3 d_ls2 d_ls1 d_keep4 d_keep3 d_keep2 d_keep1
++ d_restore4 d_restore3 d_restore2 d_restore1 d_rx_on4 d_rx_on3 d_rx_on2 d_rx_on1 d_ready] beamformer
 
 * controls: 1.8 V (the core), 200 ps edges, through 200 ohm
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 Adrive [d_hs1 d_ls1 d_hs2 d_ls2 d_hs3 d_ls3 d_hs4 d_ls4 d_ready]
 + [hs_s1 ls_s1 hs_s2 ls_s2 hs_s3 ls_s3 hs_s4 ls_s4 ready] drive
+Akeep [d_keep1 d_keep2 d_keep3 d_keep4] [keep_s1 keep_s2 keep_s3 keep_s4] drive
 Rhs1 hs_s1 hs_on1 200
 Rls1 ls_s1 ls_on1 200
 Rhs2 hs_s2 hs_on2 200
@@ -44,12 +46,16 @@ Rhs3 hs_s3 hs_on3 200
 Rls3 ls_s3 ls_on3 200
 Rhs4 hs_s4 hs_on4 200
 Rls4 ls_s4 ls_on4 200
+Rkeep1 keep_s1 keep1 200
+Rkeep2 keep_s2 keep2 200
+Rkeep3 keep_s3 keep3 200
+Rkeep4 keep_s4 keep4 200
 
 * channels: the fitted card, written by mantx.model
-N1 hs_on1 ls_on1 out1 vddh vl 0 mantx_model
-N2 hs_on2 ls_on2 out2 vddh vl 0 mantx_model
-N3 hs_on3 ls_on3 out3 vddh vl 0 mantx_model
-N4 hs_on4 ls_on4 out4 vddh vl 0 mantx_model
+N1 hs_on1 ls_on1 keep1 out1 vddh vl 0 mantx_model
+N2 hs_on2 ls_on2 keep2 out2 vddh vl 0 mantx_model
+N3 hs_on3 ls_on3 keep3 out3 vddh vl 0 mantx_model
+N4 hs_on4 ls_on4 keep4 out4 vddh vl 0 mantx_model
 .include mantx_model.inc
 
 * CMUT, Butterworth-Van Dyke ("Load"), one per channel

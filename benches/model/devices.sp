@@ -1,4 +1,8 @@
-* model devices: output PMOS and NMOS at full gate drive, their VDS and VGS sweeps and the output's capacitance
+* model devices: output PMOS and NMOS at full gate drive, their VDS and VGS sweeps, the output's capacitance and the keeper
+.include cells/mantx_hs_shift.spice
+.include cells/mantx_ls_shift.spice
+.include cells/mantx_keep.spice
+.include cells/mantx_rxsw.spice
 
 * Each device in copies of mantx_out with the other device held off. VDS sweeps 0 to 6.1 V (past the
 * widest swing, 6.035 V at ff) with the gate one floating swing beyond the source; VGS sweeps 0 to
@@ -25,9 +29,20 @@ Vnmid nm l {(vddh-vl)/2}
 Vngs ngs l 0
 Xmng gpoff ngs nm h l mantx_out
 
-* output capacitance: both devices off, output at mid-swing, 1 V ac
+* output capacitance: both devices off, output at mid-swing, 1 V ac, with the receive path as in transmit
+* (keep, restore and rx_on low: the clamp holds the DC block's far end)
 Vco co 0 dc {(vddh+vl)/2} ac 1
 Xco gpoff gnoff co h l mantx_out
+Vfh h fh {vfloat}
+Vfl fl l {vfloat}
+Vdd dd 0 {vdd}
+Rrxo rxo 0 10meg
+Xcorx co rxo 0 0 0 0 0 l fl l dd 0 mantx_rxsw
+
+* keeper: keep high, the output 0.1 V below VDDH; the hand-over held off (ar low, abr at VL)
+Vkon kon 0 {vdd}
+Vko h ko 0.1
+Xkp kon 0 l ko h fh l dd 0 mantx_keep
 
 .control
 set num_threads=1
@@ -46,6 +61,9 @@ wrdata model_mn_vgs.txt i(Vnmid)
 * capacitance at 1 MHz
 ac lin 1 1meg 1meg
 wrdata model_cout.txt i(Vco)
+* keeper current at 0.1 V
+dc Vko 0.1 0.1 0.1
+wrdata model_keep.txt i(Vko)
 echo MODEL_DEVICES_DONE
 .endc
 .end

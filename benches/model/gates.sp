@@ -1,8 +1,15 @@
 * model gates: control to output gate, each side, on and off edges, output held at mid-swing
 .include cells/mantx_driver.spice
+.include cells/mantx_hs_shift.spice
+.include cells/mantx_ls_shift.spice
+.include cells/mantx_keep.spice
+.include cells/mantx_rxsw.spice
 
 * supplies and CMUT load
 .include benches/rails.inc
+.include benches/rx.inc
+Xreceiver rx rx_bias rxsup bench_receiver
+.include benches/rx_idle.inc
 
 * Hold the output at mid-swing through 1 ohm, so that each gate moves as it does before the output
 * slews; the CMUT of rails.inc hangs on the holding source and does nothing here.
@@ -16,7 +23,7 @@ Rhs  hs_s hs_on 200
 Vls  ls_s 0    pulse(0 {vdd} 210n 0.2n 0.2n 257.6n 555.6n 3)
 Rls  ls_s ls_on 200
 
-Xdut hs_on ls_on out vddh vfh vfl vl vdd 0 mantx_driver
+Xdut hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd 0 mantx_driver
 
 .control
 set num_threads=1

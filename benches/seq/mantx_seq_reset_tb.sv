@@ -14,6 +14,9 @@ module mantx_seq_reset_tb;
   logic       hs_on;
   logic       ls_on;
   logic       ready;
+  logic       keep;
+  logic       restore;
+  logic       rx_on;
 
   mantx_seq dut (.*);
 
@@ -27,17 +30,16 @@ module mantx_seq_reset_tb;
 
   // count the unknown output bits of one check
   function automatic void check();
-    int bad = (hs_on !== 1'b0 && hs_on !== 1'b1) + (ls_on !== 1'b0 && ls_on !== 1'b1) +
-              (ready !== 1'b0 && ready !== 1'b1);
+    int bad = $countbits({hs_on, ls_on, ready, keep, restore, rx_on}, 1'bx, 1'bz);
     checks++;
     unknowns += bad;
     if (bad > 0 && unknowns <= 20)
-      $display("seq_reset: FAIL at %0.3f ns (%s): hs_on %b ls_on %b ready %b", $realtime, phase, hs_on,
-               ls_on, ready);
+      $display("seq_reset: FAIL at %0.3f ns (%s): hs_on %b ls_on %b ready %b keep %b restore %b rx_on %b",
+               $realtime, phase, hs_on, ls_on, ready, keep, restore, rx_on);
   endfunction
 
   // check every event once its time step has settled
-  always @(clk or rst_n or pulse or tx or dead or hs_on or ls_on or ready) begin
+  always @(clk or rst_n or pulse or tx or dead or hs_on or ls_on or ready or keep or restore or rx_on) begin
     #0.001;
     if (checking) check();
   end
@@ -93,6 +95,36 @@ module mantx_seq_reset_tb;
     pulse = 1'b0;
     tx = 1'b0;
     repeat (16) @(posedge clk);
+
+    // into receive: the first hs_on, the restore, the gap and rx_on
+    phase = "receive";
+    repeat (120) @(posedge clk);
+
+    // a reset of 1 ns in mid-restore, with the inputs unknown again
+    phase = "reset in the restore";
+    #2.5 tx = 1'b1;
+    repeat (20) @(posedge clk);
+    #2.5 tx = 1'b0;
+    repeat (50) @(posedge clk);
+    #6.0 rst_n = 1'b0;
+    pulse = 1'bx;
+    tx = 1'bx;
+    #1.0 rst_n = 1'b1;
+    phase = "after the reset in the restore";
+    pulse = 1'b1;
+    tx = 1'b0;
+    repeat (140) @(posedge clk);
+
+    // a reset of 1 ns in receive, then back to transmit
+    phase = "reset in receive";
+    #6.0 rst_n = 1'b0;
+    pulse = 1'bx;
+    tx = 1'bx;
+    #1.0 rst_n = 1'b1;
+    phase = "after the reset in receive";
+    pulse = 1'b0;
+    tx = 1'b1;
+    repeat (30) @(posedge clk);
 
     $display("seq_reset: %0d checks", checks);
     $display("reset_unknowns = %0d", unknowns);

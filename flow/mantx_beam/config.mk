@@ -17,7 +17,8 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# About 1,200 cells and 11,000 um2 at synthesis: a fixed core at about 45% use.
-export DIE_AREA      = 0 0 180 180
-export CORE_AREA     = 10 10 170 170
+# About 2,050 cells at synthesis (a restore counter in each channel's sequencer): a fixed core at
+# about 45% use.
+export DIE_AREA      = 0 0 235 235
+export CORE_AREA     = 10 10 225 225
 export PLACE_DENSITY = 0.55

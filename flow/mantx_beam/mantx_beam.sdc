@@ -13,12 +13,12 @@ set_timing_derate -late 1.05 -net_delay
 
 # drivers and loads
 set inputs [get_ports {rst_n tx fire count[*] half[*] delay[*] dead[*]}]
-set outputs [get_ports {hs_on[*] ls_on[*] ready}]
+set outputs [get_ports {hs_on[*] ls_on[*] keep[*] restore[*] rx_on[*] ready}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_load 0.010 $outputs
 
-# outputs to the translators and the array controller
+# outputs to the translators, the receive path and the array controller
 set_output_delay -max 2.0 -clock clk $outputs
 set_output_delay -min 0.0 -clock clk $outputs
 

@@ -5,7 +5,8 @@ Vvl   vl   0 3.3
 Vls ls_on 0 pwl(0 1.8 10n 1.8 10.2n 0)
 Vhs hs_on 0 pwl(0 0 20n 0 20.2n 1.8)
 Cload out 0 10p
-Ndut hs_on ls_on out vddh vl 0 mantx_model
+Vkeep keep 0 0
+Ndut hs_on ls_on keep out vddh vl 0 mantx_model
 .include mantx_model.inc
 
 .control

@@ -23,6 +23,10 @@ gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet
             ▲ hold                 └──────── VFL = VL+3.3 .. VL ────────────┘          │ vls
             └───────────────── mantx_vlsw (VL to MN's source: closed while VDDH is up; open, and
                                holding the low side off, without it)
+
+ keep ───────────► mantx_keep (keeper at VDDH, MP off, in the receive hold) ──────────┤ out
+ restore, rx_on ─► mantx_rxsw: out ─ C1 ─ n1 ─ C2 ─ n2 ─ C3 ─ x ─┬─ series switch ─ rx ─► receiver
+                     restore: n1 to VFL, n2 to VL, x to rx_bias   └─ clamp to VSS while keep is low
 ```
 
 In an array, one beamformer starts every channel's burst on a shared `fire`, each after its own delay:
@@ -51,6 +55,8 @@ drawn block is signed off alone by its own configuration, with one row of its ow
 | `mantx_ls_core` | the same between VFL and VL (`mantx_ls_shift`, `mantx_ls_drv`) into the output NMOS's gate, with a pull-down gated by `hold` that turns the latch off while VDDH is missing | 1156 um2 | `signoff/mantx_ls_core.toml` (`ls_core_flip`) |
 | `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current; MN in its own p-well at vls inside a deep n-well at VDDH | 382 um2 | `signoff/mantx_out.toml` (`out_stage`) |
 | `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls; its `hold` flag turns the low side off while open and keeps it off after closing until the high side's translator output `ah` rises | 3803 um2 | `signoff/mantx_vlsw.toml` (`vlsw_cycle`) |
+| `mantx_keep` | the receive hold: a 0.42 x 40 um PMOS keeper from VDDH to `out`, turned on by `keep` through a translator and a high-side dynamic shifter, and a hand-over PMOS that holds `out` from the restore until shortly after `rx_on` | not drawn | `signoff/mantx.toml` (`bias_hold`, `noise`) |
+| `mantx_rxsw` | the receive path: the DC block (three 22 pF MIMs in series), the restore of its nodes to the top of their swing, the clamp of its far end to VSS while `keep` is low, and the series switch to `rx` | not drawn | `signoff/mantx.toml` (`rx_gain`, `rx_noise`, `rx_isolation`, `rx_recovery`, `mim_max`) |
 | `mantx_driver` | the top level: the blocks, on-chip MIM decoupling (23.4 pF high, 19.8 pF low, schematic) and estimated loads of the nets between blocks | | `signoff/mantx.toml` (the specification's rows) |
 | `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) | | `signoff/mantx.toml` (`seq`, `flow`) |
 | `mantx_beam` (`rtl/`) | the transmit beamformer: N channels (8 by default), each a start delay, `count` pulses of `half` cycles and its own `mantx_seq` (`doc/beamformer.md`) | | `signoff/mantx.toml` (`beam`, `beam_flow`, `array`) |
@@ -58,7 +64,8 @@ drawn block is signed off alone by its own configuration, with one row of its ow
 
 The areas are each block's `area_um2` as its configuration prints it. The drawn blocks come to about
 10,000 um2 with the translator counted twice; the decoupling MIMs of the top level (24 of 30 x 30 um,
-21,600 um2, as the schematic has them) are not drawn.
+21,600 um2, as the schematic has them) are not drawn, nor are the receive path and keeper (schematics;
+their DC block alone is 36 MIMs of 30 x 30 um, listed in `signoff/pending`).
 
 ![The drawn blocks](doc/img/mantx_blocks.png)
 

@@ -24,6 +24,11 @@ The IP has four parts:
 |---|---|---|---|---|---|
 | `hs_on` | input | core | 0 V | VDD | high turns the output PMOS on (output to VDDH) |
 | `ls_on` | input | core | 0 V | VDD | high turns the output NMOS on (output to VL) |
+| `keep` | input | core | 0 V | VDD | high turns the keeper on (holds the output at VDDH with MP off) and the receive clamp off |
+| `restore` | input | core | 0 V | VDD | high sets the DC block's nodes at the top of their swing; only while `hs_on` holds the output at VDDH |
+| `rx_on` | input | core | 0 V | VDD | high closes the series switch from the DC block to `rx` |
+| `rx` | output | receiver | 0 V | VDD | the echo, to the receiver's input through the DC block and the series switch |
+| `rx_bias` | input | receiver | 0 V | VDD | the receiver's input bias; carries only the restore's charge |
 | `out` | output | VL to VDDH | 0.3 V | VDDH | to the CMUT element; below VL only after power-up before the first `hs_on` (down to VL - 0.45 V), and while VDDH is off (0.3 to 0.6 V above ground) |
 | `vddh` | supply | high rail | 8.5 V | 9.5 V | the receive bias |
 | `vfh` | supply | high floating | VDDH - 3.465 V | VDDH - 3.135 V | low rail of the high floating domain |
@@ -47,7 +52,8 @@ it 80 ns) before any `ls_on` (see "Supplies and start-up").
 | `tx` | input | mode: 1 transmit, 0 receive |
 | `dead[2:0]` | input | dead time, (dead + 1) clock cycles; read only in reset |
 | `hs_on`, `ls_on` | output | the driver's controls, straight from flip-flops |
-| `ready` | output | rises in the last of the 8 cycles of the first `hs_on` after a reset release; from the next cycle the channel follows `pulse` |
+| `ready` | output | rises in the last of the 8 cycles of the first `hs_on` after a reset release; from the next cycle the channel follows `pulse`. Low from each synchronised `tx` change until the move between modes has ended |
+| `keep`, `restore`, `rx_on` | output | the driver's receive controls, straight from flip-flops (see "Receive") |
 
 ### Beamformer (`mantx_beam`)
 
@@ -64,16 +70,18 @@ Core-domain logic (sky130hd, VDD); every pin swings from 0 V to VDD. N is a para
 | `delay` | input | 6 x N | each channel's start delay, 0 to 63 cycles; channel k in bits 6k+5 to 6k |
 | `dead[2:0]` | input | 3 | dead time of every channel's `mantx_seq`, read only in reset |
 | `hs_on`, `ls_on` | output | N each | each channel's controls, to its `mantx_driver` |
-| `ready` | output | 1 | every channel ready and no burst running: a `fire` is taken |
+| `keep`, `restore`, `rx_on` | output | N each | each channel's receive controls, to its `mantx_driver` |
+| `ready` | output | 1 | every channel ready, no burst running and no `tx` change under way: a `fire` is taken |
 
 ## Normal operation
 
-| tx | pulse | hs_on | ls_on | out |
-|---|---|---|---|---|
-| 0 (receive) | any | 1 | 0 | VDDH |
-| 1 (transmit) | 0 | 1 | 0 | VDDH |
-| 1 (transmit) | 1 | 0 | 1 | VL |
-| in reset | any | 0 | 0 | high impedance |
+| tx | pulse | hs_on | ls_on | keep | restore | rx_on | out |
+|---|---|---|---|---|---|---|---|
+| 1 (transmit) | 0 | 1 | 0 | 0 | 0 | 0 | VDDH (MP) |
+| 1 (transmit) | 1 | 0 | 1 | 0 | 0 | 0 | VL |
+| 0, the restore (about 1 us) | any | 1 | 0 | 1 | 1 | 0 | VDDH (MP) |
+| 0 (receive hold) | any | 0 | 0 | 1 | 0 | 1 | VDDH (keeper) |
+| in reset | any | 0 | 0 | 0 | 0 | 0 | high impedance |
 
 `pulse` and `tx` pass through two synchronising flip-flops. On a change, the side that conducts turns
 off on the third clock edge after it (20 to 30 ns), and the other side turns on (dead + 1) cycles
@@ -130,6 +138,58 @@ holds the low side off after every power-up until the first `hs_on`, since the s
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.
+
+## Receive
+
+In receive the output PMOS is off and the keeper holds the element's bias at VDDH at high impedance;
+the receiver takes the echo through the DC block and the series switch. With MP holding the output at
+about 46 ohm, the echo current would flow into MP and its noise would cost a receiver beside the driver
+about 28 dB (architecture, "Receive path"); the keeper's 0.9 to 2.1 Mohm costs under 1 nV/rtHz at the
+output.
+
+### The sequence
+
+`mantx_seq` runs it from `tx` (`doc/sequencer.md`, rules 8 to 12):
+
+1. `tx` falls: the output returns to VDDH on `hs_on` as after any pulse. Once `hs_on` has held 4
+   cycles, `keep` and `restore` rise. For 100 cycles (1 us) the restore sets the DC block's nodes at
+   the top of their transmit swing (n1 to VFL, n2 to VL, x to `rx_bias`) while MP holds the output.
+2. `restore` and `hs_on` fall together; the keeper, already on, holds the output, and a hand-over
+   device inside `mantx_keep` holds it firmly until about 0.2 us after `rx_on`, so that MP's turn-off
+   charge does not settle through the keeper while the receiver listens.
+3. Two cycles later `rx_on` rises: the series switch closes. `ready` rises with it.
+4. `tx` rises: `rx_on` falls first; two cycles later `hs_on` rises and `keep` falls, which turns the
+   clamp on, and only then does the channel follow `pulse`.
+
+Reset clears `keep`, `restore` and `rx_on` with the other controls; after the release the first
+`hs_on` comes first as always, and with `tx` low the sequence above follows it.
+
+### The receiver port
+
+Connect `rx` to a voltage-mode amplifier's input and `rx_bias` to that input's bias (about 0.6 V). The
+IP charges `rx_bias` only during the restore and just after `rx_on`; it draws no DC current from it.
+The benches load `rx` with 0.5 pF and the gate of a kit 1.8 V NMOS, held at `rx_bias` through about
+11 Mohm of kit devices (`benches/rx.inc`): a receiver biased at 0 V would pass every row while switched
+off. In transmit the clamp holds the DC block's far end at VSS and `rx` is held at `rx_bias`.
+
+### Receive rows
+
+Each row's min, typical and max come from the CI run in the characteristics table below. The receive
+path and keeper are simulated from their schematics; every other block from its extraction.
+
+| row | limit | bench | what it judges |
+|---|---|---|---|
+| `noise` (locked) | at most 2.5 nV/rtHz | `noise` | output noise at 1.8 MHz in the receive hold, with the receiver attached |
+| `bias_hold` | within 50 mV | `rxhold` | the output against VDDH in the receive hold, from an operating point that the inputs force |
+| `rx_gain` | at least 0.85 | `rxac` | v(rx)/v(out) at 1.8 MHz |
+| `rx_noise` | at most 8 nV/rtHz | `rxac` | noise at `rx` referred to the echo source, Rm and the sources excluded (Rm's own is 22 nV/rtHz) |
+| `rx_isolation` | within 10 mV | `rxburst` | `rx` during four transmit pulses, from its value before them |
+| `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later |
+| `mim_max` | at most 4.0 V | `rxburst` | the largest voltage across any MIM of the IP, also at `ff`, 0 C with VL 3.135 V and floating 3.465 V |
+| `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`) |
+| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails |
+
+The 64-pulse burst with receive (`make rxburst-64`) is a record outside CI.
 
 ## Array mode
 

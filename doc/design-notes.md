@@ -527,3 +527,62 @@ reset asserted 2 ns after it rose (through the sequencer in d_cosim, `benches/ru
   the shared on-chip VDDH drooped 24.1 mV and VL lifted 21.3 mV (steered edges 10 ns apart do not
   overlap; the transistors' common edges step VDDH 92 mV at `tt`), and each output settled within
   1 mV in 294 to 296 ns.
+
+## 43. The DC block from an operating point
+- Seen: `function` at `tt`, the first run with the receive path: n1's restore PMOS reached 4.04 V of
+  gate-source voltage as the first restore began (1588 ns), and MIMs C2 and C3 of the DC block held
+  4.16 V from the first `hs_on` (111 ns). `static` read 0.43 uA from VL and VFL with the output high.
+- Cause: the benches start from an operating point with both output devices off, where the output
+  floats at mid-swing (5.2 to 5.3 V at `tt`) while the DC block's nodes sit at their wells (n1 at VFL,
+  n2 at VL). The first `hs_on` then lifts n1 2.4 V above VFL; its junction to the well bleeds it slowly
+  (the 0.43 uA), and at the restore n1's PMOS sees n1 less VL. No sequence reaches that state: after
+  power-up the stack divides the output's first rise from 0 V, and after a hold at VDDH its nodes sit
+  where the restore leaves them.
+- Fix: the benches that start from an operating point with the DC block judged (`function`, `static`,
+  `rxburst`) set `.ic v(out)={vddh}`, the state after a long hold. The sequencer was also changed
+  before the cause was found, so that a restore starts once `hs_on` has held 4 cycles and the output
+  has settled; the rerun still read 4.05 V, which is how the cause was found. The wait is kept: the
+  restore then always starts with the output at VDDH.
+
+## 44. A reset right after a pulse
+- Seen: `function` at `tt`: in the reset at 3.40 us the output fell to 8.14 V, outside 10% of the swing
+  from VDDH.
+- Cause: the reset came 25 ns after the last pulse's rising edge. With both output devices off the
+  output floats, and the CMUT's motional current (decay time 2 Lm / Rm, 177 ns) discharged C0 and the DC
+  block. The earlier deck reset 770 ns after an edge.
+- Fix: the bench resets at 3.8 us, 425 ns after the last edge. The driver is unchanged: in reset the
+  output is not driven, as the datasheet says.
+
+## 45. The quiet channel between two sequencers
+- Seen: in the first array run with the receive path, channel 4's own sequencer (with `tx` tied low)
+  was in receive from the reset, so `ready` held every burst back until 1.2 us, and raising `quiet`
+  switched channel 4 straight from the beamformer's `hs_on` to a receive hold that had skipped its
+  restore.
+- Fix: channel 4's sequencer takes `tx` = NOT `quiet`. `quiet` rises at 1.2 us, after burst B, while
+  both sources hold `hs_on` high; channel 4 then runs its restore, and burst C waits for its `rx_on`.
+
+## 46. The receive path's first cut
+Each was seen in small decks of the receive sequence (four pulses, the restore, `rx_on`, 12 us of
+receive) and in `rxac`, with the drawn blocks extracted and the receive path from its schematic.
+- `rx_gain` read 0.84 with 16 pF MIMs in the DC block: the receiver's 0.5 pF, the switch's and the
+  clamp's junctions and the restore devices' drains load its far end. Fix: 22 pF each (12 MIMs of
+  30 x 30 um), 0.884 at `tt`, 0.869 at `ff`.
+- The clamp, gated from VL, passed 3.6 V of gate-source voltage when the output's falling edges pushed
+  x below VSS. Fix: its gate comes from a core inverter of `keep`; 100 um keeps x above -0.3 V at `ff`,
+  and its |VGS| is at most 2.16 V.
+- The keeper's gate fell in 1 ns, and the node between its two 20 um channels went to -32 V in the
+  model (42.8 V across one of them). Fix: the keeper's last buffer stage is 0.42 x 8 um into a 15 x 15 um
+  MIM, so the gate falls over about 200 ns; the node dips to about 2 V.
+- MP's turn-off put about 22 mV on the output, which the keeper alone lets settle over about 30 us:
+  `rx_recovery` read 10.5 mV at `tt`. Fix: a 4 um hand-over PMOS from VDDH to the output, on from the
+  restore until 0.2 to 0.3 us after `rx_on`; the restore command to x is stretched as long, so the
+  series switch's turn-on charge also goes into `rx_bias`.
+- Each falling edge opened the series switch a little (x below VSS) and took 1.4 mV off `rx` at `ff`,
+  about 90 mV over 64 pulses. Fix: a 1 um NMOS holds `rx` at `rx_bias` while `rx_on` is low.
+- The n2 restore, gated by the translator's `abr`, held n2 at VL through power-up in order B, and the
+  first `hs_on` put 4.47 V across C3. Fix: its gate comes from `ar` through an inverter.
+- A bias element at a fixed gate voltage spread from 0.1 to 5 Gohm over the corners, and one in weak
+  inversion passed no more than its own 3 nA, so the clamp's leakage took `rx` 0.23 V low at `ff`.
+  Fix (in the bench's receiver): a triode PMOS whose gate a replica at 7 nA sets, 10.6 to 12.5 Mohm.
+- The noise benches' AC probes (472 of them) kept every probe plot, and ngspice reached 11.6 GB; one
+  run was killed. Fix: each probe plot is destroyed once written.
