@@ -71,15 +71,18 @@ their DC block alone is 36 MIMs of 30 x 30 um, listed in `signoff/pending`).
 
 ## Results
 
-This revision adds the array mode: the beamformer `mantx_beam` and a bench of four drivers on shared
-rails (`doc/design-notes.md`, entries 39 to 42). For it, the output PMOS now turns on over about 2 ns
-and the high floating domain has 23.4 pF of decoupling.
+This revision adds the receive path (`mantx_keep`, `mantx_rxsw`, the sequencer's receive sequence;
+`doc/datasheet.md`, "Receive"; `doc/design-notes.md`, entries 43 to 46). Its DC block adds about 7 pF to
+the output in transmit, which moves the delay, edge and power rows. The rows that this revision's
+clean-clone CI run (2026-12-24) had finished when this page was written are updated from its post logs
+and marked "(2026-12-24)"; every other figure in the tables is from the previous revision's run
+(2026-12-23) and has not been rerun here. The receive rows and their figures are in the datasheet.
 
-Every figure below comes from one run: a clean clone of this revision, `bash .ci/run` with an empty
+The figures below not marked otherwise come from the previous revision's run: a clean clone, `bash .ci/run` with an empty
 HOME on 2026-12-23, which runs `make test`: pytest, then `signoff run` on each block's own
 configuration and on `signoff/mantx.toml`, all SIGNOFF PASS. In the driver's run **every block is
 simulated from its extracted layout** (the two translators, both cores, the output stage and the VL
-switch); only the loads of the nets between blocks are estimates and the decoupling MIMs are
+switch) except the receive path and keeper, which this revision adds as schematics; only the loads of the nets between blocks are estimates and the decoupling MIMs are
 schematic devices (signoff calls such netlists "configured"). The `function`, `reset_first` and
 `array` benches are driven through d_cosim by the sequencer or the beamformer; the other benches drive
 the controls directly. "Worst" is over the corners that the row names (tt, ss, ss_cold, ff unless
@@ -88,17 +91,17 @@ said). The datasheet (`doc/datasheet.md`) gives min, typical and max of each row
 | row | limit | worst (corner) | state |
 |---|---|---|---|
 | function, typical alone and every corner | 1 | 1 | met, extracted |
-| largest VGS, any transistor, any instant | 3.6 V | 3.557 V (ff) | met, extracted |
-| largest VDS | 10 V | 9.513 V (ff) | met, extracted |
+| largest VGS, any transistor, any instant | 3.6 V | 3.566 V (ff, 2026-12-24) | met, extracted |
+| largest VDS | 10 V | 9.516 V (ff, 2026-12-24) | met, extracted |
 | output devices conducting together | 0 ns | 0 ns | met, extracted |
 | start-up, both supply orders | 1 | 1 | met, extracted |
-| delay, rising output | 12 ns | 4.47 ns (ss) | met, extracted |
-| delay, falling output | 12 ns | 4.47 ns (ss) | met, extracted |
-| output rise 10-90% | 20 ns | 3.34 ns (ss) | met, extracted |
-| output fall 90-10% | 20 ns | 3.66 ns (ss) | met, extracted |
+| delay, rising output | 12 ns | 5.29 ns (ss, 2026-12-24) | met, extracted |
+| delay, falling output | 12 ns | 5.71 ns (ss, 2026-12-24) | met, extracted |
+| output rise 10-90% | 20 ns | 5.64 ns (ss, 2026-12-24) | met, extracted |
+| output fall 90-10% | 20 ns | 6.17 ns (ss, 2026-12-24) | met, extracted |
 | static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.032 uA (VDDH, output high) | met, extracted |
-| power at 1.8 MHz (tt) | 3.0 mW | 1.52 mW | met, extracted |
-| receive noise at 1.8 MHz, estimated from .noise | 2.5 nV/rtHz | 0.97 nV/rtHz (ss) | met, extracted |
+| power at 1.8 MHz (tt) | 3.0 mW | 2.20 mW (2026-12-24) | met, extracted |
+| receive noise at 1.8 MHz, estimated from .noise, in the keeper's receive hold | 2.5 nV/rtHz | 0.843 nV/rtHz (ff, 2026-12-24) | met, extracted |
 | latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met, extracted |
 | model delay against extracted transistors, worse edge | 15 % | 3.25 % (ff) | met, **model** against transistors |
 | sequencer: failed checks of its self-checking bench | 0 | 0 of 1,365,745 | met |
@@ -106,14 +109,14 @@ said). The datasheet (`doc/datasheet.md`) gives min, typical and max of each row
 | sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 5.623 / 7.071 ns | met |
 | sequencer routed, hold slack at slow / fast | at least 0 | 0.610 / 0.149 ns | met |
 | sequencer: routing violations | 0 | 0 | met |
-| stretch: delay at slow | 8 ns | 4.47 ns (ss) | met (gates nothing) |
+| stretch: delay at slow | 8 ns | 5.71 ns (ss, 2026-12-24) | met (gates nothing) |
 | stretch: edges at 5 MHz | 15 ns | 3.66 ns (ss) | met (gates nothing) |
 
 The project's own rows (not locked), in the same run:
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.29 ns (ss_cold) | met, extracted |
+| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.29 ns (ss_cold, 2026-12-24) | met, extracted |
 | `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.14 ns | met, extracted |
 | `powerdown`: supplies removed; VDDH cycled with the output at VDDH or at VL, `ls_on` pulsed or held while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.64 mA, ff, 0 C) | met, extracted |
 | `powerdown_crossing`: the same at ff, 0 C, VL 3.135 V, floating 3.465 V | 1 | 1 (3.561 V) | met, extracted |
