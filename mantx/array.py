@@ -117,8 +117,10 @@ def dips(plot, starts):
     return worst
 
 
-# the latches of a channel: the output's two shifters, the keeper's, the hand-over's and the n1 restore's
-LATCHES = ("xhs", "xls", "xkeep.xshiftk", "xkeep.xshifth", "xrx.xshr")
+# the latch nodes (q, qb) of a channel: the output's two shifters, the keeper's, the hand-over's and the n1
+# restore's, as the flat nets that the shifters' ports meet
+LATCHES = (("xhs.q", "xhs.qb"), ("xls.q", "xls.qb"), ("xkeep.qk", "xkeep.qbk"), ("xkeep.qh", "xkeep.qbh"),
+           ("xrx.qr", "xrx.qbr"))
 
 
 def quiet_channel(plot, ch, t0, t1):
@@ -130,9 +132,9 @@ def quiet_channel(plot, ch, t0, t1):
     _, supply = waves.clip(t, plot.real("vddh_s"), t0, t1)
     rx = waves.excursion(t, plot.real("rx%d" % ch), t0, t0, t1)
     flips = 0
-    for side in LATCHES:
-        _, q = waves.clip(t, plot.real("xd%d.%s.q" % (ch, side)), t0, t1)
-        _, qb = waves.clip(t, plot.real("xd%d.%s.qb" % (ch, side)), t0, t1)
+    for q_net, qb_net in LATCHES:
+        _, q = waves.clip(t, plot.real("xd%d.%s" % (ch, q_net)), t0, t1)
+        _, qb = waves.clip(t, plot.real("xd%d.%s" % (ch, qb_net)), t0, t1)
         flips += len(waves.crossings(np.arange(len(q)), q - qb, 0.0)[0])
     return float(np.max(np.abs(out - own))), float(np.max(np.abs(out - supply))), rx, flips
 

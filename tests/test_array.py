@@ -88,14 +88,14 @@ def test_quiet_channel_against_its_own_rail_and_the_supply():
     lift = 0.07 * np.exp(-((t - 500 * NS) / (20 * NS)) ** 2)
     vecs = {"time": t, "out4": 9.0 - lift + 0.01, "vddh": 9.0 - lift, "vddh_s": 9.0 + 0 * t,
             "rx4": 0.6 - 0.004 * np.exp(-((t - 520 * NS) / (20 * NS)) ** 2)}
-    for latch in array.LATCHES:
-        vecs["xd4.%s.q" % latch], vecs["xd4.%s.qb" % latch] = 0 * t, 3.3 + 0 * t
+    for q, qb in array.LATCHES:
+        vecs["xd4." + q], vecs["xd4." + qb] = 0 * t, 3.3 + 0 * t
     plot = _Plot(vecs)
     own, supply, rx, flips = array.quiet_channel(plot, 4, 100 * NS, 900 * NS)
     assert own == pytest.approx(0.01, rel=1e-6) and supply == pytest.approx(0.06, rel=0.02) and flips == 0
     assert rx == pytest.approx(0.004, rel=1e-3)
-    plot.vecs["xd4.xkeep.xshiftk.q"] = np.where(t > 600 * NS, 3.3, 0.0)
-    plot.vecs["xd4.xkeep.xshiftk.qb"] = np.where(t > 600 * NS, 0.0, 3.3)
+    plot.vecs["xd4.xkeep.qk"] = np.where(t > 600 * NS, 3.3, 0.0)
+    plot.vecs["xd4.xkeep.qbk"] = np.where(t > 600 * NS, 0.0, 3.3)
     assert array.quiet_channel(plot, 4, 100 * NS, 900 * NS)[3] == 1
 
 

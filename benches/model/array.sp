@@ -16,8 +16,8 @@ Rgclk gclk 0 1k
 * over 100 ns from 5 ns before each cluster of control edges (the beamformer's, the same at every
 * corner): hs_on after reset; bursts A and B, each edge; channel 4's restore and rx_on; burst C.
 * Elsewhere the step is up to 1 ns. Each grid sits half a step off the clock's corners.
-.param g1=100.05n g2=240.05n g3=520.05n g4=870.05n g5=1150.05n g6=1260.05n g7=2260.05n g8=2570.05n
-.param g9=2850.05n
+.param g1=100.05n g2=240.05n g3=520.05n g4=870.05n g5=1150.05n g6=1260.05n g7=2260.05n g8=2770.05n
+.param g9=3050.05n
 Vgrid1 grid1 0 pulse(0 1 {g1} 0.1n 0.1n 0.1n 0.4n 250)
 Rgrid1 grid1 0 1k
 Vgrid2 grid2 0 pulse(0 1 {g2} 0.1n 0.1n 0.1n 0.4n 250)
@@ -48,7 +48,7 @@ Varm   arm   0 pwl(0 {vdd} {tarm_a1} {vdd} {tarm_a1+0.2n} 0 {tarm_b0} 0 {tarm_b0
 + {tarm_b1} {vdd} {tarm_b1+0.2n} 0 {tarm_c0} 0 {tarm_c0+0.2n} {vdd} {tarm_c1} {vdd} {tarm_c1+0.2n} 0)
 Vsteer steer 0 pwl(0 {vdd} {tsteer} {vdd} {tsteer+0.2n} 0)
 Vquiet quiet 0 pwl(0 0 {tquiet} 0 {tquiet+0.2n} {vdd})
-.param tarm_a1=400n tarm_b0=600n tarm_b1=1000n tarm_c0=2500n tarm_c1=2800n tsteer=600n tquiet=1200n
+.param tarm_a1=400n tarm_b0=600n tarm_b1=1000n tarm_c0=2700n tarm_c1=3000n tsteer=600n tquiet=1200n
 
 * fire = arm and ready, one gate delay after ready
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -108,7 +108,7 @@ pre_osdi mantx_driver.osdi
 save hs_on1 ls_on1 out1 hs_on2 ls_on2 out2 hs_on3 ls_on3 out3 hs_on4 ls_on4 out4
 save vddh vl vddh_s vl_s ready
 * 0.1 ns at most over the grids, 1 ns elsewhere, as in benches/array.sp
-tran 20p 3000n 0 1n
+tran 20p 3200n 0 1n
 set filetype=binary
 write model_array.raw
 .endc

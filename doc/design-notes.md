@@ -586,3 +586,17 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   Fix (in the bench's receiver): a triode PMOS whose gate a replica at 7 nA sets, 10.6 to 12.5 Mohm.
 - The noise benches' AC probes (472 of them) kept every probe plot, and ngspice reached 11.6 GB; one
   run was killed. Fix: each probe plot is destroyed once written.
+
+## 47. The array with the receive path
+- Seen: the clean-clone CI run of 2026-12-24 gave `array` 0 at every corner. The post first stopped
+  on the keeper's latch nodes (named after the shifters' ports, `qk` and `qbk`, not `xshiftk.q`); run
+  again by hand on the same rawfiles at `tt` it read: channel 4's n1 restore PMOS at 4.07 V of
+  gate-source voltage as its restore began (1268 ns), two latch flips in channel 4's window, the held
+  output 72.4 mV from the on-chip VDDH (4.1 mV from the supply), and `rx` 7.5 mV.
+- Causes: the operating-point start of entry 43, in all four channels; the hand-over and the n1
+  restore latches end 0.2 to 0.3 us after `rx_on`, inside the window that began at 2.55 us; and in the
+  receive hold the output sits on the keeper, which by design does not follow VDDH's dips.
+- Fixes: the bench starts each output at VDDH (`.ic`), burst C is armed at 2.7 us and judged from
+  2.75 us, and the latch nodes are named as the netlist has them. These were not rerun before the stop.
+  `array_quiet` stays in `signoff/pending` with its figure: the channel's receive judgement is
+  `array_quiet_rx` at its `rx`.
