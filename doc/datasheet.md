@@ -174,20 +174,22 @@ off. In transmit the clamp holds the DC block's far end at VSS and `rx` is held 
 
 ### Receive rows
 
-Each row's min, typical and max come from the CI run in the characteristics table below. The receive
-path and keeper are simulated from their schematics; every other block from its extraction.
+The figures (tt / ff / ss / ss_cold) are from the post logs of the clean-clone CI run of 2026-12-24,
+which did not end (its array bench failed; see `doc/design-notes.md`, entry 47); the characteristics
+table below is from the previous revision's run and does not hold these rows yet. The receive path and
+keeper are simulated from their schematics, every other block from its extraction.
 
 | row | limit | bench | what it judges |
 |---|---|---|---|
-| `noise` (locked) | at most 2.5 nV/rtHz | `noise` | output noise at 1.8 MHz in the receive hold, with the receiver attached |
-| `bias_hold` | within 50 mV | `rxhold` | the output against VDDH in the receive hold, from an operating point that the inputs force |
-| `rx_gain` | at least 0.85 | `rxac` | v(rx)/v(out) at 1.8 MHz |
-| `rx_noise` | at most 8 nV/rtHz | `rxac` | noise at `rx` referred to the echo source, Rm and the sources excluded (Rm's own is 22 nV/rtHz) |
-| `rx_isolation` | within 10 mV | `rxburst` | `rx` during four transmit pulses, from its value before them |
-| `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later |
-| `mim_max` | at most 4.0 V | `rxburst` | the largest voltage across any MIM of the IP, also at `ff`, 0 C with VL 3.135 V and floating 3.465 V |
-| `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`) |
-| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails |
+| `noise` (locked) | at most 2.5 nV/rtHz | `noise` | output noise at 1.8 MHz in the receive hold, with the receiver attached: 0.742 / 0.843 / 0.705 / 0.688 |
+| `bias_hold` | within 50 mV | `rxhold` | the output against VDDH in the receive hold, from an operating point that the inputs force: 0.21 / 12.6 / 2.39 / 0.06 mV |
+| `rx_gain` | at least 0.85 | `rxac` | v(rx)/v(out) at 1.8 MHz: 0.884 / 0.869 / 0.894 / 0.895 |
+| `rx_noise` | at most 8 nV/rtHz | `rxac` | noise at `rx` referred to the echo source, Rm and the sources excluded (Rm's own is 22 nV/rtHz): 5.31 / 6.29 / 4.65 / 4.90 |
+| `rx_isolation` | within 10 mV | `rxburst` | `rx` during four transmit pulses, from its value before them: 1.65 / 3.29 / 2.92 / 0.91 mV |
+| `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later: 1.66 / 8.00 / 2.27 / 1.21 mV |
+| `mim_max` | at most 4.0 V | `rxburst` | the largest voltage across any MIM of the IP: 3.39 / 3.57 / 3.21 / 3.22 V; 3.56 V at `ff`, 0 C with VL 3.135 V and floating 3.465 V |
+| `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`): at most 0.052 uA (VDDH) |
+| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails: 7.5 mV (tt), 2.0 mV (ff), from that run's rawfiles with the post rerun by hand after a naming fault; not yet a passing run |
 
 The 64-pulse burst with receive (`make rxburst-64`) is a record outside CI.
 
