@@ -2,9 +2,9 @@
 .subckt mantx_rxsw out rx rx_bias keep restore rx_on ar abr vfl vl vdd vss
 * junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
 
-* restore command xr: the restore, then on from its end until 200 to 300 ns after rx_on, so that the
-* series switch's channel charge at rx_on (15 mV on x and rx) goes to rx_bias. xrb = NOR(restore,
-* keep AND rxdb); minimum core gates
+* restore command xr: the restore, then on from its end until 170 to 470 ns after rx_on (ff at 0 C to
+* ss: the long NMOS's delay below), so that the series switch's channel charge at rx_on (15 mV on x
+* and rx) goes to rx_bias. xrb = NOR(restore, keep AND rxdb); minimum core gates
 XMAn1 xrb restore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMAn2 xrb keep xa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMAn3 xa rxdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5

@@ -287,7 +287,11 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
        (``quiet_supply_mv``). Both rows then failed on the circuit as it stood (``doc/design-notes.md``,
        entries 40 and 41): MP now turns on over about 2 ns and the high domain has 23.4 pF.
      - ``array_dip`` (at most 100 mV) and ``array_quiet`` (at most 50 mV) at every corner: 93.5 mV
-       and 40.2 mV at ``ff`` before CI.
+       and 40.2 mV at ``ff`` before CI. Since the receive path the quiet channel is in its receive
+       hold, on the keeper with MP off, and its output does not follow the on-chip VDDH's dips:
+       ``array_quiet`` reads 57.3 to 79.9 mV and stays in ``signoff/pending``; ``array_quiet_rx``
+       judges that channel at its ``rx`` (1.4 to 2.2 mV; the array runs of 2026-12-24 at every
+       corner, before the clean-clone CI).
    * - F1
      - ``hold`` froze the low-side latch instead of turning it off: with the output at VL as VDDH goes,
        MN's gate-source voltage stays near 6 V while VDDH is off; VDDH returning with ``ls_on`` high

@@ -17,8 +17,8 @@ from .raw import MeasureError
 CHANNELS = 4
 PULSES = 64
 STEP_S = 10e-9
-ARRAY_BURSTS = ("0.2u:0.8u:10n", "0.82u:1.25u:0", "2.7u:3.2u:0")
-ARRAY_QUIET = "4:2.75u:3.2u"
+ARRAY_BURSTS = ("0.2u:0.8u:10n", "0.82u:1.25u:0", "2.9u:3.4u:0")
+ARRAY_QUIET = "4:2.95u:3.4u"
 FIT_FILES = ("mantx_model.inc", "mantx_driver.osdi", "header.spice")
 COSIM = (("mantx_beam_array", "benches/cosim/mantx_beam_array_cosim.sv"),
          ("mantx_beam_burst", "benches/cosim/mantx_beam_burst_cosim.sv"))

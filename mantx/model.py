@@ -262,7 +262,10 @@ def pulse_run(corner, tag, on_model, start, edges):
     raw = "%s_pulse.raw" % tag
     replace = [(r"write\s+pulse\.raw\s.*", "write %s hs_on ls_on out" % raw)]
     if on_model:
+        # The model has no receive port: the bench's receiver (kit devices) goes with the transistors.
         replace += [(r"Xdut\s.*\bmantx_driver", "Ndut hs_on ls_on keep out vddh vl 0 mantx_model\n.include mantx_model.inc"),
+                    (r"Xreceiver\s.*\bbench_receiver", "* the bench's receiver is left out: the model has no rx port"),
+                    (r"\.include\s+\S*/benches/rx\.inc", "* benches/rx.inc is left out with it"),
                     (r"\.control", ".control\npre_osdi mantx_driver.osdi")]
     text = deck(corner, "benches/pulse.sp", not on_model, replace)
     run_ngspice(corner, "%s_pulse" % tag, text, [raw])

@@ -55,8 +55,8 @@ def _edges(starts, delay=3 * NS):
 def test_the_defaults_are_the_array_bench_windows():
     bursts, quiet, start = _settings()
     windows = [value for b in bursts for value in (b.t0, b.t1, b.step)]
-    assert windows == pytest.approx([200 * NS, 800 * NS, 10 * NS, 820 * NS, 1250 * NS, 0, 2700 * NS, 3200 * NS, 0])
-    assert quiet == (4, pytest.approx(2750 * NS), pytest.approx(3200 * NS))
+    assert windows == pytest.approx([200 * NS, 800 * NS, 10 * NS, 820 * NS, 1250 * NS, 0, 2900 * NS, 3400 * NS, 0])
+    assert quiet == (4, pytest.approx(2950 * NS), pytest.approx(3400 * NS))
     assert start == pytest.approx(150 * NS)
 
 

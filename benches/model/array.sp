@@ -9,33 +9,8 @@ Rvl   vl_s   vl 1
 
 * clock, 100 MHz, and the step grid, as in benches/array.sp
 Vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
-Vgclk gclk 0 pulse(0 1 5n 1p 1p 4.998n 10n)
+Vgclk gclk 0 pulse(0 1 5.001n 2n 2n 4n 10n)
 Rgclk gclk 0 1k
-
-* Step grids: ngspice lands a step on every corner of these pulse trains, so no step exceeds 0.1 ns
-* over 100 ns from 5 ns before each cluster of control edges (the beamformer's, the same at every
-* corner): hs_on after reset; bursts A and B, each edge; channel 4's restore and rx_on; burst C.
-* Elsewhere the step is up to 1 ns. Each grid sits half a step off the clock's corners.
-.param g1=100.05n g2=240.05n g3=520.05n g4=870.05n g5=1150.05n g6=1260.05n g7=2260.05n g8=2770.05n
-.param g9=3050.05n
-Vgrid1 grid1 0 pulse(0 1 {g1} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid1 grid1 0 1k
-Vgrid2 grid2 0 pulse(0 1 {g2} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid2 grid2 0 1k
-Vgrid3 grid3 0 pulse(0 1 {g3} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid3 grid3 0 1k
-Vgrid4 grid4 0 pulse(0 1 {g4} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid4 grid4 0 1k
-Vgrid5 grid5 0 pulse(0 1 {g5} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid5 grid5 0 1k
-Vgrid6 grid6 0 pulse(0 1 {g6} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid6 grid6 0 1k
-Vgrid7 grid7 0 pulse(0 1 {g7} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid7 grid7 0 1k
-Vgrid8 grid8 0 pulse(0 1 {g8} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid8 grid8 0 1k
-Vgrid9 grid9 0 pulse(0 1 {g9} 0.1n 0.1n 0.1n 0.4n 250)
-Rgrid9 grid9 0 1k
 
 * reset released at 12 ns; transmit throughout
 Vrst rst_n 0 pwl(0 0 11.9n 0 12.1n {vdd})
@@ -48,7 +23,7 @@ Varm   arm   0 pwl(0 {vdd} {tarm_a1} {vdd} {tarm_a1+0.2n} 0 {tarm_b0} 0 {tarm_b0
 + {tarm_b1} {vdd} {tarm_b1+0.2n} 0 {tarm_c0} 0 {tarm_c0+0.2n} {vdd} {tarm_c1} {vdd} {tarm_c1+0.2n} 0)
 Vsteer steer 0 pwl(0 {vdd} {tsteer} {vdd} {tsteer+0.2n} 0)
 Vquiet quiet 0 pwl(0 0 {tquiet} 0 {tquiet+0.2n} {vdd})
-.param tarm_a1=400n tarm_b0=600n tarm_b1=1000n tarm_c0=2700n tarm_c1=3000n tsteer=600n tquiet=1200n
+.param tarm_a1=400n tarm_b0=600n tarm_b1=1000n tarm_c0=2900n tarm_c1=3200n tsteer=600n tquiet=1200n
 
 * fire = arm and ready, one gate delay after ready
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -107,8 +82,8 @@ set num_threads=1
 pre_osdi mantx_driver.osdi
 save hs_on1 ls_on1 out1 hs_on2 ls_on2 out2 hs_on3 ls_on3 out3 hs_on4 ls_on4 out4
 save vddh vl vddh_s vl_s ready
-* 0.1 ns at most over the grids, 1 ns elsewhere, as in benches/array.sp
-tran 20p 3200n 0 1n
+* 0.1 ns at most, as in benches/array.sp
+tran 20p 3400n 0 0.1n
 set filetype=binary
 write model_array.raw
 .endc

@@ -9,7 +9,7 @@ Rvl   vl_s   vl 1
 
 * clock, 100 MHz, and the step grid, as in benches/array.sp
 Vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
-Vgclk gclk 0 pulse(0 1 5n 1p 1p 4.998n 10n)
+Vgclk gclk 0 pulse(0 1 5.001n 2n 2n 4n 10n)
 Rgclk gclk 0 1k
 
 * reset released at 12 ns; transmit throughout

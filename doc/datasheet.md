@@ -155,8 +155,9 @@ output.
    cycles, `keep` and `restore` rise. For 100 cycles (1 us) the restore sets the DC block's nodes at
    the top of their transmit swing (n1 to VFL, n2 to VL, x to `rx_bias`) while MP holds the output.
 2. `restore` and `hs_on` fall together; the keeper, already on, holds the output, and a hand-over
-   device inside `mantx_keep` holds it firmly until about 0.2 us after `rx_on`, so that MP's turn-off
-   charge does not settle through the keeper while the receiver listens.
+   device inside `mantx_keep` holds it firmly until 0.17 to 0.47 us after `rx_on` (`ff` at 0 C to `ss`,
+   the array runs of 2026-12-24 before the clean-clone CI), so that MP's turn-off charge does not
+   settle through the keeper while the receiver listens.
 3. Two cycles later `rx_on` rises: the series switch closes. `ready` rises with it.
 4. `tx` rises: `rx_on` falls first; two cycles later `hs_on` rises and `keep` falls, which turns the
    clamp on, and only then does the channel follow `pulse`.

@@ -600,3 +600,32 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   2.75 us, and the latch nodes are named as the netlist has them. These were not rerun before the stop.
   `array_quiet` stays in `signoff/pending` with its figure: the channel's receive judgement is
   `array_quiet_rx` at its `rx`.
+
+## 48. The landing CI of the receive path: the model's deck and the slow stretch
+- Seen: the landing CI run of 3030a29 ended SIGNOFF FAIL. `model_delay` gave no value at any corner:
+  ngspice stopped on the model's pulse deck with "unknown subckt" for the bench's receiver. The
+  clean-clone run of 0437a79 had the same failure in its model logs; it was missed when that run's
+  logs were read. `array` was 0 at `ss` alone: two latch flips in channel 4's quiet window, the
+  hand-over and the n1 restore ending at 2756 ns.
+- Causes: the model's pulse deck is the transistor bench with the driver replaced by the model, and it
+  kept the receiver, whose input NMOS is a kit 1.8 V device that the model run does not load. The
+  restore stretch after `rx_on` is a long NMOS discharging a MIM: 170 ns at `ff`, 0 C, 208 ns at
+  `ff`, 278 ns at `tt`, 447 ns at `ss_cold` and 471 ns at `ss`, not the 0.2 to 0.3 us of entry 46.
+  At `ss` it ended 6 ns into the window that began at 2.75 us.
+- Fixes: `mantx/model.py` leaves the receiver and its include out of the model's deck (the model has
+  no `rx` port). Burst C is armed at 2.9 us and judged from 2.95 us; the run ends at 3.4 us.
+  `array` is 1 at every corner and at `ff`, 0 C (the array runs of 2026-12-24, before the clean-clone
+  CI); `model_delay` 2.84% at `tt` (one run).
+- Time: the array bench now steps at most 0.1 ns throughout, without grids over the control edges.
+  Each grid corner cost about 4.5 steps a 0.1 ns (ngspice cuts the step after a breakpoint to a tenth
+  of the gap to the next and climbs back), more than a uniform 0.1 ns step. The clock's step grid had
+  1 ps edges on both 50% points, and each cut the step after it to 0.1 fs, some 20 steps a corner; it
+  now has one corner 1 ps after each rising 50% point and the others 2 ns from the clock's corners
+  (function, rxburst, rxburst64, the array and the model's array decks alike). A first try, a
+  triangle wave with no flat top, set no breakpoints in ngspice at all: the model's record moved its
+  control edges 50 ps, and `array_skew` read 0.0239 ns at `ss_cold` (0.0075 ns with the grid).
+- Checks, each one run: the array at `tt` with uniform steps against the grids, the same stimulus,
+  moved no figure by more than 0.1% in 32% less time; the new clock grid against the old moved no
+  figure of `function` (`ss_cold`) or `rxburst` (`ff` and its crossing) by more than 0.1%, in 12% and
+  11% less time. `array` then met every row at every corner but `array_quiet` (pending), in
+  21.5 minutes a run.
