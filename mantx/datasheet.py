@@ -179,7 +179,8 @@ def plot_pulse(path, png):
         ax.grid(True, lw=0.3)
     for row in range(3):
         axes[row, 1].legend(loc="right", fontsize=7)
-    fig.suptitle("Transmit pulse at tt, 1.8 MHz, 15 pF CMUT load (every block extracted)", fontsize=9)
+    fig.suptitle("Transmit pulse at tt, 1.8 MHz, 15 pF CMUT load "
+                 "(drawn blocks extracted, receive path from its schematic)", fontsize=9)
     stamp(fig, path)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(png, dpi=90)
@@ -210,7 +211,7 @@ def plot_corners(values, png, source):
     ax.set_ylim(0, 14)
     ax.legend(fontsize=7, ncol=4, loc="upper left")
     ax.grid(True, axis="y", lw=0.3)
-    ax.set_title("Delay and edges at each corner (every block extracted)", fontsize=9)
+    ax.set_title("Delay and edges at each corner\n(drawn blocks extracted, receive path from its schematic)", fontsize=9)
     stamp(fig, source)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(png, dpi=90)

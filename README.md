@@ -72,64 +72,64 @@ their DC block alone is 36 MIMs of 30 x 30 um, listed in `signoff/pending`).
 ## Results
 
 This revision adds the receive path (`mantx_keep`, `mantx_rxsw`, the sequencer's receive sequence;
-`doc/datasheet.md`, "Receive"; `doc/design-notes.md`, entries 43 to 46). Its DC block adds about 7 pF to
-the output in transmit, which moves the delay, edge and power rows. The rows that this revision's
-clean-clone CI run (2026-12-24) had finished when this page was written are updated from its post logs
-and marked "(2026-12-24)"; every other figure in the tables is from the previous revision's run
-(2026-12-23) and has not been rerun here. The receive rows and their figures are in the datasheet.
+`doc/datasheet.md`, "Receive"; `doc/design-notes.md`, entries 43 to 48). Its DC block adds about 7 pF to
+the output in transmit, which moves the delay, edge and power rows.
 
-The figures below not marked otherwise come from the previous revision's run: a clean clone, `bash .ci/run` with an empty
-HOME on 2026-12-23, which runs `make test`: pytest, then `signoff run` on each block's own
-configuration and on `signoff/mantx.toml`, all SIGNOFF PASS. In the driver's run **every block is
-simulated from its extracted layout** (the two translators, both cores, the output stage and the VL
-switch) except the receive path and keeper, which this revision adds as schematics; only the loads of the nets between blocks are estimates and the decoupling MIMs are
-schematic devices (signoff calls such netlists "configured"). The `function`, `reset_first` and
-`array` benches are driven through d_cosim by the sequencer or the beamformer; the other benches drive
-the controls directly. "Worst" is over the corners that the row names (tt, ss, ss_cold, ff unless
-said). The datasheet (`doc/datasheet.md`) gives min, typical and max of each row from the same run.
+The figures below come from this revision's run: a clean clone, `bash .ci/run` with an empty HOME on
+2026-12-24, which runs `make test`: pytest (297 passed), then `signoff run` on each block's own
+configuration (all SIGNOFF PASS) and on `signoff/mantx.toml` (SIGNOFF OPEN: every row met but
+`array_quiet`, listed in `signoff/pending`). In the driver's run **every block is simulated from its
+extracted layout** (the two translators, both cores, the output stage and the VL switch) except the
+receive path and keeper, which are not drawn yet and run from their schematics; only the loads of the
+nets between blocks are estimates and the decoupling MIMs are schematic devices (signoff calls such
+netlists "configured"). The `function`, `reset_first`, `rxburst` and `array` benches are driven
+through d_cosim by the sequencer or the beamformer; the other benches drive the controls directly.
+"Worst" is over the corners that the row names (tt, ss, ss_cold, ff unless said). The datasheet
+(`doc/datasheet.md`) gives min, typical and max of each row from the same run, and the receive rows.
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
 | function, typical alone and every corner | 1 | 1 | met, extracted |
-| largest VGS, any transistor, any instant | 3.6 V | 3.566 V (ff, 2026-12-24) | met, extracted |
-| largest VDS | 10 V | 9.516 V (ff, 2026-12-24) | met, extracted |
+| largest VGS, any transistor, any instant | 3.6 V | 3.565 V (ff) | met, extracted |
+| largest VDS | 10 V | 9.516 V (ff) | met, extracted |
 | output devices conducting together | 0 ns | 0 ns | met, extracted |
 | start-up, both supply orders | 1 | 1 | met, extracted |
-| delay, rising output | 12 ns | 5.29 ns (ss, 2026-12-24) | met, extracted |
-| delay, falling output | 12 ns | 5.71 ns (ss, 2026-12-24) | met, extracted |
-| output rise 10-90% | 20 ns | 5.64 ns (ss, 2026-12-24) | met, extracted |
-| output fall 90-10% | 20 ns | 6.17 ns (ss, 2026-12-24) | met, extracted |
-| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.032 uA (VDDH, output high) | met, extracted |
-| power at 1.8 MHz (tt) | 3.0 mW | 2.20 mW (2026-12-24) | met, extracted |
-| receive noise at 1.8 MHz, estimated from .noise, in the keeper's receive hold | 2.5 nV/rtHz | 0.843 nV/rtHz (ff, 2026-12-24) | met, extracted |
+| delay, rising output | 12 ns | 5.29 ns (ss) | met, extracted |
+| delay, falling output | 12 ns | 5.71 ns (ss) | met, extracted |
+| output rise 10-90% | 20 ns | 5.64 ns (ss) | met, extracted |
+| output fall 90-10% | 20 ns | 6.17 ns (ss) | met, extracted |
+| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.063 uA (VDDH, output high) | met, extracted |
+| power at 1.8 MHz (tt) | 3.0 mW | 2.20 mW | met, extracted |
+| receive noise at 1.8 MHz, estimated from .noise, in the keeper's receive hold | 2.5 nV/rtHz | 0.843 nV/rtHz (ff) | met, extracted |
 | latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met, extracted |
-| model delay against extracted transistors, worse edge | 15 % | 3.25 % (ff) | met, **model** against transistors |
-| sequencer: failed checks of its self-checking bench | 0 | 0 of 1,365,745 | met |
+| model delay against extracted transistors, worse edge | 15 % | 4.98 % (ss) | met, **model** against transistors |
+| sequencer: failed checks of its self-checking bench | 0 | 0 of 10,236,225 | met |
 | sequencer: unknown output bits in the reset test | 0 | 0 | met |
-| sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 5.623 / 7.071 ns | met |
-| sequencer routed, hold slack at slow / fast | at least 0 | 0.610 / 0.149 ns | met |
+| sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 4.071 / 6.964 ns | met |
+| sequencer routed, hold slack at slow / fast | at least 0 | 0.643 / 0.162 ns | met |
 | sequencer: routing violations | 0 | 0 | met |
-| stretch: delay at slow | 8 ns | 5.71 ns (ss, 2026-12-24) | met (gates nothing) |
-| stretch: edges at 5 MHz | 15 ns | 3.66 ns (ss) | met (gates nothing) |
+| stretch: delay at slow | 8 ns | 5.71 ns (ss) | met (gates nothing) |
+| stretch: edges at 5 MHz | 15 ns | 6.17 ns (ss) | met (gates nothing) |
 
 The project's own rows (not locked), in the same run:
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.29 ns (ss_cold, 2026-12-24) | met, extracted |
-| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.14 ns | met, extracted |
-| `powerdown`: supplies removed; VDDH cycled with the output at VDDH or at VL, `ls_on` pulsed or held while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.64 mA, ff, 0 C) | met, extracted |
+| `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.29 ns (ss_cold) | met, extracted |
+| `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.16 ns | met, extracted |
+| `powerdown`: supplies removed; VDDH cycled with the output at VDDH or at VL, `ls_on` pulsed or held while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.63 mA, ff, 0 C) | met, extracted |
 | `powerdown_crossing`: the same at ff, 0 C, VL 3.135 V, floating 3.465 V | 1 | 1 (3.561 V) | met, extracted |
-| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.025 uA (VL, ff) | met, extracted |
+| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.037 uA (VL, ff) | met, extracted |
 | `vlsw_reopen`: the VL switch opens before VDDH falls below VL - 0.3 V | at least 0 V | 0.295 V (ss_cold) | met, extracted |
 | `reset_first`: reset released into a transmit pulse from the power-up state; stress and overlap | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.561 V) | met, extracted |
 | `sizing_margin`: least latch-flip margin, equations (1) and (2) | at least 1.5 | 1.996 (ss_cold) | met, drawn sizes |
-| `beam_bench`, `beam_reset`: the beamformer's failed checks and unknown bits | 0 | 0 of 3,251,484; 0 | met |
-| `beam_flow_*`: the beamformer (N = 8) routed: setup and hold slack at slow / fast, violations | at least 0; 0 | 3.392 / 6.271 ns; 0.605 / 0.148 ns; 0 | met |
-| `array`: four channels on shared rails, each doing its job; stress, overlap, the quiet channel's latches | 1 | 1, also at ff, 0 C (MSW 3.520 V) | met, extracted |
-| `array_skew`: edge spacing less the programmed 10 ns steps | 0.5 ns | 0.0096 ns (ss) | met, extracted |
-| `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 93.5 mV (ff) | met, extracted |
-| `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 40.2 mV (ff); 67.9 mV against the supply | met, extracted |
+| `beam_bench`, `beam_reset`: the beamformer's failed checks and unknown bits | 0 | 0 of 10,969,498; 0 | met |
+| `beam_flow_*`: the beamformer (N = 8) routed: setup and hold slack at slow / fast, violations | at least 0; 0 | 2.610 / 6.000 ns; 0.564 / 0.132 ns; 0 | met |
+| `array`: four channels on shared rails, each doing its job; stress, overlap, the quiet channel's latches | 1 | 1, also at ff, 0 C (MSW 3.530 V) | met, extracted |
+| `array_skew`: edge spacing less the programmed 10 ns steps | 0.5 ns | 0.0091 ns (ss) | met, extracted |
+| `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 97.2 mV (ff) | met, extracted |
+| `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 79.9 mV (ff); 3.4 mV against the supply | **missed**, in `signoff/pending` (the channel is in its receive hold, on the keeper, by design) |
+| `array_quiet_rx`: the held channel's `rx` while the others pulse | 10 mV | 2.17 mV (ff) | met, extracted |
 
 Each drawn block's own row, in its own configuration at every corner on its extraction, all met:
 `core_flip` and `ls_core_flip` (40 mismatch samples at each corner; slowest flip 3.42 ns),
@@ -137,14 +137,17 @@ Each drawn block's own row, in its own configuration at every corner on its extr
 full rules, and its LVS matches.
 
 The crossings of the supply ranges (`make crossings`, `doc/crossings.md`, outside CI) were last run on
-the previous revision (2026-12-22), where every bench ran and every row held, and not on this one. In
-this run, over the corners and the rows' own crossings, the largest |VGS| is 3.561 V (the low-side
-latch PMOS in `reset_first` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating swing), the largest
-|VDS| 9.518 V (`array` at `ff`, 0 C), and the least gate dead time 6.14 ns (`ss_cold`, mismatch). Each design
-failure met on the way is in `doc/design-notes.md`. Faults A to E (a latch sizing slip and the output
-PMOS's fingers dropped, each in the schematic and the layout script alike; a well drawn into the deep
-n-well; the sequencer's dead counter reset to zero; the beamformer's delay timer loaded one cycle long)
-are each caught in the same run. `signoff/pending`, which CI prints, lists nothing open.
+an earlier revision (2026-12-22, without the receive path), where every bench ran and every row held,
+and not on this one. In this run, over the corners and the rows' own crossings, the largest |VGS| is
+3.566 V (the PMOS of the receive path's `rx_on` translator in `rxburst` at `ff`), the largest |VDS|
+9.525 V (the keeper's shifter NMOS in `rxburst` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating
+swing), and the least gate dead time 6.16 ns (`ss_cold`, mismatch). Each design failure met on the
+way is in `doc/design-notes.md`. Faults A to F (a latch sizing slip and the output PMOS's fingers
+dropped, each in the schematic and the layout script alike; a well drawn into the deep n-well; the
+sequencer's dead counter reset to zero; the beamformer's delay timer loaded one cycle long; the
+receive path's series switch gated from the wrong translator output) are each caught in the same run.
+`signoff/pending`, which CI prints, lists `array_quiet` and the two receive blocks not yet drawn.
+The run's user time was 448 minutes, over the 200 that CI aims at (`doc/design-notes.md`, entry 48).
 
 ## Commands
 

@@ -124,8 +124,8 @@ falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH st
 `ls_on` says: a pull-down gated by the switch's `hold` flag commands the low-side latch off, so the
 output NMOS's gate sits at VL. The output and MN's source follow VDDH down through the output PMOS's
 drain junction to 0.3 to 0.6 V above ground. VL, the low floating rail and the core each draw at most
-2 uA meanwhile (`vddh_off_ua` row; 0.025 uA from VL at `ff`, every block extracted, `signoff sim` of
-`powerdown` on 2026-12-23).
+2 uA meanwhile (`vddh_off_ua` row; 0.037 uA from VL at `ff`, the clean-clone CI run of
+2026-12-24).
 
 When VDDH returns, the switch closes, but the low side stays off until `hs_on` has been high: its first
 turn-on then finds the output at VDDH, not below VL, where it would take MN's gate-source voltage past
@@ -175,9 +175,8 @@ off. In transmit the clamp holds the DC block's far end at VSS and `rx` is held 
 
 ### Receive rows
 
-The figures (tt / ff / ss / ss_cold) are from the post logs of the clean-clone CI run of 2026-12-24,
-which did not end (its array bench failed; see `doc/design-notes.md`, entry 47); the characteristics
-table below is from the previous revision's run and does not hold these rows yet. The receive path and
+The figures (tt / ff / ss / ss_cold) are from the clean-clone CI run of 2026-12-24 (`bash .ci/run`,
+SIGNOFF OPEN with `array_quiet` pending), as is the characteristics table below. The receive path and
 keeper are simulated from their schematics, every other block from its extraction.
 
 | row | limit | bench | what it judges |
@@ -190,9 +189,13 @@ keeper are simulated from their schematics, every other block from its extractio
 | `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later: 1.66 / 8.00 / 2.27 / 1.21 mV |
 | `mim_max` | at most 4.0 V | `rxburst` | the largest voltage across any MIM of the IP: 3.39 / 3.57 / 3.21 / 3.22 V; 3.56 V at `ff`, 0 C with VL 3.135 V and floating 3.465 V |
 | `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`): at most 0.052 uA (VDDH) |
-| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails: 7.5 mV (tt), 2.0 mV (ff), from that run's rawfiles with the post rerun by hand after a naming fault; not yet a passing run |
+| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails: 2.00 / 2.17 / 1.42 / 1.67 mV |
 
-The 64-pulse burst with receive (`make rxburst-64`) is a record outside CI.
+The 64-pulse burst with receive (`make rxburst-64`, design review Y4) is a record outside CI, at `ff`,
+0 C with VL 3.135 V and floating 3.465 V. Its one run (2026-12-24, 41 minutes) gave every commanded
+gate transition (130 / 128), `rx_isolation` 1.36 mV, `rx_recovery` 2.21 mV, the largest MIM voltage
+3.556 V (the high-side core's decoupling in a transmit edge; the DC block's are lower), |VGS| at most
+3.556 V and |VDS| at most 9.524 V.
 
 ## Array mode
 
@@ -231,27 +234,33 @@ through at most 10 ohm, the core through 1 ohm. Each channel carries its own dec
 VDDH to VFH and 19.8 pF from VFL to VL. When several channels switch on one edge, their output
 currents step the on-chip VDDH down and VL up: 92 mV and 74 mV with four channels at
 `tt`. The floating swings follow, and each dips from its own value before the edge by at most the
-`array_dip` figure below. A channel held in receive follows its on-chip VDDH within the
-`array_quiet` figure; against the supply it moves with the shared feed (`quiet_supply_mv`).
+`array_dip` figure below. A channel held in receive sits on its keeper with MP off: its output stays
+within a few mV of the supply's VDDH (`quiet_supply_mv`) and does not follow the on-chip dips, so the
+`array_quiet` row, written when MP held that channel, is missed and listed in `signoff/pending`; the
+channel's receive is judged at its `rx` (`array_quiet_rx`).
 
 The array bench (`benches/array.sp`) puts four `mantx_driver`s, each with its CMUT, on such feeds, with
 `mantx_beam` (N = 4) driving them through ngspice's d_cosim and each control through 200 ohm. In one
 run it fires three one-pulse bursts at `half` = 28 and `dead` = 0, each on the first cycle that `ready`
 allows: delays of 0, 1, 2 and 3 cycles first after reset, then the four together, then three with
-channel 4 held in receive. Every block is extracted. Rows of the clean-clone CI run of 2026-12-23 (`bash .ci/run`, every row met; the `ff`, 0 C column is `array_cold`, whose one row is `array`):
+channel 4 held in receive. Every block is extracted but the receive path and keeper (schematics).
+Rows of the clean-clone CI run of 2026-12-24 (`bash .ci/run`; the `ff`, 0 C column is `array_cold`,
+whose one row is `array`):
 
 | row | limit | tt | ss | ss_cold | ff | ff, 0 C |
 |---|---|---|---|---|---|---|
 | `array`: every channel follows each control within 12 ns with its gate transitions, no stress, no overlap, the quiet channel's latches hold | 1 | 1 | 1 | 1 | 1 | 1 (`array_cold`) |
-| `array_skew`: edge spacing less the programmed steps | at most 0.5 ns | 0.0063 | 0.0096 | 0.0064 | 0.0078 | 0.0055 |
-| `array_dip`: largest floating swing dip at an edge, high / low swing | at most 100 mV | 84.4 / 79.3 | 67.6 / 64.2 | 73.9 / 71.8 | 93.5 / 82.4 | 101.8 / 91.9 (not judged) |
-| `array_quiet`: the held output against the on-chip VDDH | at most 50 mV | 37.2 | 29.2 | 32.6 | 40.2 | 44.9 |
-| `quiet_supply_mv`: the same against the supply (printed, no row) | | 62.4 | 48.4 | 54.5 | 67.9 | 76.6 |
-| largest delay of any channel's edge | at most 12 ns | 3.54 | 4.53 | 4.25 | 3.31 | 2.95 |
-| largest VGS / VDS of any device of any channel | 3.6 / 10 V | 3.386 / 9.016 | 3.212 / 8.513 | 3.215 / 8.517 | 3.557 / 9.513 | 3.558 / 9.518 |
+| `array_skew`: edge spacing less the programmed steps | at most 0.5 ns | 0.0072 | 0.0091 | 0.0075 | 0.0074 | 0.0062 |
+| `array_dip`: largest floating swing dip at an edge, high / low swing | at most 100 mV | 87.9 / 80.0 | 70.2 / 65.1 | 77.2 / 73.2 | 97.2 / 82.9 | 106.1 / 92.5 (not judged) |
+| `array_quiet`: the held output against the on-chip VDDH (missed, `signoff/pending`) | at most 50 mV | 72.6 | 57.3 | 63.0 | 79.9 | 88.5 |
+| `quiet_supply_mv`: the same against the supply (printed, no row) | | 3.2 | 3.1 | 2.9 | 3.4 | 3.7 |
+| `array_quiet_rx`: the held channel's `rx`, largest move during burst C | at most 10 mV | 2.00 | 1.42 | 1.67 | 2.17 | 2.51 |
+| largest delay of any channel's edge | at most 12 ns | 4.53 | 5.81 | 5.39 | 4.20 | 3.74 |
+| largest VGS / VDS of any device of any channel | 3.6 / 10 V | 3.387 / 9.021 | 3.213 / 8.515 | 3.214 / 8.518 | 3.565 / 9.516 | 3.558 / 9.524 |
 
 MSW's gate-source voltage (its gate sits at VSS, so it is `vls`) is largest with four falling edges
-together on the shared VL feed: 3.519 V at `ff` and 3.520 V at `ff`, 0 C in the same run, within 3.6 V with MSW as drawn for one channel (design review X2).
+together on the shared VL feed: 3.527 V at `ff` and 3.530 V at `ff`, 0 C in the same run, within 3.6 V
+with MSW as drawn for one channel (design review X2).
 
 ### The long record on the model
 
@@ -259,22 +268,24 @@ The transistor bench gives each channel one pulse a burst. The long record runs 
 Verilog-A model instead (`make array-model`, outside CI): a 64-pulse burst at 1.786 MHz on four
 channels steered 10 ns apart, on one VDDH and one VL feed of 1 ohm each. At `tt` every channel gives
 all 64 pulses, each output edge keeps its programmed 10 ns step to within 0.01 ns across the burst, and
-the worst delays stay at 3.45 ns (rise) and 3.40 ns (fall). Since the steered edges do not overlap,
-the shared VDDH droops at most 24 mV and VL lifts at most 21 mV. After the last pulse each output
-settles within 1 mV of VDDH in about 0.3 us. On the array bench's own stimulus the model's skew is
-0.0071 ns against the transistors' 0.0063 ns at `tt`. These figures come from the model run in
-`build/array_model/` of 2026-12-23 (`doc/design-notes.md`, entry 42).
+the worst delays stay at 4.28 ns (rise) and 4.39 ns (fall). Since the steered edges do not overlap,
+the shared VDDH droops at most 25 mV and VL lifts at most 22 mV. After the last pulse each output
+settles within 1 mV of VDDH in about 0.3 us (the record holds `hs_on` high after the burst; it does
+not enter the receive hold). On the array bench's own stimulus the model's skew is 0.0081 ns against
+the transistors' 0.0072 ns at `tt`. These figures come from one model run of 2026-12-24 (`python3 -m
+mantx.array_model` with the fit and the transistor array of the clean-clone CI run's `tt`).
 
 ## Absolute maximum ratings
 
 mantx was not simulated outside its operating conditions, so no rating beyond them is given. Over the
 operating conditions every transistor stays within the limits that the design holds: |VGS| at most
-3.6 V and |VDS| at most 10 V at every instant. In the clean-clone CI run of 2026-12-23 (every block
-extracted), over the four corners and the rows' own crossings, the largest values are 3.561 V of
-|VGS|, on the low-side latch PMOS in `reset_first` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating
-swing, and 9.518 V of |VDS|, in `array` at `ff`, 0 C. At the locked corners alone they are 3.557 V and
-9.514 V (`ff`). The wider crossing runs of `doc/crossings.md` are the previous revision's (2026-12-22:
-3.562 V and 9.521 V) and were not run on this one.
+3.6 V and |VDS| at most 10 V at every instant. In the clean-clone CI run of 2026-12-24 (every block
+extracted but the receive path and keeper), over the four corners and the rows' own crossings, the
+largest values are 3.566 V of |VGS|, on the PMOS of the receive path's `rx_on` translator in
+`rxburst` at `ff`, and 9.525 V of |VDS|, on the keeper's shifter NMOS in `rxburst` at `ff`, 0 C, VL
+3.135 V against a 3.465 V floating swing. At the locked corners alone they are 3.565 V and 9.516 V
+(`function`, `ff`). The wider crossing runs of `doc/crossings.md` are an earlier revision's
+(2026-12-22: 3.562 V and 9.521 V, without the receive path) and were not run on this one.
 
 ## Operating conditions
 
@@ -293,42 +304,55 @@ high), `ss_cold` (the same at 0 C) and `ff` (85 C, high supplies, resistors and 
 
 ## Electrical characteristics
 
-Every figure below comes from one run, the clean-clone CI run of this revision on 2026-12-23
-(`bash .ci/run`, which runs `make test`; `build/signoff/mantx`, SIGNOFF PASS). The transistor figures come from the whole driver with **every
-block extracted** from its layout (the translators, both cores, the output stage and the VL switch);
-only the loads of the nets between blocks are estimates, and the decoupling MIMs are schematic
-devices. The `function` and `reset_first` benches are driven by the sequencer through ngspice's
-d_cosim; the other benches drive the controls directly, through 200 ohm with 200 ps edges. "typ" is
+Every figure below comes from one run, the clean-clone CI run of this revision on 2026-12-24
+(`bash .ci/run`, which runs `make test`; `build/signoff/mantx`, SIGNOFF OPEN: every row met but
+`array_quiet`, listed in `signoff/pending`). The transistor figures come from the whole driver with
+**every block extracted** from its layout (the translators, both cores, the output stage and the VL
+switch) but the receive path and keeper, simulated from their schematics; only the loads of the nets
+between blocks are estimates, and the decoupling MIMs are schematic devices. The `function`,
+`reset_first` and `rxburst` benches are driven by the sequencer, the `array` bench by the
+beamformer, through ngspice's d_cosim; the other benches drive the controls directly, through 200 ohm with 200 ps edges. "typ" is
 the `tt` value; min and max are over the corners in the condition column. The noise figure is an
 estimate from .noise, since ngspice has no periodic noise analysis.
 
 <!-- characteristics: generated by `make datasheet` (mantx/datasheet.py); do not edit by hand -->
 | parameter | condition | min | typ (tt) | max | limit | unit | from |
 |---|---|---|---|---|---|---|---|
-| Delay, control 50% to output 50%, rising output | every corner | 3.175 | 3.476 | 4.473 | at most 12 | ns | transistors, every block extracted |
-| Delay, control 50% to output 50%, falling output | every corner | 3.265 | 3.494 | 4.468 | at most 12 | ns | transistors, every block extracted |
-| Output rise time, 10% to 90% | every corner | 2.678 | 2.731 | 3.337 | at most 20 | ns | transistors, every block extracted |
-| Output fall time, 90% to 10% | every corner | 3.045 | 3.045 | 3.659 | at most 20 | ns | transistors, every block extracted |
-| Output rise time at 5 MHz (stretch row, gates nothing) | every corner | 2.676 | 2.729 | 3.334 | at most 15 | ns | transistors, every block extracted |
-| Output fall time at 5 MHz (stretch row, gates nothing) | every corner | 3.044 | 3.044 | 3.659 | at most 15 | ns | transistors, every block extracted |
-| Gap between the output gates, 10 ns between the controls | every corner | 6.289 | 7.516 | 8.062 | at least 5 | ns | transistors, every block extracted |
-| The same gap, least of 40 mismatch samples | ss_cold | 6.144 |  | 6.45 | at least 5 | ns | transistors, every block extracted |
-| Output devices conducting together | every corner | 0 | 0 | 0 | at most 0 | ns | transistors, every block extracted |
-| Largest VGS of any transistor | every corner | 3.21 | 3.384 | 3.557 | at most 3.6 | V | transistors, every block extracted |
-| Largest VDS of any transistor | every corner | 8.513 | 9.015 | 9.513 | at most 10 | V | transistors, every block extracted |
-| Power from VDDH, floating rails and core, 1.8 MHz | tt | 1.524 | 1.524 | 1.524 | at most 3 | mW | transistors, every block extracted |
-| Receive-hold output noise at 1.8 MHz (estimated from .noise) | every corner | 0.761 | 0.79 | 0.9733 | at most 2.5 | nV/rtHz | transistors, every block extracted |
-| Static current, VDDH, output high | ff | 0.03189 |  | 0.03189 | at most 2 | uA | transistors, every block extracted |
-| Static current, VDDH, output low | ff | 0.02604 |  | 0.02604 | at most 2 | uA | transistors, every block extracted |
-| Static current, VL, output high | ff | 0.000235 |  | 0.000235 | at most 2 | uA | transistors, every block extracted |
-| Static current, VL, output low | ff | 0.007472 |  | 0.007472 | at most 2 | uA | transistors, every block extracted |
-| Static current, high floating rail, output high | ff | 0.0008142 |  | 0.0008142 | at most 2 | uA | transistors, every block extracted |
-| Static current, high floating rail, output low | ff | 0.0007576 |  | 0.0007576 | at most 2 | uA | transistors, every block extracted |
-| Static current, low floating rail, output high | ff | 0.004182 |  | 0.004182 | at most 2 | uA | transistors, every block extracted |
-| Static current, low floating rail, output low | ff | 0.006621 |  | 0.006621 | at most 2 | uA | transistors, every block extracted |
-| Static current, core, output high | ff | 0.0001749 |  | 0.0001749 | at most 2 | uA | transistors, every block extracted |
-| Static current, core, output low | ff | 0.0001748 |  | 0.0001748 | at most 2 | uA | transistors, every block extracted |
-| Model delay error against the transistors, worse edge | every corner | 2.259 | 2.875 | 3.246 | at most 15 | % | model against transistors |
+| Delay, control 50% to output 50%, rising output | every corner | 3.761 | 4.153 | 5.294 | at most 12 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Delay, control 50% to output 50%, falling output | every corner | 4.125 | 4.447 | 5.708 | at most 12 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output rise time, 10% to 90% | every corner | 4.107 | 4.39 | 5.642 | at most 20 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output fall time, 90% to 10% | every corner | 4.835 | 4.896 | 6.17 | at most 20 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output rise time at 5 MHz (stretch row, gates nothing) | every corner | 4.104 | 4.386 | 5.635 | at most 15 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output fall time at 5 MHz (stretch row, gates nothing) | every corner | 4.834 | 4.895 | 6.169 | at most 15 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Gap between the output gates, 10 ns between the controls | every corner | 6.295 | 7.525 | 8.071 | at least 5 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| The same gap, least of 40 mismatch samples | ss_cold | 6.164 |  | 6.407 | at least 5 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output devices conducting together | every corner | 0 | 0 | 0 | at most 0 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Largest VGS of any transistor | every corner | 3.211 | 3.386 | 3.565 | at most 3.6 | V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Largest VDS of any transistor | every corner | 8.515 | 9.021 | 9.516 | at most 10 | V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Power from VDDH, floating rails and core, 1.8 MHz | tt | 2.197 | 2.197 | 2.197 | at most 3 | mW | transistors, every block extracted but the receive path and keeper (schematics) |
+| Receive-hold output noise at 1.8 MHz (estimated from .noise) | every corner | 0.6877 | 0.7422 | 0.8433 | at most 2.5 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VDDH, output high | ff | 0.06283 |  | 0.06283 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VDDH, output low | ff | 0.05728 |  | 0.05728 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, output high | ff | 0.009979 |  | 0.009979 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, output low | ff | 0.0174 |  | 0.0174 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, output high | ff | 0.001167 |  | 0.001167 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, output low | ff | 0.001111 |  | 0.001111 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, low floating rail, output high | ff | 0.00714 |  | 0.00714 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, low floating rail, output low | ff | 0.009595 |  | 0.009595 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, output high | ff | 0.001141 |  | 0.001141 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, output low | ff | 0.001141 |  | 0.001141 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VDDH, receive hold | ff | 0.05243 |  | 0.05243 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, receive hold | ff | 0.01048 |  | 0.01048 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, receive hold | ff | 0.000855 |  | 0.000855 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, low floating rail, receive hold | ff | 0.007143 |  | 0.007143 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, receive hold | ff | 0.0008359 |  | 0.0008359 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output against VDDH in the receive hold | every corner | 0.0559 | 0.211 | 12.64 | at most 50 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
+| Receive gain, rx over out, 1.8 MHz | every corner | 0.8694 | 0.8837 | 0.8951 | at least 0.85 | V/V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Noise at rx referred to the echo, 1.8 MHz (estimated from .noise) | every corner | 4.646 | 5.309 | 6.288 | at most 8 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
+| rx during a transmit burst, from its value before | every corner | 0.9065 | 1.652 | 3.289 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
+| rx 2 us after rx_on against 10 us later | every corner | 1.214 | 1.665 | 8.004 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
+| Largest voltage across any MIM | every corner | 3.214 | 3.386 | 3.566 | at most 4 | V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Model delay error against the transistors, worse edge | every corner | 2.21 | 2.838 | 4.983 | at most 15 | % | model against transistors |
 <!-- end of characteristics -->
 
 Output devices, fitted by the model bench from ngspice runs of the transistors (run above; the
@@ -348,24 +372,24 @@ Sequencer (the `seq` and `flow` benches of the same run; logic, not corners of t
 
 | figure | value | limit |
 |---|---|---|
-| failed checks of the self-checking bench, of 1,365,745 | 0 | 0 |
+| failed checks of the self-checking bench, of 10,236,225 | 0 | 0 |
 | unknown output bits in the reset test | 0 | 0 |
-| setup slack, slow corner, 5% derate, routed | 5.623 ns | at least 0 |
-| hold slack, slow corner | 0.610 ns | at least 0 |
-| setup slack, fast corner | 7.071 ns | at least 0 |
-| hold slack, fast corner | 0.149 ns | at least 0 |
+| setup slack, slow corner, 5% derate, routed | 4.071 ns | at least 0 |
+| hold slack, slow corner | 0.643 ns | at least 0 |
+| setup slack, fast corner | 6.964 ns | at least 0 |
+| hold slack, fast corner | 0.162 ns | at least 0 |
 | routing violations | 0 | 0 |
 
 Beamformer (the `beam` and `beam_flow` benches of the same run, N = 4 in the bench and 8 in the flow):
 
 | figure | value | limit |
 |---|---|---|
-| failed checks of the self-checking bench, of 3,251,484 | 0 | 0 |
+| failed checks of the self-checking bench, of 10,969,498 | 0 | 0 |
 | unknown output bits in the reset test | 0 | 0 |
-| setup slack, slow corner, 5% derate, routed | 3.392 ns | at least 0 |
-| hold slack, slow corner | 0.605 ns | at least 0 |
-| setup slack, fast corner | 6.271 ns | at least 0 |
-| hold slack, fast corner | 0.148 ns | at least 0 |
+| setup slack, slow corner, 5% derate, routed | 2.610 ns | at least 0 |
+| hold slack, slow corner | 0.564 ns | at least 0 |
+| setup slack, fast corner | 6.000 ns | at least 0 |
+| hold slack, fast corner | 0.132 ns | at least 0 |
 | routing violations | 0 | 0 |
 
 ## Typical curves
@@ -377,14 +401,14 @@ before the NMOS's rises, and the other way round at the pulse's end.
 
 ![Delay and edges at each corner](img/corners.png)
 
-Delay and edges at each corner (the rows of the run above). The worst delay, 4.46 ns at `ss`, leaves
-7.5 ns to the 12 ns limit.
+Delay and edges at each corner (the rows of the run above). The worst delay, 5.71 ns at `ss`, leaves
+6.3 ns to the 12 ns limit.
 
 ![The model's 64-pulse burst](img/burst.png)
 
 The model running a 64-pulse burst at 1.8 MHz and the receive hold after it (`model` bench at `tt`).
-The output settles within 1 mV of VDDH 294 ns after the last `hs_on` rise; the motional branch of the
-CMUT rings for a few hundred nanoseconds.
+On the keeper, the output settles within 1 mV of its final value (9.002 V) 1.46 us after the last
+`hs_on` rise; the motional branch of the CMUT rings for a few hundred nanoseconds.
 
 ![The drawn blocks](img/mantx_blocks.png)
 

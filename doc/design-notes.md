@@ -629,3 +629,10 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   figure of `function` (`ss_cold`) or `rxburst` (`ff` and its crossing) by more than 0.1%, in 12% and
   11% less time. `array` then met every row at every corner but `array_quiet` (pending), in
   21.5 minutes a run.
+- CI time: the clean-clone run of d53bba6 (2026-12-24, 8 cores, the 64-pulse record running beside
+  it) took 74 minutes and 448 minutes of user time, against the 200 that CI aims at. The benches'
+  own times in that run, summed over their corners: array 122 minutes, powerdown 75, the mismatch
+  runs of the flip rows 55, model 37, powerup 22, rxburst 21, function 16, reset_first, pulse and
+  static 9 to 11 each; the five faults took 9 minutes. Not met: the array (four channels with their
+  receive paths, 1 us of it channel 4's restore) and the ramp benches (about 470 devices against
+  about 300 before the receive path) are the places to cut.
