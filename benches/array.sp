@@ -122,7 +122,8 @@ Xload4 out4 cmut
 set num_threads=1
 * 0.1 ns at most throughout (design review L2). Grids of 0.1 ns over the control edges and 1 ns
 * elsewhere took 47% more time: ngspice cuts the step after each of a grid's corners and climbs back
-* over some four steps. Against them no figure moved by more than 0.1% at tt.
+* over some four steps. Against them, both runs at tt without the clock's step grid, no figure moved
+* by more than 0.1%.
 tran 20p 3400n 0 0.1n
 set filetype=binary
 write array.raw

@@ -5,7 +5,7 @@ This is the project's one review table. It holds every finding of the design rev
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
 on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode, F1 to F5 on the drawn
 blocks, Y1 to Y5 on the receive path, and T1 to T5 on the channel tile plan, T1 partly built) and the three cases
-filed for review (C1 to C3). For each you find the failing case, its severity, the fix or the
+filed for review (C1 to C4). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
 or a check's reach is at stake; *low* for how the files read.
@@ -195,6 +195,13 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
        the output is high impedance as specified; the sequencer makes no shorter pulse. The
        datasheet says what a reset during a pulse does.
      - ``make runts`` (``doc/design-notes.md``, entry 22).
+   * - C4
+     - VDDH removed and returned while the output is in its receive hold (MP off, the keeper on,
+       ``rx_on`` high) is allowed by the datasheet (VDDH off between bursts) and runs in no bench:
+       ``powerdown`` holds the receive controls low.
+     - medium
+     - Not built yet: listed in ``signoff/pending`` (``powerdown_receive``).
+     - none yet (a ``powerdown`` run with the receive controls high, when built).
    * - W1
      - The first ``ls_on`` after power-up overstresses MN: power-up leaves the output below VL, and a
        reset released with ``tx`` = 1 and ``pulse`` = 1 let ``ls_on`` come first, taking MN's

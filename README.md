@@ -129,7 +129,7 @@ The project's own rows (not locked), in the same run:
 | `array_skew`: edge spacing less the programmed 10 ns steps | 0.5 ns | 0.0091 ns (ss) | met, extracted |
 | `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 97.2 mV (ff) | met, extracted |
 | `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 79.9 mV (ff); 3.4 mV against the supply | **missed**, in `signoff/pending` (the channel is in its receive hold, on the keeper, by design) |
-| `array_quiet_rx`: the held channel's `rx` while the others pulse | 10 mV | 2.17 mV (ff) | met, extracted |
+| `array_quiet_rx`: the held channel's `rx` while the others pulse | 10 mV | 2.17 mV (ff) | met, receive path from its schematic |
 
 Each drawn block's own row, in its own configuration at every corner on its extraction, all met:
 `core_flip` and `ls_core_flip` (40 mismatch samples at each corner; slowest flip 3.42 ns),
@@ -146,7 +146,8 @@ way is in `doc/design-notes.md`. Faults A to F (a latch sizing slip and the outp
 dropped, each in the schematic and the layout script alike; a well drawn into the deep n-well; the
 sequencer's dead counter reset to zero; the beamformer's delay timer loaded one cycle long; the
 receive path's series switch gated from the wrong translator output) are each caught in the same run.
-`signoff/pending`, which CI prints, lists `array_quiet` and the two receive blocks not yet drawn.
+`signoff/pending`, which CI prints, lists `array_quiet`, the two receive blocks not yet drawn, and
+VDDH removed in the receive hold, which no bench runs yet (review case C4).
 The run's user time was 448 minutes, over the 200 that CI aims at (`doc/design-notes.md`, entry 48).
 
 ## Commands
