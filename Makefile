@@ -6,7 +6,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 space := $(subst ,, )
-BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first outdev sizing array rxac rxhold rxburst
+BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first reset_held reset_held_tx outdev sizing array rxac rxhold rxburst
 
 .PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet array-model rxburst-64
 

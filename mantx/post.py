@@ -15,7 +15,7 @@ from .netlist import read_netlist
 from .raw import MeasureError, find_plot, read_raw, transient
 
 BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "reset_first", "flip", "noise",
-           "out_stage", "xlat", "vlsw", "rxburst")
+           "out_stage", "xlat", "vlsw", "rxburst", "reset_held")
 RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
@@ -314,14 +314,14 @@ def _rise_times(t, v, vdd):
     return [float(x) for x in tc]
 
 
-def bench_rxburst(args, out):
+def _receive_sequence(args, plot, out, bench):
+    """Judge a run of the sequencer's transmit pulses and its move to receive; returns (ok, ls_on rises,
+    restore rise, rx_on rise). The output follows each control, the receive controls keep their order at
+    the pins, the output holds VDDH from rx_on to the end, no stress, the commanded gate transitions and
+    no overlap; prints the stress and MIM figures."""
     vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
-    for name in ("pulses", "within", "gate_transitions", "min_devices", "min_mims", "recovery"):
-        if getattr(args, name) is None:
-            raise MeasureError("rxburst needs --%s" % name.replace("_", "-"))
-    plot = transient(_raw_path(args, "rxburst"))
-    t, vout, rx = plot.real("time"), plot.real("out"), plot.real("rx")
-    ctrl = {n: plot.real(n) for n in ("hs_on", "ls_on", "keep", "restore", "rx_on")}
+    t, vout = plot.real("time"), plot.real("out")
+    ctrl = {n: plot.real(n) for n in waves.RECEIVE_CONTROLS}
     within = number(args.within)
     ok = True
 
@@ -338,32 +338,15 @@ def bench_rxburst(args, out):
                          % ("VDDH" if level == "h" else "VL", within * 1e9, name, x * 1e9))
 
     # the receive sequence at the driver's pins
-    restores, rx_ons = _rise_times(t, ctrl["restore"], vdd), _rise_times(t, ctrl["rx_on"], vdd)
-    if len(restores) != 1 or len(rx_ons) != 1 or not lows:
-        raise MeasureError("rxburst needs one restore and one rx_on after the pulses; found %d ls_on, %d restore "
-                           "and %d rx_on rises" % (len(lows), len(restores), len(rx_ons)))
+    restores, rx_ons = waves.restore_rises(t, ctrl, vdd), _rise_times(t, ctrl["rx_on"], vdd)
+    if len(restores) != 1 or len(rx_ons) != 1 or rx_ons[0] < restores[0]:
+        raise MeasureError("%s needs one restore and then one rx_on; found %d restore and %d rx_on rises"
+                           % (bench, len(restores), len(rx_ons)))
     t_restore, t_rx = restores[0], rx_ons[0]
     out.note("restore rises at %.4f ns, rx_on at %.4f ns" % (t_restore * 1e9, t_rx * 1e9))
-    grace = 0.5e-9
-    for high, low, what in (("rx_on", "keep", "rx_on without keep"), ("restore", "keep", "restore without keep"),
-                            ("restore", "hs_on", "restore without hs_on")):
-        bad = waves.while_low(t, ctrl[high], ctrl[low], vdd, grace)
-        if bad > 0:
-            ok = False
-            out.note("%s for %.4f ns" % (what, bad * 1e9))
-    for a, b in (("rx_on", "hs_on"), ("rx_on", "ls_on"), ("keep", "ls_on")):
-        both = waves.both_high(t, ctrl[a], ctrl[b], vdd, grace)
-        if both > 0:
-            ok = False
-            out.note("%s with %s for %.4f ns" % (a, b, both * 1e9))
-
-    # rx: still through the burst, then settled 2 us after rx_on
-    t_ref = lows[0] - 20e-9
-    out.fig("rx_isolation_mv", waves.excursion(t, rx, t_ref, t_ref, t_restore) * 1e3)
-    first, span = window(args.recovery)
-    out.fig("rx_recovery_mv", waves.drift(t, rx, t_rx + first, t_rx + first + span) * 1e3)
-    out.note("rx at %.4f V before the burst, %.4f V %.4g us after rx_on"
-             % (np.interp(t_ref, t, rx), np.interp(t_rx + first, t, rx), first * 1e6))
+    for what, seconds in waves.receive_order(t, ctrl, vdd, 0.5e-9):
+        ok = False
+        out.note("%s for %.4f ns" % (what, seconds * 1e9))
 
     # output held at VDDH by the keeper in receive
     held, vmin, vmax = waves.hold(t, vout, t_rx, t[-1], "h", vl, vddh)
@@ -385,6 +368,36 @@ def bench_rxburst(args, out):
              % (cond.p_transitions, exp_p, cond.n_transitions, exp_n))
     if (cond.p_transitions, cond.n_transitions) != (exp_p, exp_n) or cond.overlap > 0:
         ok = False
+    return ok, lows, t_restore, t_rx
+
+
+def _needs(args, bench, names):
+    for name in names:
+        if getattr(args, name) is None:
+            raise MeasureError("%s needs --%s" % (bench, name.replace("_", "-")))
+
+
+def bench_rxburst(args, out):
+    _needs(args, "rxburst", ("pulses", "within", "gate_transitions", "min_devices", "min_mims", "recovery"))
+    plot = transient(_raw_path(args, "rxburst"))
+    t, rx = plot.real("time"), plot.real("rx")
+    ok, lows, t_restore, t_rx = _receive_sequence(args, plot, out, "rxburst")
+    if not lows:
+        raise MeasureError("rxburst needs a transmit pulse before the restore")
+
+    # rx: still through the burst, then settled 2 us after rx_on
+    t_ref = lows[0] - 20e-9
+    out.fig("rx_isolation_mv", waves.excursion(t, rx, t_ref, t_ref, t_restore) * 1e3)
+    first, span = window(args.recovery)
+    out.fig("rx_recovery_mv", waves.drift(t, rx, t_rx + first, t_rx + first + span) * 1e3)
+    out.note("rx at %.4f V before the burst, %.4f V %.4g us after rx_on"
+             % (np.interp(t_ref, t, rx), np.interp(t_rx + first, t, rx), first * 1e6))
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
+def bench_reset_held(args, out):
+    _needs(args, "reset_held", ("pulses", "within", "gate_transitions", "min_devices", "min_mims"))
+    ok, _, _, _ = _receive_sequence(args, transient(_raw_path(args, "reset_held")), out, "reset_held")
     out.fig("ok", 1 if ok else 0, "%d")
 
 
@@ -1102,7 +1115,7 @@ def parser():
                    "release rising to the open flag falling")
     p.add_argument("--release", help="vlsw: the input whose rise, with the switch closed, lets the open flag fall")
     p.add_argument("--judge-from", help="vlsw: time from which the flag is compared with the gate")
-    p.add_argument("--pulses", type=int, help="rxburst: transmit pulses (ls_on rises) in the run")
+    p.add_argument("--pulses", type=int, help="rxburst, reset_held: transmit pulses (ls_on rises) in the run")
     p.add_argument("--min-mims", type=int, help="rxburst: least MIMs whose plates must resolve")
     p.add_argument("--recovery", help="rxburst: FIRST:SPAN after rx_on; rx at FIRST against FIRST + SPAN")
     p.add_argument("--freq", help="noise: frequency (default 1.8meg)")
@@ -1131,6 +1144,8 @@ def main(argv=None):
             bench_noise(args, out)
         elif args.bench == "rxburst":
             bench_rxburst(args, out)
+        elif args.bench == "reset_held":
+            bench_reset_held(args, out)
         elif args.bench == "out_stage":
             bench_out_stage(args, out)
         elif args.bench == "xlat":
@@ -1139,7 +1154,8 @@ def main(argv=None):
             bench_vlsw(args, out)
     except (MeasureError, ValueError, OSError) as e:
         print("mantx.post %s: error: %s" % (args.bench, e), file=sys.stderr)
-        if args.bench in ("function", "powerup", "powerdown", "reset_first", "flip", "out_stage", "xlat", "vlsw") \
+        if args.bench in ("function", "powerup", "powerdown", "reset_first", "flip", "out_stage", "xlat", "vlsw",
+                          "reset_held") \
                 and not any(l.startswith("ok =") for l in out.lines):
             print("ok = 0")
         return 1

@@ -454,3 +454,29 @@ def while_low(t, v, w, vdd, grace):
 def both_high(t, v, w, vdd, grace):
     """Total time in which v and w are both above half of vdd, less grace at each such stretch."""
     return while_low(t, v, vdd - np.asarray(w), vdd, grace)
+
+
+RECEIVE_CONTROLS = ("hs_on", "ls_on", "keep", "restore", "rx_on")
+
+
+def receive_order(t, ctrl, vdd, grace):
+    """[(break, seconds)] of each break of the receive controls' order at the driver's pins, each timed by
+    while_low or both_high with grace; empty when every rule holds. ctrl maps each of RECEIVE_CONTROLS to
+    its vector."""
+    missing = [n for n in RECEIVE_CONTROLS if n not in ctrl]
+    if missing:
+        raise MeasureError("receive order needs %s" % ", ".join(missing))
+    hs, ls, keep, restore, rx = (np.asarray(ctrl[n], dtype=float) for n in RECEIVE_CONTROLS)
+    rules = (("rx_on without keep", while_low(t, rx, keep, vdd, grace)),
+             ("restore without keep", while_low(t, restore, keep, vdd, grace)),
+             ("restore without hs_on", while_low(t, restore, hs, vdd, grace)),
+             ("rx_on with hs_on", both_high(t, rx, hs, vdd, grace)),
+             ("rx_on with ls_on", both_high(t, rx, ls, vdd, grace)),
+             ("keep with ls_on", both_high(t, keep, ls, vdd, grace)))
+    return [(name, s) for name, s in rules if s > 0]
+
+
+def restore_rises(t, ctrl, vdd):
+    """Times at which restore rises."""
+    tc, _ = crossings(t, np.asarray(ctrl["restore"], dtype=float), vdd / 2, "rise")
+    return [float(x) for x in tc]

@@ -327,3 +327,46 @@ def test_high_without_the_other_less_grace():
     assert waves.while_low(t, w, v, 1.8, 0.0) == pytest.approx(2.0)
     assert waves.both_high(t, v, w, 1.8, 0.0) == pytest.approx(3.5)
     assert waves.both_high(t, v, 0 * w, 1.8, 0.0) == 0.0
+
+
+def _receive_controls(t, **moves):
+    """The receive sequence in ns: hs_on 10-300, restore and keep from 100, restore to 300, rx_on from 320;
+    moves replaces a control's (rise, fall) pairs."""
+    plan = {"hs_on": [(10, 300)], "ls_on": [], "keep": [(100, 1e9)], "restore": [(100, 300)],
+            "rx_on": [(320, 1e9)]}
+    plan.update(moves)
+    ctrl = {}
+    for name, spans in plan.items():
+        v = np.zeros_like(t)
+        for a, b in spans:
+            v = np.where((t >= a) & (t < b), VDD, v)
+        ctrl[name] = v
+    return ctrl
+
+
+def test_receive_order_holds_for_the_sequence():
+    t = np.arange(0.0, 400.0, 0.5)
+    assert waves.receive_order(t, _receive_controls(t), VDD, 1.0) == []
+    assert waves.restore_rises(t, _receive_controls(t), VDD) == [pytest.approx(99.75)]
+
+
+@pytest.mark.parametrize("moves, breaks", [
+    ({"rx_on": [(250, 1e9)]}, {"rx_on with hs_on": 50.0}),
+    ({"keep": [(100, 300)]}, {"rx_on without keep": 80.0}),
+    ({"hs_on": [(10, 250)]}, {"restore without hs_on": 50.0}),
+    ({"keep": [(150, 1e9)]}, {"restore without keep": 50.0}),
+    ({"ls_on": [(20, 30)], "hs_on": [(40, 300)], "keep": [(25, 1e9)]}, {"keep with ls_on": 5.0}),
+    ({"ls_on": [(330, 340)]}, {"rx_on with ls_on": 10.0, "keep with ls_on": 10.0}),
+])
+def test_receive_order_names_each_break(moves, breaks):
+    t = np.arange(0.0, 400.0, 0.5)
+    found = dict(waves.receive_order(t, _receive_controls(t, **moves), VDD, 0.0))
+    assert found == {k: pytest.approx(v, abs=0.5) for k, v in breaks.items()}
+
+
+def test_receive_order_needs_every_control():
+    t = np.arange(0.0, 400.0, 0.5)
+    ctrl = _receive_controls(t)
+    del ctrl["keep"]
+    with pytest.raises(MeasureError, match="needs keep"):
+        waves.receive_order(t, ctrl, VDD, 0.0)
