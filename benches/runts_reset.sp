@@ -36,7 +36,11 @@ Vtx tx 0 {vdd}
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Asense [clk rst_n pulse tx 0 0 0] [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_dead0] sense
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/mantx_seq.vvp"] delay=0.1n
-Aseq [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_dead0] [d_hs_on d_ls_on d_keep d_restore d_rx_on] sequencer
+Aseq [d_clk d_rst_n d_pulse d_tx d_dead2 d_dead1 d_dead0] [d_hs_on d_ls_on d_keep d_restore_n d_rx_on] sequencer
+
+* restore comes inverted, so that its reset value is in the operating point (benches/cosim)
+.model invert d_inverter rise_delay=1p fall_delay=1p
+Arestore d_restore_n d_restore invert
 
 * controls: 1.8 V, 200 ps edges, through 200 ohm
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n

@@ -29,10 +29,9 @@ Vrx_on rx_on_s 0 pwl(0 0 9.12u 0 9.1202u {vdd})
 Rrx_on rx_on_s rx_on 200
 Vrxsup rxsup 0 {vdd}
 
-* Start from the output held at VDDH, as after a long hold: the DC block's nodes then sit at the top
-* of their swing, as the restore leaves them. An operating point with both output devices off leaves
-* the output at mid-swing with those nodes at their wells, a state no sequence reaches; the first hs_on
-* then lifted n1 2.4 V above VFL.
+* Start from the output at VDDH, where the sequencer's reset holds it, with the DC block's nodes at the
+* top of their swing. With every control low the operating point would leave the output floating at
+* mid-swing with those nodes at their wells (design notes, entries 43 and 49).
 .ic v(out)={vddh}
 
 Xdut hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd 0 mantx_driver

@@ -13,8 +13,9 @@ Xsw    vlsw vfh vl vss hold ahs mantx_vlsw
 Xout   gp gn outs vddh vls mantx_out
 
 * receive path: MP is off in the receive hold, where the keeper holds out at VDDH at high impedance; the
-* receiver takes the echo through the DC block and the series switch. ar and abr, the restore command
-* in VL, also hold out through the keeper cell's hand-over PMOS until the restore of x ends
+* receiver takes the echo through the DC block and the series switch. ar and abr, the hand-over command
+* in VL, hold out through the keeper cell's hand-over PMOS from the restore until the restore of x ends,
+* and in reset, where restore alone is high
 Xkeep  keep ar abr out vddh vfh vl vdd vss mantx_keep
 Xrx    out rx rx_bias keep restore rx_on ar abr vfl vl vdd vss mantx_rxsw
 

@@ -20,8 +20,20 @@ XMDn rxdb rx_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21
 XMDp rxdb rx_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XCD  rxdb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* translators
+* restore devices' command xd = keep AND xr. restore alone (the sequencer's park, from reset to the first
+* hs_on) turns on the keeper cell's hand-over PMOS through xr and leaves these devices off: the output
+* then rises from where the reset left it with the DC block following, as in a transmit edge. Minimum
+* core gates
+XMDn1 xdb keep xm  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMDn2 xm  xr   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMDp1 xdb keep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMDp2 xdb xr   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMDXn xd xdb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMDXp xd xdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+
+* translators: xr for the hand-over (ar, abr), xd for the restore devices (rd, rdb)
 Xxlatr xr ar abr vdd vl vss vss mantx_xlat
+Xxlatd xd rd rdb vdd vl vss vss mantx_xlat
 Xxlats rx_on sa sab vdd vl vss vss mantx_xlat
 
 * DC block: three MIMs in series, 12 x 30x30 um (~22 pF) each. No kit capacitor takes the 9.5 V from
@@ -33,7 +45,7 @@ XC3 n2  x  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * n1 restore to VFL, the top of its swing (design review Y1): PMOS with source and n-well at VFL,
 * gated between VL and VFL by a low-side shifter that wakes off
-Xshr ar abr qr qbr vfl vl vss vss mantx_ls_shift
+Xshr rd rdb qr qbr vfl vl vss vss mantx_ls_shift
 XMG1p r1 qr vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 XMG1n r1 qr vl  vl  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMG2p gr r1 vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -41,16 +53,16 @@ XMG2n gr r1 vl  vl  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd
 XMR1 n1 gr vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * n2 restore to VL, 20 um: x's restore lifts n2 through C3, and a weaker device let |VGS| pass VL.
-* Its gate comes from ar through an inverter, so that it is off while the core is missing: gated by
-* abr, which is low then, it held n2 at VL through power-up order B, and the first hs_on took C3 to
+* Its gate comes from rd through an inverter, so that it is off while the core is missing: gated by
+* rdb, which is low then, it held n2 at VL through power-up order B, and the first hs_on took C3 to
 * 4.47 V
-XMR2In n2g ar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XMR2Ip n2g ar vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMR2In n2g rd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMR2Ip n2g rd vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMR2 n2 n2g vl vl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
 
 * x restore to the receiver's bias (design review Y2): about 4.5 kohm, x settles against C3 in
 * 0.5 us of the 1 us restore
-XMR3 x ar rx_bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMR3 x rd rx_bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * clamp to VSS while pulses can run (keep low), its gate from the core: the output's edges push x
 * below VSS, and with a gate at VL |VGS| would pass 3.6 V. 100 um keeps x above -0.3 V at ff, short of

@@ -220,7 +220,7 @@ def bench_function(args, out):
         ok = False
         out.note("gate transitions differ from the commanded schedule")
 
-    # in reset both controls are low, both output devices off, and the load holds the output at VDDH
+    # in reset both controls are low, both output devices off, and the output stays at VDDH (the park)
     for w in args.reset or []:
         t0, t1 = window(w)
         q = waves.quiet(t, hs_on, ls_on, vout, cond, t0, t1, vl, vddh)
@@ -396,8 +396,28 @@ def bench_rxburst(args, out):
 
 
 def bench_reset_held(args, out):
-    _needs(args, "reset_held", ("pulses", "within", "gate_transitions", "min_devices", "min_mims"))
-    ok, _, _, _ = _receive_sequence(args, transient(_raw_path(args, "reset_held")), out, "reset_held")
+    _needs(args, "reset_held", ("pulses", "within", "gate_transitions", "min_devices", "min_mims", "park"))
+    vdd, vl, vddh = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VL"), env_float("SIGNOFF_VDDH")
+    plot = transient(_raw_path(args, "reset_held"))
+    t = plot.real("time")
+    ok, _, _, _ = _receive_sequence(args, plot, out, "reset_held")
+
+    # in reset the park: restore alone high, the output held at VDDH
+    t0, t1 = window(args.park)
+    _, rst = waves.clip(t, plot.real("rst_n"), t0, t1)
+    if np.any(rst > vdd / 2):
+        raise MeasureError("rst_n is not low throughout the park window %s" % args.park)
+    for name in waves.RECEIVE_CONTROLS:
+        _, v = waves.clip(t, plot.real(name), t0, t1)
+        if np.any(v > vdd / 2) if name != "restore" else np.any(v <= vdd / 2):
+            ok = False
+            out.note("in reset (%s) %s is %s" % (args.park, name, "low" if name == "restore" else "high"))
+    held, vmin, vmax = waves.hold(t, plot.real("out"), t0, t1, "h", vl, vddh)
+    out.note("in reset (%s) the output is at %.4f..%.4f V" % (args.park, vmin, vmax))
+    out.fig("reset_out_v", vmin)
+    if not held:
+        ok = False
+        out.note("the output is not held at VDDH (within 10% of the swing) in reset")
     out.fig("ok", 1 if ok else 0, "%d")
 
 
@@ -1116,6 +1136,8 @@ def parser():
     p.add_argument("--release", help="vlsw: the input whose rise, with the switch closed, lets the open flag fall")
     p.add_argument("--judge-from", help="vlsw: time from which the flag is compared with the gate")
     p.add_argument("--pulses", type=int, help="rxburst, reset_held: transmit pulses (ls_on rises) in the run")
+    p.add_argument("--park", help="reset_held: window T0:T1 of reset (rst_n low), where restore alone is high and "
+                   "the output holds VDDH")
     p.add_argument("--min-mims", type=int, help="rxburst: least MIMs whose plates must resolve")
     p.add_argument("--recovery", help="rxburst: FIRST:SPAN after rx_on; rx at FIRST against FIRST + SPAN")
     p.add_argument("--freq", help="noise: frequency (default 1.8meg)")

@@ -461,15 +461,22 @@ RECEIVE_CONTROLS = ("hs_on", "ls_on", "keep", "restore", "rx_on")
 
 def receive_order(t, ctrl, vdd, grace):
     """[(break, seconds)] of each break of the receive controls' order at the driver's pins, each timed by
-    while_low or both_high with grace; empty when every rule holds. ctrl maps each of RECEIVE_CONTROLS to
-    its vector."""
+    while_low or both_high with grace; empty when every rule holds.
+
+    ctrl maps each of RECEIVE_CONTROLS to its vector. `restore` with `keep` is the restore proper, which
+    needs `hs_on`; `restore` without `keep` is the park, which holds the output at VDDH from reset to the
+    first `hs_on` and allows no other control.
+    """
     missing = [n for n in RECEIVE_CONTROLS if n not in ctrl]
     if missing:
         raise MeasureError("receive order needs %s" % ", ".join(missing))
     hs, ls, keep, restore, rx = (np.asarray(ctrl[n], dtype=float) for n in RECEIVE_CONTROLS)
+    proper = np.minimum(restore, keep)
+    park = np.minimum(restore, vdd - keep)
     rules = (("rx_on without keep", while_low(t, rx, keep, vdd, grace)),
-             ("restore without keep", while_low(t, restore, keep, vdd, grace)),
-             ("restore without hs_on", while_low(t, restore, hs, vdd, grace)),
+             ("the park with hs_on, ls_on or rx_on", both_high(t, park, np.maximum(np.maximum(hs, ls), rx), vdd,
+                                                                grace)),
+             ("restore without hs_on", while_low(t, proper, hs, vdd, grace)),
              ("rx_on with hs_on", both_high(t, rx, hs, vdd, grace)),
              ("rx_on with ls_on", both_high(t, rx, ls, vdd, grace)),
              ("keep with ls_on", both_high(t, keep, ls, vdd, grace)))
@@ -477,6 +484,7 @@ def receive_order(t, ctrl, vdd, grace):
 
 
 def restore_rises(t, ctrl, vdd):
-    """Times at which restore rises."""
-    tc, _ = crossings(t, np.asarray(ctrl["restore"], dtype=float), vdd / 2, "rise")
+    """Times at which the restore proper (`restore` with `keep`) starts; the park's `restore` is not one."""
+    proper = np.minimum(np.asarray(ctrl["restore"], dtype=float), np.asarray(ctrl["keep"], dtype=float))
+    tc, _ = crossings(t, proper, vdd / 2, "rise")
     return [float(x) for x in tc]

@@ -70,6 +70,9 @@ module mantx_seq (
   // The states are exclusive: high, low, dead (waiting), off (in reset: dead with the longest count and
   // first set), restore, gap (waiting with keep) and receive. The controls are the state flip-flops
   // themselves, with no gate after them.
+  // In the off state restore alone is high, from reset until the first hs_on: the driver then holds the
+  // output at VDDH through its hand-over PMOS, so a long reset cannot leave the output floating below
+  // VDDH while the DC block's nodes leak to the top of their swing.
   // Until ready, the first side after a wait is hs_on, whatever tx and pulse say: power-up leaves the
   // output below VL, and an ls_on first would take MN's gate-source voltage past 3.6 V.
   always_ff @(posedge clk or negedge rst_n)
@@ -77,7 +80,7 @@ module mantx_seq (
       hs_on   <= 1'b0;
       ls_on   <= 1'b0;
       keep    <= 1'b0;
-      restore <= 1'b0;
+      restore <= 1'b1;
       rx_on   <= 1'b0;
       waiting <= 1'b1;
       first   <= 1'b1;
@@ -87,7 +90,7 @@ module mantx_seq (
       hs_on   <= 1'b0;
       ls_on   <= 1'b0;
       keep    <= 1'b0;
-      restore <= 1'b0;
+      restore <= 1'b1;
       rx_on   <= 1'b0;
       waiting <= 1'b1;
       first   <= 1'b1;
@@ -108,10 +111,11 @@ module mantx_seq (
         keep    <= !transmit;
         rx_on   <= !transmit;
 
-      // end the dead time
+      // end the dead time, and the hold of the off state
       end else begin
         waiting <= 1'b0;
         first   <= 1'b0;
+        restore <= 1'b0;
         hs_on   <= !(ready && want_low);
         ls_on   <= ready && want_low;
         ready   <= ready && transmit;

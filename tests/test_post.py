@@ -557,13 +557,17 @@ POWERDOWN = ["--cmd", "35u:h,70.01u:l,70.2776u:h", "--settle", "200n", "--rail-l
              "--gate-transitions", "3:2", "--min-devices", "3"]
 
 
-def _powerdown(driver_run, tmp_path, plots, args=POWERDOWN):
-    sdir = tmp_path / "pd"
+def _on_toy(driver_run, sdir, bench, plots, args, cells_edit=lambda text: text):
+    """Run BENCH's post on plots written as BENCH.raw beside the toy run's netlist (cells edited)."""
     sdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(driver_run / "run.sp", sdir / "run.sp")
-    shutil.copy(driver_run / "cells.spice", sdir / "cells.spice")
-    write_raw(sdir / "powerdown.raw", plots)
-    return run_post("powerdown", sdir, *args)
+    (sdir / "cells.spice").write_text(cells_edit((driver_run / "cells.spice").read_text()))
+    write_raw(sdir / (bench + ".raw"), plots)
+    return run_post(bench, sdir, *args)
+
+
+def _powerdown(driver_run, tmp_path, plots, args=POWERDOWN):
+    return _on_toy(driver_run, tmp_path / "pd", "powerdown", plots, args)
 
 
 def test_powerdown_good(driver_run, tmp_path):
@@ -684,9 +688,9 @@ def test_vddh_off_windows_must_lie_where_vddh_has_long_been_off(window, why):
 
 # ---- the receive sequence after a reset, on written rawfiles with the toy stage and one MIM ------------
 
-def _reset_held_plot(hs_fall=300, out_dip=False, restores=((100, 300),)):
-    """hs_on 10 ns to hs_fall, the output at VDDH from 12 ns; restore over each span with keep from 100 ns;
-    rx_on from 320 ns. The MIM (out to hv) holds 3.9 V."""
+def _reset_held_plot(hs_fall=300, out_dip=False, restores=((0, 10), (100, 300)), out_reset=9.0, release=8):
+    """Reset released at release ns; hs_on 10 ns to hs_fall, the output at out_reset in reset and at VDDH from
+    12 ns; restore over each span (keep from 100 ns); rx_on from 320 ns. The MIM (out to hv) holds 3.9 V."""
     ns = 1e-9
     t = np.unique(np.concatenate((np.linspace(0, 400 * ns, 4001), np.array([11, 12, 20, 301, 350]) * ns)))
 
@@ -696,7 +700,7 @@ def _reset_held_plot(hs_fall=300, out_dip=False, restores=((100, 300),)):
             v = np.where((t >= a * ns) & (t < b * ns), 1.8, v)
         return v
 
-    out = _pwl([(0, 3.3), (12 * ns, 3.3), (20 * ns, 9.0), (400 * ns, 9.0)], t)
+    out = _pwl([(0, out_reset), (12 * ns, out_reset), (20 * ns, 9.0), (400 * ns, 9.0)], t)
     if out_dip:
         out = out - _pwl([(0, 0), (340 * ns, 0), (350 * ns, 3.0), (360 * ns, 0), (400 * ns, 0)], t)
     gp = _pwl([(0, 9.0), (11 * ns, 9.0), (12 * ns, 5.7), (hs_fall * ns, 5.7), ((hs_fall + 1) * ns, 9.0),
@@ -707,33 +711,31 @@ def _reset_held_plot(hs_fall=300, out_dip=False, restores=((100, 300),)):
             ("v(restore)", "voltage", level(restores)), ("v(rx_on)", "voltage", level([(320, 1e9)])),
             ("v(out)", "voltage", out), ("v(vddh)", "voltage", 9.0 * ones), ("v(vl)", "voltage", 3.3 * ones),
             ("v(xdut.gp)", "voltage", gp), ("v(xdut.gn)", "voltage", 3.3 * ones),
-            ("v(xdut.xst.hv)", "voltage", out - 3.9)]
+            ("v(xdut.xst.hv)", "voltage", out - 3.9), ("v(rst_n)", "voltage", level([(release, 1e9)]))]
     return ("reset_held", "Transient Analysis", vecs, False)
 
 
-RESET_HELD = ["--pulses", "0", "--within", "50n", "--gate-transitions", "2:0", "--min-devices", "3",
-              "--min-mims", "1"]
+RESET_HELD = ["--park", "0:7n", "--pulses", "0", "--within", "50n", "--gate-transitions", "2:0",
+              "--min-devices", "3", "--min-mims", "1"]
 
 
 def _reset_held(driver_run, tmp_path, plot, args=RESET_HELD):
-    sdir = tmp_path / "rh"
-    sdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(driver_run / "run.sp", sdir / "run.sp")
-    cells = (driver_run / "cells.spice").read_text()
-    cells = cells.replace(".ends toy_stage", "xc1 out hv sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends toy_stage")
-    (sdir / "cells.spice").write_text(cells)
-    write_raw(sdir / "reset_held.raw", [plot])
-    return run_post("reset_held", sdir, *args)
+    def with_mim(text):
+        return text.replace(".ends toy_stage", "xc1 out hv sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends toy_stage")
+    return _on_toy(driver_run, tmp_path / "rh", "reset_held", [plot], args, with_mim)
 
 
 def test_reset_held_good(driver_run, tmp_path):
     f = _ok(_reset_held(driver_run, tmp_path, _reset_held_plot()))
     assert f == {"ok": 1, "overlap_ns": 0, "vgs_max_v": pytest.approx(3.3), "vds_max_v": pytest.approx(5.7),
-                 "mim_max_v": pytest.approx(3.9)}
+                 "mim_max_v": pytest.approx(3.9), "reset_out_v": pytest.approx(9.0)}
 
 
 @pytest.mark.parametrize("kw, why", [
     ({"hs_fall": 250}, "restore without hs_on for 49."),
+    ({"out_reset": 5.3}, "the output is not held at VDDH (within 10% of the swing) in reset"),
+    ({"restores": ((100, 300),)}, "in reset (0:7n) restore is low"),
+    ({"restores": ((0, 15), (100, 300))}, "the park with hs_on, ls_on or rx_on for 4."),
     ({"out_dip": True}, "output left VDDH (within 10% of the swing) in receive"),
 ])
 def test_reset_held_faults(driver_run, tmp_path, kw, why):
@@ -745,4 +747,6 @@ def test_reset_held_cannot_run_without_its_inputs(driver_run, tmp_path):
     _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(restores=((100, 200), (220, 300)))),
            "needs one restore and then one rx_on; found 2 restore")
     _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(), RESET_HELD[:-2]), "reset_held needs --min-mims")
+    _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(), RESET_HELD[2:]), "reset_held needs --park")
+    _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(release=5)), "rst_n is not low throughout")
     _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(), RESET_HELD[:-1] + ["2"]), "only 1 MIMs resolved")

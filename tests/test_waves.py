@@ -348,13 +348,21 @@ def test_receive_order_holds_for_the_sequence():
     t = np.arange(0.0, 400.0, 0.5)
     assert waves.receive_order(t, _receive_controls(t), VDD, 1.0) == []
     assert waves.restore_rises(t, _receive_controls(t), VDD) == [pytest.approx(99.75)]
+    # the park's restore, from reset to the first hs_on, is not a restore
+    parked = _receive_controls(t, restore=[(0, 10), (100, 300)])
+    assert waves.restore_rises(t, parked, VDD) == [pytest.approx(99.75)]
 
 
 @pytest.mark.parametrize("moves, breaks", [
     ({"rx_on": [(250, 1e9)]}, {"rx_on with hs_on": 50.0}),
     ({"keep": [(100, 300)]}, {"rx_on without keep": 80.0}),
     ({"hs_on": [(10, 250)]}, {"restore without hs_on": 50.0}),
-    ({"keep": [(150, 1e9)]}, {"restore without keep": 50.0}),
+    ({"keep": [(150, 1e9)]}, {"the park with hs_on, ls_on or rx_on": 50.0}),
+    ({"restore": [(0, 8), (100, 300)]}, {}),
+    ({"restore": [(0, 20), (100, 300)]}, {"the park with hs_on, ls_on or rx_on": 10.0}),
+    ({"restore": [(100, 330)]}, {"restore without hs_on": 30.0}),
+    ({"restore": [(100, 300), (350, 360)], "keep": [(100, 340)]}, {"rx_on without keep": 60.0,
+                                                                   "the park with hs_on, ls_on or rx_on": 10.0}),
     ({"ls_on": [(20, 30)], "hs_on": [(40, 300)], "keep": [(25, 1e9)]}, {"keep with ls_on": 5.0}),
     ({"ls_on": [(330, 340)]}, {"rx_on with ls_on": 10.0, "keep with ls_on": 10.0}),
 ])

@@ -230,7 +230,9 @@ module mantx_beam_tb;
     check(Exclusive, rx_on[k] !== 1'b1 || (hs_on[k] === 1'b0 && ls_on[k] === 1'b0 && keep[k] === 1'b1),
           $sformatf("rx_on[%0d] high with hs_on %b, ls_on %b, keep %b", k, hs_on[k], ls_on[k], keep[k]));
     check(Exclusive, keep[k] !== 1'b1 || ls_on[k] === 1'b0, $sformatf("keep[%0d] high with ls_on", k));
-    check(Exclusive, restore[k] !== 1'b1 || (hs_on[k] === 1'b1 && keep[k] === 1'b1),
+    // restore alone, with ready low, is the park that holds the output from reset to the first hs_on
+    check(Exclusive, restore[k] !== 1'b1 || (hs_on[k] === 1'b1 && keep[k] === 1'b1) ||
+                     ({hs_on[k], ls_on[k], keep[k], rx_on[k], ready} === 5'b00000),
           $sformatf("restore[%0d] high with hs_on %b, keep %b", k, hs_on[k], keep[k]));
   endfunction
 

@@ -2,11 +2,17 @@
 `timescale 1ns / 1ps
 
 // d_cosim maps its node lists onto the top module's ports by position, most significant bit first:
-// inputs [clk rst_n pulse tx dead2 dead1 dead0], outputs [hs_on ls_on keep restore rx_on]
+// inputs [clk rst_n pulse tx dead2 dead1 dead0], outputs [hs_on ls_on keep restore_n rx_on]
 module mantx_seq_cosim (
     input  logic [6:0] in,
     output logic [4:0] out
 );
+
+  // Send restore inverted. XSPICE starts every digital node at zero, and the deck's inverter back to
+  // restore then puts restore's reset value, high, into the operating point.
+  logic restore;
+
+  assign out[1] = ~restore;
 
   mantx_seq sequencer (
       .clk    (in[6]),
@@ -18,7 +24,7 @@ module mantx_seq_cosim (
       .ls_on  (out[3]),
       .ready  (),
       .keep   (out[2]),
-      .restore(out[1]),
+      .restore(restore),
       .rx_on  (out[0])
   );
 

@@ -36,6 +36,7 @@ module mantx_seq_model (
   int                  edges_high;
   int                  edges_in_mode;
   bit                  first_done;
+  bit                  parked = 1;
   bit                  settled;
   bit [SyncStages-1:0] tx_seen;
   bit [SyncStages-1:0] pulse_seen;
@@ -43,12 +44,13 @@ module mantx_seq_model (
   assign hs_on = on == High;
   assign ls_on = on == Low;
   assign keep = mode != Transmit;
-  assign restore = mode == Restoring;
+  assign restore = mode == Restoring || parked;
   assign rx_on = mode == Receiving;
   assign ready = settled;
 
-  // rule 5: reset holds every control low at once
+  // rule 5: reset holds every control low at once, but restore, which holds the output at VDDH
   always @(negedge rst_n) begin
+    parked = 1;
     on = Off;
     mode = Transmit;
     edges_since_release = 0;
@@ -149,6 +151,7 @@ module mantx_seq_model (
         if (!transmit) settled = 0;
         edges_off++;
         if (edges_off >= wait_edges) begin
+          parked = 0;
           on = settled && want == Low ? Low : High;
           edges_high = 0;
         end

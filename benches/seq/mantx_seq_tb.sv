@@ -163,7 +163,7 @@ module mantx_seq_tb;
   bit gap_to_receive;
 
   function automatic state_t state_now();
-    if (restore === 1'b1) return Restoring;
+    if (restore === 1'b1 && keep === 1'b1) return Restoring;
     if (rx_on === 1'b1) return Receiving;
     if (keep === 1'b1) return gap_to_receive ? GapToReceive : GapToTransmit;
     if (ls_on === 1'b1) return LowSide;
@@ -250,7 +250,7 @@ module mantx_seq_tb;
         check(Ready, tx_fell || tx_rose, "ready fell with no tx change");
 
       // restore and keep rise together, hs_on already high
-      if (!last[2] && restore === 1'b1) begin
+      if (!last[2] && restore === 1'b1 && keep === 1'b1) begin
         check(Receive, !last[3] && keep === 1'b1 && last[5] && hs_on === 1'b1 && ready === 1'b0,
               $sformatf("restore rose with keep %b->%b, hs_on %b->%b, ready %b", last[3], keep, last[5],
                         hs_on, ready));
@@ -258,8 +258,14 @@ module mantx_seq_tb;
       end
       if (!last[3] && keep === 1'b1) check(Receive, restore === 1'b1, "keep rose without restore");
 
+      // the park ends as the first hs_on after a release rises
+      if (last[2] && !last[3] && restore === 1'b0)
+        check(Receive, hs_on === 1'b1 && first_high && !last[5] && keep === 1'b0,
+              $sformatf("restore without keep (the park) fell with hs_on %b, keep %b, first %b", hs_on, keep,
+                        first_high));
+
       // restore ends after 100 cycles with hs_on, or with keep when tx rises
-      if (last[2] && restore === 1'b0) begin
+      if (last[2] && last[3] && restore === 1'b0) begin
         held = $realtime - restore_rose;
         if (hs_on === 1'b0) begin
           check(Receive, keep === 1'b1 && near(held, RestoreCycles * Period),
@@ -311,11 +317,12 @@ module mantx_seq_tb;
       check(BothHigh, !(hs_on === 1'b1 && ls_on === 1'b1), "hs_on and ls_on both high");
       check(Exclusive, rx_on !== 1'b1 || (hs_on === 1'b0 && ls_on === 1'b0), "rx_on high with hs_on or ls_on");
       check(Exclusive, keep !== 1'b1 || ls_on === 1'b0, "keep high with ls_on");
-      check(Exclusive, restore !== 1'b1 || (hs_on === 1'b1 && keep === 1'b1),
-            "restore high without hs_on and keep");
+      check(Exclusive, restore !== 1'b1 || (hs_on === 1'b1 && keep === 1'b1) ||
+                       (first_owed && {hs_on, ls_on, keep, rx_on} === 4'b0000),
+            "restore high without hs_on and keep, outside the park that lasts until the first hs_on");
       check(Exclusive, rx_on !== 1'b1 || keep === 1'b1, "rx_on high without keep");
-      check(HoldOff, $realtime >= hold_until || {hs_on, ls_on, keep, restore, rx_on} === 5'b00000,
-            "a control high before 8 cycles after the synchronised release");
+      check(HoldOff, $realtime >= hold_until || {hs_on, ls_on, keep, restore, rx_on} === 5'b00010,
+            "a control other than restore (the park) high before 8 cycles after the synchronised release");
       check(First, ls_on !== 1'b1 || ready === 1'b1, "ls_on high before ready");
       check(Ready, ready !== 1'b1 || keep !== 1'b1 || rx_on === 1'b1, "ready high in a restore or a gap");
       check(Ready, rx_on !== 1'b1 || ready === 1'b1, "rx_on high without ready");

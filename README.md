@@ -8,7 +8,8 @@ through protection PMOS) drives each side of the push-pull stage, and draws curr
 
 Two rules of use come first. After every power-up the first control must be `hs_on`, held until the
 output has reached VDDH: power-up leaves the output below VL, and an `ls_on` first would take the output
-NMOS past its 3.6 V gate-source limit. The sequencer `mantx_seq` does this after every reset release.
+NMOS past its 3.6 V gate-source limit. The sequencer `mantx_seq` does this after every reset release,
+and in reset it parks the output at VDDH with `restore` alone high.
 And a shorted element is outside the operating conditions: an `ls_on` into it takes the output NMOS's
 gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet.md`) gives both.
 
@@ -24,9 +25,11 @@ gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet
             └───────────────── mantx_vlsw (VL to MN's source: closed while VDDH is up; open, and
                                holding the low side off, without it)
 
- keep ───────────► mantx_keep (keeper at VDDH, MP off, in the receive hold) ──────────┤ out
+ keep ───────────► mantx_keep (keeper at VDDH, MP off, in the receive hold; ────────────┤ out
+                   hand-over PMOS on restore, and alone in reset: the park)
  restore, rx_on ─► mantx_rxsw: out ─ C1 ─ n1 ─ C2 ─ n2 ─ C3 ─ x ─┬─ series switch ─ rx ─► receiver
-                     restore: n1 to VFL, n2 to VL, x to rx_bias   └─ clamp to VSS while keep is low
+                     restore with keep: n1 to VFL, n2 to VL,     └─ clamp to VSS while keep is low
+                     x to rx_bias
 ```
 
 In an array, one beamformer starts every channel's burst on a shared `fire`, each after its own delay:
@@ -55,8 +58,8 @@ drawn block is signed off alone by its own configuration, with one row of its ow
 | `mantx_ls_core` | the same between VFL and VL (`mantx_ls_shift`, `mantx_ls_drv`) into the output NMOS's gate, with a pull-down gated by `hold` that turns the latch off while VDDH is missing | 1156 um2 | `signoff/mantx_ls_core.toml` (`ls_core_flip`) |
 | `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current; MN in its own p-well at vls inside a deep n-well at VDDH | 382 um2 | `signoff/mantx_out.toml` (`out_stage`) |
 | `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls; its `hold` flag turns the low side off while open and keeps it off after closing until the high side's translator output `ah` rises | 3803 um2 | `signoff/mantx_vlsw.toml` (`vlsw_cycle`) |
-| `mantx_keep` | the receive hold: a 0.42 x 40 um PMOS keeper from VDDH to `out`, turned on by `keep` through a translator and a high-side dynamic shifter, and a hand-over PMOS that holds `out` from the restore until shortly after `rx_on` | not drawn | `signoff/mantx.toml` (`bias_hold`, `noise`) |
-| `mantx_rxsw` | the receive path: the DC block (three 22 pF MIMs in series), the restore of its nodes to the top of their swing, the clamp of its far end to VSS while `keep` is low, and the series switch to `rx` | not drawn | `signoff/mantx.toml` (`rx_gain`, `rx_noise`, `rx_isolation`, `rx_recovery`, `mim_max`) |
+| `mantx_keep` | the receive hold: a 0.42 x 40 um PMOS keeper from VDDH to `out`, turned on by `keep` through a translator and a high-side dynamic shifter, and a hand-over PMOS that holds `out` from the restore until shortly after `rx_on`, and in reset (the park) | not drawn | `signoff/mantx.toml` (`bias_hold`, `noise`) |
+| `mantx_rxsw` | the receive path: the DC block (three 22 pF MIMs in series), the restore of its nodes to the top of their swing (`restore` with `keep`; off in the park), the clamp of its far end to VSS while `keep` is low, and the series switch to `rx` | not drawn | `signoff/mantx.toml` (`rx_gain`, `rx_noise`, `rx_isolation`, `rx_recovery`, `mim_max`, `reset_held`) |
 | `mantx_driver` | the top level: the blocks, on-chip MIM decoupling (23.4 pF high, 19.8 pF low, schematic) and estimated loads of the nets between blocks | | `signoff/mantx.toml` (the specification's rows) |
 | `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) | | `signoff/mantx.toml` (`seq`, `flow`) |
 | `mantx_beam` (`rtl/`) | the transmit beamformer: N channels (8 by default), each a start delay, `count` pulses of `half` cycles and its own `mantx_seq` (`doc/beamformer.md`) | | `signoff/mantx.toml` (`beam`, `beam_flow`, `array`) |

@@ -13,7 +13,7 @@ Clock 100 MHz (10 ns a cycle).
 | port | direction | width | function |
 |---|---|---|---|
 | `clk` | in | 1 | 100 MHz clock |
-| `rst_n` | in | 1 | asynchronous reset: every channel's outputs low, any burst dropped |
+| `rst_n` | in | 1 | asynchronous reset: every channel's outputs low but `restore`, which parks each output at VDDH (`doc/sequencer.md`, rule 5); any burst dropped |
 | `tx` | in | 1 | 1 transmit, 0 receive (every channel runs the receive sequence); synchronised by two flip-flops and passed to the sequencers only between bursts |
 | `fire` | in | 1 | starts a burst on its rising edge; synchronised by two flip-flops |
 | `count` | in | 6 | pulses per burst, 1 to 64; 0 encodes 64 |
@@ -137,7 +137,7 @@ model that works out each channel's pulse from its distance to its first rise an
 `mantx_seq_model` a channel. At every event it checks that all five outputs of every channel and
 `ready` match the model, and that each channel keeps the sequencer's invariants: `hs_on` and `ls_on`
 never together, `rx_on` never with `hs_on` or `ls_on`, `keep` never with `ls_on`, `restore` only with
-`hs_on` and `keep`, `rx_on` only with `keep`. On each control edge it checks that `hs_on` comes
+`hs_on` and `keep` or alone before the first `hs_on` after a reset (the park), `rx_on` only with `keep`. On each control edge it checks that `hs_on` comes
 first after every reset, that no pulse is shorter than a cycle unless reset cut it, and that each
 channel's `ls_on` gives exactly `count` pulses, the first at the fixed latency plus its delay, each
 `half` - (`dead` + 1) cycles long and 2 × `half` cycles apart. Each directed fire also states whether

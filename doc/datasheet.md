@@ -25,11 +25,11 @@ The IP has four parts:
 | `hs_on` | input | core | 0 V | VDD | high turns the output PMOS on (output to VDDH) |
 | `ls_on` | input | core | 0 V | VDD | high turns the output NMOS on (output to VL) |
 | `keep` | input | core | 0 V | VDD | high turns the keeper on (holds the output at VDDH with MP off) and the receive clamp off |
-| `restore` | input | core | 0 V | VDD | high sets the DC block's nodes at the top of their swing; only while `hs_on` holds the output at VDDH |
+| `restore` | input | core | 0 V | VDD | high with `keep` sets the DC block's nodes at the top of their swing, only while `hs_on` holds the output at VDDH; high alone (in reset) holds the output at VDDH through the hand-over PMOS |
 | `rx_on` | input | core | 0 V | VDD | high closes the series switch from the DC block to `rx` |
 | `rx` | output | receiver | 0 V | VDD | the echo, to the receiver's input through the DC block and the series switch |
 | `rx_bias` | input | receiver | 0 V | VDD | the receiver's input bias; carries only the restore's charge |
-| `out` | output | VL to VDDH | 0.3 V | VDDH | to the CMUT element; below VL only after power-up before the first `hs_on` (down to VL - 0.45 V), and while VDDH is off (0.3 to 0.6 V above ground) |
+| `out` | output | VL to VDDH | 0.3 V | VDDH | to the CMUT element; below VL only after power-up until `restore` or `hs_on` lifts it (down to VL - 0.45 V), and while VDDH is off (0.3 to 0.6 V above ground) |
 | `vddh` | supply | high rail | 8.5 V | 9.5 V | the receive bias |
 | `vfh` | supply | high floating | VDDH - 3.465 V | VDDH - 3.135 V | low rail of the high floating domain |
 | `vfl` | supply | low floating | VL + 3.135 V | VL + 3.465 V | high rail of the low floating domain |
@@ -47,7 +47,7 @@ it 80 ns) before any `ls_on` (see "Supplies and start-up").
 | pin | direction | function |
 |---|---|---|
 | `clk` | input | 100 MHz clock |
-| `rst_n` | input | asynchronous reset, active low; both controls low at once |
+| `rst_n` | input | asynchronous reset, active low; both controls, `keep` and `rx_on` low at once, `restore` high until the first `hs_on` after the release |
 | `pulse` | input | transmit pulse: high takes the output to VL in transmit |
 | `tx` | input | mode: 1 transmit, 0 receive |
 | `dead[2:0]` | input | dead time, (dead + 1) clock cycles; read only in reset |
@@ -62,7 +62,7 @@ Core-domain logic (sky130hd, VDD); every pin swings from 0 V to VDD. N is a para
 | pin | direction | width | function |
 |---|---|---|---|
 | `clk` | input | 1 | 100 MHz clock |
-| `rst_n` | input | 1 | asynchronous reset, active low: every channel's controls low at once, any burst dropped |
+| `rst_n` | input | 1 | asynchronous reset, active low: every channel's controls as `mantx_seq`'s in reset, any burst dropped |
 | `tx` | input | 1 | 1 transmit, 0 receive (every channel holds VDDH); taken only between bursts |
 | `fire` | input | 1 | starts a burst on its rising edge; synchronised by two flip-flops |
 | `count[5:0]` | input | 6 | pulses a burst, 1 to 64; 0 encodes 64 |
@@ -81,7 +81,7 @@ Core-domain logic (sky130hd, VDD); every pin swings from 0 V to VDD. N is a para
 | 1 (transmit) | 1 | 0 | 1 | 0 | 0 | 0 | VL |
 | 0, the restore (about 1 us) | any | 1 | 0 | 1 | 1 | 0 | VDDH (MP) |
 | 0 (receive hold) | any | 0 | 0 | 1 | 0 | 1 | VDDH (keeper) |
-| in reset | any | 0 | 0 | 0 | 0 | 0 | high impedance |
+| in reset, and until the first `hs_on` | any | 0 | 0 | 0 | 1 | 0 | VDDH (hand-over PMOS) |
 
 `pulse` and `tx` pass through two synchronising flip-flops. On a change, the side that conducts turns
 off on the third clock edge after it (20 to 30 ns), and the other side turns on (dead + 1) cycles
@@ -92,12 +92,14 @@ device turning off and the other turning on (the `gate_dead` rows below). Set `d
 After reset is released, both controls stay low for 8 cycles from the synchronised release, whatever
 `dead` says. Then `hs_on` rises and holds for 8 cycles, whatever `pulse` and `tx` say; `ready` rises
 in the last of them, and from the next cycle the output stays at VDDH (receive) or follows `pulse`
-(transmit).
+(transmit). `restore`, high alone since the reset, falls as that first `hs_on` rises.
 
-A reset during a transmit pulse cuts the control at once. The output then stays where the pulse left
-it, held by the CMUT's capacitance, until the 8-cycle wait ends: a 2 ns control cut by reset moves the
-output about 4 V (`make runts`, `doc/design-notes.md`, entry 22). The output devices never conduct
-together in that case.
+A reset during a transmit pulse cuts the control at once, and the hand-over PMOS, turning on over
+about 250 ns, starts to lift the output from VL; the first `hs_on` after the release completes the
+rise. A 30 ns reset in a pulse had lifted the output from 3.3 V to 4.0 V when that `hs_on` rose
+(`reset_held_tx` at `tt`, signoff sim of 2026-12-24). A 2 ns control cut by reset moves the output
+about 4 V (`make runts`, `doc/design-notes.md`, entry 22, a run before the park). The output devices
+never conduct together in either case.
 
 ## Supplies and start-up
 
@@ -108,11 +110,23 @@ floating latch wakes off. Without VDDH, the VL switch keeps the output NMOS's so
 holds the low-side translator's outputs low, so `ls_on` cannot turn the output NMOS on whatever it
 says. Each floating rail must follow its reference rail and never rise above it.
 
-Power-up leaves the output 0.2 to 0.45 V below VL, charged only through the output NMOS's p-well
-diode. An `ls_on` at that point would see the output as the output NMOS's source and take its
-gate-source voltage past 3.6 V, so the first control after power-up must be `hs_on`, which lifts the
-output to VDDH. `mantx_seq` does this after every reset release; if you drive the controls directly,
-do the same.
+Until the core and VDDH are both up, the output sits up to 0.45 V below VL, charged only through the
+output NMOS's p-well diode. An `ls_on` at that point would see the output as the output NMOS's source
+and take its gate-source voltage past 3.6 V, so the first control after power-up must be `hs_on` or
+`restore` alone, either of which lifts the output to VDDH. `mantx_seq` holds `restore` in reset and
+raises `hs_on` first after every reset release; if you drive the controls directly, do the same.
+
+While `rst_n` is low, `mantx_seq` parks the output. `restore` alone is high: the hand-over PMOS in
+`mantx_keep` holds the output at VDDH at about 1.5 kohm, the DC block's restore devices are off, the
+clamp holds its far end at VSS, and both output devices and the keeper are off. The DC block's nodes
+leak to the top of their swing, where a restore puts them, so a reset of any length leaves the
+driver as its first restore expects. From the operating point with `rst_n` low, the output sits at
+VDDH (9.0000 V at `tt` and 9.5000 V at `ff` in `reset_held`, 8.5000 V at `ss` in `reset_held_tx`;
+signoff sim of 2026-12-24). After power-up the park lifts the output from below VL to VDDH within 0.5 us of the
+core reaching about 1 V, and VDDH supplies at most 1.69 mA meanwhile (`reset_first` at `ff`, 0 C,
+VL 3.135 V, floating 3.465 V, the same day). If the output rests below VDDH for seconds outside reset
+(a held pulse, VDDH off, the core missing), the same leak lifts the DC block's nodes, and the next
+restore can pass 3.6 V (Known limits).
 
 A shorted element is outside the operating conditions: with the output held at 0 V, an `ls_on` takes
 the output NMOS's gate-source voltage to the whole floating swing plus VL (6.9 V was seen), and an
@@ -162,8 +176,9 @@ output.
 4. `tx` rises: `rx_on` falls first; two cycles later `hs_on` rises and `keep` falls, which turns the
    clamp on, and only then does the channel follow `pulse`.
 
-Reset clears `keep`, `restore` and `rx_on` with the other controls; after the release the first
-`hs_on` comes first as always, and with `tx` low the sequence above follows it.
+Reset clears `keep` and `rx_on` with the output controls and parks the output with `restore` alone
+(see "Supplies and start-up"); after the release the first `hs_on` comes first as always, and with
+`tx` low the sequence above follows it.
 
 ### The receiver port
 
@@ -469,6 +484,11 @@ between corners as the ringing's last excursion crosses the band on one half-cyc
 - After every power-up the first control must be `hs_on` (above); `mantx_seq` sees to it, a user who
   drives the controls directly must too.
 - A shorted element is outside the operating conditions (above).
+- The output must not rest below VDDH for seconds outside reset: a held `pulse`, VDDH switched off
+  or the core missing with VDDH up. The DC block's nodes then leak toward the top of their swing
+  (about 20 pA into n1 at `ff`, 85 C, about 0.3 V in 0.5 s), the next rise lifts n1 above VFL, and
+  the next restore takes n1's PMOS past 3.6 V. No bench holds such a state yet (design review C6,
+  `rest_below_vddh` in `signoff/pending`).
 - A runt on a control, or a control cut by reset, moves the output 2 to 4 V without flipping the
   latch (design review C3, `make runts` with the sequencer before the `hs_on`-first rule); the
   sequencer makes no pulse shorter than a cycle except one cut by reset.

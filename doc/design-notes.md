@@ -636,3 +636,40 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   static 9 to 11 each; the five faults took 9 minutes. Not met: the array (four channels with their
   receive paths, 1 us of it channel 4's restore) and the ramp benches (about 470 devices against
   about 300 before the receive path) are the places to cut.
+
+## 49. The first restore after a long reset
+- Seen: `reset_held` and `reset_held_tx` (new), each from the operating point with `rst_n` low, the
+  state that a long reset leaves. The output floated at 5.29 V at `tt`, with n1 at VFL and n2 at VL.
+  The first `hs_on` lifted n1 about 1 V above VFL (1.7 V at the edge's peak), and the first restore
+  took n1's PMOS MR1 to 4.18 / 3.95 / 4.03 / 4.26 V of gate-source voltage (`tt` / `ss` / `ss_cold` /
+  `ff`) and 4.37 V at `ff`, 0 C, VL 3.135 V, floating 3.465 V, released into receive; 3.81 to 4.20 V
+  released into transmit with two pulses before the restore. MIM C2 reached 4.16 / 4.10 / 3.75 /
+  4.55 V and 4.27 V at the crossing (signoff sim, 2026-12-24).
+- Cause: in reset every control was low and the output floated. Leakage moved it, and n1's only DC
+  path, MR1's junction and channel, took n1 to VFL whatever the output did. Entry 43 took that state
+  for one that no sequence reaches; a reset held for milliseconds reaches it. `reset_first` released
+  reset 0.6 us after the core was up, before any leakage had acted.
+- Fix: reset parks the output. `mantx_seq` holds `restore` alone high from reset to the first `hs_on`
+  (rule 5). In `mantx_rxsw` the restore devices now follow `keep` AND the old command (a second
+  translator), so `restore` without `keep` turns on only the keeper cell's hand-over PMOS, which holds
+  the output at VDDH; the DC block's nodes then leak to where a restore would put them. A reset taken
+  with the output low lets the output rise with the DC block following, as in a transmit edge. A
+  trial that turned the restore devices on in the park as well (`tt`, a scratch deck) took MR1 to
+  3.81 V as the hand-over lifted the output from 5.3 V: a restore device cannot hold its node while
+  the output moves.
+- The hand-over PMOS turned on in about 1 ns and drew 6.4 mA from VDDH as the park lifted the output
+  after power-up (`reset_first` at `ff`, 0 C, against the 5 mA that the ramp benches allow). Its
+  gate now falls over about 250 ns (a 0.42 x 20 um NMOS into a 15 x 15 um MIM): 1.69 mA. Nothing
+  needs it sooner, since MP holds the output for the restore's 1 us before the hand-over.
+- Benches: XSPICE starts digital nodes at zero, so the sequencer's reset values reached the driver
+  only after the operating point. The co-simulation wrapper now sends `restore` inverted and each deck
+  inverts it back, which puts the park into the operating point; `function` and `rxburst` no longer
+  need `.ic`. `powerup` and `powerdown` drive `restore` as the sequencer in reset does, following
+  the core until `hs_on`, and `reset_first` drives it through a core-supplied buffer of kit 1.8 V
+  devices, since a sequencer cannot drive a pin above its own supply.
+- After the fix at `tt` (signoff sim): `reset_held` and `reset_held_tx` 1, |VGS| at most 3.386 V,
+  MIMs at most 3.39 V (3.56 V at the crossing), the output at 9.0000 V in reset; `rx_recovery` 1.48 mV
+  (7.81 mV at `ff`); `reset_first` 1 at its `ff`, 0 C crossing.
+- Not fixed: the same leak acts whenever the output rests below VDDH for seconds (a held pulse, VDDH
+  off, the core missing): about 20 pA into n1 at `ff`, 85 C. Review case C6, `rest_below_vddh` in
+  `signoff/pending`.

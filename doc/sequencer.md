@@ -11,7 +11,7 @@ Clock 100 MHz (10 ns a cycle). Every output comes straight from a flip-flop.
 | port | direction | width | function |
 |---|---|---|---|
 | `clk` | in | 1 | 100 MHz clock |
-| `rst_n` | in | 1 | asynchronous reset: every output low |
+| `rst_n` | in | 1 | asynchronous reset: every output low but `restore`, which is high (the park) |
 | `pulse` | in | 1 | transmit pulse: 1 gives `ls_on` (output at VL) in transmit; ignored in receive |
 | `tx` | in | 1 | 1 transmit, 0 receive |
 | `dead` | in | 3 | dead time, sampled only in reset |
@@ -19,7 +19,7 @@ Clock 100 MHz (10 ns a cycle). Every output comes straight from a flip-flop.
 | `ls_on` | out | 1 | low-side control: output NMOS on, output at VL |
 | `ready` | out | 1 | the sequencer follows its inputs: low in reset, in the first `hs_on` after it and through every mode change |
 | `keep` | out | 1 | the keeper that holds the output at VDDH while MP is off; its inverse turns on the receive clamp, which holds the coupling node at VSS while `keep` is low |
-| `restore` | out | 1 | sets the DC-block nodes of the receive path while `hs_on` holds the output at VDDH |
+| `restore` | out | 1 | with `keep`, sets the DC-block nodes of the receive path while `hs_on` holds the output at VDDH; alone, from reset to the first `hs_on`, holds the output at VDDH (the park) |
 | `rx_on` | out | 1 | closes the series switch to the receiver |
 
 | state | tx | hs_on | ls_on | keep | restore | rx_on | out |
@@ -29,7 +29,7 @@ Clock 100 MHz (10 ns a cycle). Every output comes straight from a flip-flop.
 | restore, 100 cycles | 0 | 1 | 0 | 1 | 1 | 0 | VDDH through MP |
 | gap, 2 cycles | either | 0 | 0 | 1 | 0 | 0 | VDDH through the keeper |
 | receive | 0 | 0 | 0 | 1 | 0 | 1 | VDDH through the keeper |
-| in reset | any | 0 | 0 | 0 | 0 | 0 | high impedance |
+| in reset, and after it until the first `hs_on` | any | 0 | 0 | 0 | 1 | 0 | VDDH through the hand-over PMOS |
 
 Rules:
 1. On every change the conducting side turns off on the next clock edge, and the other side turns on
@@ -38,7 +38,12 @@ Rules:
 3. Every output comes straight from a flip-flop of mutually exclusive states (high, dead, low, off,
    restore, gap, receive), with no gate after it (design review R9).
 4. `dead[2:0]` is sampled only in reset.
-5. Reset is asynchronous and holds every output low.
+5. **Reset parks the output.** Reset is asynchronous and holds every output low but `restore`, which
+   it holds high until the first `hs_on` after the release. The driver takes `restore` without `keep`
+   as the park: its hand-over PMOS holds the output at VDDH, and the DC block's restore devices stay
+   off. Without the park a long reset left the output floating at mid-swing while the DC block's
+   nodes leaked to the top of their swing; the first `hs_on` then lifted n1 about 1 V above VFL, and
+   the first restore took n1's PMOS to 4.18 V of gate-source voltage at `tt` (design notes, entry 49).
 6. **Reset release counts as a dead time.** After reset, both controls stay low for the longest dead
    time (8 cycles), counted from the synchronised release of `rst_n`, whatever `dead[2:0]` says and
    however short the reset was. Without this rule a reset shorter than a cycle drops `ls_on` at once,
@@ -47,8 +52,8 @@ Rules:
    conduct. The off state ("no side conducting") must not be taken as needing no wait.
 7. **After every reset release `hs_on` comes first**, for 8 cycles, whatever `pulse` and `tx` say, and
    `ready` rises on the last of them; only then may `ls_on` follow (design review W1). Power-up leaves
-   the output 0.2 to 0.45 V below VL, charged only through MN's p-well diode, so MN's source is the
-   output; an `ls_on` first then takes MN's gate-source voltage past 3.6 V (3.617 V at `ff`, 0 C, VL
+   the output up to 0.45 V below VL, charged only through MN's p-well diode, until the park has
+   lifted it; MN's source is then the output, and an `ls_on` first then takes MN's gate-source voltage past 3.6 V (3.617 V at `ff`, 0 C, VL
    3.135 V, floating 3.465 V). `ready` is low in reset and tells a beamformer when the channel follows
    `pulse`. If `tx` is low when the 8 cycles end, the receive sequence of rule 9 starts instead, and
    `ready` stays low until `rx_on` rises.
@@ -70,11 +75,11 @@ on the synchronised `tx`, on the same edge where a change of `pulse` would act.
     and `ready` rises. A gap always lasts its two cycles and then ends in the mode that `tx` gives at
     its end: `rx_on` if receive, `hs_on` with `keep` falling if transmit. Nothing pulses while `keep`
     is high, so a return to receive from a gap needs no new restore.
-12. **In receive `pulse` is ignored.** Reset clears `keep`, `restore` and `rx_on` with `hs_on` and
-    `ls_on`.
+12. **In receive `pulse` is ignored.** Reset clears `keep` and `rx_on` with `hs_on` and `ls_on`, and
+    holds `restore` alone (rule 5).
 
 These rules keep the following true at every instant: `rx_on` never with `hs_on` or `ls_on`; `restore`
-never without `hs_on`; `keep` never with `ls_on`; `restore` and `rx_on` each only with `keep`; `hs_on`
+never without `hs_on` but alone, in the park; `keep` never with `ls_on`; `rx_on` only with `keep`, and `restore` with it outside the park; `hs_on`
 and `ls_on` never together.
 
 ## How it is built
@@ -84,8 +89,9 @@ gap), `first` (the reset hold is owed), a 7-bit `count` and `ready`. The gap is 
 high; `count` times the dead time, the 8 cycles of the first `hs_on`, the restore and the gap. While
 `ready` is low, a dead time ends in `hs_on` whatever `pulse` and `tx` say; the next edge then settles
 in transmit or starts the restore. In reset the state is "waiting with the longest count and
-`first`", so the off state and the dead state are one. A two-stage synchroniser releases reset.
-Assertion acts at once on the state and the synchronisers: every output low, `waiting` and `first`
+`first`", with `restore` high, so the off state and the dead state are one; the edge that ends the
+wait clears `restore` as `hs_on` rises. A two-stage synchroniser releases reset.
+Assertion acts at once on the state and the synchronisers: every output low but `restore`, `waiting` and `first`
 set, the longest count. The dead-time pins are copied into `dead_cycles`, which has no reset, on each
 clock edge while the synchronised reset holds.
 
@@ -115,11 +121,11 @@ event and judges these on its own:
 |---|---|
 | both high | `hs_on` and `ls_on` never high together, even between two updates of one time step |
 | short pulse | no `hs_on` or `ls_on` pulse under one cycle, except one cut by reset assertion (design review U4) |
-| hold-off | every output low until 8 cycles after the synchronised release |
+| hold-off | every output but `restore` low until 8 cycles after the synchronised release; `restore` alone high (the park) |
 | gap | from one control falling to the other rising, at least the dead time in force |
 | first | after each release `hs_on` rises first and holds at least 8 cycles unless reset cuts it; `ls_on` never high before `ready` |
-| exclusive | `rx_on` never with `hs_on` or `ls_on`, `keep` never with `ls_on` (both also between two updates of one time step); `restore` only with `hs_on` and `keep`; `rx_on` only with `keep` |
-| receive | `restore` and `keep` rise together with `hs_on` already high; `restore` lasts 100 cycles and falls with `hs_on`, or falls early with `keep` on a `tx` rise; `rx_on` falls only into a gap on a `tx` rise; every gap lasts 2 cycles and ends in `rx_on`, or in `hs_on` with `keep` falling; `keep` rises only with `restore`; no output moves between clock edges |
+| exclusive | `rx_on` never with `hs_on` or `ls_on`, `keep` never with `ls_on` (both also between two updates of one time step); `restore` only with `hs_on` and `keep`, or alone until the first `hs_on` after a release; `rx_on` only with `keep` |
+| receive | `restore` and `keep` rise together with `hs_on` already high; `restore` lasts 100 cycles and falls with `hs_on`, or falls early with `keep` on a `tx` rise; `rx_on` falls only into a gap on a `tx` rise; every gap lasts 2 cycles and ends in `rx_on`, or in `hs_on` with `keep` falling; `keep` rises only with `restore`; the park's `restore` falls only as the first `hs_on` after a release rises; no output moves between clock edges |
 | ready | `ready` falls on the edge that acts on a `tx` change and on no other; never high in a restore or a gap; always high with `rx_on` |
 | model | all six outputs equal the model's |
 
@@ -149,16 +155,16 @@ resets of 1 ns in mid-pulse, mid-restore and receive with the inputs unknown aga
 The bench never releases reset exactly on a clock edge: in zero-delay simulation the outcome would
 be Icarus's order of events, not the design's.
 
-| run (`python3 -m mantx.seq`, build/seq) | figure |
+| run (`python3 -m mantx.seq`, 2026-12-24, with the park) | figure |
 |---|---|
-| bench checks | 10,226,209 |
+| bench checks | 10,239,274 |
 | bench failures | 0 |
 | reset test checks | 1,335 |
 | reset_unknowns | 0 |
 
 Fault D (`tests/faults/seq_reset_skips_dead_time.patch`) resets the dead counter to zero, the usual
 habit for counters. Applied to a copy of `rtl/` and `benches/` and run through `python3 -m mantx.seq`,
-it gave 155,538 failures, of which 48,416 hold-off, 577 gap and 106,545 model.
+it gave 156,251 failures, of which 48,416 hold-off, 576 gap and 107,259 model (2026-12-24, with the park).
 
 ## Flow
 
@@ -191,4 +197,8 @@ drive the translators through 200 ohm with 200 ps edges. The wrapper
 | vector | bits, most significant first |
 |---|---|
 | `in[6:0]` | `clk rst_n pulse tx dead[2] dead[1] dead[0]` |
-| `out[4:0]` | `hs_on ls_on keep restore rx_on` |
+| `out[4:0]` | `hs_on ls_on keep restore_n rx_on` |
+
+`restore` leaves the wrapper inverted, and each deck turns it back with an XSPICE inverter: XSPICE
+starts every digital node at zero before the first event, so the inverter's output puts `restore`'s
+reset value, high, into the operating point, where a bench takes the state of a long reset.
