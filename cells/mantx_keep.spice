@@ -29,7 +29,7 @@ XMH1p h1 qh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=4.5 as=4.5 pd=19
 XMH1n h1 qh vfh  vfh  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMH2p gh h1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* hand-over turn-on over about 250 ns into a 15x15 um MIM (~0.4 pF): in reset it charges the output from
+* hand-over turn-on over 0.3 to 0.6 us into a 15x15 um MIM (~0.4 pF): in reset it charges the output from
 * wherever the reset left it, and a 1 ns turn-on drew 6.4 mA from VDDH at ff, 0 C. Nothing needs it
 * sooner: in the restore MP holds the output for 1 us before the hand-over
 XMH2n gh h1 vfh  vfh  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84

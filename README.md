@@ -74,18 +74,20 @@ their DC block alone is 36 MIMs of 30 x 30 um, listed in `signoff/pending`).
 
 ## Results
 
-This revision adds the receive path (`mantx_keep`, `mantx_rxsw`, the sequencer's receive sequence;
-`doc/datasheet.md`, "Receive"; `doc/design-notes.md`, entries 43 to 48). Its DC block adds about 7 pF to
-the output in transmit, which moves the delay, edge and power rows.
+The receive path (`mantx_keep`, `mantx_rxsw`, the sequencer's receive sequence; `doc/datasheet.md`,
+"Receive"; `doc/design-notes.md`, entries 43 to 48) adds about 7 pF to the output in transmit through
+its DC block, which moves the delay, edge and power rows. This revision parks the output at VDDH in
+reset (design notes, entry 49), judged by `reset_held` and `reset_held_tx`.
 
 The figures below come from this revision's run: a clean clone, `bash .ci/run` with an empty HOME on
-2026-12-24, which runs `make test`: pytest (297 passed), then `signoff run` on each block's own
+2026-12-24 (commit e9df09c), which runs `make test`: pytest (316 passed), then `signoff run` on each block's own
 configuration (all SIGNOFF PASS) and on `signoff/mantx.toml` (SIGNOFF OPEN: every row met but
 `array_quiet`, listed in `signoff/pending`). In the driver's run **every block is simulated from its
 extracted layout** (the two translators, both cores, the output stage and the VL switch) except the
 receive path and keeper, which are not drawn yet and run from their schematics; only the loads of the
 nets between blocks are estimates and the decoupling MIMs are schematic devices (signoff calls such
-netlists "configured"). The `function`, `reset_first`, `rxburst` and `array` benches are driven
+netlists "configured"). The `function`, `reset_first`, `reset_held`, `reset_held_tx`, `rxburst` and
+`array` benches are driven
 through d_cosim by the sequencer or the beamformer; the other benches drive the controls directly.
 "Worst" is over the corners that the row names (tt, ss, ss_cold, ff unless said). The datasheet
 (`doc/datasheet.md`) gives min, typical and max of each row from the same run, and the receive rows.
@@ -94,7 +96,7 @@ through d_cosim by the sequencer or the beamformer; the other benches drive the 
 |---|---|---|---|
 | function, typical alone and every corner | 1 | 1 | met, extracted |
 | largest VGS, any transistor, any instant | 3.6 V | 3.565 V (ff) | met, extracted |
-| largest VDS | 10 V | 9.516 V (ff) | met, extracted |
+| largest VDS | 10 V | 9.515 V (ff) | met, extracted |
 | output devices conducting together | 0 ns | 0 ns | met, extracted |
 | start-up, both supply orders | 1 | 1 | met, extracted |
 | delay, rising output | 12 ns | 5.29 ns (ss) | met, extracted |
@@ -106,10 +108,10 @@ through d_cosim by the sequencer or the beamformer; the other benches drive the 
 | receive noise at 1.8 MHz, estimated from .noise, in the keeper's receive hold | 2.5 nV/rtHz | 0.843 nV/rtHz (ff) | met, extracted |
 | latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met, extracted |
 | model delay against extracted transistors, worse edge | 15 % | 4.98 % (ss) | met, **model** against transistors |
-| sequencer: failed checks of its self-checking bench | 0 | 0 of 10,236,225 | met |
+| sequencer: failed checks of its self-checking bench | 0 | 0 of 10,239,274 | met |
 | sequencer: unknown output bits in the reset test | 0 | 0 | met |
-| sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 4.071 / 6.964 ns | met |
-| sequencer routed, hold slack at slow / fast | at least 0 | 0.643 / 0.162 ns | met |
+| sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 4.135 / 6.828 ns | met |
+| sequencer routed, hold slack at slow / fast | at least 0 | 0.644 / 0.163 ns | met |
 | sequencer: routing violations | 0 | 0 | met |
 | stretch: delay at slow | 8 ns | 5.71 ns (ss) | met (gates nothing) |
 | stretch: edges at 5 MHz | 15 ns | 6.17 ns (ss) | met (gates nothing) |
@@ -122,16 +124,18 @@ The project's own rows (not locked), in the same run:
 | `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.16 ns | met, extracted |
 | `powerdown`: supplies removed; VDDH cycled with the output at VDDH or at VL, `ls_on` pulsed or held while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.63 mA, ff, 0 C) | met, extracted |
 | `powerdown_crossing`: the same at ff, 0 C, VL 3.135 V, floating 3.465 V | 1 | 1 (3.561 V) | met, extracted |
-| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.037 uA (VL, ff) | met, extracted |
+| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.039 uA (ff) | met, extracted |
 | `vlsw_reopen`: the VL switch opens before VDDH falls below VL - 0.3 V | at least 0 V | 0.295 V (ss_cold) | met, extracted |
 | `reset_first`: reset released into a transmit pulse from the power-up state; stress and overlap | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.561 V) | met, extracted |
+| `reset_held`, `reset_held_tx`: from the operating point with `rst_n` low (a long reset), released into receive, or into transmit with two pulses, a 30 ns reset in the second and then receive; the output at VDDH in reset, stress, overlap, the receive order | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.562 V) | met, extracted but the receive path and keeper |
+| `reset_held_mim`, `reset_held_tx_mim`: largest MIM voltage in the same runs | 4.0 V | 3.566 V (ff) | met |
 | `sizing_margin`: least latch-flip margin, equations (1) and (2) | at least 1.5 | 1.996 (ss_cold) | met, drawn sizes |
 | `beam_bench`, `beam_reset`: the beamformer's failed checks and unknown bits | 0 | 0 of 10,969,498; 0 | met |
-| `beam_flow_*`: the beamformer (N = 8) routed: setup and hold slack at slow / fast, violations | at least 0; 0 | 2.610 / 6.000 ns; 0.564 / 0.132 ns; 0 | met |
+| `beam_flow_*`: the beamformer (N = 8) routed: setup and hold slack at slow / fast, violations | at least 0; 0 | 2.217 / 6.129 ns; 0.574 / 0.131 ns; 0 | met |
 | `array`: four channels on shared rails, each doing its job; stress, overlap, the quiet channel's latches | 1 | 1, also at ff, 0 C (MSW 3.530 V) | met, extracted |
 | `array_skew`: edge spacing less the programmed 10 ns steps | 0.5 ns | 0.0091 ns (ss) | met, extracted |
-| `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 97.2 mV (ff) | met, extracted |
-| `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 79.9 mV (ff); 3.4 mV against the supply | **missed**, in `signoff/pending` (the channel is in its receive hold, on the keeper, by design) |
+| `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 96.9 mV (ff) | met, extracted |
+| `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 79.5 mV (ff); 3.2 mV against the supply | **missed**, in `signoff/pending` (the channel is in its receive hold, on the keeper, by design) |
 | `array_quiet_rx`: the held channel's `rx` while the others pulse | 10 mV | 2.17 mV (ff) | met, receive path from its schematic |
 
 Each drawn block's own row, in its own configuration at every corner on its extraction, all met:
@@ -142,16 +146,19 @@ full rules, and its LVS matches.
 The crossings of the supply ranges (`make crossings`, `doc/crossings.md`, outside CI) were last run on
 an earlier revision (2026-12-22, without the receive path), where every bench ran and every row held,
 and not on this one. In this run, over the corners and the rows' own crossings, the largest |VGS| is
-3.566 V (the PMOS of the receive path's `rx_on` translator in `rxburst` at `ff`), the largest |VDS|
-9.525 V (the keeper's shifter NMOS in `rxburst` at `ff`, 0 C, VL 3.135 V against a 3.465 V floating
-swing), and the least gate dead time 6.16 ns (`ss_cold`, mismatch). Each design failure met on the
+3.566 V (the PMOS of the receive path's `rx_on` translator in `rxburst`, `reset_held` and
+`reset_held_tx` at `ff`), the largest |VDS| 9.536 V (the hand-over shifter's NMOS in `powerup` and
+`powerdown` at `ff`, as the park lifts the output), and the least gate dead time 6.16 ns (`ss_cold`,
+mismatch). Each design failure met on the
 way is in `doc/design-notes.md`. Faults A to F (a latch sizing slip and the output PMOS's fingers
 dropped, each in the schematic and the layout script alike; a well drawn into the deep n-well; the
 sequencer's dead counter reset to zero; the beamformer's delay timer loaded one cycle long; the
 receive path's series switch gated from the wrong translator output) are each caught in the same run.
-`signoff/pending`, which CI prints, lists `array_quiet`, the two receive blocks not yet drawn, and
-VDDH removed in the receive hold, which no bench runs yet (review case C4).
-The run's user time was 448 minutes, over the 200 that CI aims at (`doc/design-notes.md`, entry 48).
+`signoff/pending`, which CI prints, lists `array_quiet`, the two receive blocks not yet drawn, VDDH
+removed in the receive hold, which no bench runs yet (review case C4), and the output resting below
+VDDH for seconds outside reset, which no bench holds yet (review case C6).
+The run took 87 minutes and 552 minutes of user time on an 8-core machine, over the 200 that CI aims
+at (`doc/design-notes.md`, entries 48 and 49).
 
 ## Commands
 

@@ -165,13 +165,13 @@ burst ran, and over 10,000 `ls_on` pulses were checked against their schedule.
 unknown output bits (all five per channel and `ready`) under reset, after release, around a 1 ns
 reset in mid-burst, in receive and around a 1 ns reset in mid-restore.
 
-| run (`python3 -m mantx.seq --design beam`, build/beam) | figure |
+| run (`python3 -m mantx.seq --design beam`, the clean-clone CI run of e9df09c, 2026-12-24) | figure |
 |---|---|
-| bench checks | 10,961,818 |
+| bench checks | 10,969,498 |
 | bench failures | 0 |
 | ls_on pulses checked against their schedule | 29,887 |
 | fires refused during a `tx` change | 15 |
-| reset test checks | 1,578 |
+| reset test checks | 1,590 |
 | reset_unknowns | 0 |
 
 Fault E (`tests/faults/beam_delay_off_by_one.patch`) loads each channel's delay timer with one cycle
@@ -186,15 +186,15 @@ corners with a 5% derate, the same port treatment as the sequencer) and prints t
 routing violations (the `beam_flow` bench). The slack session `flow/slack.tcl` is the sequencer's,
 reading the design's constraints from `MANTX_SDC`.
 
-| run (`python3 -m mantx.flow --design beam`, build/flow/mantx_beam) | figure | limit |
+| run (`python3 -m mantx.flow --design beam`, the clean-clone CI run of e9df09c, 2026-12-24) | figure | limit |
 |---|---|---|
-| setup slack, slow corner, 5% derate, routed | 2.879 ns | at least 0 |
-| hold slack, slow corner | 0.573 ns | at least 0 |
-| setup slack, fast corner | 6.141 ns | at least 0 |
-| hold slack, fast corner | 0.132 ns | at least 0 |
+| setup slack, slow corner, 5% derate, routed | 2.217 ns | at least 0 |
+| hold slack, slow corner | 0.574 ns | at least 0 |
+| setup slack, fast corner | 6.129 ns | at least 0 |
+| hold slack, fast corner | 0.131 ns | at least 0 |
 | routing violations | 0 | 0 |
-| cells after synthesis | 2,047 (18,339 um2) | |
-| placed area | 20,311 um2, 81% of a 160 um × 160 um core | |
+| cells after synthesis | 2,049 (17,860 um2) | |
+| placed area | 20,298 um2 in a 160 um × 160 um core | |
 
 The worst setup path ends at `ready`, which is a gate after the channels' flip-flops; the worst hold
 path runs between the two stages of a sequencer's `pulse` synchroniser. The receive sequence's 7-bit

@@ -95,9 +95,9 @@ in the last of them, and from the next cycle the output stays at VDDH (receive) 
 (transmit). `restore`, high alone since the reset, falls as that first `hs_on` rises.
 
 A reset during a transmit pulse cuts the control at once, and the hand-over PMOS, turning on over
-about 250 ns, starts to lift the output from VL; the first `hs_on` after the release completes the
-rise. A 30 ns reset in a pulse had lifted the output from 3.3 V to 4.0 V when that `hs_on` rose
-(`reset_held_tx` at `tt`, signoff sim of 2026-12-24). A 2 ns control cut by reset moves the output
+0.3 to 0.6 us, starts to lift the output from VL; the first `hs_on` after the release completes the
+rise. A 30 ns reset in a pulse had lifted the output from VL to 3.7 V (`ss`), 4.0 V (`tt`) or 4.8 V
+(`ff`) when that `hs_on` rose (`reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24). A 2 ns control cut by reset moves the output
 about 4 V (`make runts`, `doc/design-notes.md`, entry 22, a run before the park). The output devices
 never conduct together in either case.
 
@@ -121,10 +121,10 @@ While `rst_n` is low, `mantx_seq` parks the output. `restore` alone is high: the
 clamp holds its far end at VSS, and both output devices and the keeper are off. The DC block's nodes
 leak to the top of their swing, where a restore puts them, so a reset of any length leaves the
 driver as its first restore expects. From the operating point with `rst_n` low, the output sits at
-VDDH (9.0000 V at `tt` and 9.5000 V at `ff` in `reset_held`, 8.5000 V at `ss` in `reset_held_tx`;
-signoff sim of 2026-12-24). After power-up the park lifts the output from below VL to VDDH within 0.5 us of the
-core reaching about 1 V, and VDDH supplies at most 1.69 mA meanwhile (`reset_first` at `ff`, 0 C,
-VL 3.135 V, floating 3.465 V, the same day). If the output rests below VDDH for seconds outside reset
+VDDH at every corner (8.5000 V at `ss` and `ss_cold`, 9.0000 V at `tt`, 9.5000 V at `ff`; `reset_held`
+and `reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24). After power-up the park lifts
+the output from below VL to VDDH within 0.5 us of the core reaching about 1 V, and VDDH supplies at
+most 1.69 mA meanwhile (`reset_first` at `ff`, 0 C, VL 3.135 V, floating 3.465 V, the same run). If the output rests below VDDH for seconds outside reset
 (a held pulse, VDDH off, the core missing), the same leak lifts the DC block's nodes, and the next
 restore can pass 3.6 V (Known limits).
 
@@ -138,7 +138,7 @@ falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH st
 `ls_on` says: a pull-down gated by the switch's `hold` flag commands the low-side latch off, so the
 output NMOS's gate sits at VL. The output and MN's source follow VDDH down through the output PMOS's
 drain junction to 0.3 to 0.6 V above ground. VL, the low floating rail and the core each draw at most
-2 uA meanwhile (`vddh_off_ua` row; 0.037 uA from VL at `ff`, the clean-clone CI run of
+2 uA meanwhile (`vddh_off_ua` row; 0.039 uA at `ff`, the clean-clone CI run of e9df09c on
 2026-12-24).
 
 When VDDH returns, the switch closes, but the low side stays off until `hs_on` has been high: its first
@@ -190,24 +190,25 @@ off. In transmit the clamp holds the DC block's far end at VSS and `rx` is held 
 
 ### Receive rows
 
-The figures (tt / ff / ss / ss_cold) are from the clean-clone CI run of 2026-12-24 (`bash .ci/run`,
-SIGNOFF OPEN with `array_quiet` pending), as is the characteristics table below. The receive path and
+The figures (tt / ff / ss / ss_cold) are from the clean-clone CI run of e9df09c on 2026-12-24
+(`bash .ci/run`, SIGNOFF OPEN with `array_quiet` pending), as is the characteristics table below. The receive path and
 keeper are simulated from their schematics, every other block from its extraction.
 
 | row | limit | bench | what it judges |
 |---|---|---|---|
 | `noise` (locked) | at most 2.5 nV/rtHz | `noise` | output noise at 1.8 MHz in the receive hold, with the receiver attached: 0.742 / 0.843 / 0.705 / 0.688 |
-| `bias_hold` | within 50 mV | `rxhold` | the output against VDDH in the receive hold, from an operating point that the inputs force: 0.21 / 12.6 / 2.39 / 0.06 mV |
-| `rx_gain` | at least 0.85 | `rxac` | v(rx)/v(out) at 1.8 MHz: 0.884 / 0.869 / 0.894 / 0.895 |
+| `bias_hold` | within 50 mV | `rxhold` | the output against VDDH in the receive hold, from an operating point that the inputs force: 0.19 / 12.6 / 2.39 / 0.06 mV |
+| `rx_gain` | at least 0.85 | `rxac` | v(rx)/v(out) at 1.8 MHz: 0.884 / 0.870 / 0.893 / 0.895 |
 | `rx_noise` | at most 8 nV/rtHz | `rxac` | noise at `rx` referred to the echo source, Rm and the sources excluded (Rm's own is 22 nV/rtHz): 5.31 / 6.29 / 4.65 / 4.90 |
 | `rx_isolation` | within 10 mV | `rxburst` | `rx` during four transmit pulses, from its value before them: 1.65 / 3.29 / 2.92 / 0.91 mV |
-| `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later: 1.66 / 8.00 / 2.27 / 1.21 mV |
+| `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later: 1.48 / 7.81 / 2.11 / 1.05 mV |
 | `mim_max` | at most 4.0 V | `rxburst` | the largest voltage across any MIM of the IP: 3.39 / 3.57 / 3.21 / 3.22 V; 3.56 V at `ff`, 0 C with VL 3.135 V and floating 3.465 V |
-| `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`): at most 0.052 uA (VDDH) |
-| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails: 2.00 / 2.17 / 1.42 / 1.67 mV |
+| `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`): at most 0.053 uA (VDDH) |
+| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails: 1.99 / 2.17 / 1.42 / 1.67 mV |
 
 The 64-pulse burst with receive (`make rxburst-64`, design review Y4) is a record outside CI, at `ff`,
-0 C with VL 3.135 V and floating 3.465 V. Its one run (2026-12-24, 41 minutes) gave every commanded
+0 C with VL 3.135 V and floating 3.465 V. Its one run (2026-12-24, 41 minutes, on the revision before
+the park) gave every commanded
 gate transition (130 / 128), `rx_isolation` 1.36 mV, `rx_recovery` 2.21 mV, the largest MIM voltage
 3.556 V (the high-side core's decoupling in a transmit edge; the DC block's are lower), |VGS| at most
 3.556 V and |VDS| at most 9.524 V.
@@ -259,19 +260,19 @@ The array bench (`benches/array.sp`) puts four `mantx_driver`s, each with its CM
 run it fires three one-pulse bursts at `half` = 28 and `dead` = 0, each on the first cycle that `ready`
 allows: delays of 0, 1, 2 and 3 cycles first after reset, then the four together, then three with
 channel 4 held in receive. Every block is extracted but the receive path and keeper (schematics).
-Rows of the clean-clone CI run of 2026-12-24 (`bash .ci/run`; the `ff`, 0 C column is `array_cold`,
+Rows of the clean-clone CI run of e9df09c on 2026-12-24 (`bash .ci/run`; the `ff`, 0 C column is `array_cold`,
 whose one row is `array`):
 
 | row | limit | tt | ss | ss_cold | ff | ff, 0 C |
 |---|---|---|---|---|---|---|
 | `array`: every channel follows each control within 12 ns with its gate transitions, no stress, no overlap, the quiet channel's latches hold | 1 | 1 | 1 | 1 | 1 | 1 (`array_cold`) |
 | `array_skew`: edge spacing less the programmed steps | at most 0.5 ns | 0.0072 | 0.0091 | 0.0075 | 0.0074 | 0.0062 |
-| `array_dip`: largest floating swing dip at an edge, high / low swing | at most 100 mV | 87.9 / 80.0 | 70.2 / 65.1 | 77.2 / 73.2 | 97.2 / 82.9 | 106.1 / 92.5 (not judged) |
-| `array_quiet`: the held output against the on-chip VDDH (missed, `signoff/pending`) | at most 50 mV | 72.6 | 57.3 | 63.0 | 79.9 | 88.5 |
-| `quiet_supply_mv`: the same against the supply (printed, no row) | | 3.2 | 3.1 | 2.9 | 3.4 | 3.7 |
-| `array_quiet_rx`: the held channel's `rx`, largest move during burst C | at most 10 mV | 2.00 | 1.42 | 1.67 | 2.17 | 2.51 |
+| `array_dip`: largest floating swing dip at an edge, high / low swing | at most 100 mV | 87.7 / 80.0 | 70.0 / 65.1 | 77.0 / 73.2 | 96.9 / 82.9 | 105.7 / 92.5 (not judged) |
+| `array_quiet`: the held output against the on-chip VDDH (missed, `signoff/pending`) | at most 50 mV | 72.2 | 56.9 | 62.6 | 79.5 | 88.0 |
+| `quiet_supply_mv`: the same against the supply (printed, no row) | | 2.8 | 2.7 | 2.5 | 3.0 | 3.2 |
+| `array_quiet_rx`: the held channel's `rx`, largest move during burst C | at most 10 mV | 1.99 | 1.42 | 1.67 | 2.17 | 2.51 |
 | largest delay of any channel's edge | at most 12 ns | 4.53 | 5.81 | 5.39 | 4.20 | 3.74 |
-| largest VGS / VDS of any device of any channel | 3.6 / 10 V | 3.387 / 9.021 | 3.213 / 8.515 | 3.214 / 8.518 | 3.565 / 9.516 | 3.558 / 9.524 |
+| largest VGS / VDS of any device of any channel | 3.6 / 10 V | 3.387 / 9.020 | 3.213 / 8.518 | 3.214 / 8.521 | 3.565 / 9.515 | 3.558 / 9.522 |
 
 MSW's gate-source voltage (its gate sits at VSS, so it is `vls`) is largest with four falling edges
 together on the shared VL feed: 3.527 V at `ff` and 3.530 V at `ff`, 0 C in the same run, within 3.6 V
@@ -294,12 +295,12 @@ mantx.array_model` with the fit and the transistor array of the clean-clone CI r
 
 mantx was not simulated outside its operating conditions, so no rating beyond them is given. Over the
 operating conditions every transistor stays within the limits that the design holds: |VGS| at most
-3.6 V and |VDS| at most 10 V at every instant. In the clean-clone CI run of 2026-12-24 (every block
-extracted but the receive path and keeper), over the four corners and the rows' own crossings, the
-largest values are 3.566 V of |VGS|, on the PMOS of the receive path's `rx_on` translator in
-`rxburst` at `ff`, and 9.525 V of |VDS|, on the keeper's shifter NMOS in `rxburst` at `ff`, 0 C, VL
-3.135 V against a 3.465 V floating swing. At the locked corners alone they are 3.565 V and 9.516 V
-(`function`, `ff`). The wider crossing runs of `doc/crossings.md` are an earlier revision's
+3.6 V and |VDS| at most 10 V at every instant. In the clean-clone CI run of e9df09c on 2026-12-24
+(every block extracted but the receive path and keeper), over the four corners and the rows' own
+crossings, the largest values are 3.566 V of |VGS|, on the PMOS of the receive path's `rx_on`
+translator in `rxburst`, `reset_held` and `reset_held_tx` at `ff`, and 9.536 V of |VDS|, on the
+hand-over shifter's NMOS in `powerup` and `powerdown` at `ff`, as the park lifts the output. At the
+locked corners alone they are 3.565 V and 9.515 V (`function`, `ff`). The wider crossing runs of `doc/crossings.md` are an earlier revision's
 (2026-12-22: 3.562 V and 9.521 V, without the receive path) and were not run on this one.
 
 ## Operating conditions
@@ -319,13 +320,13 @@ high), `ss_cold` (the same at 0 C) and `ff` (85 C, high supplies, resistors and 
 
 ## Electrical characteristics
 
-Every figure below comes from one run, the clean-clone CI run of this revision on 2026-12-24
+Every figure below comes from one run, the clean-clone CI run of this revision (e9df09c) on 2026-12-24
 (`bash .ci/run`, which runs `make test`; `build/signoff/mantx`, SIGNOFF OPEN: every row met but
 `array_quiet`, listed in `signoff/pending`). The transistor figures come from the whole driver with
 **every block extracted** from its layout (the translators, both cores, the output stage and the VL
 switch) but the receive path and keeper, simulated from their schematics; only the loads of the nets
 between blocks are estimates, and the decoupling MIMs are schematic devices. The `function`,
-`reset_first` and `rxburst` benches are driven by the sequencer, the `array` bench by the
+`reset_first`, `reset_held`, `reset_held_tx` and `rxburst` benches are driven by the sequencer, the `array` bench by the
 beamformer, through ngspice's d_cosim; the other benches drive the controls directly, through 200 ohm with 200 ps edges. "typ" is
 the `tt` value; min and max are over the corners in the condition column. The noise figure is an
 estimate from .noise, since ngspice has no periodic noise analysis.
@@ -343,31 +344,31 @@ estimate from .noise, since ngspice has no periodic noise analysis.
 | The same gap, least of 40 mismatch samples | ss_cold | 6.164 |  | 6.407 | at least 5 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
 | Output devices conducting together | every corner | 0 | 0 | 0 | at most 0 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
 | Largest VGS of any transistor | every corner | 3.211 | 3.386 | 3.565 | at most 3.6 | V | transistors, every block extracted but the receive path and keeper (schematics) |
-| Largest VDS of any transistor | every corner | 8.515 | 9.021 | 9.516 | at most 10 | V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Largest VDS of any transistor | every corner | 8.518 | 9.021 | 9.515 | at most 10 | V | transistors, every block extracted but the receive path and keeper (schematics) |
 | Power from VDDH, floating rails and core, 1.8 MHz | tt | 2.197 | 2.197 | 2.197 | at most 3 | mW | transistors, every block extracted but the receive path and keeper (schematics) |
 | Receive-hold output noise at 1.8 MHz (estimated from .noise) | every corner | 0.6877 | 0.7422 | 0.8433 | at most 2.5 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, VDDH, output high | ff | 0.06283 |  | 0.06283 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, VDDH, output low | ff | 0.05728 |  | 0.05728 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VL, output high | ff | 0.009979 |  | 0.009979 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VL, output low | ff | 0.0174 |  | 0.0174 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, high floating rail, output high | ff | 0.001167 |  | 0.001167 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, high floating rail, output low | ff | 0.001111 |  | 0.001111 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, output high | ff | 0.01239 |  | 0.01239 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, output low | ff | 0.0198 |  | 0.0198 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, output high | ff | 0.001416 |  | 0.001416 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, output low | ff | 0.00136 |  | 0.00136 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, low floating rail, output high | ff | 0.00714 |  | 0.00714 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, low floating rail, output low | ff | 0.009595 |  | 0.009595 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, core, output high | ff | 0.001141 |  | 0.001141 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, core, output low | ff | 0.001141 |  | 0.001141 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VDDH, receive hold | ff | 0.05243 |  | 0.05243 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VL, receive hold | ff | 0.01048 |  | 0.01048 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, high floating rail, receive hold | ff | 0.000855 |  | 0.000855 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, output high | ff | 0.001346 |  | 0.001346 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, output low | ff | 0.001346 |  | 0.001346 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VDDH, receive hold | ff | 0.05275 |  | 0.05275 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, receive hold | ff | 0.013 |  | 0.013 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, receive hold | ff | 0.001103 |  | 0.001103 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, low floating rail, receive hold | ff | 0.007143 |  | 0.007143 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, core, receive hold | ff | 0.0008359 |  | 0.0008359 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Output against VDDH in the receive hold | every corner | 0.0559 | 0.211 | 12.64 | at most 50 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
-| Receive gain, rx over out, 1.8 MHz | every corner | 0.8694 | 0.8837 | 0.8951 | at least 0.85 | V/V | transistors, every block extracted but the receive path and keeper (schematics) |
-| Noise at rx referred to the echo, 1.8 MHz (estimated from .noise) | every corner | 4.646 | 5.309 | 6.288 | at most 8 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, receive hold | ff | 0.001162 |  | 0.001162 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output against VDDH in the receive hold | every corner | 0.0559 | 0.1946 | 12.64 | at most 50 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
+| Receive gain, rx over out, 1.8 MHz | every corner | 0.8695 | 0.8837 | 0.8951 | at least 0.85 | V/V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Noise at rx referred to the echo, 1.8 MHz (estimated from .noise) | every corner | 4.647 | 5.309 | 6.287 | at most 8 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
 | rx during a transmit burst, from its value before | every corner | 0.9065 | 1.652 | 3.289 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
-| rx 2 us after rx_on against 10 us later | every corner | 1.214 | 1.665 | 8.004 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
+| rx 2 us after rx_on against 10 us later | every corner | 1.049 | 1.477 | 7.807 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
 | Largest voltage across any MIM | every corner | 3.214 | 3.386 | 3.566 | at most 4 | V | transistors, every block extracted but the receive path and keeper (schematics) |
-| Model delay error against the transistors, worse edge | every corner | 2.21 | 2.838 | 4.983 | at most 15 | % | model against transistors |
+| Model delay error against the transistors, worse edge | every corner | 2.212 | 2.839 | 4.984 | at most 15 | % | model against transistors |
 <!-- end of characteristics -->
 
 Output devices, fitted by the model bench from ngspice runs of the transistors (run above; the

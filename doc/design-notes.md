@@ -659,17 +659,25 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   the output moves.
 - The hand-over PMOS turned on in about 1 ns and drew 6.4 mA from VDDH as the park lifted the output
   after power-up (`reset_first` at `ff`, 0 C, against the 5 mA that the ramp benches allow). Its
-  gate now falls over about 250 ns (a 0.42 x 20 um NMOS into a 15 x 15 um MIM): 1.69 mA. Nothing
-  needs it sooner, since MP holds the output for the restore's 1 us before the hand-over.
+  gate now falls over 0.3 to 0.6 us (90% of its swing: 330 ns at `ff`, 364 ns at `tt`, 638 ns at `ss`;
+  a 0.42 x 20 um NMOS into a 15 x 15 um MIM): 1.69 mA. Nothing needs it sooner, since MP holds the
+  output for the restore's 1 us before the hand-over.
 - Benches: XSPICE starts digital nodes at zero, so the sequencer's reset values reached the driver
   only after the operating point. The co-simulation wrapper now sends `restore` inverted and each deck
   inverts it back, which puts the park into the operating point; `function` and `rxburst` no longer
   need `.ic`. `powerup` and `powerdown` drive `restore` as the sequencer in reset does, following
   the core until `hs_on`, and `reset_first` drives it through a core-supplied buffer of kit 1.8 V
   devices, since a sequencer cannot drive a pin above its own supply.
-- After the fix at `tt` (signoff sim): `reset_held` and `reset_held_tx` 1, |VGS| at most 3.386 V,
-  MIMs at most 3.39 V (3.56 V at the crossing), the output at 9.0000 V in reset; `rx_recovery` 1.48 mV
-  (7.81 mV at `ff`); `reset_first` 1 at its `ff`, 0 C crossing.
+- After the fix, in the clean-clone CI run of e9df09c (2026-12-24): `reset_held` and `reset_held_tx`
+  1 at every corner and the crossing, |VGS| at most 3.566 V, MIMs at most 3.566 V, the output at VDDH
+  in reset at every corner; `rx_recovery` 7.81 mV at `ff` (8.00 before); `reset_first` 1 everywhere,
+  VDDH at most 1.69 mA. The largest |VDS| of the run, 9.536 V, is on the hand-over shifter's NMOS in
+  `powerup` and `powerdown` at `ff`, as the park lifts the output.
+- CI time: that run took 87 minutes and 552 minutes of user time (448 before). Summed over corners,
+  from the run folders' file times, the two new benches took about 27 minutes; the other 77 are
+  spread over the old benches (the array 151 minutes against 122, powerdown 89 against 75). The
+  likely cause is the 41 transistors added to every run (513 against 472), not measured apart. Still
+  over the 200 that CI aims at.
 - Not fixed: the same leak acts whenever the output rests below VDDH for seconds (a held pulse, VDDH
   off, the core missing): about 20 pA into n1 at `ff`, 85 C. Review case C6, `rest_below_vddh` in
   `signoff/pending`.

@@ -173,15 +173,15 @@ Run `make flow` to take the design through the kit's stock OpenROAD flow on sky1
 violations (the `flow` bench). Its parasitics come from the platform's nominal extraction rules at
 both corners.
 
-| run (`python3 -m mantx.flow`, build/flow/mantx_seq) | figure | limit |
+| run (`python3 -m mantx.flow`, the clean-clone CI run of e9df09c, 2026-12-24) | figure | limit |
 |---|---|---|
-| setup slack, slow corner, 5% derate, routed | 4.189 ns | at least 0 |
-| hold slack, slow corner | 0.637 ns | at least 0 |
-| setup slack, fast corner | 6.983 ns | at least 0 |
-| hold slack, fast corner | 0.160 ns | at least 0 |
+| setup slack, slow corner, 5% derate, routed | 4.135 ns | at least 0 |
+| hold slack, slow corner | 0.644 ns | at least 0 |
+| setup slack, fast corner | 6.828 ns | at least 0 |
+| hold slack, fast corner | 0.163 ns | at least 0 |
 | routing violations | 0 | 0 |
-| cells after synthesis | 154 (1,460 um2), 24 of them flip-flops | |
-| placed area | 1,674 um2 in a 60 um × 60 um core | |
+| cells after synthesis | 146 (1,393 um2), 24 of them flip-flops | |
+| placed area | 1,575 um2 in a 60 um × 60 um core | |
 
 The worst setup path runs from `count` through its decrement into `count`'s own load multiplexer, and
 the worst hold path is the `tx` synchroniser. `keep`, `restore` and `rx_on` are not yet in the
