@@ -459,23 +459,36 @@ def both_high(t, v, w, vdd, grace):
 RECEIVE_CONTROLS = ("hs_on", "ls_on", "keep", "restore", "rx_on")
 
 
+def _restore_parts(ctrl, vdd):
+    """(restore proper, park): `restore` with `keep`, and `restore` without it."""
+    restore, keep = np.asarray(ctrl["restore"], dtype=float), np.asarray(ctrl["keep"], dtype=float)
+    return np.minimum(restore, keep), np.minimum(restore, vdd - keep)
+
+
 def receive_order(t, ctrl, vdd, grace):
     """[(break, seconds)] of each break of the receive controls' order at the driver's pins, each timed by
     while_low or both_high with grace; empty when every rule holds.
 
     ctrl maps each of RECEIVE_CONTROLS to its vector. `restore` with `keep` is the restore proper, which
     needs `hs_on`; `restore` without `keep` is the park, which holds the output at VDDH from reset to the
-    first `hs_on` and allows no other control.
+    first `hs_on`: it allows no other control, and each stretch of it ends within grace of a rise of
+    `hs_on` or at the run's end (a stretch that ends otherwise counts, less grace, as the others do:
+    `restore` and `keep` rise on one edge, and their pins cross half of vdd some picoseconds apart).
     """
     missing = [n for n in RECEIVE_CONTROLS if n not in ctrl]
     if missing:
         raise MeasureError("receive order needs %s" % ", ".join(missing))
     hs, ls, keep, restore, rx = (np.asarray(ctrl[n], dtype=float) for n in RECEIVE_CONTROLS)
-    proper = np.minimum(restore, keep)
-    park = np.minimum(restore, vdd - keep)
+    proper, park = _restore_parts(ctrl, vdd)
+    hs_rises, _ = crossings(t, hs, vdd / 2, "rise")
+    stray = 0.0
+    for a, b in _intervals(t, (park > vdd / 2).astype(float) - 0.5)[0]:
+        if b < t[-1] and not np.any(np.abs(hs_rises - b) <= grace):
+            stray += max(0.0, (b - a) - grace)
     rules = (("rx_on without keep", while_low(t, rx, keep, vdd, grace)),
              ("the park with hs_on, ls_on or rx_on", both_high(t, park, np.maximum(np.maximum(hs, ls), rx), vdd,
                                                                 grace)),
+             ("the park ending without hs_on rising", stray),
              ("restore without hs_on", while_low(t, proper, hs, vdd, grace)),
              ("rx_on with hs_on", both_high(t, rx, hs, vdd, grace)),
              ("rx_on with ls_on", both_high(t, rx, ls, vdd, grace)),
@@ -485,6 +498,5 @@ def receive_order(t, ctrl, vdd, grace):
 
 def restore_rises(t, ctrl, vdd):
     """Times at which the restore proper (`restore` with `keep`) starts; the park's `restore` is not one."""
-    proper = np.minimum(np.asarray(ctrl["restore"], dtype=float), np.asarray(ctrl["keep"], dtype=float))
-    tc, _ = crossings(t, proper, vdd / 2, "rise")
+    tc, _ = crossings(t, _restore_parts(ctrl, vdd)[0], vdd / 2, "rise")
     return [float(x) for x in tc]

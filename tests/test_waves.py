@@ -351,18 +351,22 @@ def test_receive_order_holds_for_the_sequence():
     # the park's restore, from reset to the first hs_on, is not a restore
     parked = _receive_controls(t, restore=[(0, 10), (100, 300)])
     assert waves.restore_rises(t, parked, VDD) == [pytest.approx(99.75)]
+    assert waves.receive_order(t, parked, VDD, 0.0) == []
 
 
 @pytest.mark.parametrize("moves, breaks", [
     ({"rx_on": [(250, 1e9)]}, {"rx_on with hs_on": 50.0}),
     ({"keep": [(100, 300)]}, {"rx_on without keep": 80.0}),
     ({"hs_on": [(10, 250)]}, {"restore without hs_on": 50.0}),
-    ({"keep": [(150, 1e9)]}, {"the park with hs_on, ls_on or rx_on": 50.0}),
-    ({"restore": [(0, 8), (100, 300)]}, {}),
-    ({"restore": [(0, 20), (100, 300)]}, {"the park with hs_on, ls_on or rx_on": 10.0}),
+    ({"keep": [(150, 1e9)]}, {"the park with hs_on, ls_on or rx_on": 50.0,
+                              "the park ending without hs_on rising": 50.0}),
+    ({"restore": [(0, 8), (100, 300)]}, {"the park ending without hs_on rising": 7.75}),
+    ({"restore": [(0, 20), (100, 300)]}, {"the park with hs_on, ls_on or rx_on": 10.0,
+                                          "the park ending without hs_on rising": 20.0}),
     ({"restore": [(100, 330)]}, {"restore without hs_on": 30.0}),
     ({"restore": [(100, 300), (350, 360)], "keep": [(100, 340)]}, {"rx_on without keep": 60.0,
-                                                                   "the park with hs_on, ls_on or rx_on": 10.0}),
+                                                                   "the park with hs_on, ls_on or rx_on": 10.0,
+                                                                   "the park ending without hs_on rising": 10.0}),
     ({"ls_on": [(20, 30)], "hs_on": [(40, 300)], "keep": [(25, 1e9)]}, {"keep with ls_on": 5.0}),
     ({"ls_on": [(330, 340)]}, {"rx_on with ls_on": 10.0, "keep with ls_on": 10.0}),
 ])
@@ -378,3 +382,14 @@ def test_receive_order_needs_every_control():
     del ctrl["keep"]
     with pytest.raises(MeasureError, match="needs keep"):
         waves.receive_order(t, ctrl, VDD, 0.0)
+
+
+def test_park_end_takes_grace_for_pin_skew():
+    # restore rises half a step before keep, with hs_on high: a stretch of restore alone that ends
+    # without hs_on rising, within grace of 1 and a break without it
+    t = np.arange(0.0, 400.0, 0.5)
+    skewed = _receive_controls(t, restore=[(0, 10), (99.5, 300)])
+    assert waves.receive_order(t, skewed, VDD, 1.0) == []
+    assert dict(waves.receive_order(t, skewed, VDD, 0.0)) == {
+        "the park with hs_on, ls_on or rx_on": pytest.approx(0.5),
+        "the park ending without hs_on rising": pytest.approx(0.5)}

@@ -97,7 +97,8 @@ in the last of them, and from the next cycle the output stays at VDDH (receive) 
 A reset during a transmit pulse cuts the control at once, and the hand-over PMOS, turning on over
 0.3 to 0.6 us, starts to lift the output from VL; the first `hs_on` after the release completes the
 rise. A 30 ns reset in a pulse had lifted the output from VL to 3.7 V (`ss`), 4.0 V (`tt`) or 4.8 V
-(`ff`) when that `hs_on` rose (`reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24). A 2 ns control cut by reset moves the output
+(`ff`) when that `hs_on` rose (`reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24;
+extracted blocks, the receive path and keeper from their schematics). A 2 ns control cut by reset moves the output
 about 4 V (`make runts`, `doc/design-notes.md`, entry 22, a run before the park). The output devices
 never conduct together in either case.
 
@@ -122,7 +123,8 @@ clamp holds its far end at VSS, and both output devices and the keeper are off. 
 leak to the top of their swing, where a restore puts them, so a reset of any length leaves the
 driver as its first restore expects. From the operating point with `rst_n` low, the output sits at
 VDDH at every corner (8.5000 V at `ss` and `ss_cold`, 9.0000 V at `tt`, 9.5000 V at `ff`; `reset_held`
-and `reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24). After power-up the park lifts
+and `reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24, every block extracted but the
+receive path and keeper, which are schematics). After power-up the park lifts
 the output from below VL to VDDH within 0.5 us of the core reaching about 1 V, and VDDH supplies at
 most 1.69 mA meanwhile (`reset_first` at `ff`, 0 C, VL 3.135 V, floating 3.465 V, the same run). If the output rests below VDDH for seconds outside reset
 (a held pulse, VDDH off, the core missing), the same leak lifts the DC block's nodes, and the next

@@ -644,7 +644,8 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   took n1's PMOS MR1 to 4.18 / 3.95 / 4.03 / 4.26 V of gate-source voltage (`tt` / `ss` / `ss_cold` /
   `ff`) and 4.37 V at `ff`, 0 C, VL 3.135 V, floating 3.465 V, released into receive; 3.81 to 4.20 V
   released into transmit with two pulses before the restore. MIM C2 reached 4.16 / 4.10 / 3.75 /
-  4.55 V and 4.27 V at the crossing (signoff sim, 2026-12-24).
+  4.55 V and 4.27 V at the crossing (signoff sim, 2026-12-24; the drawn blocks extracted, the receive
+  path and keeper from their schematics).
 - Cause: in reset every control was low and the output floated. Leakage moved it, and n1's only DC
   path, MR1's junction and channel, took n1 to VFL whatever the output did. Entry 43 took that state
   for one that no sequence reaches; a reset held for milliseconds reaches it. `reset_first` released
@@ -662,12 +663,16 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   gate now falls over 0.3 to 0.6 us (90% of its swing: 330 ns at `ff`, 364 ns at `tt`, 638 ns at `ss`;
   a 0.42 x 20 um NMOS into a 15 x 15 um MIM): 1.69 mA. Nothing needs it sooner, since MP holds the
   output for the restore's 1 us before the hand-over.
-- Benches: XSPICE starts digital nodes at zero, so the sequencer's reset values reached the driver
+- Benches: a first deck ran both cases as two transients with `alterparam`; the second found the
+  sequencer's co-simulation already run ("can not be reused") and ran with its controls stuck, so each
+  case is a deck of its own. XSPICE starts digital nodes at zero, so the sequencer's reset values reached the driver
   only after the operating point. The co-simulation wrapper now sends `restore` inverted and each deck
   inverts it back, which puts the park into the operating point; `function` and `rxburst` no longer
   need `.ic`. `powerup` and `powerdown` drive `restore` as the sequencer in reset does, following
   the core until `hs_on`, and `reset_first` drives it through a core-supplied buffer of kit 1.8 V
-  devices, since a sequencer cannot drive a pin above its own supply.
+  devices, since a sequencer cannot drive a pin above its own supply. The posts' check of the receive
+  controls' order takes `restore` without `keep` as the park and requires each stretch of it to end
+  as `hs_on` rises.
 - After the fix, in the clean-clone CI run of e9df09c (2026-12-24): `reset_held` and `reset_held_tx`
   1 at every corner and the crossing, |VGS| at most 3.566 V, MIMs at most 3.566 V, the output at VDDH
   in reset at every corner; `rx_recovery` 7.81 mV at `ff` (8.00 before); `reset_first` 1 everywhere,
