@@ -5,7 +5,7 @@ This is the project's one review table. It holds every finding of the design rev
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
 on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode, F1 to F5 on the drawn
 blocks, Y1 to Y5 on the receive path, and T1 to T5 on the channel tile plan, T1 partly built) and the cases
-filed for review (C1 to C6). For each you find the failing case, its severity, the fix or the
+filed for review (C1 to C7). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
 or a check's reach is at stake; *low* for how the files read.
@@ -213,6 +213,13 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - high
      - Not fixed: listed in ``signoff/pending`` (``rest_below_vddh``).
      - none yet (no bench holds such a state for seconds).
+   * - C7
+     - The datasheet left the floating rails' behaviour with VDDH off and the wait after VDDH returns
+       unstated, and gave false figures: delay, model table, sequencer and beamformer edges, output
+       levels.
+     - low
+     - Stated and corrected from runs.
+     - Reading.
    * - W1
      - The first ``ls_on`` after power-up overstresses MN: power-up leaves the output below VL, and a
        reset released with ``tx`` = 1 and ``pulse`` = 1 let ``ls_on`` come first, taking MN's

@@ -85,8 +85,8 @@ half, 3 + the largest delay + 2 × `half` × `count` cycles after the sampling e
 
 After a reset release every `mantx_seq` gives `hs_on` first for 8 cycles and raises `ready` on the
 17th edge, so the first burst you can fire keeps its delays; a fire taken sooner would lose them in
-the post-reset hold. With `tx` low at the release, every channel runs its restore after those
-8 cycles and `ready` rises with `rx_on` on the 119th edge.
+the post-reset hold. With `tx` low at the release, every channel starts its restore on the
+17th edge, in the last of those 8 cycles, and `ready` rises with `rx_on` on the 119th edge.
 
 ### Transmit and receive
 
@@ -104,7 +104,8 @@ ends. A burst fired in receive runs its timing and gives no `ls_on`: every chann
 | 3, 4 | each `mantx_seq`'s synchroniser takes it |
 | 5 | each `mantx_seq` acts on it and drops its own `ready` |
 | 7 | receive to transmit: every channel has `hs_on` high and `keep` low; `ready` rises |
-| 107 | transmit to receive from `hs_on`: every channel has `rx_on` high; `ready` rises |
+| 9 | transmit to receive from `hs_on`: every channel's `restore` and `keep` rise |
+| 111 | transmit to receive from `hs_on`: every channel has `rx_on` high; `ready` rises |
 
 Without this, a `fire` raised in the cycle that `tx` rises would be decided two edges later, before
 any sequencer has seen the change. Every channel's first `pulse` would then arrive while its sequencer

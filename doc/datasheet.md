@@ -2,10 +2,12 @@
 
 mantx drives one CMUT element of an ultrasound transmit channel on SKY130. Its output switches between
 a high DC bias, VDDH (8.5 to 9.5 V), and a pulse level, VL (3.3 V), into a 15 pF Butterworth-Van Dyke
-load, so you need no external bias tee. In receive it holds the output at VDDH through the output
-PMOS. Each edge follows its control within 4.6 ns, and no rail draws static current: a dynamic floating
-level shifter (a cross-coupled latch in a 3.3 V floating domain) drives each side of the push-pull
-stage and draws current only while its latch flips.
+load, so you need no external bias tee. In receive it holds the output at VDDH through a keeper of
+0.9 to 2.1 Mohm with the output PMOS off, and passes the echo to a receiver. Each edge follows its
+control within 5.71 ns at the slowest corner (`ss`, falling output; see "Electrical
+characteristics"), and no rail draws static current: a dynamic floating level shifter (a
+cross-coupled latch in a 3.3 V floating domain) drives each side of the push-pull stage and draws
+current only while its latch flips.
 
 The IP has four parts:
 
@@ -29,7 +31,7 @@ The IP has four parts:
 | `rx_on` | input | core | 0 V | VDD | high closes the series switch from the DC block to `rx` |
 | `rx` | output | receiver | 0 V | VDD | the echo, to the receiver's input through the DC block and the series switch |
 | `rx_bias` | input | receiver | 0 V | VDD | the receiver's input bias; carries only the restore's charge |
-| `out` | output | VL to VDDH | 0.3 V | VDDH | to the CMUT element; below VL only after power-up until `restore` or `hs_on` lifts it (down to VL - 0.45 V), and while VDDH is off (0.3 to 0.6 V above ground) |
+| `out` | output | VL to VDDH | 0 V | VDDH | to the CMUT element; below VL only after power-up until `restore` or `hs_on` lifts it (near ground until the VL switch closes, then down to VL - 0.66 V), and while VDDH is off (under 1 V above ground; see "Supplies and start-up") |
 | `vddh` | supply | high rail | 8.5 V | 9.5 V | the receive bias |
 | `vfh` | supply | high floating | VDDH - 3.465 V | VDDH - 3.135 V | low rail of the high floating domain |
 | `vfl` | supply | low floating | VL + 3.135 V | VL + 3.465 V | high rail of the low floating domain |
@@ -109,12 +111,37 @@ floating rail; or VDDH and VL with their floating rails first and the core last.
 until every supply is in range. Without the core, the translators hold both pull-downs off and each
 floating latch wakes off. Without VDDH, the VL switch keeps the output NMOS's source apart from VL and
 holds the low-side translator's outputs low, so `ls_on` cannot turn the output NMOS on whatever it
-says. Each floating rail must follow its reference rail and never rise above it.
+says.
 
-Until the core and VDDH are both up, the output sits up to 0.45 V below VL, charged only through the
-output NMOS's p-well diode. An `ls_on` at that point would see the output as the output NMOS's source
-and take its gate-source voltage past 3.6 V, so the first control after power-up must be `hs_on` or
-`restore` alone, either of which lifts the output to VDDH. `mantx_seq` holds `restore` in reset and
+Each floating swing must scale with its reference rail: VDDH - VFH stays the same share of VDDH, and
+VFL - VL the same share of VL, at power-up, at power-down and while VDDH is switched off and back
+(3.3 V of 9 V and 3.3 V of 3.3 V at `tt`). No floating rail then rises above its reference rail. Every
+bench ramps the rails this way, and every figure in this datasheet but those in the list below is for
+it. Two other ways of feeding the high floating rail fail:
+
+- **The high swing held at its value until VDDH falls below it** (VFH at VDDH - 3.3 V, and at 0 V
+  below that). As VDDH returns, VFH passes VL later in the ramp, so the VL switch closes later: with
+  2 us ramps, a transmit pulse 1 us after VDDH was back was lost at `ss` and `ss_cold`, where the
+  same pulse with the swing in proportion was followed at every corner. In these runs the output
+  devices never conducted together by the benches' measure.
+- **The high floating supply switched off before VDDH**, so that VFH follows VDDH down. The VL switch
+  senses VFH against VL, so it opens only once VDDH itself is a PMOS threshold below VL, after the
+  junction path from VL to VDDH has begun to conduct at VL - 0.3 V, and VL drives current into the
+  falling VDDH through MN's p-well junction. Meanwhile the switch's set-sense PMOS, gated at VL with
+  its source at VFH, sees VDDH - VL: 5.0 to 6.4 V over the operating conditions, past 3.6 V.
+
+No bench of CI runs either supply. The first was run as `powerdown` run b (VDDH off and back with VL
+and the core up, `hs_on` high) with the high swing so held, with 10 us and 2 us ramps at every corner
+(2026-12-25, outside CI); the second is read from the circuit and the operating conditions, not run.
+
+Until the core and VDDH are both up, the output sits below VL. In order A, before VDDH has risen, it
+sits 0.14 to 0.17 V above ground. In order B it stays within 0.31 V of ground until the VL switch
+closes late in the ramps (the output passes 0.5 V with VDDH at 5.3 to 7.2 V), then trails VL, charged
+only through the output NMOS's p-well diode: 0.35 to 0.66 V below VL with the rails up, most at
+`ss_cold` as the ramps end, until the park lifts it. (`powerup` and `reset_first`, 10 us ramps, the
+clean-clone CI run of e9df09c on 2026-12-24.) An `ls_on` with the switch closed and the output there
+would see the output as the output NMOS's source and take its gate-source voltage past 3.6 V, so the
+first control after power-up must be `hs_on` or `restore` alone, either of which lifts the output to VDDH. `mantx_seq` holds `restore` in reset and
 raises `hs_on` first after every reset release; if you drive the controls directly, do the same.
 
 While `rst_n` is low, `mantx_seq` parks the output. `restore` alone is high: the hand-over PMOS in
@@ -139,18 +166,30 @@ falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH st
 (`vlsw_reopen` row). From then on the low side is turned off, whatever state it was in and whatever
 `ls_on` says: a pull-down gated by the switch's `hold` flag commands the low-side latch off, so the
 output NMOS's gate sits at VL. The output and MN's source follow VDDH down through the output PMOS's
-drain junction to 0.3 to 0.6 V above ground. VL, the low floating rail and the core each draw at most
+drain junction and keep falling slowly once VDDH is off: from up to 0.92 V as VDDH reaches 0 V (the
+output at VL as VDDH fell) to 0.28 to 0.58 V above ground at the end of the 3 to 14 us that the
+`powerdown` runs hold VDDH off (the same run). VL, the low floating rail and the core each draw at most
 2 uA meanwhile (`vddh_off_ua` row; 0.039 uA at `ff`, the clean-clone CI run of e9df09c on
 2026-12-24).
 
 When VDDH returns, the switch closes, but the low side stays off until `hs_on` has been high: its first
 turn-on then finds the output at VDDH, not below VL, where it would take MN's gate-source voltage past
 3.6 V. An `ls_on` held high across VDDH's return does nothing until then, and the output stays where
-VDDH's fall left it, below VL. So after VDDH returns, raise `hs_on` first, as after power-up. If
-`hs_on` is already high as VDDH returns, the output follows VDDH once the high side's swing lets its
-latch flip (VDDH near 6 V at `tt`, 5.2 V at `ff` in the same extracted runs), in one step that charges
-the load. The same latch
-holds the low side off after every power-up until the first `hs_on`, since the switch wakes open.
+VDDH's fall left it, below VL. So after VDDH returns, raise `hs_on` first, as after power-up. If the
+high side was on as VDDH fell and `hs_on` stays high, its latch holds and the output follows VDDH back
+up. If `hs_on` rose while VDDH was off, the output follows VDDH once the high side's swing lets its
+latch flip, in one step that charges the load (VDDH at 4.6 V at `ff`, 5.5 V at `tt` and 6.1 V at
+`ss_cold`; `powerdown` run c, the same run). The same latch holds the low side off after every
+power-up until the first `hs_on`, since the switch wakes open.
+
+Take the first `ls_on` at least 2 us after VDDH is back in range, as the benches do. The low side
+stays off until the switch has closed and `hold` has fallen, and an `ls_on` before then is lost. With
+the benches' 10 us ramps `hold` fell before VDDH reached its level, with VDDH at 7.3 to 8.1 V
+(`powerdown` runs b and c and `vlsw_cycle`, the same run). Returned faster, VDDH is back before the
+switch has closed. With 2 us ramps, `hold` fell 0.13 to 0.92 us after VDDH reached its level, latest
+at `ss_cold` (`powerdown` run b with its ramps shortened). With the VL switch alone (`vlsw_cycle` with
+VDDH's second rise shortened), it fell 0.25 to 1.13 us after with a 2 us ramp and 0.74 to 1.51 us
+after with a 0.1 us ramp, latest at `ss` and `ss_cold`. These runs are of 2026-12-25, outside CI.
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.
@@ -167,9 +206,10 @@ output.
 
 `mantx_seq` runs it from `tx` (`doc/sequencer.md`, rules 8 to 12):
 
-1. `tx` falls: the output returns to VDDH on `hs_on` as after any pulse. Once `hs_on` has held 4
-   cycles, `keep` and `restore` rise. For 100 cycles (1 us) the restore sets the DC block's nodes at
-   the top of their transmit swing (n1 to VFL, n2 to VL, x to `rx_bias`) while MP holds the output.
+1. `tx` falls: the output returns to VDDH on `hs_on` as after any pulse. Four cycles after `hs_on`
+   rises, or after the change takes effect if `hs_on` is already high, `keep` and `restore` rise. For
+   100 cycles (1 us) the restore sets the DC block's nodes at the top of their transmit swing (n1 to
+   VFL, n2 to VL, x to `rx_bias`) while MP holds the output.
 2. `restore` and `hs_on` fall together; the keeper, already on, holds the output, and a hand-over
    device inside `mantx_keep` holds it firmly until 0.17 to 0.47 us after `rx_on` (`ff` at 0 C to `ss`,
    the array runs of 2026-12-24 before the clean-clone CI), so that MP's turn-off charge does not
@@ -180,7 +220,7 @@ output.
 
 Reset clears `keep` and `rx_on` with the output controls and parks the output with `restore` alone
 (see "Supplies and start-up"); after the release the first `hs_on` comes first as always, and with
-`tx` low the sequence above follows it.
+`tx` low `keep` and `restore` rise in its 8th cycle and the sequence goes on as above.
 
 ### The receiver port
 
@@ -390,12 +430,12 @@ Sequencer (the `seq` and `flow` benches of the same run; logic, not corners of t
 
 | figure | value | limit |
 |---|---|---|
-| failed checks of the self-checking bench, of 10,236,225 | 0 | 0 |
+| failed checks of the self-checking bench, of 10,239,274 | 0 | 0 |
 | unknown output bits in the reset test | 0 | 0 |
-| setup slack, slow corner, 5% derate, routed | 4.071 ns | at least 0 |
-| hold slack, slow corner | 0.643 ns | at least 0 |
-| setup slack, fast corner | 6.964 ns | at least 0 |
-| hold slack, fast corner | 0.162 ns | at least 0 |
+| setup slack, slow corner, 5% derate, routed | 4.135 ns | at least 0 |
+| hold slack, slow corner | 0.644 ns | at least 0 |
+| setup slack, fast corner | 6.828 ns | at least 0 |
+| hold slack, fast corner | 0.163 ns | at least 0 |
 | routing violations | 0 | 0 |
 
 Beamformer (the `beam` and `beam_flow` benches of the same run, N = 4 in the bench and 8 in the flow):
@@ -404,10 +444,10 @@ Beamformer (the `beam` and `beam_flow` benches of the same run, N = 4 in the ben
 |---|---|---|
 | failed checks of the self-checking bench, of 10,969,498 | 0 | 0 |
 | unknown output bits in the reset test | 0 | 0 |
-| setup slack, slow corner, 5% derate, routed | 2.610 ns | at least 0 |
-| hold slack, slow corner | 0.564 ns | at least 0 |
-| setup slack, fast corner | 6.000 ns | at least 0 |
-| hold slack, fast corner | 0.132 ns | at least 0 |
+| setup slack, slow corner, 5% derate, routed | 2.217 ns | at least 0 |
+| hold slack, slow corner | 0.574 ns | at least 0 |
+| setup slack, fast corner | 6.129 ns | at least 0 |
+| hold slack, fast corner | 0.131 ns | at least 0 |
 | routing violations | 0 | 0 |
 
 ## Typical curves
@@ -464,23 +504,28 @@ VL 3.465 V). The least of all these margins is the `sizing_margin` row, which mu
 
 ## The model
 
-`model/mantx_driver.va` (ports `hs_on ls_on out vddh vl vss`) is continuous-time Verilog-A for
+`model/mantx_driver.va` (ports `hs_on ls_on keep out vddh vl vss`) is continuous-time Verilog-A for
 OpenVAF. Each control passes through three first-order lags that give the fitted delay to its output
 device's gate; each output device is a smooth switch whose current is V/Ron at low VDS, limited to a
-saturation current that rises slightly with VDS. The `model` bench fits every parameter at each
-corner from transistor runs and prints them. Compile it with `openvaf model/mantx_driver.va` and load
-the `.osdi` file in ngspice with `pre_osdi` in the `.control` section.
+saturation current that rises slightly with VDS. With `keep` high a fitted resistance from VDDH, the
+keeper, holds the output; the model has no receive port. The `model` bench fits every parameter at
+each corner from transistor runs and prints them. Compile it with `openvaf model/mantx_driver.va` and
+load the `.osdi` file in ngspice with `pre_osdi` in the `.control` section.
 
-| corner | model delay, rising / falling | transistors, rising / falling | error, worse edge | settling after the burst |
-|---|---|---|---|---|
-| tt | 3.448 / 3.394 ns | 3.476 / 3.494 ns | 2.88% | 295 ns |
-| ss | 4.440 / 4.351 ns | 4.473 / 4.468 ns | 2.62% | 482 ns |
-| ss_cold | 4.061 / 4.097 ns | 4.088 / 4.192 ns | 2.26% | 294 ns |
-| ff | 3.150 / 3.159 ns | 3.175 / 3.265 ns | 3.25% | 457 ns |
+From the `model` bench of the clean-clone CI run of e9df09c on 2026-12-24 (the transistor delays are
+the characteristics table's):
 
-The model leaves out the VL switch's series drop, so its falling edge is 2 to 4% fast. Settling is
-the time from the last `hs_on` rise until the output stays within 1 mV of its final value; it jumps
-between corners as the ringing's last excursion crosses the band on one half-cycle or the next.
+| corner | model delay, rising / falling | transistors, rising / falling | error, worse edge | keeper | settling after the burst |
+|---|---|---|---|---|---|
+| tt | 4.271 / 4.386 ns | 4.153 / 4.447 ns | 2.84% | 1.29 Mohm | 1457 ns |
+| ss | 5.558 / 5.669 ns | 5.294 / 5.708 ns | 4.98% | 1.82 Mohm | 1370 ns |
+| ss_cold | 5.070 / 5.259 ns | 4.858 / 5.293 ns | 4.36% | 1.39 Mohm | 1360 ns |
+| ff | 3.844 / 4.049 ns | 3.761 / 4.125 ns | 2.21% | 1.32 Mohm | 1870 ns |
+
+The model's rising edge is 2.2 to 5.0% slower than the transistors' and its falling edge 0.6 to 1.9%
+faster; the worse edge is the rising one at every corner. Settling is the time from the last `hs_on`
+rise of the 64-pulse burst, through the 1 us restore and onto the keeper, until the output stays
+within 1 mV of its final value.
 
 ## Known limits
 

@@ -52,9 +52,10 @@ Rules:
    conduct. The off state ("no side conducting") must not be taken as needing no wait.
 7. **After every reset release `hs_on` comes first**, for 8 cycles, whatever `pulse` and `tx` say, and
    `ready` rises on the last of them; only then may `ls_on` follow (design review W1). Power-up leaves
-   the output up to 0.45 V below VL, charged only through MN's p-well diode, until the park has
-   lifted it; MN's source is then the output, and an `ls_on` first then takes MN's gate-source voltage past 3.6 V (3.617 V at `ff`, 0 C, VL
-   3.135 V, floating 3.465 V). `ready` is low in reset and tells a beamformer when the channel follows
+   the output below VL, down to 0.66 V below it with the benches' 10 us ramps, charged only through
+   MN's p-well diode, until the park has lifted it; MN's source is then the output, and an `ls_on`
+   first then takes MN's gate-source voltage past 3.6 V (3.617 V at `ff`, 0 C, VL 3.135 V, floating
+   3.465 V). `ready` is low in reset and tells a beamformer when the channel follows
    `pulse`. If `tx` is low when the 8 cycles end, the receive sequence of rule 9 starts instead, and
    `ready` stays low until `rx_on` rises.
 
@@ -64,8 +65,9 @@ on the synchronised `tx`, on the same edge where a change of `pulse` would act.
 8. **`ready` falls on every change of `tx`**, on the first edge that acts on it, and rises when the
    transition has ended: with `rx_on` in receive, or with `hs_on` high and `keep` low in transmit.
 9. **Transmit to receive.** The sequencer first reaches `hs_on` by rule 1: a conducting `ls_on`
-   turns off and `hs_on` follows the dead time. Once `hs_on` has been high for 4 cycles, so that the
-   output has settled at VDDH, `restore` and `keep` rise together. `restore` stays high for `RestoreCycles` = 100 cycles
+   turns off and `hs_on` follows the dead time. Four cycles after `hs_on` rises, or after the first
+   edge that acts on the change if `hs_on` is already high, so that the output has settled at VDDH,
+   `restore` and `keep` rise together. `restore` stays high for `RestoreCycles` = 100 cycles
    (1 us) with `hs_on` high; then `restore` and `hs_on` fall on one edge, the keeper, already on,
    holds the output, and `rx_on` rises two cycles later, with `ready`.
 10. **Receive to transmit.** `rx_on` falls first. Two cycles later `hs_on` rises and `keep` falls on one
@@ -103,10 +105,10 @@ clock edge while the synchronised reset holds.
 
 | change | edges from the first that acts on the synchronised `tx` |
 |---|---|
-| transmit to receive, from `hs_on` | `restore` and `keep` rise at 0, `restore` and `hs_on` fall at 100, `rx_on` and `ready` rise at 102 |
-| transmit to receive, from `ls_on` | `ls_on` falls at 0, `hs_on` rises at `dead` + 1, `restore` and `keep` at `dead` + 2, `rx_on` at `dead` + 104 |
-| receive to transmit | `rx_on` falls at 0, `hs_on` and `ready` rise and `keep` falls at 2, `pulse` followed from 3 |
-| after reset with `tx` low | `restore` and `keep` rise on the 8th cycle of the first `hs_on`, `rx_on` 102 cycles later |
+| transmit to receive, from `hs_on` | `ready` falls at 0, `restore` and `keep` rise at 4, `restore` and `hs_on` fall at 104, `rx_on` and `ready` rise at 106 |
+| transmit to receive, from `ls_on` | `ls_on` and `ready` fall at 0, `hs_on` rises at `dead` + 1, `restore` and `keep` at `dead` + 5, `restore` and `hs_on` fall at `dead` + 105, `rx_on` and `ready` rise at `dead` + 107 |
+| receive to transmit | `rx_on` and `ready` fall at 0, `hs_on` and `ready` rise and `keep` falls at 2, `pulse` followed from 3 |
+| after reset with `tx` low, counted from the first `hs_on`'s rise | the park's `restore` falls at 0, `restore` and `keep` rise at 7 (the 8th cycle of that `hs_on`), `restore` and `hs_on` fall at 107, `rx_on` and `ready` rise at 109 |
 
 ## Verification
 
