@@ -184,8 +184,8 @@ power-up until the first `hs_on`, since the switch wakes open.
 
 Take the first `ls_on` at least 2 us after VDDH is back in range, as the benches do. The low side
 stays off until the switch has closed and `hold` has fallen, and an `ls_on` before then is lost. With
-the benches' 10 us ramps `hold` fell before VDDH reached its level, with VDDH at 7.3 to 8.1 V
-(`powerdown` runs b and c and `vlsw_cycle`, the same run). Returned faster, VDDH is back before the
+the benches' 10 us ramps and the high side commanded on, `hold` fell before VDDH reached its level,
+with VDDH at 7.3 to 8.1 V (`powerdown` runs b and c and `vlsw_cycle`, the same run). Returned faster, VDDH is back before the
 switch has closed. With 2 us ramps, `hold` fell 0.13 to 0.92 us after VDDH reached its level, latest
 at `ss_cold` (`powerdown` run b with its ramps shortened). With the VL switch alone (`vlsw_cycle` with
 VDDH's second rise shortened), it fell 0.25 to 1.13 us after with a 2 us ramp and 0.74 to 1.51 us
@@ -515,7 +515,7 @@ load the `.osdi` file in ngspice with `pre_osdi` in the `.control` section.
 From the `model` bench of the clean-clone CI run of e9df09c on 2026-12-24 (the transistor delays are
 the characteristics table's):
 
-| corner | model delay, rising / falling | transistors, rising / falling | error, worse edge | keeper | settling after the burst |
+| corner | model delay, rising / falling | transistors, rising / falling | error, worse edge | keeper, fitted | settling after the burst |
 |---|---|---|---|---|---|
 | tt | 4.271 / 4.386 ns | 4.153 / 4.447 ns | 2.84% | 1.29 Mohm | 1457 ns |
 | ss | 5.558 / 5.669 ns | 5.294 / 5.708 ns | 4.98% | 1.82 Mohm | 1370 ns |
