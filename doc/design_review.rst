@@ -214,12 +214,11 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - Not fixed: listed in ``signoff/pending`` (``rest_below_vddh``).
      - none yet (no bench holds such a state for seconds).
    * - C7
-     - The datasheet left the floating rails' behaviour with VDDH off and the wait after VDDH returns
-       unstated, and gave false figures: delay, model table, sequencer and beamformer edges, output
-       levels.
+     - The datasheet was silent on the floating rails with VDDH off and the wait after VDDH returns,
+       and gave false delay, model, edge-table and output-level figures.
      - low
-     - Stated and corrected from runs.
-     - Reading.
+     - Stated; corrected.
+     - The e9df09c CI run, the RTL, scratch ``powerdown`` and ``vlsw_cycle`` runs.
    * - W1
      - The first ``ls_on`` after power-up overstresses MN: power-up leaves the output below VL, and a
        reset released with ``tx`` = 1 and ``pulse`` = 1 let ``ls_on`` come first, taking MN's
@@ -236,7 +235,7 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - The documents understated the worst stress, quoting the locked corners' 3.554 V where the
        crossings reached 3.573 V.
      - low
-     - The datasheet and README quote the largest |VGS| and |VDS| over the corners and every crossing
+     - The datasheet and README quote the largest \|VGS\| and \|VDS\| over the corners and every crossing
        run, and name the case.
      - ``doc/datasheet.md`` ("Absolute maximum ratings") against ``doc/crossings.md`` and the runs it
        names.
@@ -282,11 +281,11 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
        (the review worked out 3.600 to 3.62 V at ``ff``).
      - medium
      - No change to MSW was needed: with four falling edges together on one 1 ohm VL feed, MSW's
-       |VGS| is 3.519 V at ``ff`` and 3.520 V at ``ff``, 0 C (extracted, ``array`` run of
+       \|VGS\| is 3.519 V at ``ff`` and 3.520 V at ``ff``, 0 C (extracted, ``array`` run of
        2026-12-23, ``signoff sim``); the review's figure started from 3.551 V for one channel, where
        this run reads 3.52 V with four.
      - ``array`` (every corner) and ``array_cold`` (``ff``, 0 C) judge stress on every device of
-       every channel; the post prints MSW's |VGS| as ``msw_vgs_v``.
+       every channel; the post prints MSW's \|VGS\| as ``msw_vgs_v``.
    * - X3
      - Bursts with ``half`` up to ``dead`` + 1 lose their pulses.
      - medium

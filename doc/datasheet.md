@@ -132,14 +132,16 @@ it. Two other ways of feeding the high floating rail fail:
 
 No bench of CI runs either supply. The first was run as `powerdown` run b (VDDH off and back with VL
 and the core up, `hs_on` high) with the high swing so held, with 10 us and 2 us ramps at every corner
-(2026-12-25, outside CI); the second is read from the circuit and the operating conditions, not run.
+(2026-12-25, outside CI, on the CI run's netlists: every block extracted but the receive path and
+keeper); the second is read from the circuit and the operating conditions, not run.
 
 Until the core and VDDH are both up, the output sits below VL. In order A, before VDDH has risen, it
 sits 0.14 to 0.17 V above ground. In order B it stays within 0.31 V of ground until the VL switch
 closes late in the ramps (the output passes 0.5 V with VDDH at 5.3 to 7.2 V), then trails VL, charged
 only through the output NMOS's p-well diode: 0.35 to 0.66 V below VL with the rails up, most at
 `ss_cold` as the ramps end, until the park lifts it. (`powerup` and `reset_first`, 10 us ramps, the
-clean-clone CI run of e9df09c on 2026-12-24.) An `ls_on` with the switch closed and the output there
+clean-clone CI run of e9df09c on 2026-12-24; every block extracted but the receive path and keeper,
+which are schematics.) An `ls_on` with the switch closed and the output there
 would see the output as the output NMOS's source and take its gate-source voltage past 3.6 V, so the
 first control after power-up must be `hs_on` or `restore` alone, either of which lifts the output to VDDH. `mantx_seq` holds `restore` in reset and
 raises `hs_on` first after every reset release; if you drive the controls directly, do the same.
@@ -168,7 +170,7 @@ falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH st
 output NMOS's gate sits at VL. The output and MN's source follow VDDH down through the output PMOS's
 drain junction and keep falling slowly once VDDH is off: from up to 0.92 V as VDDH reaches 0 V (the
 output at VL as VDDH fell) to 0.28 to 0.58 V above ground at the end of the 3 to 14 us that the
-`powerdown` runs hold VDDH off (the same run). VL, the low floating rail and the core each draw at most
+`powerdown` runs hold VDDH off (the same run, extracted as above). VL, the low floating rail and the core each draw at most
 2 uA meanwhile (`vddh_off_ua` row; 0.039 uA at `ff`, the clean-clone CI run of e9df09c on
 2026-12-24).
 
@@ -179,16 +181,17 @@ VDDH's fall left it, below VL. So after VDDH returns, raise `hs_on` first, as af
 high side was on as VDDH fell and `hs_on` stays high, its latch holds and the output follows VDDH back
 up. If `hs_on` rose while VDDH was off, the output follows VDDH once the high side's swing lets its
 latch flip, in one step that charges the load (VDDH at 4.6 V at `ff`, 5.5 V at `tt` and 6.1 V at
-`ss_cold`; `powerdown` run c, the same run). The same latch holds the low side off after every
+`ss_cold`; `powerdown` run c, the same run, extracted). The same latch holds the low side off after every
 power-up until the first `hs_on`, since the switch wakes open.
 
 Take the first `ls_on` at least 2 us after VDDH is back in range, as the benches do. The low side
 stays off until the switch has closed and `hold` has fallen, and an `ls_on` before then is lost. With
 the benches' 10 us ramps and the high side commanded on, `hold` fell before VDDH reached its level,
-with VDDH at 7.3 to 8.1 V (`powerdown` runs b and c and `vlsw_cycle`, the same run). Returned faster, VDDH is back before the
+with VDDH at 7.3 to 8.1 V (`powerdown` runs b and c and `vlsw_cycle`, the same run; the VL switch
+extracted in both). Returned faster, VDDH is back before the
 switch has closed. With 2 us ramps, `hold` fell 0.13 to 0.92 us after VDDH reached its level, latest
-at `ss_cold` (`powerdown` run b with its ramps shortened). With the VL switch alone (`vlsw_cycle` with
-VDDH's second rise shortened), it fell 0.25 to 1.13 us after with a 2 us ramp and 0.74 to 1.51 us
+at `ss_cold` (`powerdown` run b with its ramps shortened). With the VL switch alone, extracted
+(`vlsw_cycle` with VDDH's second rise shortened), it fell 0.25 to 1.13 us after with a 2 us ramp and 0.74 to 1.51 us
 after with a 0.1 us ramp, latest at `ss` and `ss_cold`. These runs are of 2026-12-25, outside CI.
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to

@@ -665,8 +665,8 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   output for the restore's 1 us before the hand-over.
 - Benches: a first deck ran both cases as two transients with `alterparam`; the second found the
   sequencer's co-simulation already run ("can not be reused") and ran with its controls stuck, so each
-  case is a deck of its own. XSPICE starts digital nodes at zero, so the sequencer's reset values reached the driver
-  only after the operating point. The co-simulation wrapper now sends `restore` inverted and each deck
+  case is a deck of its own. XSPICE starts digital nodes at zero, so the sequencer's reset values
+  reached the driver only after the operating point. The co-simulation wrapper now sends `restore` inverted and each deck
   inverts it back, which puts the park into the operating point; `function` and `rxburst` no longer
   need `.ic`. `powerup` and `powerdown` drive `restore` as the sequencer in reset does, following
   the core until `hs_on`, and `reset_first` drives it through a core-supplied buffer of kit 1.8 V

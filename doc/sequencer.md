@@ -52,7 +52,8 @@ Rules:
    conduct. The off state ("no side conducting") must not be taken as needing no wait.
 7. **After every reset release `hs_on` comes first**, for 8 cycles, whatever `pulse` and `tx` say, and
    `ready` rises on the last of them; only then may `ls_on` follow (design review W1). Power-up leaves
-   the output below VL, down to 0.66 V below it with the benches' 10 us ramps, charged only through
+   the output below VL, down to 0.66 V below it with the benches' 10 us ramps (`powerup` and
+   `reset_first` at `ss_cold`, the clean-clone CI run of e9df09c, extracted), charged only through
    MN's p-well diode, until the park has lifted it; MN's source is then the output, and an `ls_on`
    first then takes MN's gate-source voltage past 3.6 V (3.617 V at `ff`, 0 C, VL 3.135 V, floating
    3.465 V). `ready` is low in reset and tells a beamformer when the channel follows
