@@ -15,7 +15,7 @@ from .netlist import read_netlist
 from .raw import MeasureError, find_plot, read_raw, transient
 
 BENCHES = ("function", "pulse", "pulse5", "static", "powerup", "powerdown", "reset_first", "flip", "noise",
-           "out_stage", "xlat", "vlsw", "rxburst", "reset_held")
+           "out_stage", "xlat", "vlsw", "rxburst", "reset_held", "held_pulse")
 RAILS = (("vddh", "vvddh", "vddh_s", None), ("vl", "vvl", "vl_s", None), ("vfh", "vvfh", "vddh_s", "vfh_s"),
          ("vfl", "vvfl", "vfl_s", "vl_s"), ("core", "vvdd", "vdd_s", None))
 POWER_RAILS = ("vddh", "vfh", "vfl", "core")    # VL is not counted (specification, "Power")
@@ -418,6 +418,13 @@ def bench_reset_held(args, out):
     if not held:
         ok = False
         out.note("the output is not held at VDDH (within 10% of the swing) in reset")
+    out.fig("ok", 1 if ok else 0, "%d")
+
+
+def bench_held_pulse(args, out):
+    _needs(args, "held_pulse", ("pulses", "within", "gate_transitions", "min_devices", "min_mims"))
+    plot = transient(_raw_path(args, "held_pulse"))
+    ok, _, _, _ = _receive_sequence(args, plot, out, "held_pulse")
     out.fig("ok", 1 if ok else 0, "%d")
 
 
@@ -1168,6 +1175,8 @@ def main(argv=None):
             bench_rxburst(args, out)
         elif args.bench == "reset_held":
             bench_reset_held(args, out)
+        elif args.bench == "held_pulse":
+            bench_held_pulse(args, out)
         elif args.bench == "out_stage":
             bench_out_stage(args, out)
         elif args.bench == "xlat":
@@ -1177,7 +1186,7 @@ def main(argv=None):
     except (MeasureError, ValueError, OSError) as e:
         print("mantx.post %s: error: %s" % (args.bench, e), file=sys.stderr)
         if args.bench in ("function", "powerup", "powerdown", "reset_first", "flip", "out_stage", "xlat", "vlsw",
-                          "reset_held") \
+                          "reset_held", "held_pulse") \
                 and not any(l.startswith("ok =") for l in out.lines):
             print("ok = 0")
         return 1

@@ -750,3 +750,66 @@ def test_reset_held_cannot_run_without_its_inputs(driver_run, tmp_path):
     _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(), RESET_HELD[2:]), "reset_held needs --park")
     _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(release=5)), "rst_n is not low throughout")
     _fails(_reset_held(driver_run, tmp_path, _reset_held_plot(), RESET_HELD[:-1] + ["2"]), "only 1 MIMs resolved")
+
+
+# ---- the end of a held pulse and the receive sequence, on a written rawfile with the toy stage and one MIM
+
+def _held_pulse_plot(gp_low=5.7, mim=3.9, ls_fall=5):
+    """ls_on high from the start to ls_fall ns (the output at VL), hs_on 10 to 300 ns (the output at VDDH
+    from 20 ns), keep from 100 ns, restore 100 to 300 ns, rx_on from 320 ns. The MIM (out to hv) holds
+    mim volts; MP's gate sits at gp_low while on."""
+    ns = 1e-9
+    t = np.unique(np.concatenate((np.linspace(0, 400 * ns, 4001), np.array([11, 12, 20, 301, 350]) * ns)))
+
+    def level(spans):
+        v = np.zeros_like(t)
+        for a, b in spans:
+            v = np.where((t >= a * ns) & (t < b * ns), 1.8, v)
+        return v
+
+    out = _pwl([(0, 3.3), (12 * ns, 3.3), (20 * ns, 9.0), (400 * ns, 9.0)], t)
+    gp = _pwl([(0, 9.0), (11 * ns, 9.0), (12 * ns, gp_low), (300 * ns, gp_low), (301 * ns, 9.0),
+               (400 * ns, 9.0)], t)
+    gn = _pwl([(0, 6.6), (ls_fall * ns, 6.6), ((ls_fall + 1) * ns, 3.3), (400 * ns, 3.3)], t)
+    ones = np.ones_like(t)
+    vecs = [("time", "time", t), ("v(hs_on)", "voltage", level([(10, 300)])),
+            ("v(ls_on)", "voltage", level([(0, ls_fall)])), ("v(keep)", "voltage", level([(100, 1e9)])),
+            ("v(restore)", "voltage", level([(100, 300)])), ("v(rx_on)", "voltage", level([(320, 1e9)])),
+            ("v(out)", "voltage", out), ("v(vddh)", "voltage", 9.0 * ones), ("v(vl)", "voltage", 3.3 * ones),
+            ("v(xdut.gp)", "voltage", gp), ("v(xdut.gn)", "voltage", gn),
+            ("v(xdut.xst.hv)", "voltage", out - mim)]
+    return ("held_pulse", "Transient Analysis", vecs, False)
+
+
+HELD_PULSE = ["--pulses", "0", "--within", "50n", "--gate-transitions", "2:1", "--min-devices", "3",
+              "--min-mims", "1"]
+
+
+def _held_pulse(driver_run, tmp_path, plot, args=HELD_PULSE):
+    def with_mim(text):
+        return text.replace(".ends toy_stage", "xc1 out hv sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends toy_stage")
+    return _on_toy(driver_run, tmp_path / "hp", "held_pulse", [plot], args, with_mim)
+
+
+def test_held_pulse_good(driver_run, tmp_path):
+    f = _ok(_held_pulse(driver_run, tmp_path, _held_pulse_plot()))
+    assert f == {"ok": 1, "overlap_ns": 0, "vgs_max_v": pytest.approx(3.3), "vds_max_v": pytest.approx(5.7),
+                 "mim_max_v": pytest.approx(3.9)}
+
+
+def test_held_pulse_faults(driver_run, tmp_path):
+    r = _held_pulse(driver_run, tmp_path, _held_pulse_plot(gp_low=5.0))
+    f = _ok(r)
+    assert f["ok"] == 0 and f["vgs_max_v"] == pytest.approx(4.0)
+    f = _ok(_held_pulse(driver_run, tmp_path, _held_pulse_plot(mim=4.4)))
+    assert f["ok"] == 1 and f["mim_max_v"] == pytest.approx(4.4)
+    # MN's gate falls over 15-16 ns, after MP's turns on at 11-12 ns: both conduct 11.152 to 15.848 ns
+    f = _ok(_held_pulse(driver_run, tmp_path, _held_pulse_plot(ls_fall=15)))
+    assert f["ok"] == 0 and f["overlap_ns"] == pytest.approx(4.697, rel=1e-3)
+    r = _held_pulse(driver_run, tmp_path, _held_pulse_plot(), _option(HELD_PULSE, "--pulses", "1"))
+    assert _ok(r)["ok"] == 0 and "ls_on rose 0 times, not 1" in r.stdout
+
+
+def test_held_pulse_cannot_run_without_its_inputs(driver_run, tmp_path):
+    _fails(_held_pulse(driver_run, tmp_path, _held_pulse_plot(), HELD_PULSE[:-2]), "held_pulse needs --min-mims")
+    _fails(_held_pulse(driver_run, tmp_path, _held_pulse_plot(), HELD_PULSE[:-1] + ["2"]), "only 1 MIMs resolved")
