@@ -6,9 +6,9 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 space := $(subst ,, )
-BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first reset_held reset_held_tx outdev sizing array rxac rxhold rxburst
+BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first reset_held reset_held_tx held_pulse outdev sizing array rxac rxhold rxburst
 
-.PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet array-model rxburst-64
+.PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet array-model rxburst-64 rest-1s
 
 # run the whole driver at the typical corner, each bench once with no mismatch samples, and print each
 # figure against its limit
@@ -41,6 +41,12 @@ runts: layout cosim
 rxburst-64: probes cosim
 	rm -rf build/rxburst64
 	signoff sim benches/rxburst64.toml rxburst64 --corner ff --at temp=0 --at vl=3.135 --at vfloat=3.465 --out build/rxburst64
+
+# VDDH switched off for 1 s with VL and the core up, then the receive sequence, at ff, outside CI (VDDH
+# off lies outside the specification's ranges; the datasheet's Known limits quote it)
+rest-1s: probes cosim
+	rm -rf build/rest
+	signoff sim benches/rest.toml rest_vddh_off --corner ff --out build/rest
 
 # draw every block: Magic in batch writes build/layout/BLOCK.gds from layout/BLOCK.tcl
 layout:

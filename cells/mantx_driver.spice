@@ -13,11 +13,12 @@ Xsw    vlsw vfh vl vss hold ahs mantx_vlsw
 Xout   gp gn outs vddh vls mantx_out
 
 * receive path: MP is off in the receive hold, where the keeper holds out at VDDH at high impedance; the
-* receiver takes the echo through the DC block and the series switch. ar and abr, the hand-over command
+* receiver takes the echo through the keeper cell's DC-block switch (dc joined to out while keep is
+* high), the DC block and the series switch. ar and abr, the hand-over command
 * in VL, hold out through the keeper cell's hand-over PMOS from the restore until the restore of x ends,
 * and in reset, where restore alone is high
-Xkeep  keep ar abr out vddh vfh vl vdd vss mantx_keep
-Xrx    out rx rx_bias keep restore rx_on ar abr vfl vl vdd vss mantx_rxsw
+Xkeep  keep ar abr out dcs vddh vfh vl vdd vss mantx_keep
+Xrx    dc rx rx_bias keep restore rx_on ar abr vfl vl vdd vss mantx_rxsw
 
 * decoupling, 30 x 30 um MIMs, about 1.8 pF each: keeps each 10 ohm-fed rail within ~100 mV for the
 * ~1.8 pC of one latch flip and one gate swing. The high domain has 13 (23.4 pF): with four channels'
@@ -48,4 +49,8 @@ Cw_ahs ahs vss 15f
 * out, from the output stage's drains to the pin: about 50 um of metals 3 and 4, 6 um wide
 Rw_out outs out 0.2
 Cw_out out  vss 30f
+* dc, from the keeper cell's DC-block switch to the DC block's top plates: about 100 um of metal 2,
+* 4 um wide
+Rw_dc dcs dc 3
+Cw_dc dc  vss 10f
 .ends mantx_driver

@@ -1,5 +1,5 @@
 * mantx_keep: receive-hold keeper and output hand-over
-.subckt mantx_keep keep ar abr out vddh vfh vl vdd vss
+.subckt mantx_keep keep ar abr out dc vddh vfh vl vdd vss
 * junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
 
 * keeper translator and shifter; the shifter wakes off (q high), so the keeper is off after power-up
@@ -40,4 +40,18 @@ XCh  gh vfh sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * while the receiver listens. 4 um (about 1.5 kohm) settles out in 100 ns and leaves 3 mV as it turns
 * off
 XMH out gh vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+
+* DC-block switch: joins the DC block's top plate dc to out while keep is high (restore, gap and
+* receive) and keeps the block off the output while pulses run. Open, the block holds what its restore
+* set, and each node leaks only toward the level that the restore gives it (n1 to VFL, n2 to VL, dc to
+* VDDH), whatever the output does and however long it rests. 400 um: its channel noise sits in the
+* echo's path, and 100 um added 4.1 nV/rtHz to rx_noise at tt (referred to the echo; the row allows 8)
+XMDS out gs dc vddh sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=40 ad=5 as=5 pd=21 ps=21
+* its gate, NOT k1: VFH with keep high, VDDH with keep low; about 0.9 pF. The output's rising edges
+* lift gs above VDDH through the switch's overlap: with an 8 um MGSp it reached 0.13 V over VDDH at ff,
+* 3.596 V on MGSp
+XMGSp gs k1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
+XMGSn gs k1 vfh  vfh  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* dc held at VDDH while the switch is open (gate k1, at VFH with keep low)
+XMDH dc k1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends mantx_keep

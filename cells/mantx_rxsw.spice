@@ -1,5 +1,5 @@
 * mantx_rxsw: receive DC block, restore, clamp and series switch
-.subckt mantx_rxsw out rx rx_bias keep restore rx_on ar abr vfl vl vdd vss
+.subckt mantx_rxsw dc rx rx_bias keep restore rx_on ar abr vfl vl vdd vss
 * junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
 
 * restore command xr: the restore, then on from its end until 170 to 470 ns after rx_on (ff at 0 C to
@@ -21,9 +21,8 @@ XMDp rxdb rx_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 XCD  rxdb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * restore devices' command xd = keep AND xr. restore alone (the sequencer's park, from reset to the first
-* hs_on) turns on the keeper cell's hand-over PMOS through xr and leaves these devices off: the output
-* then rises from where the reset left it with the DC block following, as in a transmit edge. Minimum
-* core gates
+* hs_on) turns on the keeper cell's hand-over PMOS through xr and leaves these devices off; with keep
+* low the keeper cell's DC-block switch keeps the block off the output. Minimum core gates
 XMDn1 xdb keep xm  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMDn2 xm  xr   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMDp1 xdb keep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
@@ -36,10 +35,11 @@ Xxlatr xr ar abr vdd vl vss vss mantx_xlat
 Xxlatd xd rd rdb vdd vl vss vss mantx_xlat
 Xxlats rx_on sa sab vdd vl vss vss mantx_xlat
 
-* DC block: three MIMs in series, 12 x 30x30 um (~22 pF) each. No kit capacitor takes the 9.5 V from
-* out to x: the MIM models hold to 5.0 V. Sized for rx_gain against about 1 pF at x and rx (switch,
+* DC block: three MIMs in series, 12 x 30x30 um (~22 pF) each, its top plate dc joined to out by the
+* keeper cell's DC-block switch while keep is high. No kit capacitor takes the 9.5 V from dc to x: the
+* MIM models hold to 5.0 V. Sized for rx_gain against about 1 pF at x and rx (switch,
 * clamp, receiver): 0.87 at ff, where 9 MIMs each gave 0.84
-XC1 out n1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+XC1 dc  n1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 XC2 n1  n2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 XC3 n2  x  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
@@ -53,9 +53,8 @@ XMG2n gr r1 vl  vl  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd
 XMR1 n1 gr vfl vfl sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * n2 restore to VL, 20 um: x's restore lifts n2 through C3, and a weaker device let |VGS| pass VL.
-* Its gate comes from rd through an inverter, so that it is off while the core is missing: gated by
-* rdb, which is low then, it held n2 at VL through power-up order B, and the first hs_on took C3 to
-* 4.47 V
+* Its gate comes from rd through an inverter, so that it is off while the core is missing (rdb is low
+* then; design notes, entry 46)
 XMR2In n2g rd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMR2Ip n2g rd vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMR2 n2 n2g vl vl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
@@ -64,9 +63,9 @@ XMR2 n2 n2g vl vl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=4
 * 0.5 us of the 1 us restore
 XMR3 x rd rx_bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* clamp to VSS while pulses can run (keep low), its gate from the core: the output's edges push x
-* below VSS, and with a gate at VL |VGS| would pass 3.6 V. 100 um keeps x above -0.3 V at ff, short of
-* the junctions at x; a wider clamp leaks more into the receiver at 85 C (2.7 nA for 200 um at ff)
+* clamp to VSS while keep is low (the block off the output), its gate from the core. 100 um, sized while
+* the output's edges still reached x (design notes, entry 46); a wider clamp leaks more into the
+* receiver at 85 C (2.7 nA for 200 um at ff)
 XMCIn cg keep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMCIp cg keep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 XMC x cg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=10 ad=5 as=5 pd=21 ps=21
@@ -75,8 +74,7 @@ XMC x cg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=10 ad=5 as=5 pd=21 ps
 * 3 nV/rtHz, against the 8 of rx_noise
 XMS x sa rx vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=10 ad=5 as=5 pd=21 ps=21
 
-* rx held at rx_bias while the switch is open. Each falling edge takes x below VSS and opens the
-* switch a little: without the hold, rx fell 1.4 mV a pulse at ff, which the 10 Mohm bias element
-* cannot return between pulses
+* rx held at rx_bias while the series switch is open, so that each receive starts with rx at its bias,
+* whatever the switch's turn-off left there (design notes, entry 46)
 XMRX rx sab rx_bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends mantx_rxsw

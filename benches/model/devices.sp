@@ -29,20 +29,22 @@ Vnmid nm l {(vddh-vl)/2}
 Vngs ngs l 0
 Xmng gpoff ngs nm h l mantx_out
 
-* output capacitance: both devices off, output at mid-swing, 1 V ac, with the receive path as in transmit
-* (keep, restore and rx_on low: the clamp holds the DC block's far end)
+* output capacitance: both devices off, output at mid-swing, 1 V ac, with the keeper cell and the receive
+* path as in transmit (keep, restore and rx_on low: the DC-block switch open, the clamp holding the
+* block's far end)
 Vco co 0 dc {(vddh+vl)/2} ac 1
 Xco gpoff gnoff co h l mantx_out
 Vfh h fh {vfloat}
 Vfl fl l {vfloat}
 Vdd dd 0 {vdd}
 Rrxo rxo 0 10meg
-Xcorx co rxo 0 0 0 0 0 l fl l dd 0 mantx_rxsw
+Xcokp 0 0 l co codc h fh l dd 0 mantx_keep
+Xcorx codc rxo 0 0 0 0 0 l fl l dd 0 mantx_rxsw
 
 * keeper: keep high, the output 0.1 V below VDDH; the hand-over held off (ar low, abr at VL)
 Vkon kon 0 {vdd}
 Vko h ko 0.1
-Xkp kon 0 l ko h fh l dd 0 mantx_keep
+Xkp kon 0 l ko kdc h fh l dd 0 mantx_keep
 
 .control
 set num_threads=1
