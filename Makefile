@@ -6,7 +6,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/mantx_*.tcl)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 space := $(subst ,, )
-BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first reset_held reset_held_tx held_pulse outdev sizing array rxac rxhold rxburst
+BENCHES := function pulse pulse5 static noise flip powerup powerdown reset_first reset_held reset_held_tx held_pulse powerup_rx outdev sizing array rxac rxhold rxburst
 
 .PHONY: tt test pytest layout layout-picture signoff pending crossings figures probes seq flow model cosim runts datasheet array-model rxburst-64 rest-1s
 
@@ -42,11 +42,12 @@ rxburst-64: probes cosim
 	rm -rf build/rxburst64
 	signoff sim benches/rxburst64.toml rxburst64 --corner ff --at temp=0 --at vl=3.135 --at vfloat=3.465 --out build/rxburst64
 
-# VDDH switched off for 1 s with VL and the core up, then the receive sequence, at ff, outside CI (VDDH
-# off lies outside the specification's ranges; the datasheet's Known limits quote it)
+# VDDH switched off for 1 s with VL and the core up, and the core missing for 1 s with VDDH and VL up,
+# each followed by the receive sequence, at ff, outside CI (both lie outside the specification's
+# ranges; the datasheet's Known limits quote them)
 rest-1s: probes cosim
 	rm -rf build/rest
-	signoff sim benches/rest.toml rest_vddh_off --corner ff --out build/rest
+	signoff sim benches/rest.toml rest_vddh_off rest_core_off --corner ff --out build/rest
 
 # draw every block: Magic in batch writes build/layout/BLOCK.gds from layout/BLOCK.tcl
 layout:

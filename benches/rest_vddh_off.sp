@@ -44,11 +44,11 @@ Rkeep keep_s keep 200
 Rrestore restore_s restore 200
 Rrx_on rx_on_s rx_on 200
 
-* Step grids: no step over 1 ns while VDDH falls and returns, and none over 0.1 ns from 5 ns before the
+* Step grids: no step over 0.5 ns while VDDH falls and returns, and none over 0.1 ns from 5 ns before the
 * receive sequence to 1.6 us after it; in the hold the step grows as the leakage allows, up to 1 ms
-Vgrid1 grid1 0 pulse(0 1 0.9u 0.5n 0.5n 0 1n 10500)
+Vgrid1 grid1 0 pulse(0 1 0.9u 0.1n 0.1n 0.4n 1n 10500)
 Rgrid1 grid1 0 1k
-Vgrid2 grid2 0 pulse(0 1 {toff+0.9u} 0.5n 0.5n 0 1n 10500)
+Vgrid2 grid2 0 pulse(0 1 {toff+0.9u} 0.1n 0.1n 0.4n 1n 10500)
 Rgrid2 grid2 0 1k
 Vgrid3 grid3 0 pulse(0 1 {tr-4.95n} 0.1n 0.1n 0.1n 0.4n 4000)
 Rgrid3 grid3 0 1k

@@ -17,8 +17,8 @@ Xout   gp gn outs vddh vls mantx_out
 * high), the DC block and the series switch. ar and abr, the hand-over command
 * in VL, hold out through the keeper cell's hand-over PMOS from the restore until the restore of x ends,
 * and in reset, where restore alone is high
-Xkeep  keep ar abr out dcs vddh vfh vl vdd vss mantx_keep
-Xrx    dc rx rx_bias keep restore rx_on ar abr vfl vl vdd vss mantx_rxsw
+Xkeep  keep ar abr out dcs ak vddh vfh vl vdd vss mantx_keep
+Xrx    dc rx rx_bias keep restore rx_on ar abr ak vfl vl vdd vss mantx_rxsw
 
 * decoupling, 30 x 30 um MIMs, about 1.8 pF each: keeps each 10 ohm-fed rail within ~100 mV for the
 * ~1.8 pC of one latch flip and one gate swing. The high domain has 13 (23.4 pF): with four channels'

@@ -1,8 +1,9 @@
 * mantx_keep: receive-hold keeper and output hand-over
-.subckt mantx_keep keep ar abr out dc vddh vfh vl vdd vss
+.subckt mantx_keep keep ar abr out dc ak vddh vfh vl vdd vss
 * junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
 
-* keeper translator and shifter; the shifter wakes off (q high), so the keeper is off after power-up
+* keeper translator and shifter; the shifter wakes off (q high), so the keeper is off after power-up.
+* ak, low without the core, is also a port: NOT ak gates the receive path's clamp (mantx_rxsw)
 Xxlat   keep ak kb vdd vl vss vss mantx_xlat
 Xshiftk ak kb qk qbk vddh vfh vss mantx_hs_shift
 

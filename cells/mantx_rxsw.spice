@@ -1,5 +1,5 @@
 * mantx_rxsw: receive DC block, restore, clamp and series switch
-.subckt mantx_rxsw dc rx rx_bias keep restore rx_on ar abr vfl vl vdd vss
+.subckt mantx_rxsw dc rx rx_bias keep restore rx_on ar abr ak vfl vl vdd vss
 * junctions: unshared diffusion 0.5 um long (ad = as = 0.5 W, pd = ps = 2 (W + 0.5))
 
 * restore command xr: the restore, then on from its end until 170 to 470 ns after rx_on (ff at 0 C to
@@ -63,11 +63,15 @@ XMR2 n2 n2g vl vl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=4
 * 0.5 us of the 1 us restore
 XMR3 x rd rx_bias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* clamp to VSS while keep is low (the block off the output), its gate from the core. 100 um, sized while
-* the output's edges still reached x (design notes, entry 46); a wider clamp leaks more into the
-* receiver at 85 C (2.7 nA for 200 um at ff)
-XMCIn cg keep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XMCIp cg keep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+* clamp to VSS while keep is low (the block off the output), and while the core is missing: its gate
+* is NOT ak, keep translated to VL in the keeper cell, whose translator holds ak low without the core.
+* Gated from the core, the clamp was off through power-up in order B: x rose with VDDH, and was pulled
+* back to VSS once the core came, which left n1 1.4 V and n2 1.9 V below their levels; the first
+* restore into receive then lifted dc and out 0.17 V over VDDH through the DC-block switch at ff,
+* 3.628 V on it. 100 um, sized while the output's edges still reached x (design notes, entry 46); a
+* wider clamp leaks more into the receiver at 85 C (2.7 nA for 200 um at ff)
+XMCIn cg ak vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XMCIp cg ak vl  vl  sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 XMC x cg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=10 ad=5 as=5 pd=21 ps=21
 
 * series switch, 100 um (about 25 ohm): its channel noise at rx, referred to the echo, stays near

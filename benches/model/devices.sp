@@ -38,13 +38,13 @@ Vfh h fh {vfloat}
 Vfl fl l {vfloat}
 Vdd dd 0 {vdd}
 Rrxo rxo 0 10meg
-Xcokp 0 0 l co codc h fh l dd 0 mantx_keep
-Xcorx codc rxo 0 0 0 0 0 l fl l dd 0 mantx_rxsw
+Xcokp 0 0 l co codc coak h fh l dd 0 mantx_keep
+Xcorx codc rxo 0 0 0 0 0 l coak fl l dd 0 mantx_rxsw
 
 * keeper: keep high, the output 0.1 V below VDDH; the hand-over held off (ar low, abr at VL)
 Vkon kon 0 {vdd}
 Vko h ko 0.1
-Xkp kon 0 l ko kdc h fh l dd 0 mantx_keep
+Xkp kon 0 l ko kdc kak h fh l dd 0 mantx_keep
 
 .control
 set num_threads=1
