@@ -208,11 +208,11 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - Reset parks the output at VDDH through the hand-over PMOS (design notes, entry 49).
      - ``reset_held``, ``reset_held_tx``, every corner and crossing.
    * - C6
-     - The same leak acts whenever the output rests below VDDH for seconds (a held pulse, VDDH off, the
-       core missing): about 20 pA into n1 at ``ff``, 85 C.
+     - A held pulse let the DC block's nodes leak up; the restore took MR1 to 4.29 V.
      - high
-     - Not fixed: listed in ``signoff/pending`` (``rest_below_vddh``).
-     - none yet (no bench holds such a state for seconds).
+     - The block leaves the output while ``keep`` is low (design notes, entry 50). VDDH off:
+       Known limits.
+     - ``held_pulse``, ``held_pulse_1s``; ``make rest-1s``.
    * - C7
      - The datasheet was silent on the floating rails with VDDH off and the wait after VDDH returns,
        and gave false delay, model, edge-table and output-level figures.

@@ -688,6 +688,14 @@ def test_vddh_off_windows_must_lie_where_vddh_has_long_been_off(window, why):
 
 # ---- the receive sequence after a reset, on written rawfiles with the toy stage and one MIM ------------
 
+def _level(t, spans):
+    """1.8 V over each span (A, B) in ns of the time axis t, 0 V elsewhere."""
+    v = np.zeros_like(t)
+    for a, b in spans:
+        v = np.where((t >= a * 1e-9) & (t < b * 1e-9), 1.8, v)
+    return v
+
+
 def _reset_held_plot(hs_fall=300, out_dip=False, restores=((0, 10), (100, 300)), out_reset=9.0, release=8):
     """Reset released at release ns; hs_on 10 ns to hs_fall, the output at out_reset in reset and at VDDH from
     12 ns; restore over each span (keep from 100 ns); rx_on from 320 ns. The MIM (out to hv) holds 3.9 V."""
@@ -695,10 +703,7 @@ def _reset_held_plot(hs_fall=300, out_dip=False, restores=((0, 10), (100, 300)),
     t = np.unique(np.concatenate((np.linspace(0, 400 * ns, 4001), np.array([11, 12, 20, 301, 350]) * ns)))
 
     def level(spans):
-        v = np.zeros_like(t)
-        for a, b in spans:
-            v = np.where((t >= a * ns) & (t < b * ns), 1.8, v)
-        return v
+        return _level(t, spans)
 
     out = _pwl([(0, out_reset), (12 * ns, out_reset), (20 * ns, 9.0), (400 * ns, 9.0)], t)
     if out_dip:
@@ -719,10 +724,13 @@ RESET_HELD = ["--park", "0:7n", "--pulses", "0", "--within", "50n", "--gate-tran
               "--min-devices", "3", "--min-mims", "1"]
 
 
+def _with_mim(text):
+    """The toy stage with one MIM from out to hv."""
+    return text.replace(".ends toy_stage", "xc1 out hv sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends toy_stage")
+
+
 def _reset_held(driver_run, tmp_path, plot, args=RESET_HELD):
-    def with_mim(text):
-        return text.replace(".ends toy_stage", "xc1 out hv sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends toy_stage")
-    return _on_toy(driver_run, tmp_path / "rh", "reset_held", [plot], args, with_mim)
+    return _on_toy(driver_run, tmp_path / "rh", "reset_held", [plot], args, _with_mim)
 
 
 def test_reset_held_good(driver_run, tmp_path):
@@ -762,10 +770,7 @@ def _held_pulse_plot(gp_low=5.7, mim=3.9, ls_fall=5):
     t = np.unique(np.concatenate((np.linspace(0, 400 * ns, 4001), np.array([11, 12, 20, 301, 350]) * ns)))
 
     def level(spans):
-        v = np.zeros_like(t)
-        for a, b in spans:
-            v = np.where((t >= a * ns) & (t < b * ns), 1.8, v)
-        return v
+        return _level(t, spans)
 
     out = _pwl([(0, 3.3), (12 * ns, 3.3), (20 * ns, 9.0), (400 * ns, 9.0)], t)
     gp = _pwl([(0, 9.0), (11 * ns, 9.0), (12 * ns, gp_low), (300 * ns, gp_low), (301 * ns, 9.0),
@@ -786,9 +791,7 @@ HELD_PULSE = ["--pulses", "0", "--within", "50n", "--gate-transitions", "2:1", "
 
 
 def _held_pulse(driver_run, tmp_path, plot, args=HELD_PULSE):
-    def with_mim(text):
-        return text.replace(".ends toy_stage", "xc1 out hv sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends toy_stage")
-    return _on_toy(driver_run, tmp_path / "hp", "held_pulse", [plot], args, with_mim)
+    return _on_toy(driver_run, tmp_path / "hp", "held_pulse", [plot], args, _with_mim)
 
 
 def test_held_pulse_good(driver_run, tmp_path):

@@ -26,10 +26,11 @@ gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet
                                holding the low side off, without it)
 
  keep ───────────► mantx_keep (keeper at VDDH, MP off, in the receive hold; ────────────┤ out
-                   hand-over PMOS on restore, and alone in reset: the park)
- restore, rx_on ─► mantx_rxsw: out ─ C1 ─ n1 ─ C2 ─ n2 ─ C3 ─ x ─┬─ series switch ─ rx ─► receiver
-                     restore with keep: n1 to VFL, n2 to VL,     └─ clamp to VSS while keep is low
-                     x to rx_bias
+                   hand-over PMOS on restore, and alone in reset: the park;
+                   DC-block switch, out to dc while keep is high)
+ restore, rx_on ─► mantx_rxsw: dc ─ C1 ─ n1 ─ C2 ─ n2 ─ C3 ─ x ─┬─ series switch ─ rx ─► receiver
+                     restore with keep: n1 to VFL, n2 to VL,    └─ clamp to VSS while keep is low
+                     x to rx_bias                                  or the core is missing
 ```
 
 In an array, one beamformer starts every channel's burst on a shared `fire`, each after its own delay:
@@ -58,8 +59,8 @@ drawn block is signed off alone by its own configuration, with one row of its ow
 | `mantx_ls_core` | the same between VFL and VL (`mantx_ls_shift`, `mantx_ls_drv`) into the output NMOS's gate, with a pull-down gated by `hold` that turns the latch off while VDDH is missing | 1156 um2 | `signoff/mantx_ls_core.toml` (`ls_core_flip`) |
 | `mantx_out` | output PMOS (150 um) and NMOS (60 um), sized by saturation current; MN in its own p-well at vls inside a deep n-well at VDDH | 382 um2 | `signoff/mantx_out.toml` (`out_stage`) |
 | `mantx_vlsw` | VL switch for the output NMOS's source and p-well: closes once VDDH is up, opens again when VDDH falls; its `hold` flag turns the low side off while open and keeps it off after closing until the high side's translator output `ah` rises | 3803 um2 | `signoff/mantx_vlsw.toml` (`vlsw_cycle`) |
-| `mantx_keep` | the receive hold: a 0.42 x 40 um PMOS keeper from VDDH to `out`, turned on by `keep` through a translator and a high-side dynamic shifter, and a hand-over PMOS that holds `out` from the restore until shortly after `rx_on`, and in reset (the park) | not drawn | `signoff/mantx.toml` (`bias_hold`, `noise`) |
-| `mantx_rxsw` | the receive path: the DC block (three 22 pF MIMs in series), the restore of its nodes to the top of their swing (`restore` with `keep`; off in the park), the clamp of its far end to VSS while `keep` is low, and the series switch to `rx` | not drawn | `signoff/mantx.toml` (`rx_gain`, `rx_noise`, `rx_isolation`, `rx_recovery`, `mim_max`, `reset_held`) |
+| `mantx_keep` | the receive hold: a 0.42 x 40 um PMOS keeper from VDDH to `out`, turned on by `keep` through a translator and a high-side dynamic shifter; a hand-over PMOS that holds `out` from the restore until shortly after `rx_on`, and in reset (the park); and the DC-block switch, a 400 um PMOS that joins the DC block's top plate `dc` to `out` while `keep` is high, with a 1 um PMOS that holds `dc` at VDDH while it is open | not drawn | `signoff/mantx.toml` (`bias_hold`, `noise`, `held_pulse`) |
+| `mantx_rxsw` | the receive path: the DC block (three 22 pF MIMs in series, from `dc`), the restore of its nodes to the top of their swing (`restore` with `keep`; off in the park), the clamp of its far end to VSS while `keep` is low or the core is missing, and the series switch to `rx` | not drawn | `signoff/mantx.toml` (`rx_gain`, `rx_noise`, `rx_isolation`, `rx_recovery`, `mim_max`, `reset_held`, `held_pulse`) |
 | `mantx_driver` | the top level: the blocks, on-chip MIM decoupling (23.4 pF high, 19.8 pF low, schematic) and estimated loads of the nets between blocks | | `signoff/mantx.toml` (the specification's rows) |
 | `mantx_seq` (`rtl/`) | the non-overlap and mode sequencer, sky130hd logic at 100 MHz (`doc/sequencer.md`) | | `signoff/mantx.toml` (`seq`, `flow`) |
 | `mantx_beam` (`rtl/`) | the transmit beamformer: N channels (8 by default), each a start delay, `count` pulses of `half` cycles and its own `mantx_seq` (`doc/beamformer.md`) | | `signoff/mantx.toml` (`beam`, `beam_flow`, `array`) |
@@ -75,14 +76,17 @@ their DC block alone is 36 MIMs of 30 x 30 um, listed in `signoff/pending`).
 ## Results
 
 The receive path (`mantx_keep`, `mantx_rxsw`, the sequencer's receive sequence; `doc/datasheet.md`,
-"Receive"; `doc/design-notes.md`, entries 43 to 48) adds about 7 pF to the output in transmit through
-its DC block, which moves the delay, edge and power rows. This revision parks the output at VDDH in
-reset (design notes, entry 49), judged by `reset_held` and `reset_held_tx`.
+"Receive"; `doc/design-notes.md`, entries 43 to 48) joins its DC block to the output only while
+`keep` is high: in transmit the DC-block switch keeps it off, so that its nodes never follow a held
+pulse (design notes, entry 50), judged by `held_pulse` and `held_pulse_1s`. Reset parks the output at
+VDDH (entry 49), judged by `reset_held` and `reset_held_tx`.
 
-The figures below come from this revision's run: a clean clone, `bash .ci/run` with an empty HOME on
-2026-12-24 (commit e9df09c), which runs `make test`: pytest (316 passed), then `signoff run` on each block's own
-configuration (all SIGNOFF PASS) and on `signoff/mantx.toml` (SIGNOFF OPEN: every row met but
-`array_quiet`, listed in `signoff/pending`). In the driver's run **every block is simulated from its
+The figures below come from the circuit's run: a clean clone, `bash .ci/run` with an empty HOME on
+2026-12-25 (commit 206844a), which runs `make test`: pytest (320 passed), then `signoff run` on each block's own
+configuration (all SIGNOFF PASS) and on `signoff/mantx.toml`, which ended SIGNOFF FAIL: every row met
+but `array_quiet` (listed in `signoff/pending`) and `rx_isolation`, whose 0.03 mV signoff took for a
+unit slip; the `rxburst` bench now declares that figure as printed in mV, and the circuit is unchanged
+since. In the driver's run **every block is simulated from its
 extracted layout** (the two translators, both cores, the output stage and the VL switch) except the
 receive path and keeper, which are not drawn yet and run from their schematics; only the loads of the
 nets between blocks are estimates and the decoupling MIMs are schematic devices (signoff calls such
@@ -99,22 +103,22 @@ through d_cosim by the sequencer or the beamformer; the other benches drive the 
 | largest VDS | 10 V | 9.515 V (ff) | met, extracted |
 | output devices conducting together | 0 ns | 0 ns | met, extracted |
 | start-up, both supply orders | 1 | 1 | met, extracted |
-| delay, rising output | 12 ns | 5.29 ns (ss) | met, extracted |
-| delay, falling output | 12 ns | 5.71 ns (ss) | met, extracted |
-| output rise 10-90% | 20 ns | 5.64 ns (ss) | met, extracted |
-| output fall 90-10% | 20 ns | 6.17 ns (ss) | met, extracted |
-| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.063 uA (VDDH, output high) | met, extracted |
-| power at 1.8 MHz (tt) | 3.0 mW | 2.20 mW | met, extracted |
-| receive noise at 1.8 MHz, estimated from .noise, in the keeper's receive hold | 2.5 nV/rtHz | 0.843 nV/rtHz (ff) | met, extracted |
+| delay, rising output | 12 ns | 4.50 ns (ss) | met, extracted |
+| delay, falling output | 12 ns | 4.52 ns (ss) | met, extracted |
+| output rise 10-90% | 20 ns | 3.40 ns (ss) | met, extracted |
+| output fall 90-10% | 20 ns | 3.73 ns (ss) | met, extracted |
+| static current, ten rail-state pairs (ff, 85 C) | 2 uA | 0.071 uA (VDDH, output low) | met, extracted |
+| power at 1.8 MHz (tt) | 3.0 mW | 1.55 mW | met, extracted |
+| receive noise at 1.8 MHz, estimated from .noise, in the keeper's receive hold | 2.5 nV/rtHz | 0.789 nV/rtHz (ff) | met, extracted |
 | latch flip, 40 mismatch samples (ss_cold) | 1 | 1 in every sample | met, extracted |
-| model delay against extracted transistors, worse edge | 15 % | 4.98 % (ss) | met, **model** against transistors |
+| model delay against extracted transistors, worse edge | 15 % | 3.46 % (ff) | met, **model** against transistors |
 | sequencer: failed checks of its self-checking bench | 0 | 0 of 10,239,274 | met |
 | sequencer: unknown output bits in the reset test | 0 | 0 | met |
 | sequencer routed, setup slack at slow / fast, 5% derate | at least 0 | 4.135 / 6.828 ns | met |
 | sequencer routed, hold slack at slow / fast | at least 0 | 0.644 / 0.163 ns | met |
 | sequencer: routing violations | 0 | 0 | met |
-| stretch: delay at slow | 8 ns | 5.71 ns (ss) | met (gates nothing) |
-| stretch: edges at 5 MHz | 15 ns | 6.17 ns (ss) | met (gates nothing) |
+| stretch: delay at slow | 8 ns | 4.52 ns (ss) | met (gates nothing) |
+| stretch: edges at 5 MHz | 15 ns | 3.73 ns (ss) | met (gates nothing) |
 
 The project's own rows (not locked), in the same run:
 
@@ -122,21 +126,25 @@ The project's own rows (not locked), in the same run:
 |---|---|---|---|
 | `gate_dead`: gap between the output gates, 10 ns between the controls (sequencer-driven) | at least 5 ns | 6.29 ns (ss_cold) | met, extracted |
 | `gate_dead_flip`: the same, least over 40 samples (ss_cold) | at least 5 ns | 6.16 ns | met, extracted |
-| `powerdown`: supplies removed; VDDH cycled with the output at VDDH or at VL, `ls_on` pulsed or held while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.63 mA, ff, 0 C) | met, extracted |
+| `powerdown`: supplies removed; VDDH cycled with the output at VDDH or at VL, `ls_on` pulsed or held while VDDH is down; rail current, overlap, stress | 1 | 1 (rail peak 1.64 mA, ff, 0 C) | met, extracted |
 | `powerdown_crossing`: the same at ff, 0 C, VL 3.135 V, floating 3.465 V | 1 | 1 (3.561 V) | met, extracted |
-| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.039 uA (ff) | met, extracted |
+| `vddh_off_ua`: VL, VFL and core current with VDDH off, either output state | 2 uA | 0.037 uA (ff) | met, extracted |
 | `vlsw_reopen`: the VL switch opens before VDDH falls below VL - 0.3 V | at least 0 V | 0.295 V (ss_cold) | met, extracted |
 | `reset_first`: reset released into a transmit pulse from the power-up state; stress and overlap | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.561 V) | met, extracted |
 | `reset_held`, `reset_held_tx`: from the operating point with `rst_n` low (a long reset), released into receive, or into transmit with two pulses, a 30 ns reset in the second and then receive; the output at VDDH in reset, stress, overlap, the receive order | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.562 V) | met, extracted but the receive path and keeper |
 | `reset_held_mim`, `reset_held_tx_mim`: largest MIM voltage in the same runs | 4.0 V | 3.566 V (ff) | met |
+| `held_pulse`, `held_pulse_1s`: from the state that a held pulse of any length leaves, and a pulse held 1 s at ff in one transient; the end of the pulse and the receive sequence, stress, overlap, the receive order | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.561 V) | met, extracted but the receive path and keeper |
+| `held_pulse_mim`, `held_pulse_1s_mim`: largest MIM voltage in the same runs | 4.0 V | 3.566 V (ff) | met |
+| `powerup_rx`: power-up in order B, the park and the first receive sequence | 1 | 1, also at ff, 0 C, VL 3.135 V, floating 3.465 V (3.557 V) | met, extracted but the receive path and keeper |
+| `powerup_rx_mim` | 4.0 V | 3.566 V (ff) | met |
 | `sizing_margin`: least latch-flip margin, equations (1) and (2) | at least 1.5 | 1.996 (ss_cold) | met, drawn sizes |
 | `beam_bench`, `beam_reset`: the beamformer's failed checks and unknown bits | 0 | 0 of 10,969,498; 0 | met |
 | `beam_flow_*`: the beamformer (N = 8) routed: setup and hold slack at slow / fast, violations | at least 0; 0 | 2.217 / 6.129 ns; 0.574 / 0.131 ns; 0 | met |
-| `array`: four channels on shared rails, each doing its job; stress, overlap, the quiet channel's latches | 1 | 1, also at ff, 0 C (MSW 3.530 V) | met, extracted |
-| `array_skew`: edge spacing less the programmed 10 ns steps | 0.5 ns | 0.0091 ns (ss) | met, extracted |
-| `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 96.9 mV (ff) | met, extracted |
-| `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 79.5 mV (ff); 3.2 mV against the supply | **missed**, in `signoff/pending` (the channel is in its receive hold, on the keeper, by design) |
-| `array_quiet_rx`: the held channel's `rx` while the others pulse | 10 mV | 2.17 mV (ff) | met, receive path from its schematic |
+| `array`: four channels on shared rails, each doing its job; stress, overlap, the quiet channel's latches | 1 | 1, also at ff, 0 C (MSW 3.521 V) | met, extracted |
+| `array_skew`: edge spacing less the programmed 10 ns steps | 0.5 ns | 0.0077 ns (ss) | met, extracted |
+| `array_dip`: floating swing dip at an edge, from its value before it | 100 mV | 91.6 mV (ff) | met, extracted |
+| `array_quiet`: the held channel's output against its on-chip VDDH | 50 mV | 72.1 mV (ff); 3.2 mV against the supply | **missed**, in `signoff/pending` (the channel is in its receive hold, on the keeper, by design) |
+| `array_quiet_rx`: the held channel's `rx` while the others pulse | 10 mV | 4.69 mV (ff) | met, receive path from its schematic |
 
 Each drawn block's own row, in its own configuration at every corner on its extraction, all met:
 `core_flip` and `ls_core_flip` (40 mismatch samples at each corner; slowest flip 3.42 ns),
@@ -146,19 +154,23 @@ full rules, and its LVS matches.
 The crossings of the supply ranges (`make crossings`, `doc/crossings.md`, outside CI) were last run on
 an earlier revision (2026-12-22, without the receive path), where every bench ran and every row held,
 and not on this one. In this run, over the corners and the rows' own crossings, the largest |VGS| is
-3.566 V (the PMOS of the receive path's `rx_on` translator in `rxburst`, `reset_held` and
-`reset_held_tx` at `ff`), the largest |VDS| 9.536 V (the hand-over shifter's NMOS in `powerup` and
-`powerdown` at `ff`, as the park lifts the output), and the least gate dead time 6.16 ns (`ss_cold`,
+3.566 V (the PMOS of the receive path's `rx_on` translator in `rxburst`, `reset_held`,
+`reset_held_tx`, `held_pulse`, `held_pulse_1s` and `powerup_rx` at `ff`), the largest |VDS| 9.536 V
+(the hand-over shifter's NMOS in `powerup`, `powerdown` and `powerup_rx` at `ff`, as the park lifts
+the output), and the least gate dead time 6.16 ns (`ss_cold`,
 mismatch). Each design failure met on the
 way is in `doc/design-notes.md`. Faults A to F (a latch sizing slip and the output PMOS's fingers
 dropped, each in the schematic and the layout script alike; a well drawn into the deep n-well; the
 sequencer's dead counter reset to zero; the beamformer's delay timer loaded one cycle long; the
-receive path's series switch gated from the wrong translator output) are each caught in the same run.
+receive path's series switch gated from the wrong translator output) are each planted in that run;
+B to F were caught.
 `signoff/pending`, which CI prints, lists `array_quiet`, the two receive blocks not yet drawn, VDDH
-removed in the receive hold, which no bench runs yet (review case C4), and the output resting below
-VDDH for seconds outside reset, which no bench holds yet (review case C6).
-The run took 87 minutes and 552 minutes of user time on an 8-core machine, over the 200 that CI aims
-at (`doc/design-notes.md`, entries 48 and 49).
+removed in the receive hold, which no bench runs yet (review case C4), and VDDH switched off for
+seconds, after which the next restore overstresses n1's PMOS (review case C6, `make rest-1s`).
+Fault A was not caught in this run: the `function` run ended before the last command's time to
+reach, and the post stopped undecided; the bench now runs 277 ns past it (design notes, entry 50).
+The run took 99 minutes and 592 minutes of user time on an 8-core machine, over the 200 that CI aims
+at (`doc/design-notes.md`, entries 48 to 50).
 
 ## Commands
 

@@ -4,7 +4,7 @@ mantx drives one CMUT element of an ultrasound transmit channel on SKY130. Its o
 a high DC bias, VDDH (8.5 to 9.5 V), and a pulse level, VL (3.3 V), into a 15 pF Butterworth-Van Dyke
 load, so you need no external bias tee. In receive it holds the output at VDDH through a keeper of
 0.9 to 2.1 Mohm with the output PMOS off, and passes the echo to a receiver. Each edge follows its
-control within 5.71 ns at the slowest corner (`ss`, falling output; see "Electrical
+control within 4.52 ns at the slowest corner (`ss`, falling output; see "Electrical
 characteristics"), and no rail draws static current: a dynamic floating level shifter (a
 cross-coupled latch in a 3.3 V floating domain) drives each side of the push-pull stage and draws
 current only while its latch flips.
@@ -26,12 +26,12 @@ The IP has four parts:
 |---|---|---|---|---|---|
 | `hs_on` | input | core | 0 V | VDD | high turns the output PMOS on (output to VDDH) |
 | `ls_on` | input | core | 0 V | VDD | high turns the output NMOS on (output to VL) |
-| `keep` | input | core | 0 V | VDD | high turns the keeper on (holds the output at VDDH with MP off) and the receive clamp off |
+| `keep` | input | core | 0 V | VDD | high turns the keeper on (holds the output at VDDH with MP off), joins the DC block to the output through the DC-block switch, and turns the receive clamp off |
 | `restore` | input | core | 0 V | VDD | high with `keep` sets the DC block's nodes at the top of their swing, only while `hs_on` holds the output at VDDH; high alone (in reset) holds the output at VDDH through the hand-over PMOS |
 | `rx_on` | input | core | 0 V | VDD | high closes the series switch from the DC block to `rx` |
 | `rx` | output | receiver | 0 V | VDD | the echo, to the receiver's input through the DC block and the series switch |
 | `rx_bias` | input | receiver | 0 V | VDD | the receiver's input bias; carries only the restore's charge |
-| `out` | output | VL to VDDH | 0 V | VDDH | to the CMUT element; below VL only after power-up until `restore` or `hs_on` lifts it (near ground until the VL switch closes, then down to VL - 0.66 V), and while VDDH is off (under 1 V above ground; see "Supplies and start-up") |
+| `out` | output | VL to VDDH | 0 V | VDDH | to the CMUT element; below VL only after power-up until `restore` or `hs_on` lifts it (near ground until the VL switch closes, then down to VL - 0.56 V), and while VDDH is off (under 1 V above ground; see "Supplies and start-up") |
 | `vddh` | supply | high rail | 8.5 V | 9.5 V | the receive bias |
 | `vfh` | supply | high floating | VDDH - 3.465 V | VDDH - 3.135 V | low rail of the high floating domain |
 | `vfl` | supply | low floating | VL + 3.135 V | VL + 3.465 V | high rail of the low floating domain |
@@ -98,8 +98,8 @@ in the last of them, and from the next cycle the output stays at VDDH (receive) 
 
 A reset during a transmit pulse cuts the control at once, and the hand-over PMOS, turning on over
 0.3 to 0.6 us, starts to lift the output from VL; the first `hs_on` after the release completes the
-rise. A 30 ns reset in a pulse had lifted the output from VL to 3.7 V (`ss`), 4.0 V (`tt`) or 4.8 V
-(`ff`) when that `hs_on` rose (`reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24;
+rise. A 30 ns reset in a pulse had lifted the output from VL to 4.0 V (`ss`), 4.3 V (`tt`) or 5.2 V
+(`ff`) when that `hs_on` rose (`reset_held_tx`, the clean-clone CI run of 206844a on 2026-12-25;
 extracted blocks, the receive path and keeper from their schematics). A 2 ns control cut by reset moves the output
 about 4 V (`make runts`, `doc/design-notes.md`, entry 22, a run before the park). The output devices
 never conduct together in either case.
@@ -108,8 +108,8 @@ never conduct together in either case.
 
 Bring the supplies up in either order: core first, then VL with its floating rail, then VDDH with its
 floating rail; or VDDH and VL with their floating rails first and the core last. Hold `rst_n` low
-until every supply is in range. Without the core, the translators hold both pull-downs off and each
-floating latch wakes off. Without VDDH, the VL switch keeps the output NMOS's source apart from VL and
+until every supply is in range. Without the core, the translators hold both pull-downs off, each
+floating latch wakes off, and the receive clamp holds the DC block's far end at VSS. Without VDDH, the VL switch keeps the output NMOS's source apart from VL and
 holds the low-side translator's outputs low, so `ls_on` cannot turn the output NMOS on whatever it
 says.
 
@@ -132,32 +132,32 @@ it. Two other ways of feeding the high floating rail fail:
 
 No bench of CI runs either supply. The first was run as `powerdown` run b (VDDH off and back with VL
 and the core up, `hs_on` high) with the high swing so held, with 10 us and 2 us ramps at every corner
-(2026-12-25, outside CI, on the CI run's netlists: every block extracted but the receive path and
+(2026-12-25, outside CI, on the revision before the DC-block switch, on the CI run's netlists: every
+block extracted but the receive path and
 keeper); the second is read from the circuit and the operating conditions, not run.
 
 Until the core and VDDH are both up, the output sits below VL. In order A, before VDDH has risen, it
-sits 0.14 to 0.17 V above ground. In order B it stays within 0.31 V of ground until the VL switch
-closes late in the ramps (the output passes 0.5 V with VDDH at 5.3 to 7.2 V), then trails VL, charged
-only through the output NMOS's p-well diode: 0.35 to 0.66 V below VL with the rails up, most at
-`ss_cold` as the ramps end, until the park lifts it. (`powerup` and `reset_first`, 10 us ramps, the
-clean-clone CI run of e9df09c on 2026-12-24; every block extracted but the receive path and keeper,
-which are schematics.) An `ls_on` with the switch closed and the output there
+sits 0.21 to 0.23 V above ground. In order B it stays near ground until the VL switch closes late
+in the ramps (the output passes 0.5 V with VDDH at 5.3 to 7.2 V), then trails VL, charged only
+through the output NMOS's p-well diode: 0.41 to 0.56 V below VL with the rails up, most at `ss_cold`
+as the ramps end, until the park lifts it. (`powerup` and `reset_first`, 10 us ramps, the clean-clone CI run of 206844a on 2026-12-25;
+every block extracted but the receive path and keeper, which are schematics.) An `ls_on` with the switch closed and the output there
 would see the output as the output NMOS's source and take its gate-source voltage past 3.6 V, so the
 first control after power-up must be `hs_on` or `restore` alone, either of which lifts the output to VDDH. `mantx_seq` holds `restore` in reset and
 raises `hs_on` first after every reset release; if you drive the controls directly, do the same.
 
 While `rst_n` is low, `mantx_seq` parks the output. `restore` alone is high: the hand-over PMOS in
 `mantx_keep` holds the output at VDDH at about 1.5 kohm, the DC block's restore devices are off, the
-clamp holds its far end at VSS, and both output devices and the keeper are off. The DC block's nodes
-leak to the top of their swing, where a restore puts them, so a reset of any length leaves the
-driver as its first restore expects. From the operating point with `rst_n` low, the output sits at
+DC-block switch is open, the clamp holds the block's far end at VSS, and both output devices and the
+keeper are off. From the operating point with `rst_n` low, the output sits at
 VDDH at every corner (8.5000 V at `ss` and `ss_cold`, 9.0000 V at `tt`, 9.5000 V at `ff`; `reset_held`
-and `reset_held_tx`, the clean-clone CI run of e9df09c on 2026-12-24, every block extracted but the
+and `reset_held_tx`, the clean-clone CI run of 206844a on 2026-12-25, every block extracted but the
 receive path and keeper, which are schematics). After power-up the park lifts
-the output from below VL to VDDH within 0.5 us of the core reaching about 1 V, and VDDH supplies at
-most 1.69 mA meanwhile (`reset_first` at `ff`, 0 C, VL 3.135 V, floating 3.465 V, the same run). If the output rests below VDDH for seconds outside reset
-(a held pulse, VDDH off, the core missing), the same leak lifts the DC block's nodes, and the next
-restore can pass 3.6 V (Known limits).
+the output from below VL to 90% of its swing within 0.87 us of the core reaching 1 V (`ss_cold`), and
+VDDH supplies at most 1.69 mA meanwhile (`reset_first` at `ff`, 0 C, VL 3.135 V, floating 3.465 V, the same run). Whenever `keep` is low (in reset, in
+transmit, through a held pulse of any length) the DC-block switch keeps the DC block off the output,
+and its nodes leak only toward the levels that its restore sets; VDDH switched off for seconds is the
+exception (Known limits).
 
 A shorted element is outside the operating conditions: with the output held at 0 V, an `ls_on` takes
 the output NMOS's gate-source voltage to the whole floating swing plus VL (6.9 V was seen), and an
@@ -168,11 +168,10 @@ falls, before VDDH is 0.3 V below VL, where the junction path from VL to VDDH st
 (`vlsw_reopen` row). From then on the low side is turned off, whatever state it was in and whatever
 `ls_on` says: a pull-down gated by the switch's `hold` flag commands the low-side latch off, so the
 output NMOS's gate sits at VL. The output and MN's source follow VDDH down through the output PMOS's
-drain junction and keep falling slowly once VDDH is off: from up to 0.92 V as VDDH reaches 0 V (the
-output at VL as VDDH fell) to 0.28 to 0.58 V above ground at the end of the 3 to 14 us that the
+drain junction and keep falling slowly once VDDH is off: from up to 0.81 V as VDDH reaches 0 V (the
+output at VL as VDDH fell) to 0.29 to 0.58 V above ground at the end of the 3 to 14 us that the
 `powerdown` runs hold VDDH off (the same run, extracted as above). VL, the low floating rail and the core each draw at most
-2 uA meanwhile (`vddh_off_ua` row; 0.039 uA at `ff`, the clean-clone CI run of e9df09c on
-2026-12-24).
+2 uA meanwhile (`vddh_off_ua` row; 0.037 uA at `ff`, the clean-clone CI run of 206844a on 2026-12-25).
 
 When VDDH returns, the switch closes, but the low side stays off until `hs_on` has been high: its first
 turn-on then finds the output at VDDH, not below VL, where it would take MN's gate-source voltage past
@@ -192,7 +191,8 @@ extracted in both). Returned faster, VDDH is back before the
 switch has closed. With 2 us ramps, `hold` fell 0.13 to 0.92 us after VDDH reached its level, latest
 at `ss_cold` (`powerdown` run b with its ramps shortened). With the VL switch alone, extracted
 (`vlsw_cycle` with VDDH's second rise shortened), it fell 0.25 to 1.13 us after with a 2 us ramp and 0.74 to 1.51 us
-after with a 0.1 us ramp, latest at `ss` and `ss_cold`. These runs are of 2026-12-25, outside CI.
+after with a 0.1 us ramp, latest at `ss` and `ss_cold`. These runs are of 2026-12-25, outside CI, on
+the revision before the DC-block switch.
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.
@@ -200,7 +200,8 @@ VL.
 ## Receive
 
 In receive the output PMOS is off and the keeper holds the element's bias at VDDH at high impedance;
-the receiver takes the echo through the DC block and the series switch. With MP holding the output at
+the receiver takes the echo through the DC-block switch (400 um, joined while `keep` is high), the DC
+block and the series switch. With MP holding the output at
 about 46 ohm, the echo current would flow into MP and its noise would cost a receiver beside the driver
 about 28 dB (architecture, "Receive path"); the keeper's 0.9 to 2.1 Mohm costs under 1 nV/rtHz at the
 output.
@@ -210,7 +211,8 @@ output.
 `mantx_seq` runs it from `tx` (`doc/sequencer.md`, rules 8 to 12):
 
 1. `tx` falls: the output returns to VDDH on `hs_on` as after any pulse. Four cycles after `hs_on`
-   rises, or after the change takes effect if `hs_on` is already high, `keep` and `restore` rise. For
+   rises, or after the change takes effect if `hs_on` is already high, `keep` and `restore` rise:
+   the keeper turns on and the DC-block switch joins the DC block to the output. For
    100 cycles (1 us) the restore sets the DC block's nodes at the top of their transmit swing (n1 to
    VFL, n2 to VL, x to `rx_bias`) while MP holds the output.
 2. `restore` and `hs_on` fall together; the keeper, already on, holds the output, and a hand-over
@@ -218,8 +220,8 @@ output.
    the array runs of 2026-12-24 before the clean-clone CI), so that MP's turn-off charge does not
    settle through the keeper while the receiver listens.
 3. Two cycles later `rx_on` rises: the series switch closes. `ready` rises with it.
-4. `tx` rises: `rx_on` falls first; two cycles later `hs_on` rises and `keep` falls, which turns the
-   clamp on, and only then does the channel follow `pulse`.
+4. `tx` rises: `rx_on` falls first; two cycles later `hs_on` rises and `keep` falls, which opens the
+   DC-block switch and turns the clamp on, and only then does the channel follow `pulse`.
 
 Reset clears `keep` and `rx_on` with the output controls and parks the output with `restore` alone
 (see "Supplies and start-up"); after the release the first `hs_on` comes first as always, and with
@@ -231,28 +233,32 @@ Connect `rx` to a voltage-mode amplifier's input and `rx_bias` to that input's b
 IP charges `rx_bias` only during the restore and just after `rx_on`; it draws no DC current from it.
 The benches load `rx` with 0.5 pF and the gate of a kit 1.8 V NMOS, held at `rx_bias` through about
 11 Mohm of kit devices (`benches/rx.inc`): a receiver biased at 0 V would pass every row while switched
-off. In transmit the clamp holds the DC block's far end at VSS and `rx` is held at `rx_bias`.
+off. In transmit the DC block is off the output, the clamp holds its far end at VSS and `rx` is held at
+`rx_bias`.
 
 ### Receive rows
 
-The figures (tt / ff / ss / ss_cold) are from the clean-clone CI run of e9df09c on 2026-12-24
-(`bash .ci/run`, SIGNOFF OPEN with `array_quiet` pending), as is the characteristics table below. The receive path and
-keeper are simulated from their schematics, every other block from its extraction.
+The figures (tt / ff / ss / ss_cold) are from the clean-clone CI run of 206844a on 2026-12-25 (`bash .ci/run`; every row
+met but `array_quiet`, pending, and `rx_isolation`, whose figures below signoff took for a unit slip),
+as is the characteristics table below. The receive path and keeper are
+simulated from their schematics, every other block from its extraction.
 
 | row | limit | bench | what it judges |
 |---|---|---|---|
-| `noise` (locked) | at most 2.5 nV/rtHz | `noise` | output noise at 1.8 MHz in the receive hold, with the receiver attached: 0.742 / 0.843 / 0.705 / 0.688 |
-| `bias_hold` | within 50 mV | `rxhold` | the output against VDDH in the receive hold, from an operating point that the inputs force: 0.19 / 12.6 / 2.39 / 0.06 mV |
-| `rx_gain` | at least 0.85 | `rxac` | v(rx)/v(out) at 1.8 MHz: 0.884 / 0.870 / 0.893 / 0.895 |
-| `rx_noise` | at most 8 nV/rtHz | `rxac` | noise at `rx` referred to the echo source, Rm and the sources excluded (Rm's own is 22 nV/rtHz): 5.31 / 6.29 / 4.65 / 4.90 |
-| `rx_isolation` | within 10 mV | `rxburst` | `rx` during four transmit pulses, from its value before them: 1.65 / 3.29 / 2.92 / 0.91 mV |
-| `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later: 1.48 / 7.81 / 2.11 / 1.05 mV |
+| `noise` (locked) | at most 2.5 nV/rtHz | `noise` | output noise at 1.8 MHz in the receive hold, with the receiver attached: 0.693 / 0.789 / 0.666 / 0.642 |
+| `bias_hold` | within 50 mV | `rxhold` | the output against VDDH in the receive hold, from an operating point that the inputs force: 0.21 / 12.6 / 2.39 / 0.06 mV |
+| `rx_gain` | at least 0.85 | `rxac` | v(rx)/v(out) at 1.8 MHz: 0.884 / 0.869 / 0.894 / 0.895 |
+| `rx_noise` | at most 8 nV/rtHz | `rxac` | noise at `rx` referred to the echo source, Rm and the sources excluded (Rm's own is 22 nV/rtHz): 6.11 / 7.19 / 5.71 / 5.67; the DC-block switch's channel adds about 2.8 at `tt` |
+| `rx_isolation` | within 10 mV | `rxburst` | `rx` during four transmit pulses, from its value before them: 0.027 / 0.030 / 0.022 / 0.024 mV |
+| `rx_recovery` | within 10 mV | `rxburst` | `rx` 2 us after `rx_on` against 10 us later: 1.37 / 7.49 / 1.99 / 0.97 mV |
 | `mim_max` | at most 4.0 V | `rxburst` | the largest voltage across any MIM of the IP: 3.39 / 3.57 / 3.21 / 3.22 V; 3.56 V at `ff`, 0 C with VL 3.135 V and floating 3.465 V |
-| `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`): at most 0.053 uA (VDDH) |
-| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails: 1.99 / 2.17 / 1.42 / 1.67 mV |
-
+| `held_pulse`, `held_pulse_mim` | 1; at most 4.0 V | `held_pulse` | from the state that a held pulse of any length leaves (the output at VL), the end of the pulse and the receive sequence: stress, overlap, the receive order and hold; largest MIM voltage 3.39 / 3.57 / 3.21 / 3.22 V; 3.56 V at `ff`, 0 C with VL 3.135 V and floating 3.465 V |
+| `held_pulse_1s`, `held_pulse_1s_mim` | 1; at most 4.0 V | `held_pulse_1s` | a pulse held 1 s in one transient at `ff`, then the same: 1; 3.57 V |
+| `powerup_rx`, `powerup_rx_mim` | 1; at most 4.0 V | `powerup_rx` | power-up in order B, the park, the first `hs_on` and the first receive sequence: 1 at every corner and at the crossing; largest MIM voltage 3.38 / 3.57 / 3.21 / 3.21 V |
+| `static_*_receive` | at most 2 uA | `static` | each rail's current in the receive hold (`ff`): at most 0.054 uA (VDDH) |
+| `array_quiet_rx` | within 10 mV | `array` | a channel's `rx` in its receive hold while three others pulse on shared rails: 4.28 / 4.69 / 3.51 / 3.88 mV |
 The 64-pulse burst with receive (`make rxburst-64`, design review Y4) is a record outside CI, at `ff`,
-0 C with VL 3.135 V and floating 3.465 V. Its one run (2026-12-24, 41 minutes, on the revision before
+0 C with VL 3.135 V and floating 3.465 V. Its one run (2026-12-24, 41 minutes, on a revision before the DC-block switch and before
 the park) gave every commanded
 gate transition (130 / 128), `rx_isolation` 1.36 mV, `rx_recovery` 2.21 mV, the largest MIM voltage
 3.556 V (the high-side core's decoupling in a transmit edge; the DC block's are lower), |VGS| at most
@@ -305,22 +311,22 @@ The array bench (`benches/array.sp`) puts four `mantx_driver`s, each with its CM
 run it fires three one-pulse bursts at `half` = 28 and `dead` = 0, each on the first cycle that `ready`
 allows: delays of 0, 1, 2 and 3 cycles first after reset, then the four together, then three with
 channel 4 held in receive. Every block is extracted but the receive path and keeper (schematics).
-Rows of the clean-clone CI run of e9df09c on 2026-12-24 (`bash .ci/run`; the `ff`, 0 C column is `array_cold`,
-whose one row is `array`):
+Rows of the clean-clone CI run of 206844a on 2026-12-25 (`bash .ci/run`; the `ff`, 0 C column is `array_cold`, whose one row is
+`array`):
 
 | row | limit | tt | ss | ss_cold | ff | ff, 0 C |
 |---|---|---|---|---|---|---|
 | `array`: every channel follows each control within 12 ns with its gate transitions, no stress, no overlap, the quiet channel's latches hold | 1 | 1 | 1 | 1 | 1 | 1 (`array_cold`) |
-| `array_skew`: edge spacing less the programmed steps | at most 0.5 ns | 0.0072 | 0.0091 | 0.0075 | 0.0074 | 0.0062 |
-| `array_dip`: largest floating swing dip at an edge, high / low swing | at most 100 mV | 87.7 / 80.0 | 70.0 / 65.1 | 77.0 / 73.2 | 96.9 / 82.9 | 105.7 / 92.5 (not judged) |
-| `array_quiet`: the held output against the on-chip VDDH (missed, `signoff/pending`) | at most 50 mV | 72.2 | 56.9 | 62.6 | 79.5 | 88.0 |
-| `quiet_supply_mv`: the same against the supply (printed, no row) | | 2.8 | 2.7 | 2.5 | 3.0 | 3.2 |
-| `array_quiet_rx`: the held channel's `rx`, largest move during burst C | at most 10 mV | 1.99 | 1.42 | 1.67 | 2.17 | 2.51 |
-| largest delay of any channel's edge | at most 12 ns | 4.53 | 5.81 | 5.39 | 4.20 | 3.74 |
-| largest VGS / VDS of any device of any channel | 3.6 / 10 V | 3.387 / 9.020 | 3.213 / 8.518 | 3.214 / 8.521 | 3.565 / 9.515 | 3.558 / 9.522 |
+| `array_skew`: edge spacing less the programmed steps | at most 0.5 ns | 0.0063 | 0.0077 | 0.0064 | 0.0065 | 0.0055 |
+| `array_dip`: largest floating swing dip at an edge, high / low swing | at most 100 mV | 82.7 / 79.3 | 66.2 / 64.2 | 72.3 / 71.9 | 91.6 / 82.3 | 99.6 / 91.8 (not judged) |
+| `array_quiet`: the held output against the on-chip VDDH (missed, `signoff/pending`) | at most 50 mV | 65.3 | 51.3 | 56.6 | 72.1 | 79.9 |
+| `quiet_supply_mv`: the same against the supply (printed, no row) | | 2.9 | 2.4 | 2.6 | 3.2 | 3.6 |
+| `array_quiet_rx`: the held channel's `rx`, largest move during burst C | at most 10 mV | 4.28 | 3.51 | 3.88 | 4.69 | 5.04 |
+| largest delay of any channel's edge | at most 12 ns | 3.59 | 4.58 | 4.29 | 3.35 | 2.98 |
+| largest VGS / VDS of any device of any channel | 3.6 / 10 V | 3.387 / 9.021 | 3.212 / 8.516 | 3.214 / 8.521 | 3.565 / 9.513 | 3.558 / 9.522 |
 
 MSW's gate-source voltage (its gate sits at VSS, so it is `vls`) is largest with four falling edges
-together on the shared VL feed: 3.527 V at `ff` and 3.530 V at `ff`, 0 C in the same run, within 3.6 V
+together on the shared VL feed: 3.520 V at `ff` and 3.521 V at `ff`, 0 C in the same run, within 3.6 V
 with MSW as drawn for one channel (design review X2).
 
 ### The long record on the model
@@ -333,18 +339,19 @@ the worst delays stay at 4.28 ns (rise) and 4.39 ns (fall). Since the steered ed
 the shared VDDH droops at most 25 mV and VL lifts at most 22 mV. After the last pulse each output
 settles within 1 mV of VDDH in about 0.3 us (the record holds `hs_on` high after the burst; it does
 not enter the receive hold). On the array bench's own stimulus the model's skew is 0.0081 ns against
-the transistors' 0.0072 ns at `tt`. These figures come from one model run of 2026-12-24 (`python3 -m
+the transistors' 0.0072 ns at `tt`. These figures come from one model run of 2026-12-24, on the revision before the DC-block switch (`python3 -m
 mantx.array_model` with the fit and the transistor array of the clean-clone CI run's `tt`).
 
 ## Absolute maximum ratings
 
 mantx was not simulated outside its operating conditions, so no rating beyond them is given. Over the
 operating conditions every transistor stays within the limits that the design holds: |VGS| at most
-3.6 V and |VDS| at most 10 V at every instant. In the clean-clone CI run of e9df09c on 2026-12-24
+3.6 V and |VDS| at most 10 V at every instant. In the clean-clone CI run of 206844a on 2026-12-25
 (every block extracted but the receive path and keeper), over the four corners and the rows' own
 crossings, the largest values are 3.566 V of |VGS|, on the PMOS of the receive path's `rx_on`
-translator in `rxburst`, `reset_held` and `reset_held_tx` at `ff`, and 9.536 V of |VDS|, on the
-hand-over shifter's NMOS in `powerup` and `powerdown` at `ff`, as the park lifts the output. At the
+translator in `rxburst`, `reset_held`, `reset_held_tx`, `held_pulse`, `held_pulse_1s` and
+`powerup_rx` at `ff`, and 9.536 V of |VDS|, on the hand-over shifter's NMOS in `powerup`,
+`powerdown` and `powerup_rx` at `ff`, as the park lifts the output. At the
 locked corners alone they are 3.565 V and 9.515 V (`function`, `ff`). The wider crossing runs of `doc/crossings.md` are an earlier revision's
 (2026-12-22: 3.562 V and 9.521 V, without the receive path) and were not run on this one.
 
@@ -365,13 +372,15 @@ high), `ss_cold` (the same at 0 C) and `ff` (85 C, high supplies, resistors and 
 
 ## Electrical characteristics
 
-Every figure below comes from one run, the clean-clone CI run of this revision (e9df09c) on 2026-12-24
-(`bash .ci/run`, which runs `make test`; `build/signoff/mantx`, SIGNOFF OPEN: every row met but
-`array_quiet`, listed in `signoff/pending`). The transistor figures come from the whole driver with
+Every figure below comes from one run, the clean-clone CI run of 206844a on 2026-12-25
+(`bash .ci/run`, which runs `make test`; `build/signoff/mantx`, SIGNOFF FAIL: every row met but
+`array_quiet`, listed in `signoff/pending`, and `rx_isolation`, failed as a unit slip; see below the
+table). The transistor figures come from the whole driver with
 **every block extracted** from its layout (the translators, both cores, the output stage and the VL
 switch) but the receive path and keeper, simulated from their schematics; only the loads of the nets
 between blocks are estimates, and the decoupling MIMs are schematic devices. The `function`,
-`reset_first`, `reset_held`, `reset_held_tx` and `rxburst` benches are driven by the sequencer, the `array` bench by the
+`reset_first`, `reset_held`, `reset_held_tx` and `rxburst` benches are driven by the sequencer (`held_pulse`,
+`held_pulse_1s` and `powerup_rx` replay its edges from sources), the `array` bench by the
 beamformer, through ngspice's d_cosim; the other benches drive the controls directly, through 200 ohm with 200 ps edges. "typ" is
 the `tt` value; min and max are over the corners in the condition column. The noise figure is an
 estimate from .noise, since ngspice has no periodic noise analysis.
@@ -379,42 +388,46 @@ estimate from .noise, since ngspice has no periodic noise analysis.
 <!-- characteristics: generated by `make datasheet` (mantx/datasheet.py); do not edit by hand -->
 | parameter | condition | min | typ (tt) | max | limit | unit | from |
 |---|---|---|---|---|---|---|---|
-| Delay, control 50% to output 50%, rising output | every corner | 3.761 | 4.153 | 5.294 | at most 12 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
-| Delay, control 50% to output 50%, falling output | every corner | 4.125 | 4.447 | 5.708 | at most 12 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
-| Output rise time, 10% to 90% | every corner | 4.107 | 4.39 | 5.642 | at most 20 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
-| Output fall time, 90% to 10% | every corner | 4.835 | 4.896 | 6.17 | at most 20 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
-| Output rise time at 5 MHz (stretch row, gates nothing) | every corner | 4.104 | 4.386 | 5.635 | at most 15 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
-| Output fall time at 5 MHz (stretch row, gates nothing) | every corner | 4.834 | 4.895 | 6.169 | at most 15 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
-| Gap between the output gates, 10 ns between the controls | every corner | 6.295 | 7.525 | 8.071 | at least 5 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Delay, control 50% to output 50%, rising output | every corner | 3.198 | 3.503 | 4.504 | at most 12 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Delay, control 50% to output 50%, falling output | every corner | 3.303 | 3.534 | 4.516 | at most 12 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output rise time, 10% to 90% | every corner | 2.728 | 2.785 | 3.402 | at most 20 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output fall time, 90% to 10% | every corner | 3.106 | 3.106 | 3.735 | at most 20 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output rise time at 5 MHz (stretch row, gates nothing) | every corner | 2.726 | 2.782 | 3.399 | at most 15 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output fall time at 5 MHz (stretch row, gates nothing) | every corner | 3.106 | 3.106 | 3.734 | at most 15 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
+| Gap between the output gates, 10 ns between the controls | every corner | 6.295 | 7.526 | 8.071 | at least 5 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
 | The same gap, least of 40 mismatch samples | ss_cold | 6.164 |  | 6.407 | at least 5 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
 | Output devices conducting together | every corner | 0 | 0 | 0 | at most 0 | ns | transistors, every block extracted but the receive path and keeper (schematics) |
-| Largest VGS of any transistor | every corner | 3.211 | 3.386 | 3.565 | at most 3.6 | V | transistors, every block extracted but the receive path and keeper (schematics) |
-| Largest VDS of any transistor | every corner | 8.518 | 9.021 | 9.515 | at most 10 | V | transistors, every block extracted but the receive path and keeper (schematics) |
-| Power from VDDH, floating rails and core, 1.8 MHz | tt | 2.197 | 2.197 | 2.197 | at most 3 | mW | transistors, every block extracted but the receive path and keeper (schematics) |
-| Receive-hold output noise at 1.8 MHz (estimated from .noise) | every corner | 0.6877 | 0.7422 | 0.8433 | at most 2.5 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
+| Largest VGS of any transistor | every corner | 3.213 | 3.386 | 3.565 | at most 3.6 | V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Largest VDS of any transistor | every corner | 8.517 | 9.022 | 9.515 | at most 10 | V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Power from VDDH, floating rails and core, 1.8 MHz | tt | 1.546 | 1.546 | 1.546 | at most 3 | mW | transistors, every block extracted but the receive path and keeper (schematics) |
+| Receive-hold output noise at 1.8 MHz (estimated from .noise) | every corner | 0.6422 | 0.6933 | 0.7889 | at most 2.5 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, VDDH, output high | ff | 0.06283 |  | 0.06283 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VDDH, output low | ff | 0.05728 |  | 0.05728 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VL, output high | ff | 0.01239 |  | 0.01239 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VL, output low | ff | 0.0198 |  | 0.0198 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, high floating rail, output high | ff | 0.001416 |  | 0.001416 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, high floating rail, output low | ff | 0.00136 |  | 0.00136 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VDDH, output low | ff | 0.07082 |  | 0.07082 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, output high | ff | 0.01267 |  | 0.01267 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VL, output low | ff | 0.006535 |  | 0.006535 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, output high | ff | 0.001035 |  | 0.001035 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, output low | ff | 0.0009788 |  | 0.0009788 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, low floating rail, output high | ff | 0.00714 |  | 0.00714 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, low floating rail, output low | ff | 0.009595 |  | 0.009595 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, core, output high | ff | 0.001346 |  | 0.001346 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, core, output low | ff | 0.001346 |  | 0.001346 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, VDDH, receive hold | ff | 0.05275 |  | 0.05275 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, low floating rail, output low | ff | 0.009579 |  | 0.009579 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, output high | ff | 0.001184 |  | 0.001184 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, output low | ff | 0.001184 |  | 0.001184 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, VDDH, receive hold | ff | 0.05361 |  | 0.05361 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
 | Static current, VL, receive hold | ff | 0.013 |  | 0.013 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, high floating rail, receive hold | ff | 0.001103 |  | 0.001103 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, low floating rail, receive hold | ff | 0.007143 |  | 0.007143 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Static current, core, receive hold | ff | 0.001162 |  | 0.001162 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
-| Output against VDDH in the receive hold | every corner | 0.0559 | 0.1946 | 12.64 | at most 50 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
-| Receive gain, rx over out, 1.8 MHz | every corner | 0.8695 | 0.8837 | 0.8951 | at least 0.85 | V/V | transistors, every block extracted but the receive path and keeper (schematics) |
-| Noise at rx referred to the echo, 1.8 MHz (estimated from .noise) | every corner | 4.647 | 5.309 | 6.287 | at most 8 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
-| rx during a transmit burst, from its value before | every corner | 0.9065 | 1.652 | 3.289 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
-| rx 2 us after rx_on against 10 us later | every corner | 1.049 | 1.477 | 7.807 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, high floating rail, receive hold | ff | 0.001537 |  | 0.001537 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, low floating rail, receive hold | ff | 0.007142 |  | 0.007142 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Static current, core, receive hold | ff | 0.001157 |  | 0.001157 | at most 2 | uA | transistors, every block extracted but the receive path and keeper (schematics) |
+| Output against VDDH in the receive hold | every corner | 0.0559 | 0.211 | 12.64 | at most 50 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
+| Receive gain, rx over out, 1.8 MHz | every corner | 0.8694 | 0.8837 | 0.8951 | at least 0.85 | V/V | transistors, every block extracted but the receive path and keeper (schematics) |
+| Noise at rx referred to the echo, 1.8 MHz (estimated from .noise) | every corner | 5.672 | 6.113 | 7.187 | at most 8 | nV/rtHz | transistors, every block extracted but the receive path and keeper (schematics) |
+| rx during a transmit burst, from its value before | every corner | | | | at most 10 | mV | not in run /tmp/ci2.AnRb/mantx/build/signoff/mantx |
+| rx 2 us after rx_on against 10 us later | every corner | 0.9651 | 1.369 | 7.495 | at most 10 | mV | transistors, every block extracted but the receive path and keeper (schematics) |
 | Largest voltage across any MIM | every corner | 3.214 | 3.386 | 3.566 | at most 4 | V | transistors, every block extracted but the receive path and keeper (schematics) |
-| Model delay error against the transistors, worse edge | every corner | 2.212 | 2.839 | 4.984 | at most 15 | % | model against transistors |
+| Model delay error against the transistors, worse edge | every corner | 2.481 | 3.057 | 3.455 | at most 15 | % | model against transistors |
 <!-- end of characteristics -->
+
+The row "rx during a transmit burst" is blank: in this run signoff took the figure, 0.027 mV at `tt`
+and at most 0.030 mV (`ff`) in the `rxburst` post logs, for a unit slip against its 10 mV limit and
+failed the row; the bench now declares it as printed in mV (`as_printed`).
 
 Output devices, fitted by the model bench from ngspice runs of the transistors (run above; the
 `model` bench's log at each corner):
@@ -462,13 +475,13 @@ before the NMOS's rises, and the other way round at the pulse's end.
 
 ![Delay and edges at each corner](img/corners.png)
 
-Delay and edges at each corner (the rows of the run above). The worst delay, 5.71 ns at `ss`, leaves
-6.3 ns to the 12 ns limit.
+Delay and edges at each corner (the rows of the run above). The worst delay, 4.52 ns at `ss`, leaves
+7.5 ns to the 12 ns limit.
 
 ![The model's 64-pulse burst](img/burst.png)
 
 The model running a 64-pulse burst at 1.8 MHz and the receive hold after it (`model` bench at `tt`).
-On the keeper, the output settles within 1 mV of its final value (9.002 V) 1.46 us after the last
+On the keeper, the output settles within 1 mV of its final value (9.003 V) 1.71 us after the last
 `hs_on` rise; the motional branch of the CMUT rings for a few hundred nanoseconds.
 
 ![The drawn blocks](img/mantx_blocks.png)
@@ -515,18 +528,18 @@ keeper, holds the output; the model has no receive port. The `model` bench fits 
 each corner from transistor runs and prints them. Compile it with `openvaf model/mantx_driver.va` and
 load the `.osdi` file in ngspice with `pre_osdi` in the `.control` section.
 
-From the `model` bench of the clean-clone CI run of e9df09c on 2026-12-24 (the transistor delays are
-the characteristics table's):
+From the `model` bench of the clean-clone CI run of 206844a on 2026-12-25 (the transistor delays are the characteristics
+table's):
 
 | corner | model delay, rising / falling | transistors, rising / falling | error, worse edge | keeper, fitted | settling after the burst |
 |---|---|---|---|---|---|
-| tt | 4.271 / 4.386 ns | 4.153 / 4.447 ns | 2.84% | 1.29 Mohm | 1457 ns |
-| ss | 5.558 / 5.669 ns | 5.294 / 5.708 ns | 4.98% | 1.82 Mohm | 1370 ns |
-| ss_cold | 5.070 / 5.259 ns | 4.858 / 5.293 ns | 4.36% | 1.39 Mohm | 1360 ns |
-| ff | 3.844 / 4.049 ns | 3.761 / 4.125 ns | 2.21% | 1.32 Mohm | 1870 ns |
+| tt | 3.474 / 3.426 ns | 3.503 / 3.534 ns | 3.06% | 1.29 Mohm | 1711 ns |
+| ss | 4.474 / 4.391 ns | 4.504 / 4.516 ns | 2.78% | 1.82 Mohm | 1429 ns |
+| ss_cold | 4.091 / 4.135 ns | 4.118 / 4.241 ns | 2.48% | 1.39 Mohm | 1419 ns |
+| ff | 3.174 / 3.189 ns | 3.198 / 3.303 ns | 3.46% | 1.32 Mohm | 1979 ns |
 
-The model's rising edge is 2.2 to 5.0% slower than the transistors' and its falling edge 0.6 to 1.9%
-faster; the worse edge is the rising one at every corner. Settling is the time from the last `hs_on`
+The model is faster than the transistors on both edges: 0.7 to 0.8% on the rising edge and 2.5 to
+3.5% on the falling edge, the worse edge at every corner. Settling is the time from the last `hs_on`
 rise of the 64-pulse burst, through the 1 us restore and onto the keeper, until the output stays
 within 1 mV of its final value.
 
@@ -535,11 +548,15 @@ within 1 mV of its final value.
 - After every power-up the first control must be `hs_on` (above); `mantx_seq` sees to it, a user who
   drives the controls directly must too.
 - A shorted element is outside the operating conditions (above).
-- The output must not rest below VDDH for seconds outside reset: a held `pulse`, VDDH switched off
-  or the core missing with VDDH up. The DC block's nodes then leak toward the top of their swing
-  (about 20 pA into n1 at `ff`, 85 C, about 0.3 V in 0.5 s), the next rise lifts n1 above VFL, and
-  the next restore takes n1's PMOS past 3.6 V. No bench holds such a state yet (design review C6,
-  `rest_below_vddh` in `signoff/pending`).
+- Do not leave VDDH switched off for long with VL up. The DC-block switch ties the DC block's top
+  plate to VDDH's well, so the block follows VDDH down, and meanwhile its nodes leak toward the top
+  of their swing; on VDDH's return n1 ends above VFL. After 1 s off at `ff`, n1 had risen 2.0 V, the
+  return left it 0.82 V above VFL with a MIM at 4.05 V, and the next restore took n1's PMOS to
+  3.975 V, 74 ns over 3.6 V (`make rest-1s`, one run of 2026-12-25; every block extracted but the
+  receive path and keeper, which are schematics). VDDH off lies outside the operating conditions;
+  `rest_below_vddh` in `signoff/pending` (design review C6). The core missing for 1 s with VDDH and
+  VL up, then the park and the receive sequence, stayed within 3.566 V of |VGS| and on every MIM in
+  the same make target's other run.
 - A runt on a control, or a control cut by reset, moves the output 2 to 4 V without flipping the
   latch (design review C3, `make runts` with the sequencer before the `hs_on`-first rule); the
   sequencer makes no pulse shorter than a cycle except one cut by reset.

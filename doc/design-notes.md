@@ -686,3 +686,68 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
 - Not fixed: the same leak acts whenever the output rests below VDDH for seconds (a held pulse, VDDH
   off, the core missing): about 20 pA into n1 at `ff`, 85 C. Review case C6, `rest_below_vddh` in
   `signoff/pending`.
+
+## 50. A held pulse and the next restore
+- Seen: `held_pulse` (new), from the operating point of a held pulse (`ls_on` high, the output at VL,
+  the DC block's nodes where their leakage takes them), then the sequencer's end of the pulse and its
+  receive sequence. n1's restore PMOS MR1 reached 4.107 / 3.861 / 3.975 / 4.165 V of gate-source
+  voltage at the restore (`tt` / `ss` / `ss_cold` / `ff`) and 4.288 V at `ff`, 0 C, VL 3.135 V,
+  floating 3.465 V; MIM C2 reached 4.420 / 4.145 / 4.190 / 4.633 / 4.727 V as the output rose. After a
+  pulse held 1 s at `ff` in one transient (`held_pulse_1s`, new), n1 had risen 0.55 V and MR1 reached
+  3.953 V for 59 ns. (signoff sim, 2026-12-25; the drawn blocks extracted, the receive path and keeper
+  from their schematics.)
+- Cause: in transmit the DC block followed the output, and its nodes' only DC paths, the restore
+  devices' junctions and channels to VFL (n1) and VL (n2), are right only with the output at VDDH.
+  While the output rests at VL they leak toward the top of their swing; the next rise lifts n1 above
+  VFL (2.1 V above at the edge at `tt`, then about 0.9 V, held by MR1's junction), C2 takes n1 less n2,
+  and the restore pulls MR1's gate to VL with n1 as its source. The park of entry 49 covered reset
+  alone.
+- Fix: a DC-block switch in `mantx_keep`, a 400 um PMOS from `out` to the block's top plate `dc`,
+  on while `keep` is high (restore, gap, receive), its gate at NOT k1 of the keeper's buffer; a 1 um
+  PMOS holds `dc` at VDDH while it is open. With `keep` low the block holds what its restore set and
+  each node leaks only toward its own restore level, whatever the output does and for however long.
+  The block no longer loads the output in transmit.
+- Sizes: 100 um of switch added 4.1 nV/rtHz to `rx_noise` at `tt` (6.79 against 5.31 before; the row
+  allows 8), 400 um about 2.8 (6.02). The output's rising edges lift the switch's gate above VDDH
+  through its overlap: with an 8 um gate PMOS, 0.13 V at `ff`, 3.596 V on that PMOS; 16 um holds it.
+- The first restore after power-up (`powerup_rx`, new: order B, the park, the first `hs_on`, the
+  receive sequence): with the clamp gated from the core, the clamp was off through power-up in order
+  B, x rose with VDDH and was pulled back to VSS once the core came, and n1 and n2 were left 1.4 V and
+  1.9 V below their levels. The first restore lifted `dc` and `out` 0.17 V over VDDH through the
+  switch: 3.628 V on it at `ff`, 3.462 V at `tt`. Tried, each one run at `ff`: the switch turned on
+  over 0.1 us (a 0.42 x 4 um pull-down on its gate) raised `rx_noise` to 8.24 nV/rtHz at `ss` and the
+  output noise to 1.17 nV/rtHz at `tt`; the n1 and n2 restores run in the park too, with the switch
+  open, put 4.19 V on the 1 um PMOS holding `dc` as the park's restore moved the block (and in order A
+  they would put VFL across C1 before VDDH is up; not run). Fix: the clamp's gate is NOT `ak`, `keep`
+  translated to VL in the keeper cell, whose translator holds `ak` low without the core, so the clamp
+  holds x at VSS through power-up: `powerup_rx` 3.566 V at `ff`, 3.384 V at `tt`.
+- Ways weighed from the figures above and not simulated: a restore that starts safely with n1 above
+  VFL leaves 0.135 V of gate drive margin at the crossing and does nothing for C2, which passes 4.0 V
+  on the rising edge itself; holding n1 at the core rail and n2 at VSS while the output rests at VL
+  puts up to 4.0 V on C2 at the crossing by the divider's ratios (0.66 and 0.33 of the swing).
+- Bench slips: the first `held_pulse` found the latches as the operating point leaves them at
+  power-up (hold set, the output floating at 5.3 V); `.nodeset` on the low side's nets gives the held
+  state. A 1 ns step across the hand-over latch's flip after `rx_on` rang to 3.74 V on its buffer at
+  the crossing, and a 1 ms step in `held_pulse_1s` to 3.76 V: both decks keep 0.1 ns there.
+- After the fix, in the clean-clone CI run of 206844a (2026-12-25): `held_pulse`, `held_pulse_1s`
+  and `powerup_rx` 1 at every corner and crossing that they name, |VGS| and MIMs at most 3.566 V;
+  with the block off the output in transmit, the delays at `tt` are 3.50 / 3.53 ns (4.15 / 4.45
+  before) and the power 1.55 mW (2.20); `rx_noise` 6.11 / 7.19 / 5.71 / 5.67 nV/rtHz (`tt` / `ff` /
+  `ss` / `ss_cold`; 5.31 / 6.29 / 4.65 / 4.90 before); `rx_isolation` 0.03 mV (1.65 at `tt` before),
+  which signoff took for a unit slip and failed: the `rxburst` bench now declares it as printed.
+  Fault A (the low-side latch's sizes swapped) was not caught in that run: its output missed VDDH
+  after six `hs_on` rises, but the `function` run ended 105 ns after the last command, inside its
+  277 ns to reach, and the post stopped undecided, which signoff counts as no value; the run now ends
+  277 ns after it. The run took 99 minutes and 592 minutes of user time on 8 cores, two one-second
+  runs of `make rest-1s` beside it for part of the time (552 before, against the 200 that CI aims at).
+- Not covered: VDDH switched off for seconds, outside the specification's ranges. The switch's
+  junctions tie `dc` to VDDH's well, so the block follows VDDH down and its nodes leak up meanwhile:
+  after 1 s off at `ff` (`benches/rest_vddh_off.sp`, `make rest-1s`, one run of 2026-12-25), n1 had
+  risen 2.0 V, the return left it 0.82 V above VFL with C3 at 4.05 V, and the restore took MR1 to
+  3.975 V, 74 ns over 3.6 V. `rest_below_vddh` in `signoff/pending`, the datasheet's Known limits.
+  The core missing for 1 s with VDDH and VL up, then the park and the receive sequence
+  (`benches/rest_core_off.sp`, one run of 2026-12-25), stays within 3.566 V of |VGS| and 3.566 V on any MIM;
+  its post failed only on the count of MP's transitions, which missed MP's wake in the rails' ramp and
+  was set afterwards as in `powerup_rx`, without a rerun. A first run of both decks had step grids
+  with no flat top, which set no breakpoints: it took the ramps in steps up to 0.48 us and read
+  4.30 V on a VL-switch NMOS, gone with 0.5 ns steps.

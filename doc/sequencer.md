@@ -18,7 +18,7 @@ Clock 100 MHz (10 ns a cycle). Every output comes straight from a flip-flop.
 | `hs_on` | out | 1 | high-side control: output PMOS MP on, output at VDDH |
 | `ls_on` | out | 1 | low-side control: output NMOS on, output at VL |
 | `ready` | out | 1 | the sequencer follows its inputs: low in reset, in the first `hs_on` after it and through every mode change |
-| `keep` | out | 1 | the keeper that holds the output at VDDH while MP is off; its inverse turns on the receive clamp, which holds the coupling node at VSS while `keep` is low |
+| `keep` | out | 1 | the keeper that holds the output at VDDH while MP is off, and the DC-block switch that joins the receive path's DC block to the output; its inverse turns on the receive clamp, which holds the coupling node at VSS while `keep` is low |
 | `restore` | out | 1 | with `keep`, sets the DC-block nodes of the receive path while `hs_on` holds the output at VDDH; alone, from reset to the first `hs_on`, holds the output at VDDH (the park) |
 | `rx_on` | out | 1 | closes the series switch to the receiver |
 
@@ -41,9 +41,9 @@ Rules:
 5. **Reset parks the output.** Reset is asynchronous and holds every output low but `restore`, which
    it holds high until the first `hs_on` after the release. The driver takes `restore` without `keep`
    as the park: its hand-over PMOS holds the output at VDDH, and the DC block's restore devices stay
-   off. Without the park a long reset left the output floating at mid-swing while the DC block's
-   nodes leaked to the top of their swing; the first `hs_on` then lifted n1 about 1 V above VFL, and
-   the first restore took n1's PMOS to 4.18 V of gate-source voltage at `tt` (design notes, entry 49).
+   off. With `keep` low the DC block is off the output (the keeper cell's DC-block switch), so the park
+   holds the element at its bias through a reset of any length and the first control finds the output
+   at VDDH (design notes, entries 49 and 50).
 6. **Reset release counts as a dead time.** After reset, both controls stay low for the longest dead
    time (8 cycles), counted from the synchronised release of `rst_n`, whatever `dead[2:0]` says and
    however short the reset was. Without this rule a reset shorter than a cycle drops `ls_on` at once,
@@ -52,8 +52,8 @@ Rules:
    conduct. The off state ("no side conducting") must not be taken as needing no wait.
 7. **After every reset release `hs_on` comes first**, for 8 cycles, whatever `pulse` and `tx` say, and
    `ready` rises on the last of them; only then may `ls_on` follow (design review W1). Power-up leaves
-   the output below VL, down to 0.66 V below it with the benches' 10 us ramps (`powerup` and
-   `reset_first` at `ss_cold`, the clean-clone CI run of e9df09c, extracted), charged only through
+   the output below VL, down to 0.56 V below it with the benches' 10 us ramps (`powerup` and
+   `reset_first` at `ss_cold`, the clean-clone CI run of 206844a, extracted), charged only through
    MN's p-well diode, until the park has lifted it; MN's source is then the output, and an `ls_on`
    first then takes MN's gate-source voltage past 3.6 V (3.617 V at `ff`, 0 C, VL 3.135 V, floating
    3.465 V). `ready` is low in reset and tells a beamformer when the channel follows
