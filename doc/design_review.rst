@@ -5,7 +5,7 @@ This is the project's one review table. It holds every finding of the design rev
 (R1 to R9 on the plan, L1 to L5 on the whole driver at typical, U1 to U5 on the updated plan, W1 to W6
 on the signed-off driver, X1 to X5 on the plan for drawn blocks and the array mode, F1 to F5 on the drawn
 blocks, Y1 to Y5 on the receive path, and T1 to T5 on the channel tile plan, T1 partly built) and the cases
-filed for review (C1 to C7). For each you find the failing case, its severity, the fix or the
+filed for review (C1 to C8). For each you find the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Severity: *high* where the driver would miss a
 row of the specification, damage itself or pass a check on data it never saw; *medium* where a margin
 or a check's reach is at stake; *low* for how the files read.
@@ -219,6 +219,12 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
      - low
      - Stated; corrected.
      - The e9df09c CI run, the RTL, scratch ``powerdown`` and ``vlsw_cycle`` runs.
+   * - C8
+     - VDDH rising faster than 10 us takes the DC-block switch past 3.6 V (7.46 V seen) and, with
+       ``hs_on`` high, overlaps the output devices.
+     - high
+     - Documented: every supply rises over 10 us or longer (design notes, entry 51).
+     - ``powerup``, ``powerup_rx``, ``reset_first``, ``powerdown``: 10 us ramps.
    * - W1
      - The first ``ls_on`` after power-up overstresses MN: power-up leaves the output below VL, and a
        reset released with ``tx`` = 1 and ``pulse`` = 1 let ``ls_on`` come first, taking MN's

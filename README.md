@@ -6,12 +6,14 @@ in receive, within 12 ns of its control, with no static current from any rail. A
 shifter (a cross-coupled latch in a 3.3 V floating domain, flipped by ground-referenced pull-downs
 through protection PMOS) drives each side of the push-pull stage, and draws current only while it flips.
 
-Two rules of use come first. After every power-up the first control must be `hs_on`, held until the
+Three rules of use come first. After every power-up the first control must be `hs_on`, held until the
 output has reached VDDH: power-up leaves the output below VL, and an `ls_on` first would take the output
 NMOS past its 3.6 V gate-source limit. The sequencer `mantx_seq` does this after every reset release,
 and in reset it parks the output at VDDH with `restore` alone high.
+VDDH must rise over 10 us or longer, at power-up and each time it returns: a faster rise takes the
+DC-block switch in `mantx_keep` past its 3.6 V gate-source limit.
 And a shorted element is outside the operating conditions: an `ls_on` into it takes the output NMOS's
-gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet.md`) gives both.
+gate-source voltage to the floating swing plus VL. The datasheet (`doc/datasheet.md`) gives all three.
 
 ```
  core 1.8 V           VL domain (0..VL)       floating domains                       output

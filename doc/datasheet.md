@@ -113,6 +113,12 @@ floating latch wakes off, and the receive clamp holds the DC block's far end at 
 holds the low-side translator's outputs low, so `ls_on` cannot turn the output NMOS on whatever it
 says.
 
+Ramp every supply over 10 us or longer at power-up, and VDDH over 10 us or longer each time it
+returns, as the benches do. A faster rise of VDDH was seen to take the DC-block switch's gate-source
+voltage far past 3.6 V: while `keep` is low its gate follows VDDH at once, but only the 1 um PMOS in
+`mantx_keep` pulls the DC block's top plate up after it. With `hs_on` high it was also seen to make
+both output devices conduct together (design notes, entry 51).
+
 Each floating swing must scale with its reference rail: VDDH - VFH stays the same share of VDDH, and
 VFL - VL the same share of VL, at power-up, at power-down and while VDDH is switched off and back
 (3.3 V of 9 V and 3.3 V of 3.3 V at `tt`). No floating rail then rises above its reference rail. Every
@@ -121,7 +127,8 @@ it. Two other ways of feeding the high floating rail fail:
 
 - **The high swing held at its value until VDDH falls below it** (VFH at VDDH - 3.3 V, and at 0 V
   below that). As VDDH returns, VFH passes VL later in the ramp, so the VL switch closes later: with
-  2 us ramps, a transmit pulse 1 us after VDDH was back was lost at `ss` and `ss_cold`, where the
+  2 us ramps (faster than the operating conditions now allow), a transmit pulse 1 us after VDDH was
+  back was lost at `ss` and `ss_cold`, where the
   same pulse with the swing in proportion was followed at every corner. In these runs the output
   devices never conducted together by the benches' measure.
 - **The high floating supply switched off before VDDH**, so that VFH follows VDDH down. The VL switch
@@ -187,12 +194,7 @@ Take the first `ls_on` at least 2 us after VDDH is back in range, as the benches
 stays off until the switch has closed and `hold` has fallen, and an `ls_on` before then is lost. With
 the benches' 10 us ramps and the high side commanded on, `hold` fell before VDDH reached its level,
 with VDDH at 7.3 to 8.1 V (`powerdown` runs b and c and `vlsw_cycle`, the same run; the VL switch
-extracted in both). Returned faster, VDDH is back before the
-switch has closed. With 2 us ramps, `hold` fell 0.13 to 0.92 us after VDDH reached its level, latest
-at `ss_cold` (`powerdown` run b with its ramps shortened). With the VL switch alone, extracted
-(`vlsw_cycle` with VDDH's second rise shortened), it fell 0.25 to 1.13 us after with a 2 us ramp and 0.74 to 1.51 us
-after with a 0.1 us ramp, latest at `ss` and `ss_cold`. These runs are of 2026-12-25, outside CI, on
-the revision before the DC-block switch.
+extracted in both). A return of VDDH faster than 10 us is outside the operating conditions.
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.
@@ -363,6 +365,7 @@ locked corners alone they are 3.565 V and 9.515 V (`function`, `ff`). The wider 
 | VL | 3.135 | 3.3 | 3.465 | V |
 | floating swing, VDDH - VFH and VFL - VL | 3.135 | 3.3 | 3.465 | V |
 | core, VDD | 1.71 | 1.8 | 1.89 | V |
+| rise time of each supply from 0 to its level at power-up, and of VDDH each time it returns | 10 | | | us |
 | temperature | 0 | 27 | 85 | C |
 | clock | | 100 | | MHz |
 | load | | 15 pF BVD: C0 12 pF, Rm 29.5 kohm, Lm 2.606 mH, Cm 3 pF | | |

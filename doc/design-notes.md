@@ -751,3 +751,21 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   was set afterwards as in `powerup_rx`, without a rerun. A first run of both decks had step grids
   with no flat top, which set no breakpoints: it took the ramps in steps up to 0.48 us and read
   4.30 V on a VL-switch NMOS, gone with 0.5 ns steps.
+
+## 51. A fast rise of VDDH and the DC-block switch
+- Seen: in review case C8's runs (2026-12-25, outside CI, not repeated here; every drawn block
+  extracted, the receive path and keeper from their schematics, the controls from `mantx_seq`),
+  rails that rise faster than the benches' 10 us put the DC-block switch MDS in `mantx_keep` far past
+  3.6 V of gate-source voltage: 7.20 V at `tt` in order B with each rail over 100 ns (above 3.6 V for
+  about 200 ns), 5.77 V in order A, 4.32 V in order B over 300 ns, and 7.46 V with VDDH back over
+  0.1 us with VL and the core up. That return with `hs_on` high also had both output devices carry
+  more than 0.1 mA for 10 ns at `tt` (0.24 mA at the peak). The revision before the switch stayed
+  within 3.55 V on the same 100 ns ramps; with 1 us ramps every device stayed within 3.43 V (`tt`),
+  and with 10 us ramps within 3.55 V with no overlap, in both orders at `ff` and the crossing.
+- Cause: while `keep` is low, MGSp holds the switch's gate at VDDH, and only the 1 um MDH pulls `dc`
+  up after it through the DC block's 7 pF (about 170 uA at `tt`). `dc` starts low at power-up and
+  follows VDDH down while it is off, so on a fast rise it lags: the gate is at VDDH while `dc` and the
+  output are still low. The benches ramp VDDH over 10 us, where the lag is small.
+- Fix: none in the circuit. The datasheet's operating conditions and the README's rules of use now
+  ask for every supply to rise over 10 us or longer at power-up and VDDH over 10 us or longer each
+  time it returns, as every bench ramps them.
