@@ -194,7 +194,7 @@ Take the first `ls_on` at least 2 us after VDDH is back in range, as the benches
 stays off until the switch has closed and `hold` has fallen, and an `ls_on` before then is lost. With
 the benches' 10 us ramps and the high side commanded on, `hold` fell before VDDH reached its level,
 with VDDH at 7.3 to 8.1 V (`powerdown` runs b and c and `vlsw_cycle`, the same run; the VL switch
-extracted in both). A return of VDDH faster than 10 us is outside the operating conditions.
+extracted in both).
 
 Feed each floating rail through at most 10 ohm. On-chip MIM capacitors decouple VDDH to VFH and VFL to
 VL.

@@ -768,4 +768,4 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   output are still low. The benches ramp VDDH over 10 us, where the lag is small.
 - Fix: none in the circuit. The datasheet's operating conditions and the README's rules of use now
   ask for every supply to rise over 10 us or longer at power-up and VDDH over 10 us or longer each
-  time it returns, as every bench ramps them.
+  time it returns, as every bench that ramps them does.
