@@ -25,6 +25,31 @@ Vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
 Vgclk gclk 0 pulse(0 1 5.001n 2n 2n 4n 10n)
 Rgclk gclk 0 1k
 
+* step grids with a corner each 0.18 ns: no step exceeds 0.1 ns from 2 ns before each cluster of
+* control edges (the beamformer's, the same at every corner) to 30 ns after its last (design review
+* L2); elsewhere the step is up to 2 ns, shortened by the clock's corners and by the tighter
+* truncation-error tolerance (trtol, below) wherever a latch or a gate moves. Each grid sits off the
+* clock's corners. Against a 0.1 ns step throughout, no figure moved by more than 0.15% at ff and at
+* ff, 0 C (design notes, entry 52).
+Vgrid1 grid1 0 pulse(0 1 103.05n 0.18n 0.18n 0.18n 0.72n 45)
+Rgrid1 grid1 0 1k
+Vgrid2 grid2 0 pulse(0 1 243.05n 0.18n 0.18n 0.18n 0.72n 100)
+Rgrid2 grid2 0 1k
+Vgrid3 grid3 0 pulse(0 1 523.05n 0.18n 0.18n 0.18n 0.72n 100)
+Rgrid3 grid3 0 1k
+Vgrid4 grid4 0 pulse(0 1 873.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid4 grid4 0 1k
+Vgrid5 grid5 0 pulse(0 1 1153.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid5 grid5 0 1k
+Vgrid6 grid6 0 pulse(0 1 1263.05n 0.18n 0.18n 0.18n 0.72n 45)
+Rgrid6 grid6 0 1k
+Vgrid7 grid7 0 pulse(0 1 2263.05n 0.18n 0.18n 0.18n 0.72n 73)
+Rgrid7 grid7 0 1k
+Vgrid8 grid8 0 pulse(0 1 2963.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid8 grid8 0 1k
+Vgrid9 grid9 0 pulse(0 1 3243.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid9 grid9 0 1k
+
 * reset released at 12 ns; transmit throughout
 Vrst rst_n 0 pwl(0 0 11.9n 0 12.1n {vdd})
 Vtx  tx    0 {vdd}
@@ -119,13 +144,11 @@ Xload4 out4 cmut
 .save vddh_s vl_s vfh_s vfl_s vdd_s ready
 .save i(vvddh) i(vvl) i(vvfh) i(vvfl) i(vvdd)
 
+* trtol=1, a seventh of ngspice's default, for the long steps between the grids
+.option trtol=1
 .control
 set num_threads=1
-* 0.1 ns at most throughout (design review L2). Grids of 0.1 ns over the control edges and 1 ns
-* elsewhere took 47% more time: ngspice cuts the step after each of a grid's corners and climbs back
-* over some four steps. Against them, both runs at tt without the clock's step grid, no figure moved
-* by more than 0.1%.
-tran 20p 3400n 0 0.1n
+tran 20p 3400n 0 2n
 set filetype=binary
 write array.raw
 .endc

@@ -45,19 +45,26 @@ Rkeep keep_s keep 200
 Rrestore restore_s restore 200
 Rrx_on rx_on_s rx_on 200
 
-* Steps: up to 1 ns through the ramps, as in powerup.sp; a grid keeps them to 0.1 ns from 5 ns before
-* the first hs_on to 1.7 us after the receive sequence starts
-Vgrid grid 0 pulse(0 1 {th-4.95n} 0.1n 0.1n 0.1n 0.4n 4500)
+* Steps: up to 5 ns through the ramps, as in powerup.sp; grids with a corner each 0.18 ns keep them
+* to 0.1 ns from 5 ns before the first hs_on to 100 ns after keep and restore rise, and from 5 ns before
+* restore and hs_on fall to 700 ns after rx_on rises (the hand-over latch flips 0.2 to 0.5 us after it).
+* Against 1 ns ramp steps and one grid with a corner each 0.1 ns over the whole 1.8 us, no figure moved
+* by more than 0.2% at ff and its crossing (design notes, entry 52).
+Vgrid grid 0 pulse(0 1 {th-4.95n} 0.18n 0.18n 0.18n 0.72n 243)
 Rgrid grid 0 1k
+Vgrid2 grid2 0 pulse(0 1 {tr+995.05n} 0.18n 0.18n 0.18n 0.72n 1007)
+Rgrid2 grid2 0 1k
 
 Xdut hs_on ls_on keep restore rx_on out rx rx_bias vddh vfh vfl vl vdd 0 mantx_driver
 
 .include build/driver_saves.inc
 .save hs_on ls_on keep restore rx_on rx out vddh vl
 
+* trtol=1, a seventh of ngspice's default, for the ramps' long steps (grids, above)
+.option trtol=1
 .control
 set num_threads=1
-tran 20p 23.7u 0 1n uic
+tran 20p 23.7u 0 5n uic
 set filetype=binary
 write powerup_rx.raw
 .endc

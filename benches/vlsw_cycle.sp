@@ -37,15 +37,16 @@ XMHl 0 hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 Cw_al  al  0 20f
 Cw_abl abl 0 20f
 
-* step grids: ngspice lands a step on every corner of these pulse trains, so no step exceeds 0.1 ns where
+* step grids: ngspice lands a step on every corner of these pulse trains, one each 0.18 ns, so no step
+* exceeds 0.1 ns where
 * hold falls (at ah's rise at 33 us, and as the switch closes, 63 to 65.5 us at every corner) or rises
 * (the switch opening, 45.6 to 46.6 us): hold's edges release or hold the translator, whose output edges
 * draw VL's peak current. Each grid sits half a step off the ramps' corners
-Vgrid1 grid1 0 pulse(0 1 32.99005u 0.1n 0.1n 0.1n 0.4n 250)
+Vgrid1 grid1 0 pulse(0 1 32.99005u 0.18n 0.18n 0.18n 0.72n 139)
 Rgrid1 grid1 0 1k
-Vgrid2 grid2 0 pulse(0 1 45.60005u 0.1n 0.1n 0.1n 0.4n 2500)
+Vgrid2 grid2 0 pulse(0 1 45.60005u 0.18n 0.18n 0.18n 0.72n 1389)
 Rgrid2 grid2 0 1k
-Vgrid3 grid3 0 pulse(0 1 62.90005u 0.1n 0.1n 0.1n 0.4n 7000)
+Vgrid3 grid3 0 pulse(0 1 62.90005u 0.18n 0.18n 0.18n 0.72n 3889)
 Rgrid3 grid3 0 1k
 
 .control

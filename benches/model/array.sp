@@ -12,6 +12,27 @@ Vclk clk 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
 Vgclk gclk 0 pulse(0 1 5.001n 2n 2n 4n 10n)
 Rgclk gclk 0 1k
 
+* step grids as in benches/array.sp: a corner each 0.18 ns from 2 ns before each cluster of control
+* edges to 30 ns after its last; up to 2 ns elsewhere, with trtol=1 (below)
+Vgrid1 grid1 0 pulse(0 1 103.05n 0.18n 0.18n 0.18n 0.72n 45)
+Rgrid1 grid1 0 1k
+Vgrid2 grid2 0 pulse(0 1 243.05n 0.18n 0.18n 0.18n 0.72n 100)
+Rgrid2 grid2 0 1k
+Vgrid3 grid3 0 pulse(0 1 523.05n 0.18n 0.18n 0.18n 0.72n 100)
+Rgrid3 grid3 0 1k
+Vgrid4 grid4 0 pulse(0 1 873.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid4 grid4 0 1k
+Vgrid5 grid5 0 pulse(0 1 1153.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid5 grid5 0 1k
+Vgrid6 grid6 0 pulse(0 1 1263.05n 0.18n 0.18n 0.18n 0.72n 45)
+Rgrid6 grid6 0 1k
+Vgrid7 grid7 0 pulse(0 1 2263.05n 0.18n 0.18n 0.18n 0.72n 73)
+Rgrid7 grid7 0 1k
+Vgrid8 grid8 0 pulse(0 1 2963.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid8 grid8 0 1k
+Vgrid9 grid9 0 pulse(0 1 3243.05n 0.18n 0.18n 0.18n 0.72n 59)
+Rgrid9 grid9 0 1k
+
 * reset released at 12 ns; transmit throughout
 Vrst rst_n 0 pwl(0 0 11.9n 0 12.1n {vdd})
 Vtx  tx    0 {vdd}
@@ -77,13 +98,15 @@ Xload2 out2 cmut
 Xload3 out3 cmut
 Xload4 out4 cmut
 
+* trtol=1, a seventh of ngspice's default, for the long steps between the grids
+.option trtol=1
 .control
 set num_threads=1
 pre_osdi mantx_driver.osdi
 save hs_on1 ls_on1 out1 hs_on2 ls_on2 out2 hs_on3 ls_on3 out3 hs_on4 ls_on4 out4
 save vddh vl vddh_s vl_s ready
-* 0.1 ns at most, as in benches/array.sp
-tran 20p 3400n 0 0.1n
+* up to 2 ns between the grids, with trtol=1 (above), as in benches/array.sp
+tran 20p 3400n 0 2n
 set filetype=binary
 write model_array.raw
 .endc
