@@ -106,10 +106,11 @@ CI. Figures are from the runs named in ``README.md`` and ``doc/design-notes.md``
    * - L2
      - A 1 ns maximum step makes stress numerical (3.59 V read where a 0.1 ns step reads 3.51 V).
      - medium
-     - Every transient bench that judges stress, overlap or timing steps at most 0.1 ns over its fast
-       edges; the ramp benches step longer only where halving moves no judged figure by 1%.
+     - Every transient bench that judges stress, overlap or timing steps at most 0.1 ns over its
+       control edges (step grids); between them it steps longer, with trtol=1 so that a latch flipping
+       inside a long step shortens it, only where that moves no judged figure by 1% against finer steps.
      - every transient bench; the step-halving runs in ``doc/design-notes.md``, entry 17 (every judged
-       figure moved under 0.5%).
+       figure moved under 0.5%), and entry 52's runs against 0.1 ns steps (under 0.8%).
    * - L3
      - Removing VDDH with VL up shorts VL into VDDH again (78.5 mA at ``tt``): ``mantx_vlsw`` never
        reopens.

@@ -769,3 +769,86 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
 - Fix: none in the circuit. The datasheet's operating conditions and the README's rules of use now
   ask for every supply to rise over 10 us or longer at power-up and VDDH over 10 us or longer each
   time it returns, as every bench that ramps them does.
+
+## 52. CI past its time: the step grids' cost and longer steps between the edges
+- Seen: the landing CI of f36aff6 ran past its 120 minutes. The clean-clone CI of 3780c65 (the same
+  circuit and benches, 2026-12-25, 8 cores) took 222 minutes and 1510 minutes of user time, against
+  592 for the run of 206844a. Summed over corners from the run folders' file times, eight runs side by
+  side: array 272 minutes, powerdown 250, flip 161 (40 samples), powerup_rx 102, rxburst 74, powerup
+  71, reset_held_tx 52, function 48, reset_first 39, held_pulse 35, pulse 33, static 26, rxac 23,
+  held_pulse_1s 23, noise 21, reset_held 20, pulse5 16. Every step costs about the same; the points
+  were the cost.
+- Causes: a grid with a corner each 0.1 ns lands about 44 points a nanosecond, since ngspice cuts the
+  step after each breakpoint to a tenth of the gap to the next (entry 48), against 10 for a plain
+  0.1 ns maximum step (a test deck: an RC and one grid, 80 ns). `powerup_rx`'s one grid over 1.8 us
+  held 78,947 of its 100,886 points at `tt`, `held_pulse_1s`'s two 114,027 of 115,127. The array,
+  `function`, `flip`, `pulse` and `static` stepped at most 0.1 ns throughout, over hundreds of
+  nanoseconds where nothing switches; the ramp benches at 1 ns, 55,000 of `powerdown` run a's 59,352
+  points. `powerdown`'s grid 7 had no flat top, so it set no breakpoints (entry 48's triangle): run a
+  had one point a nanosecond over its 1.3 us, not a corner each 0.5 ns as entry 39 gave it.
+- Tried: KLU, ngspice's other sparse solver: the same figures to the printed digit in `function`,
+  `pulse`, `pulse5` and `reset_first` at `tt`, `pulse5` in 90 s against 146. From an operating point
+  set by `.ic` or `.nodeset` it stalled: `static` at `ff` took 109,121 iterations over its first 60 ns
+  against 1,679, `held_pulse` at `tt` 194,953 over 150 ns against 5,188, the array at `ss_cold` 10,794
+  against 4,102; `powerup`'s order A at `ff` had not reached 25 us in 5 minutes where the default
+  solver took 100 s. Not used. `powerdown` run c at `tt` with 5 ns ramp steps at ngspice's default
+  trtol (7) read vgs_max 3.673 V, a false peak: one step moved a node 9 V as keep's shifter flipped in
+  the core's ramp, and the low side read 3.67 V as the VL switch opened. With trtol=1 the same run read
+  3.391 V against 3.3915 V, in 34,764 points against 82,214.
+- Fix, in the benches alone: grids with a corner each 0.18 ns (steps at most 0.094 ns in the test
+  deck, about 25 points a nanosecond), over the control edges only: from 2 ns before each cluster of
+  edges to 30 ns after its last in the array, `function`, `flip` and `pulse`, which step up to 2 ns
+  between them; from 5 ns before each edge to 32 ns after it in `rxburst`, `reset_held`,
+  `reset_held_tx` and `held_pulse` (100 ns before), keeping the windows over the hand-over latch's
+  flip after `rx_on` where a bench had one. `powerup_rx` and `held_pulse_1s` keep their grids over
+  the edges and that flip, not across the restore's microsecond. The ramp benches (`powerdown`,
+  `powerup`, `powerup_rx`, `reset_first`) step up to 5 ns between their grids; grid 7 is gone.
+  trtol=1 in every bench whose steps grew, so that a latch flipping inside a long step shortens it.
+  `static`, which judges currents averaged over quiet windows and nothing else, steps up to 1 ns.
+  `vlsw_cycle` keeps its 1 ns ramps with the new grids. The model's array deck takes the array
+  bench's grids and steps (a test holds its stimulus to the bench's); `make array-model` was not run
+  with them.
+- Checks, one run of each bench at one corner (`signoff sim`, 2026-12-25) against the run of
+  3780c65: no judged figure moved by more than 0.8%. At `ff` and, where a row names it, its crossing:
+  `powerdown` 0.25%, `powerup` 0.24%, `powerup_rx` 0.20%, `reset_first` 0.36%, `pulse` 0.29% (and
+  power_vfl_mw by its last printed digit, 0.0162 to 0.0161 mW), `function` 0.03%, the array 0.15% (at
+  `ff` and `ff`, 0 C; quiet_mv 72.06 to 72.06 mV), `static` 0.79% (vl_low_ua, 6.535 to 6.586 nA),
+  `rxburst` 0.03% (and rx_isolation_mv by its last digit), `reset_held` and `reset_held_tx` 0.04%,
+  `held_pulse` 0.03%, `held_pulse_1s` 0.02%; `flip` at `ss_cold`, mismatch samples 1 and 2, 0.63%;
+  `vlsw_cycle` at `ff` 0.25%. `powerdown`, `powerup_rx`, `reset_first`, `pulse` and `function` were
+  checked with KLU still in (before the stalls were found); the CI run below has the default solver.
+  Points, before and after, at `ff`: `powerdown` 289,700 and 86,500 over its four runs, `powerup_rx`
+  100,900 and 27,100, the array 43,500 and 26,300 (the running clock's corners now hold over half),
+  `function` 54,800 and 34,300, `pulse` 30,200 and 13,400, `flip` 14,500 and 5,700, `static` 127,100
+  and 13,400.
+- A step check on the raw files (the largest move of any saved node within one step longer than
+  0.1 ns): `powerdown` run c at `tt` 1.16 V with the new steps, 5.48 V with the old, whose 1 ns ramp
+  steps crossed keep's shifter flipping in the core's ramp at 15.5 us with no grid there.
+- The clean-clone CI of d2f31ab (2026-12-25, 8 cores, nothing else running): rc 0; every block
+  configuration SIGNOFF PASS; `signoff/mantx.toml` SIGNOFF OPEN with 82 of 83 rows met, the open one
+  `array_quiet` (72.06 mV at `ff`, in `signoff/pending` as before); faults 5 of 5. Against the run of
+  3780c65, over every bench, corner, crossing and mismatch sample: no printed figure moved by more than
+  0.8% (`static` vl_low_ua at `ff`; the flip samples up to 0.75%), but three by their last printed
+  digit (array_skew at `ss`, 0.0077 to 0.0076 ns; power_vfh_mw at `tt`, 0.0095 to 0.0094 mW;
+  rx_isolation_mv at `ff`) and `model_delay`, the model's delay error against the transistors, 3.06%
+  to 2.73% at `tt` (3.46% to 3.00% at `ff`; 15% is its limit), a difference of delays that each moved
+  under 0.3%. It took 94 minutes and 635 minutes of user time, against 222 and 1510 for the run of
+  3780c65 on the same machine; the benches' own times, summed over corners from the run folders' file
+  times, 474 minutes against 1266: array 151 (272), powerdown 56 (250), flip 45 (161), rxburst 32
+  (74), function 27 (48), powerup_rx 21 (102), reset_held_tx 19 (52), noise 19 (21), powerup 17 (71),
+  rxac 16 (23), held_pulse 14 (35), pulse5 13 (16, its deck unchanged), reset_first 12 (39), pulse
+  11 (33), reset_held 10 (20), held_pulse_1s 6 (23), static 3 (26); the faults 9 minutes (20).
+- Not met: 635 minutes of user time is still over the 200 that CI aims at. The array, now a third of
+  the benches' time, steps mostly at the clock's corners (below), and `rxac` and `noise` run an AC
+  analysis, with its operating point, for each of the 517 transistors' probes.
+- Tried, and not kept: the clock made in the digital domain. Under the sequencer or the beamformer the
+  clock's pulse source (corners at 4.9, 5.1, 9.9 and 10.1 ns of each cycle) and its step grid (5.001 ns
+  and 2 ns from those) cut the step at every corner: about 420 points each 100 ns wherever the clock
+  runs, over half of the array's points at `ff` with the new grids. A NAND gate fed back on itself
+  through 5 ns, enabled through the same bridge by a step at 5 ns, sets no breakpoint, and in a test
+  deck its rising edges came 1.3 ps before the pulse source's as the bridge saw them. Against the run
+  of 3780c65 at `ff` it moved no figure of `function`, `reset_held`, `reset_held_tx`, `rxburst` or the
+  array by more than 0.1%, in about half their points (the array 13,500). But the array at `ff`, 0 C
+  stopped with "time reversal (2.05009e-07->2.037988117e-07) in Icarus Shim VPI": the co-simulation
+  had been called at a clock event beyond a step that ngspice then took back. No run with the pulse
+  source has shown it. Not examined further; the benches keep the pulse source and its grid.
