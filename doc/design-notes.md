@@ -803,7 +803,8 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   flip after `rx_on` where a bench had one. `powerup_rx` and `held_pulse_1s` keep their grids over
   the edges and that flip, not across the restore's microsecond. The ramp benches (`powerdown`,
   `powerup`, `powerup_rx`, `reset_first`) step up to 5 ns between their grids; grid 7 is gone.
-  trtol=1 in every bench whose steps grew, so that a latch flipping inside a long step shortens it.
+  trtol=1 in every bench whose steps grew, so that a latch flipping inside a long step shortens it,
+  but `held_pulse_1s`, whose hold was already stepped by the truncation error alone (up to 1 ms).
   `static`, which judges currents averaged over quiet windows and nothing else, steps up to 1 ns.
   `vlsw_cycle` keeps its 1 ns ramps with the new grids. The model's array deck takes the array
   bench's grids and steps (a test holds its stimulus to the bench's); `make array-model` was not run
