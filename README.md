@@ -175,7 +175,8 @@ The run took 99 minutes and 592 minutes of user time on an 8-core machine, over 
 at (`doc/design-notes.md`, entries 48 to 50).
 The benches' steps have changed since: step grids over the control edges alone, longer steps between
 them with a tighter truncation-error tolerance (`doc/design-notes.md`, entry 52). The clean-clone CI
-of d2f31ab (2026-12-25): every block SIGNOFF PASS, the driver SIGNOFF OPEN on `array_quiet` alone,
+of d2f31ab (2026-12-25; every drawn block extracted, the receive path and keeper from their
+schematics): every block SIGNOFF PASS, the driver SIGNOFF OPEN on `array_quiet` alone,
 faults A to F each caught; no printed figure moved by more than 0.8% from the run of 3780c65 on the
 same circuit, but a few by their last digit and the model's delay error (2.73% against 3.06% at
 `tt`). It took 94 minutes and 635 minutes of user time on an 8-core machine (222 and 1510 for the

@@ -809,8 +809,9 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
   `vlsw_cycle` keeps its 1 ns ramps with the new grids. The model's array deck takes the array
   bench's grids and steps (a test holds its stimulus to the bench's); `make array-model` was not run
   with them.
-- Checks, one run of each bench at one corner (`signoff sim`, 2026-12-25) against the run of
-  3780c65: no judged figure moved by more than 0.8%. At `ff` and, where a row names it, its crossing:
+- Checks, one run of each bench at one corner (`signoff sim`, 2026-12-25, on the same netlists as
+  CI: the drawn blocks extracted, the receive path and keeper from their schematics) against the run
+  of 3780c65: no judged figure moved by more than 0.8%. At `ff` and, where a row names it, its crossing:
   `powerdown` 0.25%, `powerup` 0.24%, `powerup_rx` 0.20%, `reset_first` 0.36%, `pulse` 0.29% (and
   power_vfl_mw by its last printed digit, 0.0162 to 0.0161 mW), `function` 0.03%, the array 0.15% (at
   `ff` and `ff`, 0 C; quiet_mv 72.06 to 72.06 mV), `static` 0.79% (vl_low_ua, 6.535 to 6.586 nA),
@@ -825,7 +826,8 @@ receive) and in `rxac`, with the drawn blocks extracted and the receive path fro
 - A step check on the raw files (the largest move of any saved node within one step longer than
   0.1 ns): `powerdown` run c at `tt` 1.16 V with the new steps, 5.48 V with the old, whose 1 ns ramp
   steps crossed keep's shifter flipping in the core's ramp at 15.5 us with no grid there.
-- The clean-clone CI of d2f31ab (2026-12-25, 8 cores, nothing else running): rc 0; every block
+- The clean-clone CI of d2f31ab (2026-12-25, 8 cores, nothing else running; every drawn block
+  extracted, the receive path and keeper from their schematics): rc 0; every block
   configuration SIGNOFF PASS; `signoff/mantx.toml` SIGNOFF OPEN with 82 of 83 rows met, the open one
   `array_quiet` (72.06 mV at `ff`, in `signoff/pending` as before); faults 5 of 5. Against the run of
   3780c65, over every bench, corner, crossing and mismatch sample: no printed figure moved by more than
